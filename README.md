@@ -1,0 +1,41 @@
+# kirnoise
+
+kirnoise is a Tcl library of analog layout primitives that Magic runs to draw the same devices on SKY130 and, later, on IHP SG13G2: an interdigitated mirror, an ABBA pair with dummies, a unit-capacitor array with a dummy ring, a transmission gate and a guard ring. The blocks of the project are built from these primitives. The first block is a parasitic-insensitive switched-capacitor integrator with its own two-stage Miller OTA, at 1.8 V on SKY130 and 1.2 V on SG13G2.
+
+What is built today is the SKY130 OTA, kirnoise_ota, from its xschem schematic to a Magic layout drawn by the primitives, with its AC and offset benches. The integrator, the SG13G2 port and the noise study are still open. signoff/pending lists every item that is not built or not met.
+
+## Set-up on a fresh machine
+
+The machine needs the SKY130 kit under $PDK_ROOT, Magic, netgen, KLayout, ngspice and xschem on the path, and the `signoff` command. `signoff` is the project's sign-off tool and is not part of this repository. Two commands do the work.
+
+```
+make          # builds every netlist and layout from source into build/
+make check    # runs the Tcl tests, then signoff run on each configuration
+```
+
+Only a `signoff run` whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending, and the block is not signed off.
+
+`bash .ci/run` is what CI runs. It installs the Debian and Python packages it needs, makes a temporary HOME, runs `make` and `make check`, prints signoff/pending and prints the time of every step.
+
+## Folders
+
+| Folder | Contents |
+|---|---|
+| lib/kirnoise | the Tcl package: kit table, unit devices, primitives, straps and labels, netlist reader |
+| designs/ota/sky130 | schematic, symbol and layout script of kirnoise_ota |
+| benches/sky130 | xschem benches and the ngspice decks netlisted from them |
+| checks | our own checks (none yet) |
+| signoff | the configuration, the locked limits copied from the lock, and the pending list |
+| tests | Tcl tests, cases we write, fixtures and planted-bug patches |
+| doc | design notes, the bench notes and the design review table |
+| build | everything generated, ignored by git |
+
+## Working on a block
+
+- Sizes live only in the schematic. The layout script reads them from the netlisted schematic by instance name, so a change of a width or a capacitor touches only the .sch file.
+- After a change of a bench schematic, `make decks` rewrites the committed decks in benches/sky130. signoff checks that they equal the ones just built.
+- `signoff sim signoff/integrator_sky130.toml ota_ac --schematic --corner ss_hot` runs one bench while designing.
+
+## Packages
+
+The plan names CACE for the datasheets. It is not used yet, because the datasheet belongs to a later issue.
