@@ -1,0 +1,149 @@
+"""Run a bench deck with plain ngspice at one corner, outside signoff.
+
+The header repeats the kit's corner section of sky130.lib.spice with the resistor and
+capacitor corner chosen separately, as the locked corners need. Figures are the lines
+"name = number" that the deck prints.
+"""
+
+import argparse
+import math
+import os
+import pathlib
+import re
+import subprocess
+import sys
+import tomllib
+
+PDK_ROOT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+COMBINED = PDK_ROOT / "sky130A/libs.tech/combined"
+LIMITS = pathlib.Path("signoff/integrator_sky130.limits.toml")
+
+# The slow cold crossing of R15 is not a locked corner.
+EXTRA_CORNERS = {
+    "ss_cold": {"name": "ss_cold", "process": "ss", "vdd": 1.62, "temp": -40},
+}
+
+RESCAP_FILE = {"nom": "typical", "high": "high", "low": "low"}
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+FAILURE = re.compile(r"^\s*(Error|Fatal|Warning from checkvalid)|failed!\s*$|aborted\s*$", re.M)
+
+
+class RunError(Exception):
+    pass
+
+
+def corner(name, limits=LIMITS):
+    if name in EXTRA_CORNERS:
+        return dict(EXTRA_CORNERS[name])
+    with open(limits, "rb") as handle:
+        corners = tomllib.load(handle).get("corner", [])
+    for entry in corners:
+        if entry["name"] == name:
+            return dict(entry)
+    known = sorted([entry["name"] for entry in corners] + list(EXTRA_CORNERS))
+    raise RunError("unknown corner %s (known: %s)" % (name, ", ".join(known)))
+
+
+def header(entry):
+    process = entry["process"]
+    res = entry.get("res", "nom")
+    cap = entry.get("cap", "nom")
+    if res not in RESCAP_FILE or cap not in RESCAP_FILE:
+        raise RunError("res and cap must be nom, high or low, not %s and %s" % (res, cap))
+    if not (COMBINED / ("continuous/parameters_fet_%s.spice" % process)).exists():
+        raise RunError("no kit process %s under %s" % (process, COMBINED))
+    rescap = "res_%s__cap_%s" % (RESCAP_FILE[res], RESCAP_FILE[cap])
+    lines = [".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0", ".param corner_factor=1",
+             ".param process_mc_factor=1", ".param mismatch_factor=1"]
+    includes = ["continuous/parameters_fet_%s.spice" % process,
+                "continuous/parameters_res_%s.spice" % res,
+                "continuous/parameters_cap_%s.spice" % cap]
+    includes += ["continuous/models_%s.spice" % part
+                 for part in ("global", "fet", "bjt", "diodes", "resistors", "capacitors")]
+    includes += ["corners/%s.spice" % process, "corners/%s/specialized_cells.spice" % process,
+                 "rescap/%s.spice" % rescap, "rescap/%s__lin.spice" % rescap]
+    lines += [".include %s" % (COMBINED / path) for path in includes]
+    lines += [".option seed=1", ".temp %g" % entry["temp"], ".param vdd=%g" % entry["vdd"]]
+    return lines
+
+
+def compose(deck_text, entry, netlist=None):
+    lines = deck_text.splitlines()
+    if not lines:
+        raise RunError("empty deck")
+    body = header(entry)
+    if netlist is not None:
+        body.append(".include %s" % pathlib.Path(netlist).resolve())
+    return "\n".join([lines[0]] + body + lines[1:]) + "\n"
+
+
+def run(deck_text, folder):
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text((COMBINED / "spinit").read_text())
+    (folder / "run.sp").write_text(deck_text)
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment,
+                            capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (folder / "run.log").write_text(log)
+    if result.returncode != 0:
+        raise RunError("ngspice exited with %d, see %s" % (result.returncode, folder / "run.log"))
+    failure = FAILURE.search(log)
+    if failure:
+        raise RunError("ngspice reported '%s', see %s"
+                       % (failure.group(0).strip(), folder / "run.log"))
+    return log
+
+
+def figures(log):
+    found = {}
+    for line in log.splitlines():
+        match = FIGURE.match(line)
+        if not match:
+            continue
+        name, text = match.groups()
+        try:
+            value = float(text)
+        except ValueError:
+            raise RunError("figure %s has no number: %r" % (name, text))
+        if not math.isfinite(value):
+            raise RunError("figure %s is %s" % (name, text))
+        if name in found:
+            raise RunError("figure %s printed twice" % name)
+        found[name] = value
+    return found
+
+
+def least(values, suffix):
+    picked = [(value, name[: -len(suffix)]) for name, value in values.items() if name.endswith(suffix)]
+    if not picked:
+        raise RunError("no figure ends with %s" % suffix)
+    return min(picked)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("deck")
+    parser.add_argument("--corner", required=True)
+    parser.add_argument("--netlist", required=True)
+    parser.add_argument("--out", required=True)
+    args = parser.parse_args(argv)
+    try:
+        entry = corner(args.corner)
+        text = compose(pathlib.Path(args.deck).read_text(), entry, args.netlist)
+        values = figures(run(text, args.out))
+    except (RunError, OSError) as error:
+        print("plain_run: %s" % error, file=sys.stderr)
+        return 1
+    if not values:
+        print("plain_run: the deck printed no figure, see %s" % (pathlib.Path(args.out) / "run.log"),
+              file=sys.stderr)
+        return 1
+    for name, value in values.items():
+        print("%s = %.6g" % (name, value))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,82 @@
+"""Stand-in kirnoise_ota cells with a known response, for the bench tests."""
+
+import math
+import pathlib
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parents[2]
+BENCHES = ROOT / "benches/sky130"
+sys.path.insert(0, str(BENCHES))
+
+PORTS = ".subckt kirnoise_ota vdd vss ibias inp inn out"
+
+
+def behavioural(gain=1e4, poles_hz=(1e3, 50e6), offset_v=0.0):
+    """Gain times one real pole per entry; a negative entry is a right-half-plane pole."""
+    lines = [PORTS, "rload vdd vss 10k", "rbias ibias vss 70k",
+             "voffset sense inp dc %.9g" % offset_v,
+             "g0 vss n0 sense inn %.9g" % (abs(gain) * 1e-6),
+             "r0 n0 vss 1e6"]
+    previous = "n0"
+    for index, pole in enumerate(poles_hz, start=1):
+        node = "n%d" % index
+        capacitance = 1 / (2 * math.pi * 1e6 * abs(pole))
+        if pole > 0:
+            lines += ["g%d vss %s %s vss 1e-6" % (index, node, previous), "r%d %s vss 1e6" % (index, node)]
+        else:
+            lines += ["g%d %s vss %s vss 1e-6" % (index, node, previous), "r%d %s vss -1e6" % (index, node)]
+        lines.append("c%d %s vss %.9g" % (index, node, capacitance))
+        previous = node
+    lines += ["eout out vss %s vss %d" % (previous, 1 if gain > 0 else -1), ".ends"]
+    return "\n".join(lines) + "\n"
+
+
+def with_devices(offset_v=0.0, triode_device="xm5"):
+    """The behavioural core plus XM1 to XM8 held by their own sources, one of them in triode."""
+    body = behavioural(offset_v=offset_v).splitlines()[:-1]
+    body += ["vng ng vss 0.75", "vnd nd vss 0.9", "vnt nt vss 0.05",
+             "vpg vdd pg 0.95", "vpd vdd pd 0.9", "vpt vdd pt 0.05"]
+    body += ["r%s %s vss 1meg" % (node, node) for node in ("d1", "o1", "tail", "z")]
+    for name in ("xm1", "xm2", "xm5", "xm7", "xm8"):
+        drain = "nt" if name == triode_device else "nd"
+        body.append("%s %s ng vss vss sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1" % (name.upper(), drain))
+    for name in ("xm3", "xm4", "xm6"):
+        drain = "pt" if name == triode_device else "pd"
+        body.append("%s %s pg vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=8 nf=2" % (name.upper(), drain))
+    return "\n".join(body + [".ends"]) + "\n"
+
+
+def response(gain, poles_hz, frequency):
+    magnitude = abs(gain)
+    lag = 0.0
+    for pole in poles_hz:
+        ratio = frequency / abs(pole)
+        magnitude /= math.hypot(1, ratio)
+        lag += math.degrees(math.atan(ratio)) * (1 if pole > 0 else -1)
+    return magnitude, lag
+
+
+def expected(gain, poles_hz):
+    """UGBW in Hz and PM in degrees as the bench defines them (lag taken from 1 Hz)."""
+    low, high = 1.0, 1e12
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        if response(gain, poles_hz, middle)[0] > 1:
+            low = middle
+        else:
+            high = middle
+    ugbw = math.sqrt(low * high)
+    lag = response(gain, poles_hz, ugbw)[1] - response(gain, poles_hz, 1.0)[1]
+    return ugbw, 180 - lag
+
+
+def run_bench(deck, cell_text, folder, corner="tt"):
+    import plain_run
+
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    cell = folder / "cell.spice"
+    cell.write_text(cell_text)
+    entry = plain_run.corner(corner, ROOT / "signoff/integrator_sky130.limits.toml")
+    text = plain_run.compose((BENCHES / deck).read_text(), entry, cell)
+    return plain_run.figures(plain_run.run(text, folder / "run"))

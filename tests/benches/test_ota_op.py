@@ -1,0 +1,40 @@
+import tempfile
+import unittest
+
+import cells
+
+DEVICES = ("xm1", "xm2", "xm3", "xm4", "xm5", "xm6", "xm7", "xm8")
+FIGURES = ("id_ua", "gm_us", "gds_us", "gm_id", "margin_mv")
+
+
+class OtaOpBench(unittest.TestCase):
+    def figures(self, **cell):
+        with tempfile.TemporaryDirectory() as folder:
+            return cells.run_bench("ota_op.spice", cells.with_devices(**cell), folder)
+
+    def test_every_device_and_node(self):
+        values = self.figures()
+        for device in DEVICES:
+            for figure in FIGURES:
+                self.assertIn("%s_%s" % (device, figure), values)
+        for node in ("vdd", "vcm", "inp", "inn", "out", "ibias"):
+            self.assertIn(node + "_v", values)
+
+    def test_triode_margin_is_negative(self):
+        for device in ("xm5", "xm6"):
+            values = self.figures(triode_device=device)
+            self.assertLess(values[device + "_margin_mv"], 0)
+            self.assertGreater(values["xm1_margin_mv"], 0)
+            self.assertGreater(values["xm3_margin_mv"], 0)
+
+    def test_offset_just_inside(self):
+        for offset in (0.049, -0.049):
+            self.assertIn("xm1_margin_mv", self.figures(offset_v=offset))
+
+    def test_offset_just_outside(self):
+        for offset in (0.051, -0.051):
+            self.assertEqual(self.figures(offset_v=offset), {})
+
+
+if __name__ == "__main__":
+    unittest.main()
