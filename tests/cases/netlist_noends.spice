@@ -1,0 +1,3 @@
+** a netlist whose subcircuit has no .ends
+.subckt small vdd vss in out
+XM1 out in vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=4 nf=2 m=1

@@ -1,0 +1,37 @@
+# kirnoise Tcl package
+
+kirnoise runs inside Magic's Tcl interpreter. The kit's own generator draws every unit device, and kirnoise arranges the units in rows, adds dummies, rings, straps, vias and port labels, and writes the views. Lengths are in microns on the kit's 5 nm grid.
+
+```
+lappend auto_path [file join [pwd] lib]
+package require kirnoise
+kirnoise::kit sky130
+```
+
+A primitive checks all its arguments before it creates a cell. A value off the grid, under the kit's minimum, or not a number is refused with a message that names the parameter, and an error after cells were made deletes them again.
+
+## Procedures
+
+| Procedure | Arguments | Result |
+|---|---|---|
+| `kit` | NAME (only sky130 today) | selects the kit table; an unknown name lists the known kits |
+| `mirror` | NAME -device nmos\|pmos -w -l -nf -ratio {1 8 14} -drains NETS -gate NET ?-source -groups -diode GROUP -dummies 1 -dummyfingers 1? | one interdigitated row, each group's centroid at the row centre, a dummy at each end, gates on one strap |
+| `pair` | NAME -device -w -l -nf -units 2 -gates {A B} -drains {A B} -source NET ?-groups -dummies? | ABBA (ABBABAAB for four) with dummies, both sides with equal wire length |
+| `guardring` | NAME -tap ptap\|ntap -net NET (-cell CELL \| -box {x1 y1 x2 y2}) ?-clearance -rows? | a closed tap ring with contacts and first metal, its net labelled, the enclosed cell's rail ports tied to it, one well over all for ntap |
+| `stack` | NAME -cells {BOTTOM ... TOP} ?-gap? | cells one above the other, centred |
+| `mimarray` | NAME -w -l -units N -top NET -bottom NET ?-columns -strap? | MIM units on a grid, bottom plates on one sheet |
+| `resistor` | NAME -l -ends {TOP BOTTOM} ?-device res_high_po_0p35 -body? | one resistor of the kit's generator |
+| `place`, `strap`, `via`, `label` | cell x y, metal x1 y1 x2 y2, from to x y ?h\|v?, net metal x1 y1 x2 y2 ?-port? | drawing in the edit cell |
+| `port`, `ring_side` | instance net, instance side | port rectangles and ring bands of a placed primitive |
+| `write` | NAME ?-folder? | NAME.mag, .gds, .spice and .desc, by default in build/primitives/KIT |
+| `drc` | NAME ?-why? | Magic's DRC count under the kit's full rules |
+| `netlist` | read FILE ?SUBCKT?, instance, param, model, nets, instances | the xschem netlist by instance name |
+
+The SPICE subcircuit and the description file are written from the primitive's own description, not extracted. The description names each unit, its group, its row and its position in the row, with its centre in microns.
+
+## Notes
+
+- Rows need all gate contacts on one side, so a multi-finger unit shorter than the generator's one-sided limit (0.26 um on SKY130) is refused; use one-finger units there.
+- A ratio where more than one group has an odd count is refused by name (design review R10).
+- A full-rule DRC run leaves the checked cells writing GDS without derived layers such as RPM, so `drc` checks a flattened copy and restores the DRC style.
+- Tests: `magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc tests/tcl/all.tcl`.
