@@ -17,8 +17,8 @@ The runs named below are listed with their commands in doc/ota.md and doc/benche
    * - R1
      - high
      - A load mirror at gm3/gm1 = 0.5 needs about 0.5 V of overdrive, so the second-stage device gets too little gm for its current and runs into triode at the top of the output swing.
-     - ROW_R1_FIX
-     - ROW_R1_RUN
+     - The loads run at gm/ID 10.8 at tt, so gm3/gm1 is 0.6. XM6 has 7 units of the load's unit against the 2 of XM4, which gives it the loads' current density, about 130 uA and a gm6 of 1.51 mS at tt. The loads are wider than the plan's gm/ID of 7.5 asks, for R15.
+     - ota_ac prints gm, Vds and Vdsat of every device at the three corners on the extracted netlist, and margins.py reduces that table to the least Vds - Vdsat. ota_op prints the margin of each device by name on the schematic. ota_swing sweeps the follower over the output swing at ss_hot and prints the small-signal gain.
    * - R2
      - high
      - On SG13G2 at 1.08 V a pair at moderate inversion leaves the tail about 70 mV at ss_hot.
@@ -27,12 +27,12 @@ The runs named below are listed with their commands in doc/ota.md and doc/benche
    * - R3
      - high
      - At ss_hot gm1 falls and the high MIM corner raises Cc, so an OTA designed for 30 MHz at tt misses the 20 MHz row.
-     - ROW_R3_FIX
-     - ROW_R3_RUN
+     - gm1 is 681 uS at tt with Cc = 3 pF, and the schematic gives 37.1 MHz at tt.
+     - ota_ac at ss_hot in `signoff run signoff/integrator_sky130.toml`, on the extracted netlist, gives 25.3 MHz against the 20 MHz row. The schematic gives 26.9 MHz there.
    * - R4
      - high
      - A dynamic-range budget that leaves out flicker noise, the real gm3/gm1 and the second stage fails the 68 dB row at 125 C.
-     - The pair and load sizes of the OTA follow the four-term budget (ROW_R4_SIZES). The dr bench belongs to the integrator and is not built yet.
+     - The pair and load sizes of the OTA follow the four-term budget (pair 80/2 um, loads 40/1 um, Cc = 3 pF). The dr bench belongs to the integrator and is not built yet.
      - None yet. integrator_sky130:spec:dynamic_range stands in signoff/pending.
    * - R5
      - high
@@ -42,13 +42,13 @@ The runs named below are listed with their commands in doc/ota.md and doc/benche
    * - R6
      - medium
      - At ff_cold gm1 rises and Cc falls while the PMOS gm6 hardly moves, so PM falls to 50 to 57 deg.
-     - ROW_R6_FIX
-     - ROW_R6_RUN
+     - Rz is 1.31 kohm at tt, above the 1.02 kohm of the plan's rule with our gm6, because the rule value left 66.7 deg at ff_cold. The zero sits near 80 MHz at tt.
+     - ota_ac at ff_cold in `signoff run signoff/integrator_sky130.toml`, on the extracted netlist, gives 73.8 deg against the 60 deg row.
    * - R7
      - medium
      - A PM read as 180 deg plus the wrapped phase reads 248 deg for a healthy OTA driven at inn, and passes the Cc/5 fault.
      - ota_ac drives inp, takes the lag from the unwrapped phase relative to its 1 Hz value, prints the 1 Hz phase and prints no PM outside 0 to 180 deg.
-     - ROW_R7_RUN
+     - tests/benches cases for a PM just inside and just outside 0 and 180 deg, an inverted drive and a 1 Hz phase just inside and outside 45 deg. The Cc/5 hand run in doc/benches.md with the patch tests/faults/cc_fifth.patch. The [[fault]] entry comes with the integrator, and faults:cc-fifth stands in signoff/pending.
    * - R8
      - medium
      - The integrator has no DC feedback, so a transient bench without a loop drives vout to a rail and the supply row passes blindly.
@@ -62,8 +62,8 @@ The runs named below are listed with their commands in doc/ota.md and doc/benche
    * - R10
      - medium
      - A mirror of ratio 1 3, or a one-finger 1 1, cannot put both centroids at the row centre.
-     - ROW_R10_FIX
-     - ROW_R10_RUN
+     - The mirror refuses a ratio list with more than one odd group and names the ratio, so 1 3 and a one-finger 1 1 are refused and 1 4 is accepted. The layout check that judges the drawn geometry is not built yet.
+     - tests/tcl/ratio.test, which also checks each group's centroid from the description file for unequal groups in both orders. layout-check:centroid-dummy-ring stands in signoff/pending.
    * - R11
      - medium
      - With no gate current in the SKY130 models, an uncorrelated noise reduction overstates I_n about two times.
@@ -78,17 +78,17 @@ The runs named below are listed with their commands in doc/ota.md and doc/benche
      - low
      - CI time was estimated near the 60-minute limit on two cores.
      - .ci/run prints the time of every step and of the whole run.
-     - ROW_R13_RUN
+     - The CI log prints every step's time. ROW_R13_TIME
    * - R14
      - high
      - The SKY130 nfet model's channel thermal noise is 2.0 to 3.4 times (2/3) 4kT gm, which breaks a textbook noise budget.
-     - ROW_R14_FIX
-     - ROW_R14_RUN
+     - The pair runs at gm/ID 18.1 at tt and 14.5 at ss_hot with Cc = 3 pF. The noise budget takes each device's gamma from the single-transistor bench.
+     - device_noise.py at each device's OTA operating point gives the pair 3.00 times (2/3) 4kT gm at tt and 3.17 at ss_hot. The PMOS loads read 1.55 and 1.60, above the plan's 0.7 to 1.15, which holds only in weak inversion. The dr bench comes with the integrator.
    * - R15
      - medium
      - The SKY130 pfet needs a Vsg of about 1.29 V at ss, -40 C, which leaves the pair and the tail about 0.17 V each at 1.62 V with vcm = 0.81 V.
      - vcm is 0.9 V, and the load is sized with the slow cold crossing in view.
-     - ROW_R15_RUN
+     - ota_op through plain_run.py at ss, -40 C, 1.62 V. The least Vds - Vdsat is 101 mV on the tail XM5, and the pair keeps 104 mV.
    * - R16
      - high
      - The SG13G2 nmos has a low intrinsic gain, so a plain two-stage OTA misses the 60 dB row at ss_hot.

@@ -38,7 +38,7 @@ C {devices/code_shown.sym} -300 200 0 0 {name=CONTROL only_toplevel=true
 value=".control
   * OPERATING POINT
   op
-  echo \\"operating point of every MOS device (vds and vdsat as magnitudes)\\"
+  echo \\"operating point of every MOS device\\"
   show m : id gm gds vds vdsat
   let offset_mv = 1000*(v(out) - v(vcm))
   let idd_ua = -1e6*i(vdd)

@@ -54,8 +54,15 @@ value=".control
       echo \\"\{$node\}_v = $&node_v\\"
     end
 
+    * COMPENSATION
+    * The MIM model has no temperature term, so the instance value is Cc at every corner.
+    * The resistor's instance value leaves out its temperature coefficients, so Rz is not printed.
+    let cc_pf = 1e12*@c.xdut.xc1.c1[capacitance]
+    echo \\"cc_pf = $&cc_pf\\"
+
     * DEVICES
     * vds and vdsat are magnitudes for both device types, so the margin is vds - vdsat.
+    * vth is printed as a magnitude too.
     foreach dev xm1 xm2 xm5 xm7 xm8
       set devpath = @m.xdut.\{$dev\}.msky130_fd_pr__nfet_01v8
       let id_ua = 1e6*\{$devpath\}[id]
@@ -63,11 +70,13 @@ value=".control
       let gds_us = 1e6*\{$devpath\}[gds]
       let gm_id = gm_us/id_ua
       let margin_mv = 1000*(\{$devpath\}[vds] - \{$devpath\}[vdsat])
+      let vth_v = abs(\{$devpath\}[vth])
       echo \\"\{$dev\}_id_ua = $&id_ua\\"
       echo \\"\{$dev\}_gm_us = $&gm_us\\"
       echo \\"\{$dev\}_gds_us = $&gds_us\\"
       echo \\"\{$dev\}_gm_id = $&gm_id\\"
       echo \\"\{$dev\}_margin_mv = $&margin_mv\\"
+      echo \\"\{$dev\}_vth_v = $&vth_v\\"
     end
     foreach dev xm3 xm4 xm6
       set devpath = @m.xdut.\{$dev\}.msky130_fd_pr__pfet_01v8
@@ -76,11 +85,13 @@ value=".control
       let gds_us = 1e6*\{$devpath\}[gds]
       let gm_id = gm_us/id_ua
       let margin_mv = 1000*(\{$devpath\}[vds] - \{$devpath\}[vdsat])
+      let vth_v = abs(\{$devpath\}[vth])
       echo \\"\{$dev\}_id_ua = $&id_ua\\"
       echo \\"\{$dev\}_gm_us = $&gm_us\\"
       echo \\"\{$dev\}_gds_us = $&gds_us\\"
       echo \\"\{$dev\}_gm_id = $&gm_id\\"
       echo \\"\{$dev\}_margin_mv = $&margin_mv\\"
+      echo \\"\{$dev\}_vth_v = $&vth_v\\"
     end
   end
 .endc"}

@@ -9,6 +9,7 @@ BENCHES = ROOT / "benches/sky130"
 sys.path.insert(0, str(BENCHES))
 
 PORTS = ".subckt kirnoise_ota vdd vss ibias inp inn out"
+CC_SIDE = 10.0
 
 
 def behavioural(gain=1e4, poles_hz=(1e3, 50e6), offset_v=0.0):
@@ -31,12 +32,14 @@ def behavioural(gain=1e4, poles_hz=(1e3, 50e6), offset_v=0.0):
     return "\n".join(lines) + "\n"
 
 
-def with_devices(offset_v=0.0, triode_device="xm5"):
+def with_devices(offset_v=0.0, triode_device="xm5", pfet_gate_v=0.95):
     """The behavioural core plus XM1 to XM8 held by their own sources, one of them in triode."""
     body = behavioural(offset_v=offset_v).splitlines()[:-1]
     body += ["vng ng vss 0.75", "vnd nd vss 0.9", "vnt nt vss 0.05",
-             "vpg vdd pg 0.95", "vpd vdd pd 0.9", "vpt vdd pt 0.05"]
+             "vpg vdd pg %.9g" % pfet_gate_v, "vpd vdd pd 0.9", "vpt vdd pt 0.05"]
     body += ["r%s %s vss 1meg" % (node, node) for node in ("d1", "o1", "tail", "z")]
+    body += ["XR1 o1 z vss sky130_fd_pr__res_high_po_1p41 L=4.5",
+             "XC1 z out sky130_fd_pr__cap_mim_m3_1 W=%.9g L=%.9g" % (CC_SIDE, CC_SIDE)]
     for name in ("xm1", "xm2", "xm5", "xm7", "xm8"):
         drain = "nt" if name == triode_device else "nd"
         body.append("%s %s ng vss vss sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1" % (name.upper(), drain))
@@ -44,6 +47,28 @@ def with_devices(offset_v=0.0, triode_device="xm5"):
         drain = "pt" if name == triode_device else "pd"
         body.append("%s %s pg vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=8 nf=2" % (name.upper(), drain))
     return "\n".join(body + [".ends"]) + "\n"
+
+
+def swing(top=0.6, bottom=0.6, gain=1e4, poles_hz=(1e3,), offset_v=0.0, xm6_gate_v=0.95):
+    """The behavioural core with an output that saturates within top and bottom of 0.9 V.
+
+    The small-signal gain at level L is gain (1 - ((L - 0.9)/a)^2), a being top above 0.9 V
+    and bottom below. XM6 and XM7 hang on out, so their drain voltages follow the level.
+    """
+    body = behavioural(gain=gain, poles_hz=poles_hz, offset_v=offset_v).splitlines()[:-2]
+    last = "n%d" % len(poles_hz)
+    sign = "+" if gain > 0 else "-"
+    body.append("bout out vss v = 0.9 %s (v(%s) > 0.9 ? %.9g*tanh((v(%s) - 0.9)/%.9g) : %.9g*tanh((v(%s) - 0.9)/%.9g))"
+                % (sign, last, top, last, top, bottom, last, bottom))
+    body += ["vng ng vss 0.75", "vpg vdd pg %.9g" % xm6_gate_v,
+             "XM7 out ng vss vss sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1",
+             "XM6 out pg vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=8 nf=2"]
+    return "\n".join(body + [".ends"]) + "\n"
+
+
+def swing_gain_db(gain, top, bottom, level):
+    scale = top if level > 0.9 else bottom
+    return 20 * math.log10(abs(gain) * (1 - ((level - 0.9) / scale) ** 2))
 
 
 def response(gain, poles_hz, frequency):

@@ -4,13 +4,16 @@ import unittest
 import cells
 
 DEVICES = ("xm1", "xm2", "xm3", "xm4", "xm5", "xm6", "xm7", "xm8")
-FIGURES = ("id_ua", "gm_us", "gds_us", "gm_id", "margin_mv")
+FIGURES = ("id_ua", "gm_us", "gds_us", "gm_id", "margin_mv", "vth_v")
+
+# MIM model: ca (W + dw)(L + dw), at nominal 2 fF/um2 and 0.15 um, at cap high 2.23 fF/um2 and 0.245 um
+CC_PF = {"tt": 2e-3 * (cells.CC_SIDE + 0.15) ** 2, "ss_hot": 2.23e-3 * (cells.CC_SIDE + 0.245) ** 2}
 
 
 class OtaOpBench(unittest.TestCase):
-    def figures(self, **cell):
+    def figures(self, corner="tt", **cell):
         with tempfile.TemporaryDirectory() as folder:
-            return cells.run_bench("ota_op.spice", cells.with_devices(**cell), folder)
+            return cells.run_bench("ota_op.spice", cells.with_devices(**cell), folder, corner)
 
     def test_every_device_and_node(self):
         values = self.figures()
@@ -19,6 +22,15 @@ class OtaOpBench(unittest.TestCase):
                 self.assertIn("%s_%s" % (device, figure), values)
         for node in ("vdd", "vcm", "inp", "inn", "out", "ibias"):
             self.assertIn(node + "_v", values)
+
+    def test_thresholds_are_magnitudes(self):
+        values = self.figures()
+        for device in DEVICES:
+            self.assertGreater(values[device + "_vth_v"], 0.2)
+
+    def test_cc_against_the_model(self):
+        for corner, expected in CC_PF.items():
+            self.assertAlmostEqual(self.figures(corner)["cc_pf"], expected, delta=1e-6)
 
     def test_triode_margin_is_negative(self):
         for device in ("xm5", "xm6"):

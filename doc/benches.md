@@ -6,7 +6,9 @@ The SKY130 benches of kirnoise_ota are xschem schematics in benches/sky130. Each
 |---|---|---|---|
 | ota_ac | gain_db, ugbw_mhz, pm_deg, phase_1hz_deg, idd_ua, and the operating point of every MOS device as a table | schematic and extracted netlist | signoff |
 | offset | vos_mv | schematic and extracted netlist, 40 mismatch samples | signoff |
-| ota_op | idd_ua, node voltages, and id, gm, gds, gm/ID and Vds - Vdsat of XM1 to XM8 by name | schematic netlist only | plain_run.py |
+| margins | the device table of an ota_ac run as plain lines, and least_margin_mv | every ota_ac run | signoff, as the post script of ota_ac |
+| ota_op | idd_ua, node voltages, cc_pf, and id, gm, gds, gm/ID, Vds - Vdsat and vth of XM1 to XM8 by name | schematic netlist only | plain_run.py |
+| ota_swing | open-loop gain at 1 Hz, and Vds - Vdsat of XM6 and XM7, with out held from 0.4 V to 1.4 V | schematic netlist only | plain_run.py |
 | device_noise | gamma of each transistor alone at its OTA operating point | kit devices | device_noise.py |
 
 A bench whose own sanity condition fails prints no figure, so its rows fail instead of passing on a broken run. Any other line that a bench prints (the device table, the reason for a missing figure) carries no `=` between a name and a number, because signoff judges every such line.
@@ -31,13 +33,13 @@ rm build/benches/sky130/NAME.xschem.spice
 - xschem takes only the last `--tcl` option, so every setting goes into one. A second `--tcl` drops the first without a message.
 - The kit's xschemrc opens TCP port 2022 for bespice. `unset bespice_listen_port` keeps parallel netlist runs from competing for it.
 - xschem writes the absolute schematic path on the first line. sed puts the title and the generator line in its place and deletes any other `sch_path` line. The decks then hold no absolute path.
-- xschem exits non-zero when its connectivity check finds an undriven net, so a bench with an open pin fails the build.
+- An open pin does not stop the build. xschem exits 0 and names the net net1, net2 and so on, and the Makefile accepts a non-zero exit as long as xschem wrote a netlist. A built deck that holds a net named netN has an open pin.
 
 ## ota_ac
 
 The OTA runs open loop into 1 pF. Vin drives inp with `dc 0 ac 1` on top of vcm = 0.9 V. A 1 GH inductor from out to inn and a 1 F capacitor from inn to vcm close the loop at DC only, so the operating point settles at vcm while the AC loop is open (the feedback fraction is below 3e-11 at 1 Hz). ibias is a 10 uA source from vdd into the pin, so `idd_ua` counts the OTA and its bias leg.
 
-The control script first runs `op` and prints `show m : id gm gds vds vdsat` over every MOS device. `show` needs no device names, so it works on the extracted netlist, where signoff renumbers the devices and a named `@m.xdut.xm1...` vector is an error. vds and vdsat are magnitudes for both device types, and the margin is their difference. Then `ac dec 50 1 10G` gives the open-loop gain v(out)/(v(inp) - v(vcm)).
+The control script first runs `op` and prints `show m : id gm gds vds vdsat` over every MOS device. `show` needs no device names, so it works on the extracted netlist, where signoff renumbers the devices and a named `@m.xdut.xm1...` vector is an error. The margin is the difference of the magnitudes of vds and vdsat. The extractor splits each unit into fingers and swaps drain and source on some of them, and such a finger reads a negative vds. The post script margins.py turns this table into figures. Then `ac dec 50 1 10G` gives the open-loop gain v(out)/(v(inp) - v(vcm)).
 
 | Figure | Definition |
 |---|---|
@@ -56,13 +58,33 @@ Sanity conditions:
 
 The `meas` results go to measures.txt in the run folder, so that no intermediate value is printed as a figure.
 
+## margins
+
+margins.py reads the `show` table in the run.log of an ota_ac run. It prints id, gm and Vds - Vdsat of every MOS device as plain lines, the device with the least margin, and one figure.
+
+| Figure | Definition |
+|---|---|
+| least_margin_mv | least 1000 (abs(vds) - abs(vdsat)) over the devices that carry 1 uA or more |
+
+signoff runs it after each ota_ac run once the bench carries `post = "python3 benches/sky130/margins.py"`. It starts in the project root with SIGNOFF_DIR set to the run folder and reads run.log there. By hand it takes the log as its argument:
+
+```
+python3 benches/sky130/margins.py build/signoff/integrator_sky130.sim.ota_ac/spec/ota_ac/tt/run.log
+```
+
+- A device under 1 uA is listed as off and left out of the least margin. The layout's dummies are off, with Vgs = 0, and an 80/2 um nfet leaks 1.5 nA at 125 C and 1.98 V (ff, a scratch run not kept in the repository), while the least bias in the OTA is the 10 uA of XM8. Without the limit, a dummy with Vds = 0 would read as the least margin on the extracted netlist.
+- ngspice cuts device names to 20 characters. That still tells the schematic devices apart. On the extracted netlist the names are the ones signoff gives.
+- It fails and prints no figure on a missing log, a value that is not a finite number, a row with more or fewer values than devices, a block without one of the five rows, a table without any device or without a conducting one, and a log in which ota_ac printed `no figures:`. signoff then reports the post as failed, and every row of that run as not measured.
+
 ## offset
 
 The OTA is a unity-gain follower, out tied to inn, with inp at vcm. vos_mv = 1000 (v(out) - v(vcm)), which is the input offset within 1/A. A follower more than 100 mV from vcm is railed or unbiased rather than offset, and prints no figure. signoff draws the 40 mismatch samples with fixed seeds and holds their sigma to the row.
 
 ## ota_op
 
-ota_op is the ota_ac circuit with a control script that names each device, `@m.xdut.xmN.msky130_fd_pr__nfet_01v8` or `..pfet_01v8`. It therefore runs on the schematic netlist only. It prints idd_ua, out_offset_mv, the node voltages (vdd, vcm, inp, inn, out, ibias, and d1, o1, tail, z inside the OTA) and, for XM1 to XM8, id_ua, gm_us, gds_us, gm_id and margin_mv = 1000 (vds - vdsat). It prints nothing unless out sits within 50 mV of vcm.
+ota_op is the ota_ac circuit with a control script that names each device, `@m.xdut.xmN.msky130_fd_pr__nfet_01v8` or `..pfet_01v8`. It therefore runs on the schematic netlist only. It prints idd_ua, out_offset_mv, the node voltages (vdd, vcm, inp, inn, out, ibias, and d1, o1, tail, z inside the OTA), cc_pf and, for XM1 to XM8, id_ua, gm_us, gds_us, gm_id, margin_mv = 1000 (vds - vdsat) and vth_v as a magnitude. It prints nothing unless out sits within 50 mV of vcm.
+
+cc_pf is the instance value of XC1. The MIM model has no temperature term, so that is Cc at the corner. Rz is not printed, because ngspice reports the resistor's instance value without its temperature coefficients (1484 ohm at ss_hot against 1558 ohm measured with 0.1 V across the resistor in a scratch run).
 
 We run it with our own command, which also serves the slow cold crossing of R15 that is not a locked corner:
 
@@ -72,6 +94,27 @@ python3 benches/sky130/plain_run.py benches/sky130/ota_op.spice --corner ss_cold
 ```
 
 plain_run.py puts the deck's title first, then a header that repeats the kit's corner section of sky130.lib.spice with the resistor and capacitor corners set apart, as the locked corners need, then `.temp`, `.param vdd` and the netlist. It writes the kit's spinit as .spiceinit in the run folder, since without `ngbehavior=hsa` the kit reads W per finger. It takes the corners from signoff/integrator_sky130.limits.toml and adds ss_cold (ss, -40 C, 1.62 V, nominal resistor and capacitor). It fails on a non-zero exit, on any ngspice Error, Fatal or failed measure, on a garbled or repeated figure, and on a deck that prints no figure.
+
+## ota_swing
+
+ota_swing holds both inputs at vcm and moves the output across the integrator's swing, to show the small-signal gain and the second-stage margins at its ends (R1). It is the ota_ac circuit with a source Vshift between out and the 1 GH inductor. At DC the loop sets inn = out - Vshift, so out settles at 0.9 V + Vshift while inp and inn stay at vcm. The control script steps Vshift so that out runs from 0.4 V to 1.4 V in 50 mV steps. At each step it runs `op` and `ac lin 1 1 1`, and prints a line with the level, the gain v(out)/(v(inp) - v(vcm)) at 1 Hz in dB, and Vds - Vdsat of XM6 and XM7 in mV.
+
+| Figure | Definition |
+|---|---|
+| gain_0v5_db, gain_0v9_db, gain_1v3_db | gain at 1 Hz with out at 0.5 V, 0.9 V and 1.3 V |
+| gain_least_db | least gain at 1 Hz over 0.5 V to 1.3 V |
+| xm6_margin_least_mv, xm7_margin_least_mv | least Vds - Vdsat of XM6 and of XM7 over 0.5 V to 1.3 V |
+
+The integrator swings 0.8 Vpp about 0.9 V, so the figures cover 0.5 V to 1.3 V. The steps at 0.4, 0.45, 1.35 and 1.4 V appear in the table only. A last line names the level of each least value.
+
+Sanity conditions hold at every step. out must sit within 50 mV of its level, and the 1 Hz phase must lie within 45 deg of zero. If either fails at any step, no figure is printed. The gain is taken as 20 log10(|A| + 1e-20), because a railed output has zero gain and db(0) is an ngspice error that would hide the reason.
+
+ota_swing names XM6 and XM7, so like ota_op it runs on the schematic netlist only:
+
+```
+python3 benches/sky130/plain_run.py benches/sky130/ota_swing.spice --corner ss_hot \
+  --netlist build/ota/sky130/kirnoise_ota.spice --out build/benches/sky130/ota_swing/ss_hot
+```
 
 ## device_noise
 
@@ -93,17 +136,19 @@ python3 benches/sky130/device_noise.py --netlist build/ota/sky130/kirnoise_ota.s
 
 ## Tests
 
-`python3 -m unittest discover -s tests/benches` runs 46 cases in about 5 s. The ota_ac, offset and ota_op cases run the committed decks with plain_run.py on stand-in cells in tests/benches/cells.py. These are behavioural OTAs with a known gain and known poles, plus kit transistors held by their own sources for ota_op.
+`python3 -m unittest discover -s tests/benches` runs 78 cases in about 10 s. The ota_ac, offset, ota_op and ota_swing cases run the committed decks with plain_run.py on stand-in cells in tests/benches/cells.py. These are behavioural OTAs with a known gain and known poles, plus kit transistors held by their own sources for ota_op. The stand-in for ota_swing has an output that saturates within a set distance above and below 0.9 V, so that its gain at each level is known, and XM6 and XM7 hang on its output.
 
 - ota_ac: gain, UGBW and PM against the analytic values of a two-pole OTA. PM just above and just below 0 deg and 180 deg (the last two from a right-half-plane pole). out 49 mV and 51 mV from vcm in both directions. A 1 Hz phase of 44 deg and 46 deg. An inverted drive. A gain under 0 dB. A crossing beyond 10 GHz.
 - offset: vos against the follower's hand value, and 99 mV and 101 mV in both directions.
-- ota_op: every device and node printed, a device in triode reads a negative margin, out 49 mV and 51 mV from vcm.
+- margins: every device listed once, the least margin picked in both orders within one block and across blocks, a device in triode, an off dummy listed and not counted, 1.01 uA and 0.99 uA against the 1 uA limit, only off devices, no device, a garbled number, nan, a missing value, a missing row, a bench that printed `no figures:`, and the script run as signoff runs it, with a good log, a missing log, a garbled log and no SIGNOFF_DIR. One case runs ota_ac on the stand-in with XM5 and then XM6 in triode and reads the real log.
+- ota_op: every device and node printed, vth as a magnitude, cc_pf against the MIM model at tt and ss_hot, a device in triode reads a negative margin, out 49 mV and 51 mV from vcm.
+- ota_swing: the gain at every level against the hand value, the least gain at the top and at the bottom (both orders), the lower gain and margins beyond 0.5 V to 1.3 V left out of the figures, the least XM6 and XM7 margins at the levels where they fall, XM6 in triode at the top, out 49 mV and 51 mV from its level in both directions, a level out of reach, a 1 Hz phase of 44 deg and 46 deg, and an inverted drive.
 - device_noise: gamma from hand figures, the check resistor at a factor of 2 and just inside and outside 2% in both directions, a wrong temperature, gm 2% off in both directions, a missing figure, a netlist without transistors, a missing node voltage, and a kit nfet whose check resistor must read 4kT/R within 0.5%.
 - plain_run: a garbled number, nan, a repeated figure, the least margin picked in both orders, an unknown corner, process or resistor corner, an ngspice error and an empty deck.
 
 ## Results on the schematic
 
-Every run below is on the OTA schematic of commit 37f49fc (designs/ota/sky130/kirnoise_ota.sch, Cc = 3 pF, Rz on res_high_po_1p41), netlisted by xschem with `top_is_subckt` set, as the Makefile does. /work/runs/bench/run_all.sh repeats them all in about 15 s. None is on the extracted layout yet.
+Every run below is on the OTA schematic of commit 37f49fc (designs/ota/sky130/kirnoise_ota.sch, Cc = 3 pF, Rz on res_high_po_1p41), netlisted by `make netlists`. Each table names its command, run from the repository root. The figures on the extracted layout are in doc/ota.md.
 
 ### ota_ac
 
@@ -117,17 +162,35 @@ Every run below is on the OTA schematic of commit 37f49fc (designs/ota/sky130/ki
 
 The hand gain gm2/(gds2 + gds4) times gm6/(gds6 + gds7), from the ota_op figures of the same corner, gives 80.82 dB, 76.84 dB and 82.37 dB, within 0.2 dB of the bench.
 
+### margins
+
+`signoff sim signoff/integrator_sky130.toml ota_ac --schematic --corner CORNER`, in a copy of the repository whose ota_ac bench carries the post line. signoff accepted the line and printed least_margin_mv with the bench's figures.
+
+| Corner | least_margin_mv | Device |
+|---|---|---|
+| tt | 131.5 | XM5 |
+| ss_hot | 136.6 | XM5 |
+| ff_cold | 129.7 | XM5 |
+
+These equal xm5_margin_mv of ota_op below.
+
 ### Cc cut to a fifth
 
-plain_run.py on ota_ac.spice at each corner, with a copy of the netlist whose XC1 has W = 3.84 um instead of 19.2 um (/work/runs/bench/patch_cc.py). With the model's 0.15 um edge term this leaves 0.206 of Cc.
+tests/faults/cc_fifth.patch is a deliberate test bug for R7. It sets XC1's W to 3.72 um instead of 19.2 um. The model takes C = ca (W + dw)(L + dw) with dw = 0.15 um at nominal, so Cc falls to 3.87/19.35 = 0.200 of its value (0.204 at cap high, 0.196 at cap low). We ran it in a copy of the working tree, from its root:
+
+```
+patch -p1 < tests/faults/cc_fifth.patch
+make netlists
+signoff sim signoff/integrator_sky130.toml ota_ac --schematic --corner CORNER
+```
 
 | Corner | gain_db | ugbw_mhz | pm_deg | phase_1hz_deg |
 |---|---|---|---|---|
-| tt | 80.8 | 104.8 | 4.7 | -0.0033 |
-| ss_hot | 76.8 | 81.7 | 12.3 | -0.0028 |
-| ff_cold | 82.2 | 128.2 | none, -2.4 deg is below 0 | -0.0029 |
+| tt | 80.8 | 105.9 | 3.4 | -0.0032 |
+| ss_hot | 76.8 | 82.7 | 10.9 | -0.0027 |
+| ff_cold | 82.2 | 129.4 | none, -3.6 deg is below 0 | -0.0028 |
 
-The 1 Hz phase is near zero in every case, so the drive polarity is right and the low PM is the fault's, as R7 expects. The phase-margin row fails at every corner.
+The 1 Hz phase is near zero at every corner, so the drive polarity is right and the low PM is the fault's, as R7 expects. The phase-margin row missed at tt and ss_hot and was not measured at ff_cold, so it fails at every corner.
 
 ### offset
 
@@ -135,7 +198,7 @@ The 1 Hz phase is near zero in every case, so the drive polarity is right and th
 
 ### Operating point
 
-plain_run.py on ota_op.spice, Vds - Vdsat and gm of each device.
+`python3 benches/sky130/plain_run.py benches/sky130/ota_op.spice --corner CORNER --netlist build/ota/sky130/kirnoise_ota.spice --out build/benches/sky130/ota_op/CORNER`, Vds - Vdsat and gm of each device.
 
 | Device | tt | ss_hot | ff_cold | ss, -40 C, 1.62 V |
 |---|---|---|---|---|
@@ -149,11 +212,35 @@ plain_run.py on ota_op.spice, Vds - Vdsat and gm of each device.
 | XM8 | 565 mV, 168 uS | 506 mV, 140 uS | 605 mV, 194 uS | 637 mV, 192 uS |
 | supply current | 228.8 uA | 231.1 uA | 226.1 uA | 228.2 uA |
 
-The tail XM5 has the least margin at every corner, 101 mV at the slow cold crossing, where the pair keeps 104 mV (R15).
+The tail XM5 has the least margin at every corner, 101 mV at the slow cold crossing, where the pair keeps 104 mV (R15). cc_pf reads 2.995 pF at tt and at the slow cold crossing, 3.373 pF at ss_hot and 2.640 pF at ff_cold.
+
+### Output swing
+
+plain_run.py on ota_swing.spice at ss_hot, with the command given under ota_swing.
+
+| out | gain at 1 Hz | XM6 Vds - Vdsat | XM7 Vds - Vdsat |
+|---|---|---|---|
+| 0.4 V | 75.3 dB | 1025 mV | 282 mV |
+| 0.5 V | 76.4 dB | 924 mV | 382 mV |
+| 0.9 V | 76.8 dB | 520 mV | 782 mV |
+| 1.3 V | 69.8 dB | 115 mV | 1182 mV |
+| 1.35 V | 65.4 dB | 64 mV | 1232 mV |
+| 1.4 V | 57.8 dB | 12 mV | 1282 mV |
+
+Over the swing the gain is least at its top, 69.8 dB at 1.3 V, where XM6 keeps 115 mV. Above 1.3 V XM6 nears triode, and the gain falls another 12 dB by 1.4 V. The same run at the other corners gives these figures.
+
+| Corner | gain_0v5_db | gain_0v9_db | gain_1v3_db | gain_least_db | xm6_margin_least_mv | xm7_margin_least_mv |
+|---|---|---|---|---|---|---|
+| tt | 80.0 | 80.8 | 79.3 | 79.3 | 329 | 408 |
+| ss_hot | 76.4 | 76.8 | 69.8 | 69.8 | 115 | 382 |
+| ff_cold | 80.9 | 82.2 | 81.8 | 80.9 | 534 | 427 |
+| ss, -40 C, 1.62 V | 74.6 | 74.6 | 70.4 | 70.4 | 170 | 426 |
+
+XM6's least margin falls at 1.3 V and XM7's at 0.5 V at every corner. The gain at 0.9 V equals gain_db of ota_ac at the same corner.
 
 ### Device noise
 
-device_noise.py at tt and ss_hot. The check resistor read 1.0000 in every deck.
+device_noise.py at tt and ss_hot, with the command given under device_noise. The check resistor read 1.0000 in every deck.
 
 | Device | Model | gm/ID at tt | gamma / (2/3) at tt | gm/ID at ss_hot | gamma / (2/3) at ss_hot |
 |---|---|---|---|---|---|
@@ -164,7 +251,7 @@ device_noise.py at tt and ss_hot. The check resistor read 1.0000 in every deck.
 | XM7 | nfet_01v8 | 16.7 | 2.85 | 13.9 | 3.04 |
 | XM8 | nfet_01v8 | 16.8 | 2.86 | 14.0 | 3.04 |
 
-The pair reads 3.0 at gm/ID 18, inside the 2.0 to 3.4 that R14 found for the nfet. The PMOS loads read 1.55 to 1.60, above the 0.7 to 1.15 that the plan gives for pfet_01v8. A single pfet of the load's size (40/1 um, 8 fingers, Vsd = 0.9 V, tt, /work/runs/bench/pfet_sweep.py) reads 0.8 to 1.1 at gm/ID 17 to 25, where it carries under 5 uA, and 1.4 to 1.75 at gm/ID 6 to 13, at 20 to 130 uA. The plan's range therefore holds only in weak inversion. The noise budget's load term should use the measured gamma. The body and terminal resistors add under 0.3% to the channel noise.
+The pair reads 3.0 at gm/ID 18, inside the 2.0 to 3.4 that R14 found for the nfet. The PMOS loads read 1.55 to 1.60, above the 0.7 to 1.15 that the plan gives for pfet_01v8. A single pfet of the load's size (40/1 um, 8 fingers, Vsd = 0.9 V, tt), swept in a scratch run that is not kept in the repository, reads 0.8 to 1.1 at gm/ID 17 to 25, where it carries under 5 uA, and 1.4 to 1.75 at gm/ID 6 to 13, at 20 to 130 uA. The plan's range therefore holds only in weak inversion. The noise budget's load term should use the measured gamma. The body and terminal resistors add under 0.3% to the channel noise.
 
 ## Integrator benches not built yet
 

@@ -36,11 +36,11 @@ XC1 has its top plate (capm, c0) on z and its bottom plate (met3, c1) on out. XR
 
 ## Bias and currents
 
-The NMOS row mirrors 10 uA per unit, so the tail is 8 units and the sink 14. The PMOS load and XM6 share one unit, and XM6 has 7 units against the 2 of XM4, so its current density matches the loads when the sink carries 14/8 of the tail. XM5 sits at about 0.2 V of drain voltage while XM8 sits at its gate voltage, so the tail carries 74 to 77 uA instead of 80 uA. The supply current, the ibias leg included, is 226 to 231 uA over the corners below.
+The NMOS row mirrors 10 uA per unit, so the tail is 8 units and the sink 14. The PMOS load and XM6 share one unit, and XM6 has 7 units against the 2 of XM4, so its current density matches the loads when the sink carries 14/8 of the tail. XM5 sits at about 0.2 V of drain voltage while XM8 sits at its gate voltage, so the tail carries 74 to 77 uA instead of 80 uA. The supply current, the ibias leg included, is 226 to 231 uA over the corners below. Both come from ota_op (see Runs below).
 
 ## Hand budget
 
-The table takes gm, ID and gds of every device from the operating points of the sizing decks (`ac_final_CORNER.log`). It also uses Rz and Cc from `rc_CORNER.spice` at the corner's temperature and the formulas below. `budget.py` in the run folder prints it.
+The table applies the formulas below to gm, ID and gds of every device and to Cc, all from ota_op at each corner. Rz at each corner's temperature came from a scratch deck that held the kit resistor alone with 0.1 V across it. That deck is not kept in the repository, and ota_op does not print Rz, because ngspice reports the resistor's instance value without its temperature coefficients.
 
 | Quantity | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -57,7 +57,7 @@ The table takes gm, ID and gds of every device from the operating points of the 
 | 1/gm6 | 664 ohm | 800 ohm | 561 ohm |
 | zero 1/(2 pi Cc (Rz - 1/gm6)) | 82 MHz | 62 MHz | 110 MHz |
 
-At tt the first-stage node o1 carries C1 = 0.73 pF, mostly the gate of XM6, and the output carries C2 = 1.07 pF with the 1 pF load (device capacitances from `caps_tt.spice`). That gives these poles:
+At tt the first-stage node o1 carries C1 = 0.73 pF, mostly the gate of XM6, and the output carries C2 = 1.07 pF with the 1 pF load. These device capacitances at the tt operating point came from a scratch deck that is not kept in the repository. They give these poles:
 
 - the second pole gm6 Cc/(C1 C2 + Cc (C1 + C2)) at 116 MHz, 3.2 times the UGBW
 - the pole of Rz with C1 at 165 MHz
@@ -65,32 +65,58 @@ At tt the first-stage node o1 carries C1 = 0.73 pF, mostly the gate of XM6, and 
 
 ## Choices against the plan
 
-- **Load gm/ID.** The loads run at gm/ID 10.8 at tt, not 7.5. At ss, -40 C and 1.62 V the pfet threshold is 1.14 V. With 20 um loads (gm/ID 8 at tt) the pair kept only 49 mV over Vdsat there, and the gain fell to 63 dB (`ac_load20_ss_cold.log`). With the 40 um loads the least margin at that crossing is 101 mV (XM5) and the pair keeps 104 mV. gm3/gm1 stays near 0.6, below the 1 that the noise budget allows for.
-- **Rz.** The rule 1/gm6 + 1/(2 pi Cc 150 MHz) gives 1.02 kohm with our gm6 of 1.51 mS. That value (L = 3.2 um) gave 66.7 deg of phase margin at ff_cold into 1 pF and 54.0 deg into 2.5 pF (`ac_gm3.2_ff_cold.log`, `ac_s4_r3.2_2.5p_ff_cold.log`). We took 1.31 kohm, which puts the zero near 80 MHz at tt. It raises the ff_cold margin by about 8 deg, to 74.9 deg into 1 pF and 60.8 deg into 2.5 pF (`ac_final_2.5p_ff_cold.log`), and lifts the tt UGBW over 36 MHz. The price is gain margin, 10.3 dB at ff_cold and 7.4 dB at ss, -40 C. A 10 mV follower step overshoots by 0.5% or less at every corner (`fol_final_*.log`).
-- **Mirror pole.** The plan asks for the mirror pole above 300 MHz. With the wider loads it sits at 151 MHz. Its pole-zero pair is included in the runs below, and the phase margin holds.
-- **Pair area.** The pair is 80/2 um, 160 um2 per device. It stays at the 10 um finger limit with 2 units of 4 fingers. A 3 um pair cost 2.5 MHz of UGBW at ss_hot in `ac_vD_*`, so we kept L = 2 um.
+- **Load gm/ID.** The loads run at gm/ID 10.8 at tt, not 7.5. At ss, -40 C and 1.62 V the pfet threshold is 1.14 V (xm3_vth_v of ota_op at ss_cold). A sizing trial with 20 um loads (gm/ID 8 at tt) left the pair only 49 mV over Vdsat there, and the gain fell to 63 dB. That trial's deck is not kept in the repository. With the 40 um loads the least margin at that crossing is 101 mV (XM5) and the pair keeps 104 mV. gm3/gm1 stays near 0.6, below the 1 that the noise budget allows for.
+- **Rz.** The rule 1/gm6 + 1/(2 pi Cc 150 MHz) gives 1.02 kohm with our gm6 of 1.51 mS. In sizing trials that value (L = 3.2 um) gave 66.7 deg of phase margin at ff_cold into 1 pF and 54.0 deg into 2.5 pF. We took 1.31 kohm, which puts the zero near 80 MHz at tt. The ff_cold margin into 1 pF is then 74.9 deg, about 8 deg higher, and the tt UGBW is 37.1 MHz (ota_ac, table below). Sizing runs of the final sizes gave 60.8 deg into 2.5 pF at ff_cold and gain margins of 10.3 dB at ff_cold and 7.4 dB at ss, -40 C with the high resistor and capacitor corner. In a unity-gain follower into 1 pF a 10 mV step overshot by 0.5% or less at every corner. The decks of these trials and runs are not kept in the repository, and no bench here measures gain margin, a 2.5 pF load or the step yet.
+- **Mirror pole.** The plan asks for the mirror pole above 300 MHz. With the wider loads the hand estimate above puts it at 151 MHz. ota_ac includes its pole-zero pair, and the phase margin holds.
+- **Pair area.** The pair is 80/2 um, 160 um2 per device. It stays at the 10 um finger limit with 2 units of 4 fingers. In a sizing trial, whose deck is not kept in the repository, a 3 um pair cost 2.5 MHz of UGBW at ss_hot, so we kept L = 2 um.
 
-## Sizing runs
+## Runs
 
-The decks live in the OTA run folder /work/runs/ota, not in the repository. They run the xschem netlist of the schematic with the kit models through `corners.lib`. That file repeats the kit's sky130.lib.spice sections with the resistor and capacitor corners of the locked limits: tt, ss_high (ss fets, res high, cap high) and ff_low (ff fets, res low, cap low). Each deck is a plain ngspice deck run with OMP_NUM_THREADS=1 and `.spiceinit` copied from the kit's combined/spinit.
+Every figure above without a note of its own comes from these runs, on the schematic netlist without layout parasitics. They start from the repository root after `make netlists`. doc/benches.md describes each bench.
 
-| Command in /work/runs/ota | What it runs |
+| Command | What it gives |
 |---|---|
-| `python3 run_ac.py final.spice final` | open loop into 1 pF, 1 GH feedback inductor and 1 F input capacitor, driven at inp, at tt, ss_hot, ff_cold and ss, -40 C, 1.62 V. Writes `ac_final_CORNER.spice` and `.log` with gain, UGBW, PM and every device's operating point |
-| `python3 follower.py final.spice final` | unity-gain follower into 1 pF: systematic offset, closed-loop peaking, 10 mV step |
-| `ngspice -b rc_CORNER.spice` | Rz and Cc at each corner's temperature |
-| `ngspice -b caps_tt.spice` | device capacitances at the tt operating point |
-| `./variant.sh SIZES.py TAG` | the same open-loop run on a size variant, drawn by `gen_sch.py` and netlisted by xschem |
+| `signoff sim signoff/integrator_sky130.toml ota_ac --schematic --corner CORNER` | gain, UGBW, PM and supply current at tt, ss_hot and ff_cold, open loop into 1 pF |
+| `python3 benches/sky130/plain_run.py benches/sky130/ota_ac.spice --corner ss_cold --netlist build/ota/sky130/kirnoise_ota.spice --out build/benches/sky130/ota_ac/ss_cold` | the same at ss, -40 C, 1.62 V with the nominal resistor and capacitor |
+| `python3 benches/sky130/plain_run.py benches/sky130/ota_op.spice --corner CORNER --netlist build/ota/sky130/kirnoise_ota.spice --out build/benches/sky130/ota_op/CORNER` | id, gm, gds, gm/ID, Vds - Vdsat and vth of every device, Cc and the node voltages, at any of the four corners |
+| `python3 benches/sky130/device_noise.py --netlist build/ota/sky130/kirnoise_ota.spice --op-deck benches/sky130/ota_op.spice --corner CORNER --out build/benches/sky130/device_noise/CORNER` | gamma of each transistor at its operating point |
 
-These runs are on the schematic, without layout parasitics. In them every device keeps at least 101 mV of Vds - Vdsat at all four corners, with the tail XM5 always the least.
+Every device keeps at least 101 mV of Vds - Vdsat at all four corners, with the tail XM5 always the least (ota_op).
 
 | Corner | gain | UGBW | PM | supply current | least Vds - Vdsat |
 |---|---|---|---|---|---|
 | tt, 27 C, 1.8 V | 80.8 dB | 37.1 MHz | 79.9 deg | 228.8 uA | 131 mV, XM5 |
 | ss_hot, 125 C, 1.62 V | 76.8 dB | 26.9 MHz | 83.5 deg | 231.1 uA | 137 mV, XM5 |
 | ff_cold, -40 C, 1.98 V | 82.2 dB | 48.1 MHz | 74.9 deg | 226.1 uA | 130 mV, XM5 |
-| ss, -40 C, 1.62 V | 74.6 dB | 44.7 MHz | 90.0 deg | 228.2 uA | 101 mV, XM5 |
+| ss, -40 C, 1.62 V | 74.6 dB | 44.7 MHz | 81.0 deg | 228.2 uA | 101 mV, XM5 |
+
+## Layout
+
+designs/ota/sky130/layout.tcl draws the OTA from the kirnoise primitives and reads every size from build/ota/sky130/kirnoise_ota.spice by instance name. It fixes only how many units each device is split into.
+
+- The pair XM1, XM2 is one ABBA row with a dummy at each end, in its own ptap ring.
+- The NMOS mirror XM8, XM5, XM7 is one interdigitated row of 23 units with dummies, in a ptap ring across the bottom of the cell.
+- The loads XM3, XM4 and the second stage XM6 are two PMOS rows with dummies over one nwell, inside an ntap ring. Rz sits above them.
+- Cc is a 2 by 2 array of MIM units on the right, with its bottom plates on out.
+- Straps run on metal 3 and metal 4, and the six ports carry labels on metal in the top cell.
+
+The cell is 94.3 by 49.7 um, 4684 um2. The extraction in the run below gives 518 fF of wiring capacitance in all. z carries 147 fF, of which 139 fF lies between z and out across Cc, because metal 4 over the MIM's top plate couples to the metal 3 bottom plate. That adds about 4.6% to Cc. o1 carries 70 fF and d1 42 fF.
 
 ## Measured figures
 
-To be filled from the signoff runs of ota_ac and offset on the extracted layout.
+`signoff run signoff/integrator_sky130.toml` on the extracted layout, with wire resistance and capacitance (parasitics = "rc"). The least Vds - Vdsat comes from margins.py, the post script of ota_ac, and the supply current counts the ibias leg.
+
+| Corner | gain | UGBW | PM | supply current | least Vds - Vdsat |
+|---|---|---|---|---|---|
+| tt, 27 C, 1.8 V | 80.7 dB | 35.4 MHz | 78.3 deg | 230.2 uA | 127 mV |
+| ss_hot, 125 C, 1.62 V | 76.7 dB | 25.6 MHz | 81.8 deg | 230.9 uA | 132 mV |
+| ff_cold, -40 C, 1.98 V | 82.0 dB | 46.0 MHz | 73.6 deg | 229.5 uA | 125 mV |
+
+| Row | Limit | Worst after extraction | Where |
+|---|---|---|---|
+| ota_dc_gain | at least 60 dB | 76.7 dB | ss_hot |
+| ota_ugbw | at least 20 MHz | 25.6 MHz | ss_hot |
+| ota_phase_margin | at least 60 deg | 73.6 deg | ff_cold |
+| offset_sigma (stretch) | at most 2 mV | 0.95 mV over 40 samples | tt |
+
+The extracted layout loses about 1.3 MHz of UGBW at ss_hot against the schematic, most of it from the extra capacitance on z. The tt UGBW of 35.4 MHz is just under the plan's 36 MHz target, which is a design target and not a row.
