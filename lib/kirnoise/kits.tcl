@@ -8,6 +8,8 @@ dict set kirnoise::tables sky130 {
     magicrc sky130A.magicrc
     drc_style drc(full)
 
+    # Below one_side_gate the generator puts a multi-finger unit's gate
+    # contacts on both sides, and a row needs them all on one side.
     devices {
         nmos {
             model sky130_fd_pr__nfet_01v8
@@ -48,56 +50,6 @@ dict set kirnoise::tables sky130 {
             options {guard 0 nx 1 ny 1 dummy 0 square 0}
             shapes {bottom {metal3 via3} dielectric {mimcap mimcapcontact} top {metal4}}
         }
-        res_high_po_0p35 {
-            model sky130_fd_pr__res_high_po_0p35
-            generator sky130::sky130_fd_pr__res_high_po_0p35
-            class resistor
-            width 0.35
-            lmin 0.5
-            terminal m1
-            options {guard 0 nx 1 snake 0 full_metal 1 vias 1}
-            shapes {body {ppolyres xpolycontact} metal {metal1 viali}}
-        }
-        res_high_po_0p69 {
-            model sky130_fd_pr__res_high_po_0p69
-            generator sky130::sky130_fd_pr__res_high_po_0p69
-            class resistor
-            width 0.69
-            lmin 0.5
-            terminal m1
-            options {guard 0 nx 1 snake 0 full_metal 1 vias 1}
-            shapes {body {ppolyres xpolycontact} metal {metal1 viali}}
-        }
-        res_high_po_1p41 {
-            model sky130_fd_pr__res_high_po_1p41
-            generator sky130::sky130_fd_pr__res_high_po_1p41
-            class resistor
-            width 1.41
-            lmin 0.5
-            terminal m1
-            options {guard 0 nx 1 snake 0 full_metal 1 vias 1}
-            shapes {body {ppolyres xpolycontact} metal {metal1 viali}}
-        }
-        res_high_po_2p85 {
-            model sky130_fd_pr__res_high_po_2p85
-            generator sky130::sky130_fd_pr__res_high_po_2p85
-            class resistor
-            width 2.85
-            lmin 0.5
-            terminal m1
-            options {guard 0 nx 1 snake 0 full_metal 1 vias 1}
-            shapes {body {ppolyres xpolycontact} metal {metal1 viali}}
-        }
-        res_high_po_5p73 {
-            model sky130_fd_pr__res_high_po_5p73
-            generator sky130::sky130_fd_pr__res_high_po_5p73
-            class resistor
-            width 5.73
-            lmin 0.5
-            terminal m1
-            options {guard 0 nx 1 snake 0 full_metal 1 vias 1}
-            shapes {body {ppolyres xpolycontact} metal {metal1 viali}}
-        }
     }
 
     taps {
@@ -118,9 +70,7 @@ dict set kirnoise::tables sky130 {
         m5 {width 1.60 spacing 1.60 area 4.0}
     }
 
-    # one_side_gate is the length below which the generator alternates gate
-# contacts above and below a multi-finger unit; rows need them all above.
-# A via is painted as its enclosed area; 'along' is the extra metal that
+    # A via is painted as its enclosed area. 'along' is the extra metal that
     # the kit asks for in one direction only.
     vias {
         li,m1 {type mcon size 0.17 lower {around 0.0 along 0.08} upper {around 0.03 along 0.06}}
@@ -147,6 +97,20 @@ dict set kirnoise::tables sky130 {
         res_diffusion 0.48
     }
 }
+
+# High-poly resistors, one entry for each of the kit's body widths
+foreach {name width} {0p35 0.35 0p69 0.69 1p41 1.41 2p85 2.85 5p73 5.73} {
+    dict set kirnoise::tables sky130 devices res_high_po_$name [dict create \
+        model sky130_fd_pr__res_high_po_$name \
+        generator sky130::sky130_fd_pr__res_high_po_$name \
+        class resistor \
+        width $width \
+        lmin 0.5 \
+        terminal m1 \
+        options {guard 0 nx 1 snake 0 full_metal 1 vias 1} \
+        shapes {body {ppolyres xpolycontact} metal {metal1 viali}}]
+}
+unset name width
 
 # KIT SELECTION
 
