@@ -1,6 +1,4 @@
-# Runs every tests/tcl/*.test inside Magic and exits non-zero on any failure
-# that tests/tcl/misses.txt does not list:
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc tests/tcl/all.tcl
+# TCL TEST RUNNER
 
 set here [file dirname [file normalize [info script]]]
 set root [file dirname [file dirname $here]]

@@ -1,9 +1,7 @@
-# kirnoise_ota layout on SKY130
+# KIRNOISE_OTA LAYOUT ON SKY130
 #
-# Run from the repository root:
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc designs/ota/sky130/layout.tcl
-# Every size comes from the schematic netlist, read by instance name. This
-# script only fixes how many layout units each device is split into.
+# Sizes come only from the schematic netlist, read by instance name. This
+# script fixes nothing but the number of layout units of each device.
 
 lappend auto_path [file join [pwd] lib]
 package require kirnoise

@@ -6,11 +6,11 @@ What is built today is the SKY130 OTA, kirnoise_ota, from its xschem schematic t
 
 ## Set-up on a fresh machine
 
-The machine needs the SKY130 kit under $PDK_ROOT, Magic, netgen, KLayout, ngspice and xschem on the path, and the `signoff` command. `signoff` is the project's sign-off tool and is not part of this repository. Two commands do the work.
+The machine needs the SKY130 kit under $PDK_ROOT, Magic, netgen, KLayout, ngspice, xschem and Python 3.11 or newer on the path, and the `signoff` command. `signoff` is the project's sign-off tool and is not part of this repository. Two commands do the work.
 
 ```
 make          # builds every netlist and layout from source into build/
-make check    # runs the Tcl tests, then signoff run on each configuration
+make check    # runs the Tcl and bench tests, then signoff run on each configuration
 ```
 
 Only a `signoff run` whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending, and the block is not signed off.
@@ -24,7 +24,7 @@ Only a `signoff run` whose last line reads SIGNOFF PASS is signed off. SIGNOFF O
 | lib/kirnoise | the Tcl package: kit table, unit devices, primitives, straps and labels, netlist reader |
 | designs/ota/sky130 | schematic, symbol and layout script of kirnoise_ota |
 | benches/sky130 | xschem benches and the ngspice decks netlisted from them |
-| checks | our own checks (none yet) |
+| checks | our own checks, which come with the integrator (empty today) |
 | signoff | the configuration, the locked limits copied from the lock, and the pending list |
 | tests | Tcl tests, cases we write, fixtures and planted-bug patches |
 | doc | design notes, the bench notes and the design review table |
@@ -35,7 +35,8 @@ Only a `signoff run` whose last line reads SIGNOFF PASS is signed off. SIGNOFF O
 - Sizes live only in the schematic. The layout script reads them from the netlisted schematic by instance name, so a change of a width or a capacitor touches only the .sch file.
 - After a change of a bench schematic, `make decks` rewrites the committed decks in benches/sky130. signoff checks that they equal the ones just built.
 - `signoff sim signoff/integrator_sky130.toml ota_ac --schematic --corner ss_hot` runs one bench while designing.
+- `python3 benches/sky130/plain_run.py` runs a deck outside signoff, for the operating-point bench and the slow cold crossing. doc/benches.md gives the commands.
 
 ## Packages
 
-The plan names CACE for the datasheets. It is not used yet, because the datasheet belongs to a later issue.
+Every package that the plan names is served on this machine, so none has a stand-in. The benches and their tests use the Python standard library alone, and .ci/requirements.txt is empty for now. CACE, which the plan names for the datasheets, is not installed yet, because the datasheets belong to a later issue.
