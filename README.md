@@ -39,4 +39,4 @@ Only a `signoff run` whose last line reads SIGNOFF PASS is signed off. SIGNOFF O
 
 ## Packages
 
-Every package that the plan names is served on this machine, so none has a stand-in. The benches and their tests use the Python standard library alone, and .ci/requirements.txt is empty for now. CACE, which the plan names for the datasheets, is not installed yet, because the datasheets belong to a later issue.
+No package that the built part of the plan needs is missing here, so none has a stand-in. The benches and their tests use the Python standard library alone, and .ci/requirements.txt is empty for now. CACE, which the plan names for the datasheets, is not installed yet, because the datasheets belong to a later issue.
