@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of kirnoise was reviewed before any design work, and three more findings came from single-device and first-cut probes on the kits' models (R14 to R16). A second reading of the plan and the specification added R17 and R18. We checked the arithmetic of both by hand and found it right. Neither was simulated, because the integrator and its benches are not built yet. This table keeps each finding with its failing case, the fix we took and the test or run that covers it. A row whose part is not built yet says so, and its item stands in signoff/pending.
+The findings R1 to R13 come from the design review of the plan, which its record places before any design work. R14 to R16 came afterwards from single-device and first-cut probes on the kits' models. A second reading of the plan and the specification added R17 and R18. We checked the arithmetic of both by hand and found it right. Neither was simulated, because the integrator and its benches are not built yet. This table keeps each finding with its failing case, the fix we took and the test or run that covers it. A row whose part is not built yet says so, and its item stands in signoff/pending.
 
 The runs named below are listed with their commands in doc/ota.md and doc/benches.md.
 

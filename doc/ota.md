@@ -19,7 +19,7 @@ The netlist's subcircuit line is `.subckt kirnoise_ota vdd vss ibias inp inn out
 
 ## Sizes
 
-All transistors are sky130_fd_pr__nfet_01v8 or sky130_fd_pr__pfet_01v8. W is the total width of the instance. Each instance is an integer number of equal layout units, as INTERFACE.md lays out, and the unit counts are the ones it starts from.
+All transistors are sky130_fd_pr__nfet_01v8 or sky130_fd_pr__pfet_01v8. W is the total width of the instance. Each instance is an integer number of equal layout units, and layout.tcl sets the unit counts of the table.
 
 | Instance | Device | W (um) | L (um) | nf | Units | Unit W (um) | Finger W (um) | Role |
 |---|---|---|---|---|---|---|---|---|
