@@ -2,9 +2,10 @@
 #
 # A row holds one unit cell per slot, dummies at both ends. Source and drain
 # columns (first metal) reach horizontal second-metal tracks over the
-# diffusion, top to bottom in the order given. Gates are joined on first
-# metal over the gate contacts and reach second-metal gate tracks above.
-# Even columns of a unit are its source, odd columns its drain.
+# diffusion, top to bottom in the order given, a via on every track of
+# their net. Gates are joined on first metal over the gate contacts and
+# reach second-metal gate tracks above. Even columns of a unit are its
+# source, odd columns its drain.
 
 proc kirnoise::mos_arguments {owner settings} {
     set role [dict get $settings device]
@@ -79,7 +80,7 @@ proc kirnoise::mirror {name args} {
     }
     set tracks [uniq [concat $drains [list $source]]]
     set plan [dict create kind mirror name $name mos $mos slots $slots \
-        tracks $tracks gatetracks [list $gate] gatemode bar rail $rail \
+        tracks $tracks gatetracks [list $gate] gatemode bar reach own rail $rail \
         diode $diode groups $groups ratio $ratio]
     return [build $name {draw_row $plan}]
 }
@@ -109,8 +110,11 @@ proc kirnoise::pair {name args} {
     lassign [dict get $settings drains] drainA drainB
     cellfree $owner $name
 
-    # Side A's gate takes the far gate track and its drain the near drain
-    # track, side B the other way, so both sides have equal wire length.
+    # Side A's gate takes the far gate track and its drain the upper drain
+    # track, side B the other way, so both sides have equal wire length. The
+    # rail track nearest the gates takes the near gate's coupling, and the
+    # drains lie between two source tracks, so that each drain has one source
+    # and one drain for neighbours.
     set slots {}
     foreach g $order {
         if {$g == 0} {
@@ -122,8 +126,8 @@ proc kirnoise::pair {name args} {
         }
     }
     set plan [dict create kind pair name $name mos $mos slots $slots \
-        tracks [list $drainA $drainB $source] gatetracks [list $gateB $gateA] \
-        gatemode tracks rail $rail diode {} groups $groups \
+        tracks [list $rail $source $drainA $drainB $source] gatetracks [list $gateB $gateA] \
+        gatemode tracks reach stack rail $rail diode {} groups $groups \
         ratio [list [dict get $settings units] [dict get $settings units]]]
     return [build $name {draw_row $plan}]
 }
@@ -242,7 +246,7 @@ proc kirnoise::draw_row {plan} {
     for {set t 0} {$t < [llength $tracks]} {incr t} {
         set net [lindex $tracks $t]
         set yc [expr {$dy2 - $viahalf - $t * $trackpitch}]
-        dict set trackcentre $net $yc
+        dict lappend trackcentre $net $yc
         set y1 [expr {$yc - $halftrack}]
         set y2 [expr {$yc + $halftrack}]
         if {$net eq $rail} {
@@ -259,19 +263,31 @@ proc kirnoise::draw_row {plan} {
     }
 
     # Columns to tracks
+    #
+    # Where the tracks run below the diffusion, a column reaches down to the
+    # lowest track of its own net, or with reach = stack to the lowest track
+    # of all, so that every column passes the same tracks.
+    set stackbottom [expr {$dy2 - $viahalf - ([llength $tracks] - 1) * $trackpitch}]
     foreach slot $units {
         set c 0
         foreach column [dict get $slot columns] {
             lassign $column cx1 cy1 cx2 cy2
             set net [expr {$c % 2 ? [dict get $slot drain] : [dict get $slot source]}]
             set xc [expr {($cx1 + $cx2) / 2}]
-            set yc [dict get $trackcentre $net]
-            if {$yc - $viahalf < $cy1} {
-                set half [expr {max(($cx2 - $cx1) / 2, $viawide)}]
-                draw::paint m1 [expr {$xc - $half}] [expr {$yc - $viahalf}] [expr {$xc + $half}] $cy1
-                lappend boxes [list [expr {$xc - $half}] [expr {$yc - $viahalf}] [expr {$xc + $half}] $cy1]
+            set centres [dict get $trackcentre $net]
+            if {[dict get $plan reach] eq "stack"} {
+                set bottom $stackbottom
+            } else {
+                set bottom [tcl::mathfunc::min {*}$centres]
             }
-            draw::via m1 m2 $xc $yc v h
+            if {$bottom - $viahalf < $cy1} {
+                set half [expr {max(($cx2 - $cx1) / 2, $viawide)}]
+                draw::paint m1 [expr {$xc - $half}] [expr {$bottom - $viahalf}] [expr {$xc + $half}] $cy1
+                lappend boxes [list [expr {$xc - $half}] [expr {$bottom - $viahalf}] [expr {$xc + $half}] $cy1]
+            }
+            foreach yc $centres {
+                draw::via m1 m2 $xc $yc v h
+            }
             incr c
         }
     }
@@ -352,7 +368,7 @@ proc kirnoise::draw_row {plan} {
             error "kirnoise: unit of group $group has no drain column"
         }
         set xc [expr {([lindex $column 0] + [lindex $column 2]) / 2}]
-        set drainy [dict get $trackcentre [dict get $slot drain]]
+        set drainy [lindex [dict get $trackcentre [dict get $slot drain]] 0]
         set gatey [dict get $gatecentre [dict get $slot gate]]
         draw::via m2 m3 $xc $drainy h v
         draw::via m2 m3 $xc $gatey h v

@@ -35,6 +35,13 @@ test drc-pair "ABBA pair in a ptap ring has no DRC error" -body {
     kirnoise::drc d_pair_ring
 } -result 0
 
+test drc-pair-four-small "a pair of four small units a side, tracks below the diffusion, has no DRC error" -body {
+    kirnoise::pair d_pair4 -device nmos -w 2 -l 0.5 -nf 2 -units 4 \
+        -gates {inn inp} -drains {d1 o1} -source tail -groups {XM1 XM2}
+    kirnoise::guardring d_pair4_ring -tap ptap -net vss -cell d_pair4
+    kirnoise::drc d_pair4_ring
+} -result 0
+
 test drc-guardring-box "a guard ring around a box has no DRC error" -body {
     kirnoise::guardring d_box -tap ptap -net vss -box {0 0 5 3} -rows 2
     kirnoise::drc d_box

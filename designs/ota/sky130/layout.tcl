@@ -154,6 +154,22 @@ proc track {instance net metal cell} {
     error "layout: $instance has no $net on $metal from $cell"
 }
 
+# The lowest of the ports that track would choose from.
+proc lowest {instance net metal cell} {
+    set result {}
+    foreach port [kirnoise::port $instance $net] {
+        if {[lindex $port 1] eq $metal && [lindex $port 7] eq $cell} {
+            if {$result eq {} || [lindex $port 3] < [lindex $result 1]} {
+                set result [lrange $port 2 5]
+            }
+        }
+    }
+    if {$result eq {}} {
+        error "layout: $instance has no $net on $metal from $cell"
+    }
+    return $result
+}
+
 proc middle {a b} {
     return [expr {($a + $b) / 2.0}]
 }
@@ -253,8 +269,18 @@ foreach {from to low high} [list [lindex $boundaries end] $d1x \
     kirnoise::strap m3 [expr {$to - $half}] $jogy [expr {$to + $half}] [tcl::mathfunc::max {*}$ys]
 }
 
-# Tail from the pair's sources to the mirror's XM5 drains
-drop $columnx [list [track pair [net $xm1 s] m2 ota_pair] [track mirror [net $xm5 d] m2 ota_nmirror]]
+# Tail from the pair's lowest source track to the mirror's XM5 drains, at
+# the two boundaries where d1 and o1 leave. A single strap at the row centre
+# would lie between two XM2 units and couple to inp alone. Second metal
+# leaves the pair, third metal crosses the mirror's tracks.
+set tail [lowest pair [net $xm1 s] m2 ota_pair]
+set taily [grid [middle [lindex $tail 1] [lindex $tail 3]]]
+set bary [grid [middle [lindex [kirnoise::ring_side pair bottom] 1] [lindex [kirnoise::ring_side mirror top] 3]]]
+set taildrains [track mirror [net $xm5 d] m2 ota_nmirror]
+foreach x [list [lindex $boundaries 0] [lindex $boundaries end]] {
+    kirnoise::strap m2 [expr {$x - $half}] [expr {$bary - $half}] [expr {$x + $half}] $taily
+    drop $x [list [list $x $bary $x $bary] $taildrains]
+}
 
 # Output: second-stage drains, the sink's drains and the capacitor's bottom plate
 set outx [grid [expr {$columnwidth + 1.0}]]

@@ -100,7 +100,13 @@ designs/ota/sky130/layout.tcl draws the OTA from the kirnoise primitives and rea
 - Cc is a 2 by 2 array of MIM units on the right, with its bottom plates on out.
 - Straps run on metal 3 and metal 4, and the six ports carry labels on metal in the top cell.
 
-The cell is 94.3 by 49.7 um, 4684 um2. The extraction in the run below gives 518 fF of wiring capacitance in all. z carries 147 fF, of which 139 fF lies between z and out across Cc, because metal 4 over the MIM's top plate couples to the metal 3 bottom plate. That adds about 4.6% to Cc. o1 carries 70 fF and d1 42 fF.
+The cell is 94.3 by 49.7 um, 4684 um2. The extraction in the run below gives 530 fF of wiring capacitance in all. z carries about 147 fF, of which 139 fF lies between z and out across Cc, because metal 4 over the MIM's top plate couples to the metal 3 bottom plate. That adds about 4.6% to Cc. o1 carries 70 fF and d1 44 fF, and o1 is the larger because it also feeds XM6 and Rz.
+
+The pair's tracks run vss, tail, d1, o1, tail from top to bottom, so that each drain has one tail track and the other drain beside it, and the tail leaves at both boundaries between XM1 and XM2 units. The extracted coupling is then balanced between the two sides.
+
+| Coupling | inp to d1 | inn to o1 | inp to o1 | inn to d1 | d1 to tail | o1 to tail |
+|---|---|---|---|---|---|---|
+| extracted | 0.49 fF | 0.37 fF | 6.23 fF | 6.31 fF | 8.01 fF | 8.04 fF |
 
 ## Measured figures
 
@@ -110,7 +116,7 @@ The cell is 94.3 by 49.7 um, 4684 um2. The extraction in the run below gives 518
 |---|---|---|---|---|---|
 | tt, 27 C, 1.8 V | 80.7 dB | 35.4 MHz | 78.3 deg | 230.2 uA | 127 mV |
 | ss_hot, 125 C, 1.62 V | 76.7 dB | 25.6 MHz | 81.8 deg | 230.9 uA | 132 mV |
-| ff_cold, -40 C, 1.98 V | 82.0 dB | 46.0 MHz | 73.6 deg | 229.5 uA | 125 mV |
+| ff_cold, -40 C, 1.98 V | 82.0 dB | 46.0 MHz | 73.6 deg | 229.6 uA | 125 mV |
 
 | Row | Limit | Worst after extraction | Where |
 |---|---|---|---|

@@ -16,7 +16,7 @@ A primitive checks all its arguments before it creates a cell. A value off the g
 |---|---|---|
 | `kit` | NAME (only sky130 today) | selects the kit table; an unknown name lists the known kits |
 | `mirror` | NAME -device nmos\|pmos -w -l -nf -ratio {1 8 14} -drains NETS -gate NET ?-source -groups -diode GROUP -dummies 1 -dummyfingers 1? | one interdigitated row, each group's centroid at the row centre, a dummy at each end, gates on one strap |
-| `pair` | NAME -device -w -l -nf -units 2 -gates {A B} -drains {A B} -source NET ?-groups -dummies? | ABBA (ABBABAAB for four) with dummies, both sides with equal wire length |
+| `pair` | NAME -device -w -l -nf -units 2 -gates {A B} -drains {A B} -source NET ?-groups -dummies? | ABBA (ABBABAAB for four) with dummies, both sides with equal wire length and the same neighbouring tracks |
 | `guardring` | NAME -tap ptap\|ntap -net NET (-cell CELL \| -box {x1 y1 x2 y2}) ?-clearance -rows? | a closed tap ring with contacts and first metal, its net labelled, the enclosed cell's rail ports tied to it, one well over all for ntap |
 | `stack` | NAME -cells {BOTTOM ... TOP} ?-gap? | cells one above the other, centred |
 | `mimarray` | NAME -w -l -units N -top NET -bottom NET ?-columns -strap? | MIM units on a grid, bottom plates on one sheet |
@@ -33,5 +33,6 @@ The SPICE subcircuit and the description file are written from the primitive's o
 
 - Rows need all gate contacts on one side, so a multi-finger unit shorter than the generator's one-sided limit (0.26 um on SKY130) is refused; use one-finger units there.
 - A ratio where more than one group has an odd count is refused by name (design review R10).
+- A pair's tracks run, top to bottom, rail, source, drain A, drain B, source. The rail track takes the coupling of the near gate track, and each drain has a source track and the other drain for neighbours, so both sides see the same stack. Where the tracks run below the diffusion, every column of a pair reaches the lowest track.
 - A full-rule DRC run leaves the checked cells writing GDS without derived layers such as RPM, so `drc` checks a flattened copy and restores the DRC style.
 - Tests: `magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc tests/tcl/all.tcl`.
