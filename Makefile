@@ -1,5 +1,6 @@
-PDK_ROOT ?= /opt/pdk
-export PDK_ROOT
+ifndef PDK_ROOT
+$(error PDK_ROOT must name the folder that holds sky130A)
+endif
 export OMP_NUM_THREADS = 1
 
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

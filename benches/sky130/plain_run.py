@@ -14,7 +14,7 @@ import subprocess
 import sys
 import tomllib
 
-PDK_ROOT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+PDK_ROOT = pathlib.Path(os.environ.get("PDK_ROOT", ""))
 COMBINED = PDK_ROOT / "sky130A/libs.tech/combined"
 LIMITS = pathlib.Path("signoff/integrator_sky130.limits.toml")
 
