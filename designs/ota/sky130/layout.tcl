@@ -143,25 +143,13 @@ proc box_of {cell} {
     return $result
 }
 
-# The port of a net on one metal, drawn by a given primitive inside a placed
-# instance, as x1 y1 x2 y2.
-proc track {instance net metal cell} {
-    foreach port [kirnoise::port $instance $net] {
-        if {[lindex $port 1] eq $metal && [lindex $port 7] eq $cell} {
-            return [lrange $port 2 5]
-        }
-    }
-    error "layout: $instance has no $net on $metal from $cell"
-}
-
-# The lowest of the ports that track would choose from.
-proc lowest {instance net metal cell} {
+# The ports of a net on one metal, drawn by a given primitive inside a placed
+# instance, each as x1 y1 x2 y2.
+proc ports_of {instance net metal cell} {
     set result {}
     foreach port [kirnoise::port $instance $net] {
         if {[lindex $port 1] eq $metal && [lindex $port 7] eq $cell} {
-            if {$result eq {} || [lindex $port 3] < [lindex $result 1]} {
-                set result [lrange $port 2 5]
-            }
+            lappend result [lrange $port 2 5]
         }
     }
     if {$result eq {}} {
@@ -170,12 +158,21 @@ proc lowest {instance net metal cell} {
     return $result
 }
 
+proc track {instance net metal cell} {
+    return [lindex [ports_of $instance $net $metal $cell] 0]
+}
+
+proc lowest {instance net metal cell} {
+    return [lindex [lsort -real -index 1 [ports_of $instance $net $metal $cell]] 0]
+}
+
 proc middle {a b} {
     return [expr {($a + $b) / 2.0}]
 }
 
 proc grid {value} {
-    return [expr {round($value / 0.005) * 0.005}]
+    set step [kirnoise::rule grid]
+    return [expr {round($value / $step) * $step}]
 }
 
 # Vertical third-metal strap at x through the given tracks, with a via on each.
@@ -288,7 +285,6 @@ set second [track prows [net $xm6 d] m2 ota_psecond]
 set secondy [grid [middle [lindex $second 1] [lindex $second 3]]]
 set secondx [grid [expr {[lindex $second 2] - 0.3}]]
 kirnoise::via m2 m3 $secondx $secondy h
-set half [expr {$strap / 2.0}]
 kirnoise::strap m3 $secondx [expr {$secondy - $half}] [expr {$outx + $half}] [expr {$secondy + $half}]
 set sink [track mirror [net $xm7 d] m2 ota_nmirror]
 set sinky [grid [middle [lindex $sink 1] [lindex $sink 3]]]
@@ -314,10 +310,10 @@ kirnoise::via m1 m4 $rzx $ztermy
 set bar [track cc $zend [dict get [kirnoise::device mim] top] ota_cc]
 kirnoise::strap m4 [expr {$rzx - $half}] [expr {$ztermy - $half}] [lindex $bar 0] [expr {$ztermy + $half}]
 if {$ztermy < [lindex $bar 1] || $ztermy > [lindex $bar 3]} {
-    set bary [grid [middle [lindex $bar 1] [lindex $bar 3]]]
+    set topbary [grid [middle [lindex $bar 1] [lindex $bar 3]]]
     set barx [grid [expr {[lindex $bar 0] + $half}]]
-    kirnoise::strap m4 [expr {$barx - $half}] [tcl::mathfunc::min $ztermy $bary] \
-        [expr {$barx + $half}] [tcl::mathfunc::max $ztermy $bary]
+    kirnoise::strap m4 [expr {$barx - $half}] [tcl::mathfunc::min $ztermy $topbary] \
+        [expr {$barx + $half}] [tcl::mathfunc::max $ztermy $topbary]
     kirnoise::strap m4 [expr {$rzx - $half}] [expr {$ztermy - $half}] [expr {$barx + $half}] [expr {$ztermy + $half}]
 }
 
@@ -341,7 +337,6 @@ foreach {instance net cell} [list mirror [net $xm8 g] ota_nmirror pair [net $xm1
     set rect [track $instance $net m2 $cell]
     pad $net m2 $rect [grid [expr {[lindex $rect 0] + 0.6}]]
 }
-set half [expr {$strap / 2.0}]
 pad [net $xm6 d] m3 [list [expr {$outx - $half}] $sinky [expr {$outx + $half}] $secondy] $outx
 
 kirnoise::gds $top [file join [pwd] $build $top.gds]
