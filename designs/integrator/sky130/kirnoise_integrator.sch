@@ -1,0 +1,57 @@
+v {xschem version=3.4.5 file_version=1.2
+}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {kirnoise_integrator, stray-insensitive non-inverting integrator} -300 -420 0 0 0.5 0.5 {}
+T {Cs} 220 -10 0 0 0.3 0.3 {}
+T {Cf} 420 -260 0 0 0.3 0.3 {}
+C {kirnoise_tgate.sym} 0 200 0 0 {name=xs1 wn=24 wp=60 nfn=4 nfp=4}
+C {lab_pin.sym} -60 200 0 0 {name=l_xs1a sig_type=std_logic lab=vin}
+C {lab_pin.sym} 60 200 0 1 {name=l_xs1b sig_type=std_logic lab=cs_bot}
+C {lab_pin.sym} 0 160 0 1 {name=l_xs1c sig_type=std_logic lab=p1d}
+C {lab_pin.sym} -30 160 0 0 {name=l_xs1v sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 0 240 0 1 {name=l_xs1g sig_type=std_logic lab=vss}
+C {kirnoise_tgate.sym} 0 400 0 0 {name=xs2 wn=24 wp=60 nfn=4 nfp=4}
+C {lab_pin.sym} -60 400 0 0 {name=l_xs2a sig_type=std_logic lab=cs_bot}
+C {lab_pin.sym} 60 400 0 1 {name=l_xs2b sig_type=std_logic lab=vcm}
+C {lab_pin.sym} 0 360 0 1 {name=l_xs2c sig_type=std_logic lab=p2d}
+C {lab_pin.sym} -30 360 0 0 {name=l_xs2v sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 0 440 0 1 {name=l_xs2g sig_type=std_logic lab=vss}
+C {kirnoise_tgate.sym} 300 200 0 0 {name=xs3 wn=10 wp=25 nfn=2 nfp=2}
+C {lab_pin.sym} 240 200 0 0 {name=l_xs3a sig_type=std_logic lab=cs_top}
+C {lab_pin.sym} 360 200 0 1 {name=l_xs3b sig_type=std_logic lab=vcm}
+C {lab_pin.sym} 300 160 0 1 {name=l_xs3c sig_type=std_logic lab=p1}
+C {lab_pin.sym} 270 160 0 0 {name=l_xs3v sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 300 240 0 1 {name=l_xs3g sig_type=std_logic lab=vss}
+C {kirnoise_tgate.sym} 300 400 0 0 {name=xs4 wn=10 wp=25 nfn=2 nfp=2}
+C {lab_pin.sym} 240 400 0 0 {name=l_xs4a sig_type=std_logic lab=cs_top}
+C {lab_pin.sym} 360 400 0 1 {name=l_xs4b sig_type=std_logic lab=vg}
+C {lab_pin.sym} 300 360 0 1 {name=l_xs4c sig_type=std_logic lab=p2}
+C {lab_pin.sym} 270 360 0 0 {name=l_xs4v sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 300 440 0 1 {name=l_xs4g sig_type=std_logic lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 0 0 0 {name=C1 model=cap_mim_m3_1 W=11.03 L=11.03 MF=8 spiceprefix=X}
+C {lab_pin.sym} 200 -30 0 1 {name=l1 sig_type=std_logic lab=cs_top}
+C {lab_pin.sym} 200 30 0 1 {name=l2 sig_type=std_logic lab=cs_bot}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 -250 0 0 {name=C2 model=cap_mim_m3_1 W=11.03 L=11.03 MF=8 spiceprefix=X}
+C {lab_pin.sym} 400 -280 0 1 {name=l3 sig_type=std_logic lab=vg}
+C {lab_pin.sym} 400 -220 0 1 {name=l4 sig_type=std_logic lab=vout}
+C {kirnoise_ota.sym} 600 0 0 0 {name=xota}
+C {lab_pin.sym} 600 -100 0 1 {name=l5 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 600 100 0 1 {name=l6 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 570 -100 0 0 {name=l7 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 520 40 0 0 {name=l8 sig_type=std_logic lab=vcm}
+C {lab_pin.sym} 520 -40 0 0 {name=l9 sig_type=std_logic lab=vg}
+C {lab_pin.sym} 700 0 0 1 {name=l10 sig_type=std_logic lab=vout}
+C {iopin.sym} -300 -340 0 0 {name=p100 lab=vdd}
+C {iopin.sym} -300 -300 0 0 {name=p101 lab=vss}
+C {ipin.sym} -300 -260 0 0 {name=p102 lab=ibias}
+C {ipin.sym} -300 -220 0 0 {name=p103 lab=vcm}
+C {ipin.sym} -300 -180 0 0 {name=p104 lab=vin}
+C {opin.sym} -300 -140 0 0 {name=p105 lab=vout}
+C {ipin.sym} -300 -100 0 0 {name=p106 lab=p1}
+C {ipin.sym} -300 -60 0 0 {name=p107 lab=p1d}
+C {ipin.sym} -300 -20 0 0 {name=p108 lab=p2}
+C {ipin.sym} -300 20 0 0 {name=p109 lab=p2d}
