@@ -67,14 +67,27 @@ def header(entry):
     return lines
 
 
-def compose(deck_text, entry, netlist=None):
+# A .param given twice takes its last value in ngspice, so overrides go at the end.
+def compose(deck_text, entry, netlist=None, params=()):
     lines = deck_text.splitlines()
     if not lines:
         raise RunError("empty deck")
     body = header(entry)
     if netlist is not None:
         body.append(".include %s" % pathlib.Path(netlist).resolve())
-    return "\n".join([lines[0]] + body + lines[1:]) + "\n"
+    overrides = []
+    for setting in params:
+        name, equals, value = setting.partition("=")
+        if not equals or not re.fullmatch(r"[A-Za-z_][A-Za-z0-9_]*", name) or not value.strip():
+            raise RunError("a parameter must read NAME=VALUE, not %r" % setting)
+        overrides.append(".param %s=%s" % (name, value.strip()))
+    tail = lines[1:]
+    if overrides:
+        ends = [index for index, line in enumerate(tail) if line.strip().lower() == ".end"]
+        if not ends:
+            raise RunError("the deck has no .end line for the parameter overrides")
+        tail = tail[:ends[-1]] + overrides + tail[ends[-1]:]
+    return "\n".join([lines[0]] + body + tail) + "\n"
 
 
 def run(deck_text, folder):
@@ -94,6 +107,17 @@ def run(deck_text, folder):
         raise RunError("ngspice reported '%s', see %s"
                        % (failure.group(0).strip(), folder / "run.log"))
     return log
+
+
+# A post script reads the run's folder as signoff's post scripts do, from SIGNOFF_DIR.
+def post(command, folder):
+    environment = dict(os.environ, SIGNOFF_DIR=str(pathlib.Path(folder).resolve()))
+    result = subprocess.run(command, shell=True, env=environment, capture_output=True, text=True)
+    (pathlib.Path(folder) / "post.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise RunError("post script %r exited with %d: %s"
+                       % (command, result.returncode, result.stderr.strip()))
+    return result.stdout
 
 
 def figures(log):
@@ -128,11 +152,19 @@ def main(argv=None):
     parser.add_argument("--corner", required=True)
     parser.add_argument("--netlist", required=True)
     parser.add_argument("--out", required=True)
+    parser.add_argument("--param", action="append", default=[], metavar="NAME=VALUE")
+    parser.add_argument("--post", metavar="COMMAND")
     args = parser.parse_args(argv)
     try:
         entry = corner(args.corner)
-        text = compose(pathlib.Path(args.deck).read_text(), entry, args.netlist)
+        text = compose(pathlib.Path(args.deck).read_text(), entry, args.netlist, args.param)
         values = figures(run(text, args.out))
+        if args.post:
+            more = figures(post(args.post, args.out))
+            for name in more:
+                if name in values:
+                    raise RunError("figure %s printed by both the deck and the post script" % name)
+            values.update(more)
     except (RunError, OSError) as error:
         print("plain_run: %s" % error, file=sys.stderr)
         return 1

@@ -1,0 +1,139 @@
+"""Each device's thermal and flicker share of the noise across Cs, from a dr bench run."""
+
+import math
+import os
+import pathlib
+import re
+import sys
+
+PHASES = (1, 2)
+TOTAL = "onoise_total"
+LINE = re.compile(r"^\s*(onoise_total\S*)\s*=\s*(\S+)\s*$")
+
+# The sum of the device powers must give the total that ngspice integrated, or a
+# device was missed in the parsing.
+SUM_TOLERANCE = 0.01
+
+
+class SplitError(Exception):
+    pass
+
+
+def values(text, source):
+    found = {}
+    for line in text.splitlines():
+        if not line.strip().startswith(TOTAL):
+            continue
+        match = LINE.match(line)
+        if not match:
+            raise SplitError("%s: garbled line %r" % (source, line.strip()))
+        name, number = match.groups()
+        try:
+            value = float(number)
+        except ValueError:
+            raise SplitError("%s: %s is not a number: %r" % (source, name, number))
+        if not math.isfinite(value) or value < 0:
+            raise SplitError("%s: %s is %s" % (source, name, number))
+        if name in found:
+            raise SplitError("%s: %s repeated" % (source, name))
+        found[name] = value
+    if TOTAL not in found:
+        raise SplitError("%s: no %s line" % (source, TOTAL))
+    return found
+
+
+# A part is named after its device with a suffix: .id for channel thermal noise and
+# .1overf for flicker on a MOS, _thermal and _1overf on a kit resistor's pieces.
+def kind(suffix):
+    if suffix == "id" or suffix.endswith("thermal"):
+        return "thermal"
+    if suffix.endswith("1overf"):
+        return "flicker"
+    return "other"
+
+
+def devices(found, source):
+    names = [name for name in found if name != TOTAL]
+    totals = {}
+    for name in names:
+        parent = next((other for other in names if other != name and
+                       (name.startswith(other + ".") or name.startswith(other + "_"))), None)
+        if parent is None:
+            totals[name] = {"total": found[name] ** 2, "thermal": 0.0, "flicker": 0.0}
+    for name in names:
+        for parent in totals:
+            if name != parent and (name.startswith(parent + ".") or name.startswith(parent + "_")):
+                part = kind(name[len(parent) + 1:])
+                if part != "other":
+                    totals[parent][part] += found[name] ** 2
+    if not totals:
+        raise SplitError("%s: no device lines" % source)
+
+    summed = sum(device["total"] for device in totals.values())
+    total = found[TOTAL] ** 2
+    if total <= 0 or abs(summed - total) > SUM_TOLERANCE * total:
+        raise SplitError("%s: the devices sum to %.4g V2 against a total of %.4g V2"
+                         % (source, summed, total))
+    return totals, total
+
+
+def label(name):
+    name = name[len(TOTAL):].lstrip("._")
+    for prefix in ("m.", "r."):
+        if name.startswith(prefix):
+            name = name[len(prefix):]
+    return re.sub(r"\.msky130_fd_pr__\w+$", "", name)
+
+
+def report(folder):
+    phases = {}
+    for phase in PHASES:
+        path = pathlib.Path(folder) / ("noise_phase%d" % phase)
+        phases[phase] = devices(values(path.read_text(), path.name), path.name)
+    overall = sum(total for _, total in phases.values())
+
+    rows = {}
+    for phase, (totals, _) in phases.items():
+        for name, device in totals.items():
+            row = rows.setdefault(label(name), {})
+            row[phase] = device
+    order = sorted(rows, key=lambda name: -sum(device["total"] for device in rows[name].values()))
+
+    lines = ["noise across Cs by device, uV rms, phase 1 then phase 2 (thermal, flicker, all)"]
+    lines.append("%-28s %8s %8s %8s   %8s %8s %8s %7s" % ("device", "th 1", "fl 1", "all 1",
+                                                         "th 2", "fl 2", "all 2", "share"))
+    empty = {"total": 0.0, "thermal": 0.0, "flicker": 0.0}
+    for name in order:
+        cells = []
+        for phase in PHASES:
+            device = rows[name].get(phase, empty)
+            cells += [1e6 * math.sqrt(device[part]) for part in ("thermal", "flicker", "total")]
+        share = 100 * sum(device["total"] for device in rows[name].values()) / overall
+        if share < 0.1:
+            continue
+        lines.append("%-28s %8.2f %8.2f %8.2f   %8.2f %8.2f %8.2f %6.1f%%" % tuple([name] + cells + [share]))
+    lines.append("devices under 0.1%% of the power are left out; totals %.2f uV and %.2f uV"
+                 % tuple(1e6 * math.sqrt(phases[phase][1]) for phase in PHASES))
+    return lines
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if argv:
+        folder = pathlib.Path(argv[0])
+    elif os.environ.get("SIGNOFF_DIR"):
+        folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+    else:
+        print("noise_split: no folder given and SIGNOFF_DIR is not set", file=sys.stderr)
+        return 1
+    try:
+        lines = report(folder)
+    except (SplitError, OSError) as error:
+        print("noise_split: %s" % error, file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

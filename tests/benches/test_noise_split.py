@@ -1,0 +1,155 @@
+import math
+import os
+import pathlib
+import subprocess
+import sys
+import tempfile
+import unittest
+
+import cells
+
+SCRIPT = cells.BENCHES / "noise_split.py"
+MOS_SWITCH = "m.xdut.xs1.xm1.msky130_fd_pr__nfet_01v8_lvt"
+MOS_PAIR = "m.xdut.xota.xm1.msky130_fd_pr__nfet_01v8"
+KIT_RESISTOR = "r.xdut.xota.xr1.x0.rbody"
+
+# Device noise in uV, as (total, channel thermal, flicker, drain resistor) for a MOS and
+# (total, thermal, flicker) for the kit resistor. Each total is the root sum of its parts.
+PHASE1 = {MOS_SWITCH: (30, 28, 10, 4), KIT_RESISTOR: (20, 20, 0)}
+PHASE2 = {MOS_PAIR: (40, 30, math.sqrt(700), 0), KIT_RESISTOR: (15, 15, 0)}
+
+# Device power summed over both phases, in uV2, and its share of the 3125 uV2 in all
+POWER = {"xdut.xota.xm1": 1600, "xdut.xs1.xm1": 900, "xdut.xota.xr1.x0.rbody": 625}
+
+
+def lines(devices, total_scale=1.0):
+    """A noise_phase file as ngspice prints it, its total scaled in power by total_scale."""
+    text = []
+    for name, parts in devices.items():
+        if name.startswith("m."):
+            prefix, suffixes = "onoise_total.", (".id", ".1overf", ".rd")
+        else:
+            prefix, suffixes = "onoise_total_", ("_thermal", "_1overf")
+        text.append("%s%s = %.6e" % (prefix, name, 1e-6 * parts[0]))
+        text += ["%s%s%s = %.6e" % (prefix, name, suffix, 1e-6 * part) for suffix, part in zip(suffixes, parts[1:])]
+    total = sum(parts[0] ** 2 for parts in devices.values())
+    head = ["inoise_total = 3.1e-04", "onoise_total = %.6e" % (1e-6 * math.sqrt(total * total_scale))]
+    return "\n".join(head + text + ["variance = %.6e" % (1e-12 * total)]) + "\n"
+
+
+def write(folder, phase1=None, phase2=None):
+    folder = pathlib.Path(folder)
+    (folder / "noise_phase1").write_text(lines(PHASE1) if phase1 is None else phase1)
+    (folder / "noise_phase2").write_text(lines(PHASE2) if phase2 is None else phase2)
+
+
+def run(folder=None, argument=None):
+    environment = dict(os.environ)
+    environment.pop("SIGNOFF_DIR", None)
+    if folder is not None:
+        environment["SIGNOFF_DIR"] = str(folder)
+    arguments = [sys.executable, str(SCRIPT)] + ([str(argument)] if argument else [])
+    return subprocess.run(arguments, cwd=cells.ROOT, env=environment, capture_output=True, text=True)
+
+
+def rows(output):
+    return [line.split() for line in output.splitlines()[2:-1]]
+
+
+class Table(unittest.TestCase):
+    def table(self, phase1=None, phase2=None):
+        with tempfile.TemporaryDirectory() as folder:
+            write(folder, phase1, phase2)
+            result = run(folder)
+        self.assertEqual(result.returncode, 0, result.stderr)
+        return result.stdout
+
+    # NORMAL OPERATION
+    # thermal and flicker add only their own parts, the drain resistor counts in all only
+    def test_numbers(self):
+        found = {row[0]: [float(cell) for cell in row[1:-1]] + [float(row[-1].rstrip("%"))]
+                 for row in rows(self.table())}
+        expected = {"xdut.xota.xm1": [0, 0, 0, 30, math.sqrt(700), 40],
+                    "xdut.xs1.xm1": [28, 10, 30, 0, 0, 0],
+                    "xdut.xota.xr1.x0.rbody": [20, 0, 20, 15, 0, 15]}
+        self.assertEqual(sorted(found), sorted(expected))
+        for name, cells_uv in expected.items():
+            for value, reference in zip(found[name][:-1], cells_uv):
+                self.assertAlmostEqual(value, reference, delta=0.01, msg=name)
+            self.assertAlmostEqual(found[name][-1], 100 * POWER[name] / 3125, delta=0.05, msg=name)
+
+    def test_totals_line(self):
+        last = self.table().splitlines()[-1]
+        self.assertIn("totals %.2f uV and %.2f uV" % (math.sqrt(1300), math.sqrt(1825)), last)
+
+    def test_no_figure_printed(self):
+        self.assertTrue(all("=" not in line for line in self.table().splitlines()))
+
+    # ORDERING
+    def test_largest_share_first(self):
+        self.assertEqual([row[0] for row in rows(self.table())],
+                         ["xdut.xota.xm1", "xdut.xs1.xm1", "xdut.xota.xr1.x0.rbody"])
+
+    def test_unequal_pair_in_both_orders(self):
+        big = {MOS_SWITCH: (30, 28, 10, 4)}
+        small = {KIT_RESISTOR: (20, 20, 0)}
+        for devices in ({**big, **small}, {**small, **big}):
+            output = self.table(phase1=lines(devices), phase2=lines(devices))
+            self.assertEqual([row[0] for row in rows(output)], ["xdut.xs1.xm1", "xdut.xota.xr1.x0.rbody"])
+
+    # SUM AGAINST THE TOTAL
+    def test_sum_just_inside(self):
+        for scale in (1.009, 0.991):
+            self.table(phase1=lines(PHASE1, total_scale=scale))
+
+
+class Failures(unittest.TestCase):
+    def assert_fails(self, result):
+        self.assertEqual(result.returncode, 1)
+        self.assertEqual(result.stdout, "")
+        self.assertIn("noise_split:", result.stderr)
+
+    def assert_folder_fails(self, phase1=None, phase2=None):
+        with tempfile.TemporaryDirectory() as folder:
+            write(folder, phase1, phase2)
+            self.assert_fails(run(folder))
+
+    # a device left out of the parsing shows as a sum short of the total
+    def test_sum_off_by_more_than_one_percent(self):
+        for scale in (1.011, 0.989):
+            self.assert_folder_fails(phase2=lines(PHASE2, total_scale=scale))
+
+    def test_missing_file(self):
+        with tempfile.TemporaryDirectory() as folder:
+            write(folder)
+            pathlib.Path(folder, "noise_phase2").unlink()
+            self.assert_fails(run(folder))
+
+    def test_garbled_line(self):
+        self.assert_folder_fails(phase1=lines(PHASE1) + "onoise_total_r.xdut.r9 = 1.0e-06 V\n")
+
+    def test_nan(self):
+        self.assert_folder_fails(phase2=lines(PHASE2).replace("onoise_total_r.xdut.xota.xr1.x0.rbody = 1.500000e-05",
+                                                              "onoise_total_r.xdut.xota.xr1.x0.rbody = nan"))
+
+    def test_repeated_name(self):
+        repeated = "onoise_total.%s = %.6e\n" % (MOS_SWITCH, 30e-6)
+        self.assert_folder_fails(phase1=lines(PHASE1) + repeated)
+
+    def test_no_total_line(self):
+        text = "\n".join(line for line in lines(PHASE1).splitlines() if not line.startswith("onoise_total ="))
+        self.assert_folder_fails(phase1=text + "\n")
+
+    def test_no_folder(self):
+        self.assert_fails(run())
+
+    def test_folder_as_argument(self):
+        with tempfile.TemporaryDirectory() as folder:
+            write(folder)
+            result = run(argument=folder)
+        self.assertEqual(result.returncode, 0, result.stderr)
+        self.assertIn("xdut.xota.xm1", result.stdout)
+
+
+if __name__ == "__main__":
+    unittest.main()
