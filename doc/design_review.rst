@@ -1,9 +1,9 @@
 Design review
 =============
 
-The findings R1 to R13 come from the design review of the plan, which its record places before any design work. R14 to R16 came afterwards from single-device and first-cut probes on the kits' models. A second reading of the plan and the specification added R17 and R18. We checked the arithmetic of both by hand and found it right. Neither was simulated, because the integrator and its benches are not built yet. This table keeps each finding with its failing case, the fix we took and the test or run that covers it. A row whose part is not built yet says so, and its item stands in signoff/pending.
+The findings R1 to R13 come from the design review of the plan, which its record places before any design work. R14 to R16 came afterwards from single-device and first-cut probes on the kits' models. A second reading of the plan and the specification added R17 and R18. R19 to R24 came from running the first landed OTA through benches outside the project and from reading its layout, and one more review of the class-AB change added R25 to R28. The integrator's benches have now run on its schematic, and the rows from R17 on say what they showed. This table keeps each finding with its failing case, the fix we took and the test or run that covers it. A row whose part is not built yet says so, and its item stands in signoff/pending.
 
-The runs named below are listed with their commands in doc/ota.md and doc/benches.md.
+The runs named below are listed with their commands in doc/ota.md, doc/integrator.md and doc/benches.md.
 
 .. list-table::
    :header-rows: 1
@@ -36,9 +36,9 @@ The runs named below are listed with their commands in doc/ota.md and doc/benche
      - None yet. integrator_sky130:spec:dynamic_range stands in signoff/pending.
    * - R5
      - high
-     - Switches that sit at vcm on SG13G2 are both off at ss, -40 C with minimum-length gates.
-     - Not built yet. The switches belong to the integrator.
-     - None yet. The integrator rows stand in signoff/pending.
+     - Switches that sit at vcm on SG13G2 are both off at ss, -40 C with minimum-length gates. The plan gives SKY130 the same budget at 1.62 V.
+     - On SKY130 the regular nfet_01v8 and pfet_01v8 fail it too. At ss, -40 C, 1.62 V their thresholds with body effect add up to 2.02 V at the shortest length, and no length closes the gap. The switches use nfet_01v8_lvt at 0.5 um and pfet_01v8_lvt at 0.35 um, whose thresholds add up to 1.46 V. S1 and S2 are 24/60 um, S3 and S4 10/25 um. The SG13G2 switches belong to a later issue.
+     - The threshold bench at ss, -40 C, 1.62 V. The switch bench in place gives 1244 ohm for S1 with S3 and 1217 ohm for S2 with S4 there, against 1.6 kohm, and a charge step of -2.73 mV per period at ff, -40 C, 1.98 V (doc/integrator.md). thd at ss_hot is in the table of R19.
    * - R6
      - medium
      - At ff_cold gm1 rises and Cc falls while the PMOS gm6 hardly moves, so PM falls to 50 to 57 deg.
@@ -52,8 +52,8 @@ The runs named below are listed with their commands in doc/ota.md and doc/benche
    * - R8
      - medium
      - The integrator has no DC feedback, so a transient bench without a loop drives vout to a rail and the supply row passes blindly.
-     - Not built yet. The rule is written into the supply, thd and settle descriptions in doc/benches.md.
-     - None yet. The integrator rows stand in signoff/pending.
+     - supply, thd and settle run the integrator in the k = 1/8 bench loop and print no figure when the output centre lies more than 50 mV from its target. The dr bench gives the virtual ground a 10 Mohm DC path with noisy=0 and checks the same 50 mV at each operating point.
+     - tests/benches/test_integrator_benches.py, with a stand-in integrator whose output centre sits just inside and just outside 50 mV in both directions for supply, thd and dr. On the schematic the centre lies between -29.2 mV (ff_cold) and 1.1 mV (ss_hot) in the supply bench.
    * - R9
      - medium
      - Under a layout fault signoff probes only nets labelled in the top cell, so the Cs/4 fault would error instead of being caught.
@@ -97,10 +97,60 @@ The runs named below are listed with their commands in doc/ota.md and doc/benche
    * - R17
      - medium
      - At 3 fs/64 and 0.8 Vpp out, S1 samples only the output's change per cycle, about 0.235 Vpp, so the thd bench never drives the pair past its linear range as a user at fs/6 would.
-     - Not built yet. The thd bench description in doc/benches.md runs at 3 fs/64 and at 11 fs/64 with the same output amplitude and reports the worse figure.
-     - None yet. integrator_sky130:spec:integrator_thd stands in signoff/pending.
+     - The thd bench runs at 3 fs/64 and at 11 fs/64 with 0.4 V peak at the output and reports the worse figure.
+     - thd on the schematic at tt, ss_hot, ff_cold and ss, -40 C, 1.62 V. At 3 fs/64 every corner meets the row by 8 dB or more (-68.3 dB at worst, ss_hot), while 11 fs/64 gives -55.8, -49.5, -61.7 and -52.5 dB. The finding holds, and 11 fs/64 sets the figure at every corner.
    * - R18
      - medium
      - Settling measured against the value at the end of one p2 can never exceed the length of p2, so a slow OTA passes the settling row.
-     - Not built yet. The settle bench description in doc/benches.md holds p2 and p2d high for at least 300 ns, takes the final value at the end of that phase and measures from p2 rising.
-     - None yet. integrator_sky130:spec:settling stands in signoff/pending.
+     - The settle bench holds p2 and p2d high for 400 ns after the step, takes the final value at the end of that phase, measures from p2 rising and runs both directions.
+     - settle on the schematic gives 71.1, 101.3, 51.7 and 72.6 ns at tt, ss_hot, ff_cold and ss, -40 C, 1.62 V, all longer than the 50 ns of a normal p2 at ss_hot and tt, which a one-phase bench could not have shown. The bench tests include a record that never enters its band.
+   * - R19
+     - high
+     - 11 fs/64, 0.8 Vpp out: the class-A sink (130 uA) cannot discharge the load, feedback network and Cc fast enough, and the integrator's THD is far above -60 dB at tt and ss_hot, mostly second harmonic.
+     - Class-AB sink fed from o1 through a level-shift capacitor, tail raised so Itail/Cc is 30 V/us or more at ss_hot, Cc kept near 3 pF. This belongs to the OTA redesign, the next issue.
+     - thd on the schematic with the landed OTA confirms it: -55.8 dB at tt and -49.5 dB at ss_hot at 11 fs/64, with the second and third harmonics near -59 dBc each at tt. integrator_sky130:spec:integrator_thd/schematic stands in signoff/pending.
+   * - R20
+     - high
+     - DR at ss_hot: phase-2 noise across Cs near 96 uV with the landed OTA leaves about 0.2 dB over the 68 dB row.
+     - The redesign keeps 1 dB of margin at ss_hot, and the budget uses the measured load gamma.
+     - dr on the schematic with the real switches gives 108.2 uV in phase 2 and 67.70 dB at ss_hot, 0.3 dB under the row, and 68.37 dB at tt. Phase 1 reads 0.79 of kT/Cs at tt. integrator_sky130:spec:dynamic_range/schematic stands in signoff/pending.
+   * - R21
+     - medium
+     - Settling to 0.1% takes 60 to 90 ns with ideal switches, against the 50 ns stretch row.
+     - Expected, as the settling section says. The row stays a measured stretch row, and the class-AB doublet must not add a slow tail.
+     - settle on the schematic with the real switches: 71.1 ns at tt, 101.3 ns at ss_hot, 51.7 ns at ff_cold, the rising step the slower. The stretch row is printed unmet.
+   * - R22
+     - medium
+     - PM into the integrator's phase-2 load, gain margin and the follower step are quoted in the OTA note from scratch runs that are not kept.
+     - An ota_load bench measures PM and gain margin into the phase-2 network and into 2.5 pF. This belongs to the OTA redesign.
+     - None yet. The OTA note still marks those figures as coming from runs that are not kept.
+   * - R23
+     - medium
+     - A bare PMOS row fails nwell.2a, because each unit's well leaves notches between units, and a bare NMOS row has no body tie. Only the ring hides both.
+     - A row draws one well over all its units. This belongs to the integrator layout.
+     - None yet. primitives_sky130:* stands in signoff/pending.
+   * - R24
+     - medium
+     - Supply rails of 0.28 um and ring metal of 0.29 um carry about 225 uA, and the mirror's vss rail shifts XM8's source by about 1 mV, a 1.7% error in the mirrored currents.
+     - Supply straps sized for their current on upper metal, rails tied to the rings at several points. This belongs to the OTA redesign.
+     - None yet.
+   * - R25
+     - medium
+     - A tail 50% larger on the same pair drops its gm/ID at ss_hot from 14.5 to about 13 and raises gm3/gm1 to about 0.67, so the first-stage noise grows by 3 to 8%.
+     - The pair widens with the tail. This belongs to the OTA redesign.
+     - None yet. The dr bench's per-device listing at ss_hot is the reference, with the first stage at 63 uV thermal in doc/integrator.md.
+   * - R26
+     - medium
+     - SG13G2 at vcm 0.45 V: a tail grown for 30 V/us leaves its node near 0.10 V at ss_hot, and the cascoded sink needs 0.21 to 0.27 V at the 0.20 V output trough.
+     - SG13G2's slew target scales to its 0.26 V steps, vcm near 0.50 to 0.6 V, and the thd bench prints the tail and sink margins. This belongs to the SG13G2 port.
+     - None yet. integrator_sg13g2:* stands in signoff/pending.
+   * - R27
+     - low
+     - The plan blamed the second stage from the spectrum, but the first stage alone puts 37 to 46% of its power between 10 and 100 MHz.
+     - The excess is attributed from the per-device split of the dr bench.
+     - noise_split.py, the post script of dr, at ss_hot: the bias diode XM8 and the sink XM7 give 39% of the power, the input pair and loads 32% and the switches 19%. The hand budget had left out the bias diode, whose noise the sink copies 14 times (doc/integrator.md).
+   * - R28
+     - low
+     - The level-shift doublet sits near 90 kHz once XM7's gate is counted, and its slow term changes by only 11 to 15% over the 300 ns hold, so the settle bench cannot see a tail of up to about 3 mV.
+     - A hand bound of about 0.1 mV is recorded and checked once with a hold of 6 us or more. The doublet comes with the class-AB OTA.
+     - settle at tt with a 6 us hold on the landed class-A OTA gave the same settling times and final values within 1 uV of the 400 ns hold. It is the reference that the class-AB OTA must repeat.

@@ -2,7 +2,7 @@
 
 kirnoise is a Tcl library of analog layout primitives that Magic runs to draw the same devices on SKY130 and, later, on IHP SG13G2: an interdigitated mirror, an ABBA pair with dummies, a unit-capacitor array with a dummy ring, a transmission gate and a guard ring. The blocks of the project are built from these primitives. The first block is a parasitic-insensitive switched-capacitor integrator with its own two-stage Miller OTA, at 1.8 V on SKY130 and 1.2 V on SG13G2.
 
-What is built today is the SKY130 OTA, kirnoise_ota, from its xschem schematic to a Magic layout drawn by the primitives, with its AC and offset benches. The integrator, the SG13G2 port and the noise study are still open. signoff/pending lists every item that is not built or not met.
+What is built today is the SKY130 OTA, kirnoise_ota, from its xschem schematic to a Magic layout drawn by the primitives, with its AC and offset benches, and the SKY130 integrator, kirnoise_integrator, as a schematic with its supply, THD, dynamic-range and settling benches. The integrator's layout, the SG13G2 port and the noise study are still open. signoff/pending lists every item that is not built or not met.
 
 ## Set-up on a fresh machine
 
@@ -23,8 +23,9 @@ Only a `signoff run` whose last line reads SIGNOFF PASS is signed off. SIGNOFF O
 |---|---|
 | lib/kirnoise | the Tcl package: kit table, unit devices, primitives, straps and labels, netlist reader |
 | designs/ota/sky130 | schematic, symbol and layout script of kirnoise_ota |
+| designs/integrator/sky130 | schematics and symbols of kirnoise_integrator and its transmission gate kirnoise_tgate |
 | benches/sky130 | xschem benches and the ngspice decks netlisted from them |
-| checks | our own checks, which come with the integrator (empty today) |
+| checks | our own checks and measurements, today the THD reduction thd.py |
 | signoff | the configuration, the locked limits copied from the lock, and the pending list |
 | tests | Tcl tests, cases we write, fixtures and planted-bug patches |
 | doc | design notes, the bench notes and the design review table |
@@ -39,4 +40,4 @@ Only a `signoff run` whose last line reads SIGNOFF PASS is signed off. SIGNOFF O
 
 ## Packages
 
-No package that the built part of the plan needs is missing here, so none has a stand-in. The benches and their tests use the Python standard library alone, and .ci/requirements.txt is empty for now. CACE, which the plan names for the datasheets, is not installed yet, because the datasheets belong to a later issue.
+No package that the built part of the plan needs is missing here, so none has a stand-in. checks/thd.py imports NumPy, which .ci/requirements.txt installs into CI's virtual environment. The other benches and their tests use the Python standard library alone. CACE, which the plan names for the datasheets, is not installed yet, because the datasheets belong to a later issue.

@@ -1,6 +1,6 @@
 # Benches
 
-The SKY130 benches of kirnoise_ota are xschem schematics in benches/sky130. Each one is netlisted into a plain ngspice deck with a title line, which instantiates the cell by name (`xdut vdd 0 ibias inp inn out kirnoise_ota`), feeds it from `{vdd}` and prints its figures as `name = number`. signoff supplies the models, temperature, corner, seed and cells. The decks carry no model and no copy of the OTA, so a patch of the OTA schematic never touches a deck. The ideal sources, the 1 pF load and the DC feedback elements live in the benches only.
+The SKY130 benches of kirnoise_ota and kirnoise_integrator are xschem schematics in benches/sky130. Each one is netlisted into a plain ngspice deck with a title line, which instantiates the cell by name (`xdut vdd 0 ibias inp inn out kirnoise_ota`), feeds it from `{vdd}` and prints its figures as `name = number`. signoff supplies the models, temperature, corner, seed and cells. The decks carry no model and no copy of the OTA, so a patch of the OTA schematic never touches a deck. The ideal sources, the 1 pF load and the DC feedback elements live in the benches only.
 
 | Bench | Figures | Runs on | Run by |
 |---|---|---|---|
@@ -136,7 +136,7 @@ python3 benches/sky130/device_noise.py --netlist build/ota/sky130/kirnoise_ota.s
 
 ## Tests
 
-`python3 -m unittest discover -s tests/benches` runs 78 cases in about 10 s. The ota_ac, offset, ota_op and ota_swing cases run the committed decks with plain_run.py on stand-in cells in tests/benches/cells.py. These are behavioural OTAs with a known gain and known poles, plus kit transistors held by their own sources for ota_op. The stand-in for ota_swing has an output that saturates within a set distance above and below 0.9 V, so that its gain at each level is known, and XM6 and XM7 hang on its output.
+`python3 -m unittest discover -s tests/benches` runs 118 cases in about 25 s, and `python3 -m unittest discover -s tests/checks` runs the 18 cases of thd.py. The ota_ac, offset, ota_op and ota_swing cases run the committed decks with plain_run.py on stand-in cells in tests/benches/cells.py. These are behavioural OTAs with a known gain and known poles, plus kit transistors held by their own sources for ota_op. The stand-in for ota_swing has an output that saturates within a set distance above and below 0.9 V, so that its gain at each level is known, and XM6 and XM7 hang on its output.
 
 - ota_ac: gain, UGBW and PM against the analytic values of a two-pole OTA. PM just above and just below 0 deg and 180 deg (the last two from a right-half-plane pole). out 49 mV and 51 mV from vcm in both directions. A 1 Hz phase of 44 deg and 46 deg. An inverted drive. A gain under 0 dB. A crossing beyond 10 GHz.
 - offset: vos against the follower's hand value, and 99 mV and 101 mV in both directions.
@@ -145,6 +145,10 @@ python3 benches/sky130/device_noise.py --netlist build/ota/sky130/kirnoise_ota.s
 - ota_swing: the gain at every level against the hand value, the least gain at the top and at the bottom (both orders), the lower gain and margins beyond 0.5 V to 1.3 V left out of the figures, the least XM6 and XM7 margins at the levels where they fall, XM6 in triode at the top, out 49 mV and 51 mV from its level in both directions, a level out of reach, a 1 Hz phase of 44 deg and 46 deg, and an inverted drive.
 - device_noise: gamma from hand figures, the check resistor at a factor of 2 and just inside and outside 2% in both directions, a wrong temperature, gm 2% off in both directions, a missing figure, a netlist without transistors, a missing node voltage, and a kit nfet whose check resistor must read 4kT/R within 0.5%.
 - plain_run: a garbled number, nan, a repeated figure, the least margin picked in both orders, an unknown corner, process or resistor corner, an ngspice error and an empty deck.
+- Integrator benches (test_integrator_benches.py). The stand-in integrator in tests/benches/integrators.py has ideal switches, each with its own noisy series resistor of a different value, capacitors of 1 pF and an ideal amplifier, with knobs for an input offset, a supply current, a slow rise or fall and a weak second and third order bend of the sampled input. supply: idd_ua against the stand-in's current, the centre 49 mV and 51 mV off in both directions. thd: the figures within 0.3 dB of the first-order hand value, the centre just inside and outside 50 mV in both directions. settle: a fast output within 1% of its hand settling time, a slow rise and then a slow fall picked as the worse in both orders, an output too slow for the hold, and `--param hold=800n` obeyed. dr: noise1_uv within 2% of sqrt(kT/C) at tt and ss_hot, dr_db and noise_uv by the deck's formula, the phase-1 bandwidth, the centre just inside and outside 50 mV, and off in phase 2 only, and noise_split.py as the post script. switch: each resistance and both pair sums within 1% with S1's resistance rising and then falling over the input range, and step_mv against the offset in both signs. plain_run: a garbled `--param`, a failing post script and a figure printed by both the deck and the post script.
+- noise_split (test_noise_split.py): the listing's numbers and totals against written files, the largest share first with two unequal devices in both orders, the device sum 0.9% and 1.1% off the total, a missing file, a garbled line, nan, a repeated name, no total line, and no folder with SIGNOFF_DIR unset.
+- threshold (test_threshold.py): the figures against the per-device listing they sum, the regular pfet's threshold rising with length, and an unknown corner.
+- thd.py (tests/checks/test_thd.py): a sampled sine with harmonics just past -60 dB on each side, the hand case of doc/integrator.md, harmonics in both orders of size, the worse record in both orders, an aliased third harmonic at bin 31, and every failure listed under thd above.
 
 ## Results on the schematic
 
@@ -253,9 +257,66 @@ device_noise.py at tt and ss_hot, with the command given under device_noise. The
 
 The pair reads 3.0 at gm/ID 18, inside the 2.0 to 3.4 that R14 found for the nfet. The PMOS loads read 1.55 to 1.60, above the 0.7 to 1.15 that the plan gives for pfet_01v8. A single pfet of the load's size (40/1 um, 8 fingers, Vsd = 0.9 V, tt), swept in a scratch run that is not kept in the repository, reads 0.8 to 1.1 at gm/ID 17 to 25, where it carries under 5 uA, and 1.4 to 1.75 at gm/ID 6 to 13, at 20 to 130 uA. The plan's range therefore holds only in weak inversion. The noise budget's load term should use the measured gamma. The body and terminal resistors add under 0.3% to the channel noise.
 
-## Integrator benches not built yet
+## Integrator benches
 
-These rules are for the next issue, which builds the integrator and its benches. Each runs inside the k = 1/8 bench loop of the plan.
+The integrator benches instantiate `xdut vdd 0 ibias vcm vin vout p1 p1d p2 p2d kirnoise_integrator` and leave its cells to signoff, as the OTA benches do. Their results stand in doc/integrator.md.
 
-- **thd.** The bench runs twice, with a coherent input at 3 fs/64 and at 11 fs/64, each with its amplitude set for 0.8 Vpp at the output. It reports the worse thd_db of the two. The 50 mV centring condition applies to both runs.
-- **settle.** The clock runs with normal timing up to the step. The p2 phase that takes the step then holds p2 and p2d high for at least 300 ns, and the final value is the output at the end of that long phase. settle_ns is measured from p2 rising to the last time the output leaves 0.1% of that final value. The long phase makes the final value the settled one rather than the value at the end of a normal 50 ns phase, which would hide slow settling.
+| Bench | Figures | Runs on | Run by |
+|---|---|---|---|
+| supply | idd_ua, centre_mv | schematic, later the extracted netlist | signoff |
+| thd | thd_3_db, thd_11_db, thd_db, from the post script checks/thd.py | schematic, later the extracted netlist | signoff |
+| dr | noise1_uv, noise2_uv, noise_uv, bandwidth1_mhz, bandwidth2_mhz, dr_db, and the per-device listing of noise_split.py | schematic, later the extracted netlist | signoff |
+| settle | settle_rise_ns, settle_fall_ns, settle_ns | schematic, later the extracted netlist | signoff |
+| switch | r1_worst_ohm, r1_ohm, r2_ohm, r3_ohm, r4_ohm, phase1_ohm, phase2_ohm, step_mv | schematic netlist | plain_run.py |
+| threshold | vth and conductance of the four switch devices against L, regular_vth_sum_v, lvt_vth_sum_v, regular_conductance_us | kit devices | plain_run.py |
+
+### Clock and bench loop
+
+The clock runs at 10 MHz. p1 and p1d rise at 1 ns, p2 and p2d at 51 ns, with 0.5 ns edges. p1 falls at 45.5 ns and p1d at 47.5 ns, p2 at 95.5 ns and p2d at 97.5 ns, which leaves 3 ns between the phase pairs. Samples are taken 1 ns before p2 falls, at 94.5 ns of each period.
+
+The integrator has no DC feedback of its own, so every transient bench runs it inside a loop of ideal bench elements, vin = vcm + vsig - k (vout - vcm) with k = 1/8 (Vsig in series with the VCVS Eloop). The loop's gain at DC is 1/k = 8, so an error of e per period moves the output centre by 8e. Each transient bench prints no figure when the output centre lies more than 50 mV from its target (design review R8).
+
+### supply
+
+vsig is 0. After 30 periods the bench averages i(vdd) and vout over the next 20. Ibias hangs from vdd, so idd_ua counts the bias current. centre_mv is the mean of vout - vcm.
+
+### thd
+
+vsig is a coherent sine at bin 3 and then at bin 11 of 64 samples at fs, the second run by `alterparam` and `reset`. The loop's gain at bin b is 1/|1 - (1 - k) exp(-j 2 pi b/64)|, 3.31 at bin 3 and 1.03 at bin 11, and the deck sets the input amplitude from it for 0.4 V peak at the output. After 64 periods it samples 64 points and prints each as `thd_sample BIN INDEX VALUE` with the value taken from vcm. A record whose mean lies more than 50 mV from vcm prints `no figures:` instead.
+
+checks/thd.py reads the samples, takes the 64-point FFT of each record and sums the power of harmonics 2 to 7, folded into 0 to 32 (bin 11's harmonics land in 22, 31, 20, 9, 2 and 13). It prints each harmonic in dBc as plain lines and the figures thd_3_db, thd_11_db and thd_db, the greater of the two (R17). It fails and prints no figure on a missing log, a `no figures:` line, a missing or short record, a repeated or missing index, a garbled or non-finite sample, harmonics that collide with each other, with DC or with the fundamental, and a fundamental that is not the largest bin.
+
+### dr
+
+The clock pins are DC levels. Phase 1 holds p1 and p1d high, phase 2 holds p2 and p2d high. A 10 Mohm bench resistor from xdut.vg to vout, with noisy=0, gives the floating virtual ground its operating point. The plan's 1 Tohm railed vout, because the open switches leak about 110 pA at 125 C. Its pole near 8 kHz lies where the loop gain is still high, so the noise across Cs does not depend on it.
+
+In each phase the bench first finds the bandwidth by an AC run. Phase 1 takes the -3 dB point of the voltage across Cs driven from vin, which is the switch RC. Phase 2 takes the -3 dB point of vout driven from vcm, which is the closed loop. It then integrates the noise across Cs, v(xdut.cs_top, xdut.cs_bot), from 10 Hz to 100 times that bandwidth, flicker noise included, and writes every device's integrated noise to noise_phase1 and noise_phase2 in the run folder.
+
+| Figure | Definition |
+|---|---|
+| noise1_uv, noise2_uv | rms noise across Cs in each phase |
+| noise_uv | root of the sum of the two variances |
+| bandwidth1_mhz, bandwidth2_mhz | the bandwidths above |
+| dr_db | 20 log10((0.8/(2 sqrt 2))/noise) |
+
+It also prints the phase-1 density at 1 MHz as a plain line. No figure is printed if vout lies more than 50 mV from vcm at either operating point.
+
+The post script noise_split.py reads the two files and lists each device's thermal (.id, _thermal), flicker (.1overf, _1overf) and whole contribution in each phase, with its share of the summed power, largest first. It fails unless the devices' powers add up to ngspice's total within 1%, so a device that the parsing missed cannot pass unseen. It also fails on a missing file, a garbled, non-finite or repeated line.
+
+### settle
+
+40 normal periods hold vout at vcm - 0.2 V (vsig = -0.025 V). In the gap before p1 of period 40 the input steps to 0.375 V, so that the next p2 moves vout by 0.4 V to vcm + 0.2 V. That p2 and p2d stay high for the hold, 400 ns, by a second pulse source in series with each clock source. The final value is vout 1 ns before the long p2 ends, and settle is the time from p2 rising (4.05125 us) to the last time vout leaves 0.1% of the step around it. The bench runs again with the direction reversed and prints settle_ns as the worse of the two (R18).
+
+It prints no figure for a direction whose start lies more than 50 mV from its loop target, whose step is more than 0.1 V from 0.4 V, or whose vout was still outside the band within the last 100 ns of the hold. `--param hold=6u` on plain_run.py gives the long hold of R28.
+
+### switch
+
+The bench holds the clock pins at DC and draws 1 uA test currents through the closed switches, from bench current sources on xdut.cs_bot, xdut.cs_top and between xdut.vg and xdut.cs_top. Phase 1 sweeps vin over 0.5 to 1.3 V for S1 and reads S3 at vcm. Phase 2 reads S2 and S4 at vcm. It then runs the integrator open loop with vin at vcm for 12 periods and prints step_mv, the mean change of vout per period, which is the charge the switches leave on Cf together with the OTA's offset. A 100 Mohm resistor from xdut.vg to vout gives the operating point. With Cf it bleeds vout back by about 0.05% a period, so step_mv reads about 0.3% low. The dr bench's 10 Mohm would make that 3%.
+
+### threshold
+
+Each of nfet_01v8, pfet_01v8, nfet_01v8_lvt and pfet_01v8_lvt sits alone with its source at vcm, 1 mV across it and its gate at the far rail, W = 10 um. The deck steps L and prints the threshold with body effect and the conductance per um of width as plain lines. Its figures are the threshold sums of the shortest regular pair and of the lvt pair at the integrator's lengths, and the regular pair's conductance.
+
+### plain_run.py options
+
+`--param NAME=VALUE` appends `.param NAME=VALUE` before the deck's `.end`. ngspice keeps the last value of a parameter given twice, so it overrides the deck's own. `--post COMMAND` runs a post script as signoff does, with SIGNOFF_DIR set to the run folder, and adds its figures. A figure printed by both fails the run.
