@@ -80,6 +80,8 @@ def compose(deck_text, entry, netlist=None, params=()):
         name, equals, value = setting.partition("=")
         if not equals or not re.fullmatch(r"[A-Za-z_][A-Za-z0-9_]*", name) or not value.strip():
             raise RunError("a parameter must read NAME=VALUE, not %r" % setting)
+        if not re.search(r"^\.param\b.*\b%s\s*=" % name, deck_text, re.M | re.I):
+            raise RunError("the deck sets no parameter %s" % name)
         overrides.append(".param %s=%s" % (name, value.strip()))
     tail = lines[1:]
     if overrides:

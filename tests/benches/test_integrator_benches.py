@@ -192,6 +192,9 @@ class PlainRun(unittest.TestCase):
         for setting in ("hold", "hold=", "1hold=800n", "=800n"):
             self.assert_fails(command("settle.spice", stand_in(), "--param", setting))
 
+    def test_parameter_the_deck_lacks(self):
+        self.assert_fails(command("settle.spice", stand_in(), "--param", "holding=800n"))
+
     def test_failing_post(self):
         self.assert_fails(command("supply.spice", stand_in(), "--post", "python3 -c 'import sys; sys.exit(3)'"))
 
