@@ -95,13 +95,24 @@ def expected(gain, poles_hz):
     return ugbw, 180 - lag
 
 
-def run_bench(deck, cell_text, folder, corner="tt"):
-    import plain_run
-
+def write_cell(cell_text, folder):
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     cell = folder / "cell.spice"
     cell.write_text(cell_text)
+    return cell
+
+
+def run_log(deck, cell_text, folder, corner="tt"):
+    import plain_run
+
+    cell = write_cell(cell_text, folder)
     entry = plain_run.corner(corner, ROOT / "signoff/integrator_sky130.limits.toml")
     text = plain_run.compose((BENCHES / deck).read_text(), entry, cell)
-    return plain_run.figures(plain_run.run(text, folder / "run"))
+    return plain_run.run(text, pathlib.Path(folder) / "run")
+
+
+def run_bench(deck, cell_text, folder, corner="tt"):
+    import plain_run
+
+    return plain_run.figures(run_log(deck, cell_text, folder, corner))

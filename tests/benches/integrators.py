@@ -10,7 +10,6 @@ import cells
 import plain_run
 
 PORTS = ".subckt kirnoise_integrator vdd vss ibias vcm vin vout p1 p1d p2 p2d"
-LIMITS = cells.ROOT / "signoff/integrator_sky130.limits.toml"
 BOLTZMANN = 1.380649e-23
 ZERO_CELSIUS = 273.15
 
@@ -119,26 +118,15 @@ def thd_db(fundamental, second, third):
 
 
 # RUNS
-def write_cell(cell_text, folder):
-    folder = pathlib.Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    cell = folder / "cell.spice"
-    cell.write_text(cell_text)
-    return cell
-
-
 def run_bench(deck, cell_text, folder, corner="tt"):
     """The figures and the log of the deck on the stand-in."""
-    cell = write_cell(cell_text, folder)
-    entry = plain_run.corner(corner, LIMITS)
-    text = plain_run.compose((cells.BENCHES / deck).read_text(), entry, cell)
-    log = plain_run.run(text, pathlib.Path(folder) / "run")
+    log = cells.run_log(deck, cell_text, folder, corner)
     return plain_run.figures(log), log
 
 
 def command(deck, cell_text, folder, *options, corner="tt"):
     """plain_run.py as a user runs it from the repository root."""
-    cell = write_cell(cell_text, folder)
+    cell = cells.write_cell(cell_text, folder)
     arguments = [sys.executable, str(cells.BENCHES / "plain_run.py"), str(cells.BENCHES / deck),
                  "--corner", corner, "--netlist", str(cell), "--out", str(pathlib.Path(folder) / "run")]
     return subprocess.run(arguments + list(options), cwd=cells.ROOT, capture_output=True, text=True)
