@@ -52,6 +52,10 @@ value="* Rdc gives the floating virtual ground a DC path. The open switches leak
 .param phase1=\{phase == 1 ? vdd : 0\} phase2=\{phase == 2 ? vdd : 0\}
 
 .control
+  * ngspice sets its OpenMP threads at circuit setup from num_threads, two when
+  * it is unset, and that overrides OMP_NUM_THREADS.
+  set num_threads=1
+
   let full_scale = 0.8
   foreach phase 1 2
     alterparam phase = $phase

@@ -24,6 +24,10 @@ C {devices/lab_pin.sym} 220 -40 0 0 {name=l13 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 400 0 0 1 {name=l14 sig_type=std_logic lab=out}
 C {devices/code_shown.sym} -300 200 0 0 {name=CONTROL only_toplevel=true
 value=".control
+  * ngspice sets its OpenMP threads at circuit setup from num_threads, two when
+  * it is unset, and that overrides OMP_NUM_THREADS.
+  set num_threads=1
+
   op
   let vos = 1000*(v(out) - v(vcm))
 

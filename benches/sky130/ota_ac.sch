@@ -36,6 +36,10 @@ C {devices/lab_pin.sym} 750 -30 0 0 {name=l19 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 750 30 0 0 {name=l20 sig_type=std_logic lab=0}
 C {devices/code_shown.sym} -300 200 0 0 {name=CONTROL only_toplevel=true
 value=".control
+  * ngspice sets its OpenMP threads at circuit setup from num_threads, two when
+  * it is unset, and that overrides OMP_NUM_THREADS.
+  set num_threads=1
+
   * OPERATING POINT
   op
   echo \\"operating point of every MOS device\\"

@@ -5,7 +5,7 @@ K {}
 V {}
 S {}
 E {}
-T {kirnoise_ota operating point, same loop as ota_ac, named devices (schematic netlist only)} -300 -300 0 0 0.4 0.4 {}
+T {kirnoise_ota operating point, same loop as ota_ac, named devices and inner nodes (schematic netlist only)} -300 -300 0 0 0.4 0.4 {}
 C {devices/vsource.sym} -300 0 0 0 {name=Vdd value=\{vdd\}}
 C {devices/lab_pin.sym} -300 -30 0 0 {name=l1 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -300 30 0 0 {name=l2 sig_type=std_logic lab=0}
@@ -34,8 +34,18 @@ C {devices/lab_pin.sym} 650 -70 0 0 {name=l18 sig_type=std_logic lab=vcm}
 C {devices/capa.sym} 750 0 0 0 {name=Cload value=1p m=1}
 C {devices/lab_pin.sym} 750 -30 0 0 {name=l19 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 750 30 0 0 {name=l20 sig_type=std_logic lab=0}
+C {devices/isource.sym} 850 0 0 0 {name=Itest_rb value=0}
+C {devices/lab_pin.sym} 850 -30 0 0 {name=l21 sig_type=std_logic lab=xdut.sink_gate}
+C {devices/lab_pin.sym} 850 30 0 0 {name=l22 sig_type=std_logic lab=0}
+C {devices/isource.sym} 950 0 0 0 {name=Itest_rz value=0}
+C {devices/lab_pin.sym} 950 -30 0 0 {name=l23 sig_type=std_logic lab=xdut.z}
+C {devices/lab_pin.sym} 950 30 0 0 {name=l24 sig_type=std_logic lab=0}
 C {devices/code_shown.sym} -300 200 0 0 {name=CONTROL only_toplevel=true
 value=".control
+  * ngspice sets its OpenMP threads at circuit setup from num_threads, two when
+  * it is unset, and that overrides OMP_NUM_THREADS.
+  set num_threads=1
+
   op
   let offset_mv = 1000*(v(out) - v(vcm))
   if abs(offset_mv) > 50
@@ -49,20 +59,23 @@ value=".control
       let node_v = v(\{$node\})
       echo \\"\{$node\}_v = $&node_v\\"
     end
-    foreach node d1 o1 tail z
+    foreach node d1 o1 tail z sink_gate
       let node_v = v(xdut.\{$node\})
       echo \\"\{$node\}_v = $&node_v\\"
     end
 
-    * COMPENSATION
-    * The MIM model has no temperature term, so the instance value is Cc at every corner.
-    * The resistor's instance value leaves out its temperature coefficients, so Rz is not printed.
+    * CAPACITORS
+    * The MIM model has no temperature term, so the instance value is the capacitance at every corner.
     let cc_pf = 1e12*@c.xdut.xc1.c1[capacitance]
+    let cb_pf = 1e12*@c.xdut.xc2.c1[capacitance]
     echo \\"cc_pf = $&cc_pf\\"
+    echo \\"cb_pf = $&cb_pf\\"
 
     * DEVICES
     * vds and vdsat are magnitudes for both device types, so the margin is vds - vdsat.
     * vth is printed as a magnitude too.
+    * BSIM4 gives cgs and cgd as dQg/dVs and dQg/dVd, negative in a working device, so they are printed negated.
+    * Its cgg leaves out the overlaps cgso and cgdo, which the gate sees as well.
     foreach dev xm1 xm2 xm5 xm7 xm8
       set devpath = @m.xdut.\{$dev\}.msky130_fd_pr__nfet_01v8
       let id_ua = 1e6*\{$devpath\}[id]
@@ -71,12 +84,26 @@ value=".control
       let gm_id = gm_us/id_ua
       let margin_mv = 1000*(\{$devpath\}[vds] - \{$devpath\}[vdsat])
       let vth_v = abs(\{$devpath\}[vth])
+      let cgg_ff = 1e15*\{$devpath\}[cgg]
+      let cgs_ff = -1e15*\{$devpath\}[cgs]
+      let cgd_ff = -1e15*\{$devpath\}[cgd]
+      let cgso_ff = 1e15*\{$devpath\}[cgso]
+      let cgdo_ff = 1e15*\{$devpath\}[cgdo]
+      let cjd_ff = 1e15*\{$devpath\}[capbd]
+      let cjs_ff = 1e15*\{$devpath\}[capbs]
       echo \\"\{$dev\}_id_ua = $&id_ua\\"
       echo \\"\{$dev\}_gm_us = $&gm_us\\"
       echo \\"\{$dev\}_gds_us = $&gds_us\\"
       echo \\"\{$dev\}_gm_id = $&gm_id\\"
       echo \\"\{$dev\}_margin_mv = $&margin_mv\\"
       echo \\"\{$dev\}_vth_v = $&vth_v\\"
+      echo \\"\{$dev\}_cgg_ff = $&cgg_ff\\"
+      echo \\"\{$dev\}_cgs_ff = $&cgs_ff\\"
+      echo \\"\{$dev\}_cgd_ff = $&cgd_ff\\"
+      echo \\"\{$dev\}_cgso_ff = $&cgso_ff\\"
+      echo \\"\{$dev\}_cgdo_ff = $&cgdo_ff\\"
+      echo \\"\{$dev\}_cjd_ff = $&cjd_ff\\"
+      echo \\"\{$dev\}_cjs_ff = $&cjs_ff\\"
     end
     foreach dev xm3 xm4 xm6
       set devpath = @m.xdut.\{$dev\}.msky130_fd_pr__pfet_01v8
@@ -86,12 +113,47 @@ value=".control
       let gm_id = gm_us/id_ua
       let margin_mv = 1000*(\{$devpath\}[vds] - \{$devpath\}[vdsat])
       let vth_v = abs(\{$devpath\}[vth])
+      let cgg_ff = 1e15*\{$devpath\}[cgg]
+      let cgs_ff = -1e15*\{$devpath\}[cgs]
+      let cgd_ff = -1e15*\{$devpath\}[cgd]
+      let cgso_ff = 1e15*\{$devpath\}[cgso]
+      let cgdo_ff = 1e15*\{$devpath\}[cgdo]
+      let cjd_ff = 1e15*\{$devpath\}[capbd]
+      let cjs_ff = 1e15*\{$devpath\}[capbs]
       echo \\"\{$dev\}_id_ua = $&id_ua\\"
       echo \\"\{$dev\}_gm_us = $&gm_us\\"
       echo \\"\{$dev\}_gds_us = $&gds_us\\"
       echo \\"\{$dev\}_gm_id = $&gm_id\\"
       echo \\"\{$dev\}_margin_mv = $&margin_mv\\"
       echo \\"\{$dev\}_vth_v = $&vth_v\\"
+      echo \\"\{$dev\}_cgg_ff = $&cgg_ff\\"
+      echo \\"\{$dev\}_cgs_ff = $&cgs_ff\\"
+      echo \\"\{$dev\}_cgd_ff = $&cgd_ff\\"
+      echo \\"\{$dev\}_cgso_ff = $&cgso_ff\\"
+      echo \\"\{$dev\}_cgdo_ff = $&cgdo_ff\\"
+      echo \\"\{$dev\}_cjd_ff = $&cjd_ff\\"
+      echo \\"\{$dev\}_cjs_ff = $&cjs_ff\\"
     end
+
+    * RESISTORS
+    * ngspice reports the kit resistor's inner elements without their temperature coefficients,
+    * and the xhigh_po body is a behavioural source with no value to ask for. So Itest_rb and
+    * Itest_rz, which reach the inner nodes by their flattened names, draw a small current
+    * through Rb and Rz in an op of their own, and the value is the drop over that current.
+    * Both drops stay below 20 mV, so the loop keeps close to its operating point.
+    * ngspice also drops the model tc of the xhigh_po body, so Rb follows the resistor corner
+    * but hardly the temperature.
+    set rb_test_a = 1e-8
+    set rz_test_a = 1e-6
+    alter itest_rb dc = $rb_test_a
+    op
+    let rb_kohm = 1e-3*(v(ibias) - v(xdut.sink_gate))/$rb_test_a
+    echo \\"rb_kohm = $&rb_kohm\\"
+    alter itest_rb dc = 0
+    alter itest_rz dc = $rz_test_a
+    op
+    let rz_ohm = (v(xdut.o1) - v(xdut.z))/$rz_test_a
+    echo \\"rz_ohm = $&rz_ohm\\"
+    alter itest_rz dc = 0
   end
 .endc"}

@@ -39,6 +39,10 @@ C {devices/lab_pin.sym} 750 -30 0 0 {name=l19 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 750 30 0 0 {name=l20 sig_type=std_logic lab=0}
 C {devices/code_shown.sym} -300 200 0 0 {name=CONTROL only_toplevel=true
 value=".control
+  * ngspice sets its OpenMP threads at circuit setup from num_threads, two when
+  * it is unset, and that overrides OMP_NUM_THREADS.
+  set num_threads=1
+
   * SWEEP
   * Vshift sets out - inn at DC, so the DC loop holds out at vcm + shift while both
   * inputs stay at vcm. The integrator swings 0.5 V to 1.3 V, steps 2 to 18 of 20.

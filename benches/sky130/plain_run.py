@@ -10,6 +10,7 @@ import math
 import os
 import pathlib
 import re
+import statistics
 import subprocess
 import sys
 import tomllib
@@ -44,7 +45,7 @@ def corner(name, limits=LIMITS):
     raise RunError("unknown corner %s (known: %s)" % (name, ", ".join(known)))
 
 
-def header(entry):
+def header(entry, seed=1, mismatch=False):
     process = entry["process"]
     res = entry.get("res", "nom")
     cap = entry.get("cap", "nom")
@@ -53,8 +54,8 @@ def header(entry):
     if not (COMBINED / ("continuous/parameters_fet_%s.spice" % process)).exists():
         raise RunError("no kit process %s under %s" % (process, COMBINED))
     rescap = "res_%s__cap_%s" % (RESCAP_FILE[res], RESCAP_FILE[cap])
-    lines = [".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0", ".param corner_factor=1",
-             ".param process_mc_factor=1", ".param mismatch_factor=1"]
+    lines = [".param MC_MM_SWITCH=%d" % (1 if mismatch else 0), ".param MC_PR_SWITCH=0",
+             ".param corner_factor=1", ".param process_mc_factor=1", ".param mismatch_factor=1"]
     includes = ["continuous/parameters_fet_%s.spice" % process,
                 "continuous/parameters_res_%s.spice" % res,
                 "continuous/parameters_cap_%s.spice" % cap]
@@ -63,16 +64,16 @@ def header(entry):
     includes += ["corners/%s.spice" % process, "corners/%s/specialized_cells.spice" % process,
                  "rescap/%s.spice" % rescap, "rescap/%s__lin.spice" % rescap]
     lines += [".include %s" % (COMBINED / path) for path in includes]
-    lines += [".option seed=1", ".temp %g" % entry["temp"], ".param vdd=%g" % entry["vdd"]]
+    lines += [".option seed=%d" % seed, ".temp %g" % entry["temp"], ".param vdd=%g" % entry["vdd"]]
     return lines
 
 
 # A .param given twice takes its last value in ngspice, so overrides go at the end.
-def compose(deck_text, entry, netlist=None, params=()):
+def compose(deck_text, entry, netlist=None, params=(), seed=1, mismatch=False):
     lines = deck_text.splitlines()
     if not lines:
         raise RunError("empty deck")
-    body = header(entry)
+    body = header(entry, seed, mismatch)
     if netlist is not None:
         body.append(".include %s" % pathlib.Path(netlist).resolve())
     overrides = []
@@ -95,7 +96,10 @@ def compose(deck_text, entry, netlist=None, params=()):
 def run(deck_text, folder):
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text((COMBINED / "spinit").read_text())
+    # ngspice takes its thread count from num_threads, two when unset, and not
+    # from OMP_NUM_THREADS.
+    spinit = (COMBINED / "spinit").read_text()
+    (folder / ".spiceinit").write_text(spinit.rstrip("\n") + "\nset num_threads=1\n")
     (folder / "run.sp").write_text(deck_text)
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment,
@@ -148,6 +152,57 @@ def least(values, suffix):
     return min(picked)
 
 
+def measure(deck_text, entry, args, folder, seed=1, mismatch=False):
+    text = compose(deck_text, entry, args.netlist, args.param, seed, mismatch)
+    values = figures(run(text, folder))
+    if args.post:
+        more = figures(post(args.post, folder))
+        for name in more:
+            if name in values:
+                raise RunError("figure %s printed by both the deck and the post script" % name)
+        values.update(more)
+    if not values:
+        raise RunError("the deck printed no figure, see %s" % (pathlib.Path(folder) / "run.log"))
+    return values
+
+
+# Ties go to the lowest seed, since the samples arrive in seed order.
+def summary(samples):
+    if len(samples) < 2:
+        raise RunError("a sigma needs at least 2 samples, not %d" % len(samples))
+    names = list(samples[0][1])
+    for seed, values in samples:
+        missing = [name for name in names if name not in values]
+        extra = [name for name in values if name not in names]
+        if missing or extra:
+            raise RunError("seed %d lacks %s and adds %s against seed %d"
+                           % (seed, ", ".join(missing) or "nothing", ", ".join(extra) or "nothing",
+                              samples[0][0]))
+    found = {"samples": len(samples)}
+    for name in names:
+        column = [(values[name], seed) for seed, values in samples]
+        numbers = [item[0] for item in column]
+        lowest = min(column, key=lambda item: item[0])
+        highest = max(column, key=lambda item: item[0])
+        for key, value in (("mean", statistics.fmean(numbers)), ("sigma", statistics.stdev(numbers)),
+                           ("least", lowest[0]), ("least_seed", lowest[1]),
+                           ("greatest", highest[0]), ("greatest_seed", highest[1])):
+            if "%s_%s" % (name, key) in found:
+                raise RunError("figure %s_%s is both a figure and a statistic" % (name, key))
+            found["%s_%s" % (name, key)] = value
+    return found
+
+
+def sample_count(text):
+    try:
+        count = int(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError("the sample count must be a whole number, not %r" % text)
+    if count < 2:
+        raise argparse.ArgumentTypeError("a sigma needs at least 2 samples, not %d" % count)
+    return count
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("deck")
@@ -156,26 +211,31 @@ def main(argv=None):
     parser.add_argument("--out", required=True)
     parser.add_argument("--param", action="append", default=[], metavar="NAME=VALUE")
     parser.add_argument("--post", metavar="COMMAND")
+    parser.add_argument("--samples", type=sample_count, metavar="N")
     args = parser.parse_args(argv)
     try:
         entry = corner(args.corner)
-        text = compose(pathlib.Path(args.deck).read_text(), entry, args.netlist, args.param)
-        values = figures(run(text, args.out))
-        if args.post:
-            more = figures(post(args.post, args.out))
-            for name in more:
-                if name in values:
-                    raise RunError("figure %s printed by both the deck and the post script" % name)
-            values.update(more)
+        deck_text = pathlib.Path(args.deck).read_text()
+        if args.samples is None:
+            values = measure(deck_text, entry, args, args.out)
+        else:
+            # Mismatch samples are drawn as signoff draws them, MC_MM_SWITCH=1 with seeds 1 to N.
+            samples = []
+            for seed in range(1, args.samples + 1):
+                folder = pathlib.Path(args.out) / ("seed_%d" % seed)
+                try:
+                    samples.append((seed, measure(deck_text, entry, args, folder, seed, mismatch=True)))
+                except RunError as error:
+                    raise RunError("seed %d: %s" % (seed, error))
+            values = summary(samples)
     except (RunError, OSError) as error:
         print("plain_run: %s" % error, file=sys.stderr)
         return 1
-    if not values:
-        print("plain_run: the deck printed no figure, see %s" % (pathlib.Path(args.out) / "run.log"),
-              file=sys.stderr)
-        return 1
     for name, value in values.items():
-        print("%s = %.6g" % (name, value))
+        if isinstance(value, int):
+            print("%s = %d" % (name, value))
+        else:
+            print("%s = %.6g" % (name, value))
     return 0
 
 

@@ -61,6 +61,10 @@ value="* 40 normal periods hold vout at -0.2 V (direction 1) or +0.2 V (directio
 .csparam hold_s=\{hold\}
 
 .control
+  * ngspice sets its OpenMP threads at circuit setup from num_threads, two when
+  * it is unset, and that overrides OMP_NUM_THREADS.
+  set num_threads=1
+
   save vout
   let p2_rise = 4.05125u
   let band_fraction = 1e-3

@@ -48,6 +48,10 @@ C {devices/lab_pin.sym} 10 -80 0 0 {name=l19 sig_type=std_logic lab=vout}
 C {devices/lab_pin.sym} 10 -40 0 0 {name=l30 sig_type=std_logic lab=vcm}
 C {devices/code_shown.sym} -600 350 0 0 {name=CONTROL only_toplevel=true
 value=".control
+  * ngspice sets its OpenMP threads at circuit setup from num_threads, two when
+  * it is unset, and that overrides OMP_NUM_THREADS.
+  set num_threads=1
+
   save vout vdd#branch
   tran 0.2n 5u
 

@@ -59,6 +59,10 @@ value="* Test currents of 1 uA drawn through each closed switch give its series
 * With Cf it bleeds vout back to vcm in the open-loop run, so it is 100 Mohm, which
 * under-reads step_mv by about 0.3% and leaves vout 11 mV off vcm at ss_hot.
 .control
+  * ngspice sets its OpenMP threads at circuit setup from num_threads, two when
+  * it is unset, and that overrides OMP_NUM_THREADS.
+  set num_threads=1
+
   let test = 1u
 
   * PHASE 1 RESISTANCE

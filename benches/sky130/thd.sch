@@ -53,6 +53,10 @@ value="* The loop's gain at bin b is 1/|1 - (1 - k) exp(-j 2 pi b/64)|, so the i
 .param amplitude=\{swing*sqrt(1 + (1 - k)**2 - 2*(1 - k)*cos(2*3.14159265358979*bin/64))\}
 
 .control
+  * ngspice sets its OpenMP threads at circuit setup from num_threads, two when
+  * it is unset, and that overrides OMP_NUM_THREADS.
+  set num_threads=1
+
   save vout
   foreach bin 3 11
     alterparam bin = $bin

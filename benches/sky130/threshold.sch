@@ -103,6 +103,10 @@ value="* Each device has its source at vcm, 1 mV across it and its gate at the f
 .param length_n=0.15 length_p=0.15 length_nl=0.5 length_pl=0.35
 
 .control
+  * ngspice sets its OpenMP threads at circuit setup from num_threads, two when
+  * it is unset, and that overrides OMP_NUM_THREADS.
+  set num_threads=1
+
   echo \\"device           L (um)   vth (V)   conductance per um of W (uS)\\"
   foreach length 0.15 0.5 1 2
     alterparam length_n = $length

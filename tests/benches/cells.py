@@ -10,6 +10,7 @@ sys.path.insert(0, str(BENCHES))
 
 PORTS = ".subckt kirnoise_ota vdd vss ibias inp inn out"
 CC_SIDE = 10.0
+CB_SIDE = 7.0
 
 
 def behavioural(gain=1e4, poles_hz=(1e3, 50e6), offset_v=0.0):
@@ -33,13 +34,22 @@ def behavioural(gain=1e4, poles_hz=(1e3, 50e6), offset_v=0.0):
 
 
 def with_devices(offset_v=0.0, triode_device="xm5", pfet_gate_v=0.95):
-    """The behavioural core plus XM1 to XM8 held by their own sources, one of them in triode."""
+    """The behavioural core plus XM1 to XM8 held by their own sources, one of them in triode.
+
+    Rz, Cc, Rb and Cb sit on the inner nodes as in the OTA. z and sink_gate have no DC path
+    but their resistors, so a test current drawn from either flows through Rz or Rb alone.
+    """
     body = behavioural(offset_v=offset_v).splitlines()[:-1]
     body += ["vng ng vss 0.75", "vnd nd vss 0.9", "vnt nt vss 0.05",
              "vpg vdd pg %.9g" % pfet_gate_v, "vpd vdd pd 0.9", "vpt vdd pt 0.05"]
-    body += ["r%s %s vss 1meg" % (node, node) for node in ("d1", "o1", "tail", "z")]
-    body += ["XR1 o1 z vss sky130_fd_pr__res_high_po_1p41 L=4.5",
-             "XC1 z out sky130_fd_pr__cap_mim_m3_1 W=%.9g L=%.9g" % (CC_SIDE, CC_SIDE)]
+    body += ["r%s %s vss 1meg" % (node, node) for node in ("d1", "tail")]
+    body += ["vo1 o1 vss 0",
+             "XR1 o1 z vss sky130_fd_pr__res_high_po_1p41 L=4.5",
+             "XC1 z out sky130_fd_pr__cap_mim_m3_1 W=%.9g L=%.9g" % (CC_SIDE, CC_SIDE),
+             "XC2 sink_gate o1 sky130_fd_pr__cap_mim_m3_1 W=%.9g L=%.9g" % (CB_SIDE, CB_SIDE)]
+    chain = ("ibias", "rb1", "rb2", "rb3", "sink_gate")
+    for number, (low, high) in enumerate(zip(chain, chain[1:]), start=2):
+        body.append("XR%d %s %s vss sky130_fd_pr__res_xhigh_po_0p35 L=20" % (number, high, low))
     for name in ("xm1", "xm2", "xm5", "xm7", "xm8"):
         drain = "nt" if name == triode_device else "nd"
         body.append("%s %s ng vss vss sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1" % (name.upper(), drain))

@@ -2,12 +2,61 @@ import tempfile
 import unittest
 
 import cells
+import plain_run
 
 DEVICES = ("xm1", "xm2", "xm3", "xm4", "xm5", "xm6", "xm7", "xm8")
-FIGURES = ("id_ua", "gm_us", "gds_us", "gm_id", "margin_mv", "vth_v")
+FIGURES = ("id_ua", "gm_us", "gds_us", "gm_id", "margin_mv", "vth_v",
+           "cgg_ff", "cgs_ff", "cgd_ff", "cgso_ff", "cgdo_ff", "cjd_ff", "cjs_ff")
+NODES = ("vdd", "vcm", "inp", "inn", "out", "ibias", "d1", "o1", "tail", "z", "sink_gate")
+LIMITS = cells.ROOT / "signoff/integrator_sky130.limits.toml"
+LONE_VOLTS = 0.1
+RESISTOR_TOLERANCE = 0.005
+GATE_TOLERANCE = 0.02
+GATE_HERTZ = 1e6
+
 
 # MIM model: ca (W + dw)(L + dw), at nominal 2 fF/um2 and 0.15 um, at cap high 2.23 fF/um2 and 0.245 um
-CC_PF = {"tt": 2e-3 * (cells.CC_SIDE + 0.15) ** 2, "ss_hot": 2.23e-3 * (cells.CC_SIDE + 0.245) ** 2}
+def mim_pf(side):
+    return {"tt": 2e-3 * (side + 0.15) ** 2, "ss_hot": 2.23e-3 * (side + 0.245) ** 2}
+
+
+def instance(cell_text, name):
+    for line in cell_text.splitlines():
+        if line.split()[:1] == [name]:
+            return line
+    raise AssertionError("the stand-in has no %s" % name)
+
+
+# LONE RUNS
+# These copy the stand-in's own lines, so a change of size or bias there reaches them too.
+def lone_resistors(cell_text):
+    lines = ["** lone Rz and Rb with %g V across" % LONE_VOLTS, "vground vss 0 0",
+             "vrz o1 0 %g" % LONE_VOLTS, "vz z 0 0", "vrb ibias 0 %g" % LONE_VOLTS, "vsink sink_gate 0 0"]
+    lines += [instance(cell_text, name) for name in ("XR1", "XR2", "XR3", "XR4", "XR5")]
+    lines += [".control", "  op",
+              "  let rz_ohm = %g/abs(i(vrz))" % LONE_VOLTS,
+              "  let rb_kohm = 1e-3*%g/abs(i(vrb))" % LONE_VOLTS,
+              "  echo \"rz_ohm = $&rz_ohm\"",
+              "  echo \"rb_kohm = $&rb_kohm\"",
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def lone_gates(cell_text):
+    lines = ["** lone XM6 and XM7, gate current at %g Hz" % GATE_HERTZ, "vground vss 0 0", "vsupply vdd 0 {vdd}"]
+    lines += [instance(cell_text, name) + " ac 1" for name in ("vpg", "vng")]
+    lines += [instance(cell_text, name) for name in ("vpd", "vnd", "XM6", "XM7")]
+    lines += [".control", "  ac lin 1 %g %g" % (GATE_HERTZ, GATE_HERTZ)]
+    for device, source in (("xm6", "vpg"), ("xm7", "vng")):
+        lines += ["  let %s_gate_ff = 1e15*abs(imag(i(%s)))/(2*pi*%g)" % (device, source, GATE_HERTZ),
+                  "  echo \"%s_gate_ff = $&%s_gate_ff\"" % (device, device)]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def lone(deck_text, corner, folder):
+    entry = plain_run.corner(corner, LIMITS)
+    return plain_run.figures(plain_run.run(plain_run.compose(deck_text, entry), folder))
 
 
 class OtaOpBench(unittest.TestCase):
@@ -20,17 +69,50 @@ class OtaOpBench(unittest.TestCase):
         for device in DEVICES:
             for figure in FIGURES:
                 self.assertIn("%s_%s" % (device, figure), values)
-        for node in ("vdd", "vcm", "inp", "inn", "out", "ibias"):
+        for node in NODES:
             self.assertIn(node + "_v", values)
+        for figure in ("cc_pf", "cb_pf", "rz_ohm", "rb_kohm"):
+            self.assertIn(figure, values)
 
     def test_thresholds_are_magnitudes(self):
         values = self.figures()
         for device in DEVICES:
             self.assertGreater(values[device + "_vth_v"], 0.2)
 
-    def test_cc_against_the_model(self):
-        for corner, expected in CC_PF.items():
-            self.assertAlmostEqual(self.figures(corner)["cc_pf"], expected, delta=1e-6)
+    def test_capacitances_are_positive(self):
+        values = self.figures()
+        for device in DEVICES:
+            for figure in ("cgg_ff", "cgs_ff", "cgso_ff", "cgdo_ff", "cjd_ff", "cjs_ff"):
+                self.assertGreater(values["%s_%s" % (device, figure)], 0, device + "_" + figure)
+
+    def test_sink_gate_carries_no_current(self):
+        values = self.figures()
+        self.assertAlmostEqual(values["sink_gate_v"], values["ibias_v"], delta=1e-6)
+
+    def test_mim_against_the_model(self):
+        for corner in ("tt", "ss_hot"):
+            values = self.figures(corner)
+            self.assertAlmostEqual(values["cc_pf"], mim_pf(cells.CC_SIDE)[corner], delta=1e-6)
+            self.assertAlmostEqual(values["cb_pf"], mim_pf(cells.CB_SIDE)[corner], delta=1e-6)
+
+    def test_resistors_against_a_lone_run(self):
+        cell_text = cells.with_devices()
+        for corner in ("tt", "ss_hot", "ff_cold"):
+            with tempfile.TemporaryDirectory() as folder:
+                bench = cells.run_bench("ota_op.spice", cell_text, folder, corner)
+                held = lone(lone_resistors(cell_text), corner, folder + "/lone")
+            for figure in ("rz_ohm", "rb_kohm"):
+                self.assertAlmostEqual(bench[figure] / held[figure], 1, delta=RESISTOR_TOLERANCE,
+                                       msg="%s at %s" % (figure, corner))
+
+    def test_gate_capacitance_against_a_lone_run(self):
+        cell_text = cells.with_devices()
+        with tempfile.TemporaryDirectory() as folder:
+            bench = cells.run_bench("ota_op.spice", cell_text, folder)
+            held = lone(lone_gates(cell_text), "tt", folder + "/lone")
+        for device in ("xm6", "xm7"):
+            total = sum(bench["%s_%s" % (device, figure)] for figure in ("cgg_ff", "cgso_ff", "cgdo_ff"))
+            self.assertAlmostEqual(held[device + "_gate_ff"] / total, 1, delta=GATE_TOLERANCE, msg=device)
 
     def test_triode_margin_is_negative(self):
         for device in ("xm5", "xm6"):

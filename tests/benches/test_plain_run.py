@@ -1,3 +1,7 @@
+import contextlib
+import io
+import math
+import pathlib
 import tempfile
 import unittest
 
@@ -5,6 +9,25 @@ import cells
 import plain_run
 
 LIMITS = cells.ROOT / "signoff/integrator_sky130.limits.toml"
+
+# The figure square is the seed squared, and draw is one kit-style mismatch draw.
+SEEDED = """** seeded stand-in
+.param draw = {MC_MM_SWITCH*agauss(0, 1, 1)}
+vdraw draw 0 {draw}
+vswitch switch 0 {MC_MM_SWITCH}
+.control
+  op
+  let seed = $rndseed
+  let square = seed*seed
+  let draw = v(draw)
+  let switch = v(switch)
+  echo "square = $&square"
+  echo "draw = $&draw"
+  echo "switch = $&switch"
+%s
+.endc
+.end
+"""
 
 
 class Figures(unittest.TestCase):
@@ -78,6 +101,91 @@ class Run(unittest.TestCase):
     def test_empty_deck_fails(self):
         with self.assertRaises(plain_run.RunError):
             plain_run.compose("", plain_run.corner("tt", LIMITS))
+
+    def test_header_of_a_mismatch_sample(self):
+        text = "\n".join(plain_run.header(plain_run.corner("tt", LIMITS), seed=7, mismatch=True))
+        self.assertIn(".param MC_MM_SWITCH=1\n", text)
+        self.assertIn(".option seed=7\n", text)
+        text = "\n".join(plain_run.header(plain_run.corner("tt", LIMITS)))
+        self.assertIn(".param MC_MM_SWITCH=0\n", text)
+        self.assertIn(".option seed=1\n", text)
+
+
+class Summary(unittest.TestCase):
+    def test_mean_and_sigma_by_hand(self):
+        values = plain_run.summary([(1, {"vos_mv": 2.0}), (2, {"vos_mv": 4.0}), (3, {"vos_mv": 9.0})])
+        self.assertEqual(values["samples"], 3)
+        self.assertAlmostEqual(values["vos_mv_mean"], 5.0, places=12)
+        self.assertAlmostEqual(values["vos_mv_sigma"], math.sqrt((9 + 1 + 16) / 2), places=12)
+
+    def test_extremes_in_both_orders(self):
+        rising = plain_run.summary([(1, {"id_ua": 3.0}), (2, {"id_ua": 1.0}), (3, {"id_ua": 7.0})])
+        falling = plain_run.summary([(1, {"id_ua": 7.0}), (2, {"id_ua": 1.0}), (3, {"id_ua": 3.0})])
+        self.assertEqual((rising["id_ua_least"], rising["id_ua_least_seed"]), (1.0, 2))
+        self.assertEqual((rising["id_ua_greatest"], rising["id_ua_greatest_seed"]), (7.0, 3))
+        self.assertEqual((falling["id_ua_least"], falling["id_ua_least_seed"]), (1.0, 2))
+        self.assertEqual((falling["id_ua_greatest"], falling["id_ua_greatest_seed"]), (7.0, 1))
+
+    def test_missing_figure_fails(self):
+        with self.assertRaises(plain_run.RunError):
+            plain_run.summary([(1, {"a": 1.0, "b": 2.0}), (2, {"a": 1.0})])
+
+    def test_added_figure_fails(self):
+        with self.assertRaises(plain_run.RunError):
+            plain_run.summary([(1, {"a": 1.0}), (2, {"a": 1.0, "b": 2.0})])
+
+    def test_one_sample_fails(self):
+        with self.assertRaises(plain_run.RunError):
+            plain_run.summary([(1, {"a": 1.0})])
+
+
+class Samples(unittest.TestCase):
+    def sample(self, count, extra=""):
+        with tempfile.TemporaryDirectory() as folder:
+            deck = pathlib.Path(folder) / "seeded.spice"
+            deck.write_text(SEEDED % extra)
+            netlist = pathlib.Path(folder) / "cell.spice"
+            netlist.write_text("* no cell\n")
+            out = pathlib.Path(folder) / "out"
+            stdout, stderr = io.StringIO(), io.StringIO()
+            with contextlib.chdir(cells.ROOT), contextlib.redirect_stdout(stdout), contextlib.redirect_stderr(stderr):
+                code = plain_run.main([str(deck), "--corner", "tt", "--netlist", str(netlist),
+                                       "--out", str(out), "--samples", str(count)])
+            decks = {path.parent.name: path.read_text() for path in out.glob("*/run.sp")}
+        return code, stdout.getvalue(), stderr.getvalue(), decks
+
+    def test_statistics_of_a_seeded_figure(self):
+        code, stdout, stderr, decks = self.sample(4)
+        self.assertEqual(code, 0, stderr)
+        values = plain_run.figures(stdout)
+        self.assertEqual(values["samples"], 4)
+        self.assertAlmostEqual(values["square_mean"], (1 + 4 + 9 + 16) / 4, places=9)
+        self.assertAlmostEqual(values["square_sigma"], math.sqrt((6.5 ** 2 + 3.5 ** 2 + 1.5 ** 2 + 8.5 ** 2) / 3),
+                               places=5)
+        self.assertEqual((values["square_least"], values["square_least_seed"]), (1, 1))
+        self.assertEqual((values["square_greatest"], values["square_greatest_seed"]), (16, 4))
+        self.assertEqual((values["switch_mean"], values["switch_sigma"]), (1, 0))
+        self.assertGreater(values["draw_sigma"], 0)
+        self.assertEqual(sorted(decks), ["seed_1", "seed_2", "seed_3", "seed_4"])
+        for seed in range(1, 5):
+            self.assertIn(".option seed=%d\n" % seed, decks["seed_%d" % seed])
+
+    def test_garbled_figure_in_one_sample_fails(self):
+        code, stdout, stderr, decks = self.sample(3, "  if seed = 2\n    echo \"gain_db = 61,5\"\n  end")
+        self.assertEqual(code, 1)
+        self.assertEqual(stdout, "")
+        self.assertIn("seed 2", stderr)
+
+    def test_figure_missing_in_one_sample_fails(self):
+        code, stdout, stderr, decks = self.sample(3, "  if seed < 3\n    echo \"gain_db = 61.5\"\n  end")
+        self.assertEqual(code, 1)
+        self.assertEqual(stdout, "")
+        self.assertIn("gain_db", stderr)
+
+    def test_bad_counts_are_refused(self):
+        for count in ("0", "1", "-3", "2.5", "four", ""):
+            with self.assertRaises(SystemExit), contextlib.redirect_stderr(io.StringIO()):
+                self.sample(count)
 
 
 if __name__ == "__main__":
