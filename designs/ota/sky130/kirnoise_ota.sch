@@ -35,7 +35,7 @@ N -180 240 -140 240 {lab=ibias}
 N -100 240 -60 240 {lab=vss}
 N 340 170 340 210 {lab=out}
 N 340 270 340 310 {lab=vss}
-N 260 240 300 240 {lab=ibias}
+N 260 240 300 240 {lab=sink_gate}
 N 340 240 380 240 {lab=vss}
 N 560 -190 560 -150 {lab=o1}
 N 560 -90 560 -40 {lab=z}
@@ -43,9 +43,9 @@ N 500 -120 540 -120 {lab=vss}
 N 560 40 560 80 {lab=out}
 N 560 -40 560 -20 {lab=z}
 C {sky130_fd_pr/nfet_01v8.sym} -240 -40 0 1 {name=M1
-L=2
-W=80
-nf=8
+L=1.5
+W=120
+nf=12
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -61,9 +61,9 @@ C {lab_pin.sym} -260 30 0 1 {name=p2 sig_type=std_logic lab=tail}
 C {lab_pin.sym} -180 -40 0 1 {name=p3 sig_type=std_logic lab=inn}
 C {lab_pin.sym} -300 -40 0 0 {name=p4 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -40 0 0 {name=M2
-L=2
-W=80
-nf=8
+L=1.5
+W=120
+nf=12
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -79,9 +79,9 @@ C {lab_pin.sym} 20 30 0 1 {name=p6 sig_type=std_logic lab=tail}
 C {lab_pin.sym} -60 -40 0 0 {name=p7 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 60 -40 0 1 {name=p8 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} -240 -260 0 1 {name=M3
-L=1
-W=40
-nf=8
+L=0.75
+W=60
+nf=12
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -97,9 +97,9 @@ C {lab_pin.sym} -260 -330 0 1 {name=p10 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -180 -260 0 1 {name=p11 sig_type=std_logic lab=d1}
 C {lab_pin.sym} -300 -260 0 0 {name=p12 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -260 0 0 {name=M4
-L=1
-W=40
-nf=8
+L=0.75
+W=60
+nf=12
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -115,9 +115,9 @@ C {lab_pin.sym} 20 -330 0 1 {name=p14 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -60 -260 0 0 {name=p15 sig_type=std_logic lab=d1}
 C {lab_pin.sym} 60 -260 0 1 {name=p16 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 320 -260 0 0 {name=M6
-L=1
-W=140
-nf=28
+L=0.75
+W=90
+nf=18
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -152,8 +152,8 @@ C {lab_pin.sym} -420 240 0 1 {name=p23 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} -540 240 0 0 {name=p24 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} -120 240 0 0 {name=M5
 L=1
-W=80
-nf=16
+W=160
+nf=32
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -170,8 +170,8 @@ C {lab_pin.sym} -180 240 0 0 {name=p27 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} -60 240 0 1 {name=p28 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 320 240 0 0 {name=M7
 L=1
-W=140
-nf=28
+W=110
+nf=22
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -184,10 +184,10 @@ spiceprefix=X
 }
 C {lab_pin.sym} 340 170 0 1 {name=p29 sig_type=std_logic lab=out}
 C {lab_pin.sym} 340 310 0 1 {name=p30 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 260 240 0 0 {name=p31 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 260 240 0 0 {name=p31 sig_type=std_logic lab=sink_gate}
 C {lab_pin.sym} 380 240 0 1 {name=p32 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po_1p41.sym} 560 -120 0 0 {name=R1
-L=4.5
+L=2.6
 model=res_high_po_1p41
 spiceprefix=X
 mult=1}
@@ -196,6 +196,55 @@ C {lab_pin.sym} 560 -40 0 1 {name=p34 sig_type=std_logic lab=z}
 C {lab_pin.sym} 500 -120 0 0 {name=p35 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 560 10 0 0 {name=C1 model=cap_mim_m3_1 W=19.2 L=19.2 MF=4 spiceprefix=X}
 C {lab_pin.sym} 560 80 0 1 {name=p36 sig_type=std_logic lab=out}
+N 760 -190 760 -150 {lab=sink_gate}
+N 760 -90 760 -40 {lab=o1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 760 -120 0 0 {name=C2 model=cap_mim_m3_1 W=19.2 L=19.2 MF=4 spiceprefix=X}
+C {lab_pin.sym} 760 -190 0 1 {name=p37 sig_type=std_logic lab=sink_gate}
+C {lab_pin.sym} 760 -40 0 1 {name=p38 sig_type=std_logic lab=o1}
+N 960 -190 960 -150 {lab=ibias}
+N 960 -90 960 -40 {lab=rb1}
+N 900 -120 940 -120 {lab=vss}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 960 -120 0 0 {name=R2
+L=2
+model=res_xhigh_po_0p35
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 960 -190 0 1 {name=p40 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 960 -40 0 1 {name=p41 sig_type=std_logic lab=rb1}
+C {lab_pin.sym} 900 -120 0 0 {name=p42 sig_type=std_logic lab=vss}
+N 1120 -190 1120 -150 {lab=rb1}
+N 1120 -90 1120 -40 {lab=rb2}
+N 1060 -120 1100 -120 {lab=vss}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1120 -120 0 0 {name=R3
+L=2
+model=res_xhigh_po_0p35
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 1120 -190 0 1 {name=p43 sig_type=std_logic lab=rb1}
+C {lab_pin.sym} 1120 -40 0 1 {name=p44 sig_type=std_logic lab=rb2}
+C {lab_pin.sym} 1060 -120 0 0 {name=p45 sig_type=std_logic lab=vss}
+N 1280 -190 1280 -150 {lab=rb2}
+N 1280 -90 1280 -40 {lab=rb3}
+N 1220 -120 1260 -120 {lab=vss}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1280 -120 0 0 {name=R4
+L=2
+model=res_xhigh_po_0p35
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 1280 -190 0 1 {name=p46 sig_type=std_logic lab=rb2}
+C {lab_pin.sym} 1280 -40 0 1 {name=p47 sig_type=std_logic lab=rb3}
+C {lab_pin.sym} 1220 -120 0 0 {name=p48 sig_type=std_logic lab=vss}
+N 1440 -190 1440 -150 {lab=rb3}
+N 1440 -90 1440 -40 {lab=sink_gate}
+N 1380 -120 1420 -120 {lab=vss}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1440 -120 0 0 {name=R5
+L=2
+model=res_xhigh_po_0p35
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 1440 -190 0 1 {name=p49 sig_type=std_logic lab=rb3}
+C {lab_pin.sym} 1440 -40 0 1 {name=p50 sig_type=std_logic lab=sink_gate}
+C {lab_pin.sym} 1380 -120 0 0 {name=p51 sig_type=std_logic lab=vss}
 C {iopin.sym} -700 -300 0 0 {name=p100 lab=vdd}
 C {iopin.sym} -700 -260 0 0 {name=p101 lab=vss}
 C {ipin.sym} -700 -220 0 0 {name=p102 lab=ibias}
