@@ -98,19 +98,23 @@ dict set kirnoise::tables sky130 {
     }
 }
 
-# High-poly resistors, one entry for each of the kit's body widths
-foreach {name width} {0p35 0.35 0p69 0.69 1p41 1.41 2p85 2.85 5p73 5.73} {
-    dict set kirnoise::tables sky130 devices res_high_po_$name [dict create \
-        model sky130_fd_pr__res_high_po_$name \
-        generator sky130::sky130_fd_pr__res_high_po_$name \
-        class resistor \
-        width $width \
-        lmin 0.5 \
-        terminal m1 \
-        options {guard 0 nx 1 snake 0 full_metal 1 vias 1} \
-        shapes {body {ppolyres xpolycontact} metal {metal1 viali}}]
+# Poly resistors, one entry for each of the kit's body widths. The gap
+# between units is the generator's own res_spacing for its nx arrays.
+foreach {kind body} {high_po ppolyres xhigh_po xpolyres} {
+    foreach {name width} {0p35 0.35 0p69 0.69 1p41 1.41 2p85 2.85 5p73 5.73} {
+        dict set kirnoise::tables sky130 devices res_${kind}_$name [dict create \
+            model sky130_fd_pr__res_${kind}_$name \
+            generator sky130::sky130_fd_pr__res_${kind}_$name \
+            class resistor \
+            width $width \
+            lmin 0.5 \
+            gap 0.48 \
+            terminal m1 \
+            options {guard 0 nx 1 snake 0 full_metal 1 vias 1} \
+            shapes [list body [list $body xpolycontact] metal {metal1 viali}]]
+    }
 }
-unset name width
+unset kind body name width
 
 # KIT SELECTION
 

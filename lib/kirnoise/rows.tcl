@@ -5,7 +5,8 @@
 # diffusion, top to bottom in the order given, a via on every track of
 # their net. Gates are joined on first metal over the gate contacts and
 # reach second-metal gate tracks above. Even columns of a unit are its
-# source, odd columns its drain.
+# source, odd columns its drain. Each source column is also a port on first
+# metal, with no edge, for straps that reach it from above.
 
 proc kirnoise::mos_arguments {owner settings} {
     set role [dict get $settings device]
@@ -287,6 +288,9 @@ proc kirnoise::draw_row {plan} {
             }
             foreach yc $centres {
                 draw::via m1 m2 $xc $yc v h
+            }
+            if {$c % 2 == 0} {
+                lappend ports [list $net m1 $cx1 $cy1 $cx2 $cy2 {}]
             }
             incr c
         }

@@ -188,3 +188,63 @@ proc kirnoise::drc {name args} {
     catch {::magic::cellname delete $copy -noprompt}
     return $result
 }
+
+# COUPLING OF A CELL ALONE
+
+# Capacitance between net pairs of a cell extracted on its own, in fF. The
+# cell is flattened first, so that coupling inside the kit's unit cells counts
+# as it does in a block's extraction, and every capacitor is kept.
+proc kirnoise::coupling {name args} {
+    set settings [options kirnoise::coupling $args [list folder [output_folder]] {}]
+    set folder [file normalize [dict get $settings folder]]
+    describe $name
+    file mkdir $folder
+    set flat ${name}_flat
+    if {[::magic::cellname list exists $flat] ne "0"} {
+        error "kirnoise::coupling: cell $flat exists already"
+    }
+    set previous [::magic::cellname list self]
+    set here [pwd]
+    ::magic::load $name
+    ::magic::select top cell
+    ::magic::flatten $flat
+    ::magic::load $flat
+    ::magic::cellname filepath $flat $folder
+    cd $folder
+    set failed [catch {
+        ::magic::extract all
+        ::magic::ext2spice cthresh 0
+        ::magic::ext2spice rthresh infinite
+        ::magic::ext2spice -o [file join $folder $flat.spice]
+    } message]
+    cd $here
+    load_previous $previous $flat
+    if {$failed} {
+        error "kirnoise::coupling: extraction of $name failed: $message"
+    }
+    return [coupling_read [file join $folder $flat.spice]]
+}
+
+# C lines of an ext2spice netlist as a dict {NET1 NET2} -> fF, the pair sorted.
+proc kirnoise::coupling_read {path} {
+    if {![file readable $path]} {
+        error "kirnoise::coupling: no netlist $path"
+    }
+    set handle [open $path r]
+    set lines [split [read $handle] \n]
+    close $handle
+    set scale {a 1e-3 f 1.0 p 1e3 n 1e6}
+    set result [dict create]
+    foreach line $lines {
+        if {![regexp {^[Cc]} $line]} {
+            continue
+        }
+        if {![regexp {^[Cc]\S*\s+(\S+)\s+(\S+)\s+([0-9.]+(?:[eE][-+]?[0-9]+)?)([afpn])\s*$} $line -> a b value unit]} {
+            error "kirnoise::coupling: cannot read \"$line\" in $path"
+        }
+        set key [lsort [list $a $b]]
+        dict set result $key [expr {([dict exists $result $key] ? [dict get $result $key] : 0.0)
+                                    + $value * [dict get $scale $unit]}]
+    }
+    return $result
+}

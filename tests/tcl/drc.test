@@ -58,6 +58,17 @@ test drc-resistor "a high_po resistor in a ptap ring has no DRC error" -body {
     kirnoise::drc d_res_ring
 } -result 0
 
+test drc-resistorchain "an xhigh_po chain of four in a ptap ring has no DRC error" -body {
+    kirnoise::resistorchain d_chain -device res_xhigh_po_0p35 -l 2.5 -nets {ibias rb1 rb2 rb3 sink_gate}
+    kirnoise::guardring d_chain_ring -tap ptap -net vss -cell d_chain -clearance 0.5
+    kirnoise::drc d_chain_ring
+} -result 0
+
+test drc-mim-bar-bottom "a MIM array of three with its bar below has no DRC error" -body {
+    kirnoise::mimarray d_mim_below -w 10 -l 10 -units 3 -columns 2 -top z -bottom out -bar bottom
+    kirnoise::drc d_mim_below
+} -result 0
+
 test drc-counts-errors "the count sees an error that is drawn on purpose" -body {
     kirnoise::guardring d_bad -tap ptap -net vss -box {0 0 2 2}
     magic::load d_bad

@@ -64,6 +64,10 @@ proc net {unit terminal} {
     return [lindex [dict get $unit nets] [lsearch -exact {d g s b} $terminal]]
 }
 
+proc count_of {netlist name} {
+    return [expr {int([kirnoise::netlist param $netlist $name m])}]
+}
+
 set xm1 [unit_of $netlist XM1 2]
 set xm2 [units_like $netlist XM2 $xm1]
 set xm8 [unit_of $netlist XM8 1]
@@ -85,18 +89,17 @@ kirnoise::pair ota_pair -device [role $xm1] -w [dict get $xm1 w] -l [dict get $x
     -source [net $xm1 s] -groups {XM1 XM2}
 kirnoise::guardring ota_pair_ring -tap ptap -net [net $xm1 b] -cell ota_pair
 
-# NMOS mirror, diode XM8 in the middle
-set groups {XM8 XM5 XM7}
-set ratio {}
-set drains {}
-foreach unit [list $xm8 $xm5 $xm7] {
-    lappend ratio [dict get $unit units]
-    lappend drains [net $unit d]
-}
+# NMOS rows in one ptap ring: the tail mirror XM8 and XM5 above, the sink
+# XM7 below, so that XM7's centre lies next to the diode XM8.
 kirnoise::mirror ota_nmirror -device [role $xm8] -w [dict get $xm8 w] -l [dict get $xm8 l] \
-    -nf [dict get $xm8 nf] -ratio $ratio -drains $drains -gate [net $xm8 g] \
-    -source [net $xm8 s] -groups $groups -diode XM8
-kirnoise::guardring ota_nmirror_ring -tap ptap -net [net $xm8 b] -cell ota_nmirror
+    -nf [dict get $xm8 nf] -ratio [list [dict get $xm8 units] [dict get $xm5 units]] \
+    -drains [list [net $xm8 d] [net $xm5 d]] -gate [net $xm8 g] -source [net $xm8 s] \
+    -groups {XM8 XM5} -diode XM8
+kirnoise::mirror ota_nsink -device [role $xm7] -w [dict get $xm7 w] -l [dict get $xm7 l] \
+    -nf [dict get $xm7 nf] -ratio [list [dict get $xm7 units]] -drains [list [net $xm7 d]] \
+    -gate [net $xm7 g] -source [net $xm7 s] -groups {XM7}
+kirnoise::stack ota_nrows -cells {ota_nsink ota_nmirror} -gap 1.0
+kirnoise::guardring ota_nrows_ring -tap ptap -net [net $xm8 b] -cell ota_nrows
 
 # PMOS load with the diode XM3, and the second stage XM6, in one ntap ring
 kirnoise::mirror ota_pload -device [role $xm3] -w [dict get $xm3 w] -l [dict get $xm3 l] \
@@ -109,15 +112,24 @@ kirnoise::mirror ota_psecond -device [role $xm6] -w [dict get $xm6 w] -l [dict g
 kirnoise::stack ota_prows -cells {ota_pload ota_psecond} -gap 1.0
 kirnoise::guardring ota_prows_ring -tap ntap -net [net $xm3 b] -cell ota_prows
 
-# Miller capacitor, top plate on the first net of XC1
+# Miller capacitor Cc, top plate on the first net of XC1, bar on top
 set cc [kirnoise::netlist nets $netlist XC1]
-set count [expr {int([kirnoise::netlist param $netlist XC1 m])}]
+set count [count_of $netlist XC1]
 kirnoise::mimarray ota_cc -device [kirnoise::role_of [kirnoise::netlist model $netlist XC1]] \
     -w [kirnoise::netlist param $netlist XC1 W] -l [kirnoise::netlist param $netlist XC1 L] \
     -units $count -columns [expr {int(ceil(sqrt($count)))}] \
     -top [lindex $cc 0] -bottom [lindex $cc 1] -group XC1
 
-# Zero-cancelling resistor, its z end at the top near the capacitor's top bar
+# Level-shift capacitor Cb, bar below, so that a row short of units leaves
+# its empty places at the bottom for the bias chain
+set cb [kirnoise::netlist nets $netlist XC2]
+set count [count_of $netlist XC2]
+kirnoise::mimarray ota_cb -device [kirnoise::role_of [kirnoise::netlist model $netlist XC2]] \
+    -w [kirnoise::netlist param $netlist XC2 W] -l [kirnoise::netlist param $netlist XC2 L] \
+    -units $count -columns [expr {int(ceil(sqrt($count)))}] \
+    -top [lindex $cb 0] -bottom [lindex $cb 1] -group XC2 -bar bottom
+
+# Zero-cancelling resistor Rz, z end on top
 set rz [kirnoise::netlist nets $netlist XR1]
 set zend [lindex $rz 0]
 set oend [lindex $rz 1]
@@ -125,15 +137,62 @@ kirnoise::resistor ota_rz -device [kirnoise::role_of [kirnoise::netlist model $n
     -l [kirnoise::netlist param $netlist XR1 L] -ends [list $zend $oend] \
     -body [lindex $rz 2] -group XR1
 
+# Bias chain Rb from XM8's gate to XM7's gate, followed net by net through
+# XR2 to XR5 and drawn from the sink's end, so that the diode's end is on
+# the right beside the NMOS ring
+set chain [list [net $xm8 g]]
+set lengths {}
+set groups {}
+set remaining {XR2 XR3 XR4 XR5}
+while {[llength $remaining]} {
+    set found {}
+    foreach name $remaining {
+        lassign [kirnoise::netlist nets $netlist $name] a b
+        if {$a eq [lindex $chain end] || $b eq [lindex $chain end]} {
+            set found $name
+            lappend chain [expr {$a eq [lindex $chain end] ? $b : $a}]
+            break
+        }
+    }
+    if {$found eq {}} {
+        error "layout: no resistor of {$remaining} continues the chain at [lindex $chain end]"
+    }
+    lappend lengths [kirnoise::netlist param $netlist $found L]
+    lappend groups $found
+    set remaining [lsearch -all -inline -not -exact $remaining $found]
+}
+if {[lindex $chain end] ne [net $xm7 g]} {
+    error "layout: the chain {$chain} does not end at XM7's gate [net $xm7 g]"
+}
+set rbrole [kirnoise::role_of [kirnoise::netlist model $netlist XR2]]
+foreach name $groups {
+    if {[kirnoise::role_of [kirnoise::netlist model $netlist $name]] ne $rbrole} {
+        error "layout: $name is not a $rbrole like XR2"
+    }
+}
+kirnoise::resistorchain ota_rb -device $rbrole -l [lreverse $lengths] -nets [lreverse $chain] \
+    -groups [lreverse $groups] -body [lindex [kirnoise::netlist nets $netlist XR2] 2]
+
 # TOP CELL
 #
-#   PMOS rows (ntap ring)  Rz above  |
-#   input pair (ptap ring)           | Cc
-#   ---------- NMOS mirror (ptap ring), full width ----------
+#   vdd rail over the PMOS ring ------------------------------------
+#   Cb   | PMOS rows (ntap ring)             Rz | Cc
+#        | input pair (ptap ring)               |
+#    Rb  | NMOS rows (ptap ring)                |
+#   vss rail over the NMOS ring ------------------------------------
+#
+# Supply rails and the plates over the rows are on the top metal, clear of
+# the capacitor arrays.
 
-set gap 1.5
-set channel 3.0
+set leftchannel 2.0
+set chaingap 1.0
+set rightchannel 3.0
 set strap 0.5
+set half [expr {$strap / 2.0}]
+set rail 3.0
+set railgap 0.5
+set keepout 0.8
+set bandmargin 0.75
 
 proc box_of {cell} {
     set result {}
@@ -145,15 +204,40 @@ proc box_of {cell} {
 
 # The ports of a net on one metal, drawn by a given primitive inside a placed
 # instance, each as x1 y1 x2 y2.
-proc ports_of {instance net metal cell} {
+proc ports_of {instance net metal cell {edge *}} {
     set result {}
     foreach port [kirnoise::port $instance $net] {
-        if {[lindex $port 1] eq $metal && [lindex $port 7] eq $cell} {
+        if {[lindex $port 1] eq $metal && [lindex $port 7] eq $cell
+                && [string match $edge [lindex $port 6]]} {
             lappend result [lrange $port 2 5]
         }
     }
     if {$result eq {}} {
         error "layout: $instance has no $net on $metal from $cell"
+    }
+    return $result
+}
+
+# Distance from a ring's outer edge to the centre line of its band on one
+# side, bottom or top, in microns.
+proc band_inset {ring side} {
+    lassign [box_of $ring] x1 y1 x2 y2
+    foreach port [dict get [kirnoise::describe $ring] ringports] {
+        if {[lindex $port 6] eq $side} {
+            set centre [middle [kirnoise::um [lindex $port 3]] [kirnoise::um [lindex $port 5]]]
+            return [expr {$side eq "bottom" ? $centre - $y1 : $y2 - $centre}]
+        }
+    }
+    error "layout: ring $ring has no $side band"
+}
+
+# Port rectangles of a primitive in its own coordinates, in microns.
+proc own_ports {cell net metal} {
+    set result {}
+    foreach port [kirnoise::ports $cell $net] {
+        if {[lindex $port 1] eq $metal} {
+            lappend result [lmap v [lrange $port 2 5] {kirnoise::um $v}]
+        }
     }
     return $result
 }
@@ -170,6 +254,10 @@ proc middle {a b} {
     return [expr {($a + $b) / 2.0}]
 }
 
+proc centre_y {rect} {
+    return [grid [middle [lindex $rect 1] [lindex $rect 3]]]
+}
+
 proc grid {value} {
     set step [kirnoise::rule grid]
     return [expr {round($value / $step) * $step}]
@@ -179,13 +267,23 @@ proc grid {value} {
 proc drop {x tracks} {
     set ys {}
     foreach rect $tracks {
-        set y [grid [middle [lindex $rect 1] [lindex $rect 3]]]
+        set y [centre_y $rect]
         kirnoise::via m2 m3 $x $y h
         lappend ys $y
     }
-    set half [expr {$::strap / 2.0}]
-    kirnoise::strap m3 [expr {$x - $half}] [tcl::mathfunc::min {*}$ys] \
-        [expr {$x + $half}] [tcl::mathfunc::max {*}$ys]
+    kirnoise::strap m3 [expr {$x - $::half}] [tcl::mathfunc::min {*}$ys] \
+        [expr {$x + $::half}] [tcl::mathfunc::max {*}$ys]
+}
+
+# Third-metal wire through the points, one straight piece between each two.
+proc wire {points} {
+    foreach {x1 y1} [lrange $points 0 end-2] {x2 y2} [lrange $points 2 end] {
+        if {$x2 eq {}} {
+            break
+        }
+        kirnoise::strap m3 [expr {min($x1, $x2) - $::half}] [expr {min($y1, $y2) - $::half}] \
+            [expr {max($x1, $x2) + $::half}] [expr {max($y1, $y2) + $::half}]
+    }
 }
 
 # A piece of a wire drawn again in the top cell, 0.6 um long at x, with the
@@ -197,33 +295,93 @@ proc pad {net metal rect x} {
     kirnoise::label $net $metal [expr {$x - 0.1}] [expr {$y - 0.05}] [expr {$x + 0.1}] [expr {$y + 0.05}] -port
 }
 
+# Via stacks from a row's rail track up to the supply plate, one on every
+# source column that keeps clear of the given x positions. Pads of stacks
+# too close for their spacing are joined. The third-metal pads are 0.33 um
+# wide and grow to 0.75 um across the track for their minimum area.
+proc supply_stacks {instance rail cell reserved} {
+    set track [lindex [ports_of $instance $rail m2 $cell left] 0]
+    set y [centre_y $track]
+    set xs {}
+    foreach column [ports_of $instance $rail m1 $cell {}] {
+        set x [grid [middle [lindex $column 0] [lindex $column 2]]]
+        set clear 1
+        foreach r $reserved {
+            if {abs($x - $r) < $::keepout} {
+                set clear 0
+            }
+        }
+        if {$clear} {
+            lappend xs $x
+        }
+    }
+    set xs [lsort -real -unique $xs]
+    foreach x $xs {
+        kirnoise::via m2 m5 $x $y h
+    }
+    foreach {metal padwidth padheight} {m3 0.33 0.75 m4 1.18 1.18} {
+        set spacing [kirnoise::rule metals $metal spacing]
+        foreach a [lrange $xs 0 end-1] b [lrange $xs 1 end] {
+            if {$b - $a - $padwidth < $spacing + 1e-9} {
+                kirnoise::strap $metal $a [expr {$y - $padheight / 2.0}] $b [expr {$y + $padheight / 2.0}]
+            }
+        }
+    }
+    return [llength $xs]
+}
+
 magic::cellname create $top
 magic::load $top
 
 lassign [box_of ota_prows_ring] px1 py1 px2 py2
 lassign [box_of ota_pair_ring] ax1 ay1 ax2 ay2
-lassign [box_of ota_nmirror_ring] nx1 ny1 nx2 ny2
+lassign [box_of ota_nrows_ring] nx1 ny1 nx2 ny2
 lassign [box_of ota_cc] cx1 cy1 cx2 cy2
-lassign [box_of ota_rz] rx1 ry1 rx2 ry2
+lassign [box_of ota_cb] bx1 by1 bx2 by2
+lassign [box_of ota_rb] hx1 hy1 hx2 hy2
 
-# Left column centred on x = columnx, the capacitor to its right
-set columnwidth [expr {max($px2 - $px1, $ax2 - $ax1)}]
-set columnx [grid [expr {$columnwidth / 2.0}]]
-set capx [grid [expr {$columnwidth + $channel - $cx1}]]
-set width [expr {$capx + $cx2}]
-set mirrorx [grid [expr {$width / 2.0 - [middle $nx1 $nx2]}]]
-set mirrory [grid [expr {-$ny1}]]
-set bottom [expr {$mirrory + $ny2 + $gap}]
+# PLACEMENT
+
+# The rails cover the outer ring bands, with room for the top-metal pads of
+# the via stacks on them, and the capacitors lie between the rails, so the
+# gaps between the rings grow until the arrays fit.
+set bottomextra [grid [expr {max(0.0, $bandmargin - [band_inset ota_nrows_ring bottom])}]]
+set topextra [grid [expr {max(0.0, $bandmargin - [band_inset ota_prows_ring top])}]]
+set ringsum [expr {($ny2 - $ny1) + ($ay2 - $ay1) + ($py2 - $py1) + $bottomextra + $topextra}]
+set capheight [expr {max($cy2 - $cy1, $by2 - $by1)}]
+set gap [grid [expr {max(1.5, ($capheight + 2 * ($rail + $railgap) - $ringsum) / 2.0 + 0.005)}]]
+
+# Rb lies in the empty places of Cb's short bottom row, or in a wider
+# channel beside Cb when its rows are full.
+set cbcolumns [expr {int(ceil(sqrt([count_of $netlist XC2])))}]
+set inslot [expr {[count_of $netlist XC2] % $cbcolumns != 0}]
+if {!$inslot} {
+    set leftchannel [expr {$leftchannel + $chaingap + ($hx2 - $hx1)}]
+}
+
+set columnwidth [expr {max($px2 - $px1, $ax2 - $ax1, $nx2 - $nx1)}]
+set cbx [grid [expr {-$bx1}]]
+set column0 [grid [expr {$bx2 - $bx1 + $leftchannel}]]
+set columnx [grid [expr {$column0 + $columnwidth / 2.0}]]
+set column1 [expr {$column0 + $columnwidth}]
+set ccx [grid [expr {$column1 + $rightchannel - $cx1}]]
+set width [expr {$ccx + $cx2}]
+
+set mirrorx [grid [expr {$columnx - [middle $nx1 $nx2]}]]
+set mirrory [grid [expr {$bottomextra - $ny1}]]
 set pairx [grid [expr {$columnx - [middle $ax1 $ax2]}]]
-set pairy [grid [expr {$bottom - $ay1}]]
+set pairy [grid [expr {$mirrory + $ny2 + $gap - $ay1}]]
 set rowsx [grid [expr {$columnx - [middle $px1 $px2]}]]
 set rowsy [grid [expr {$pairy + $ay2 + $gap - $py1}]]
-set capy [grid [expr {$bottom - $cy1}]]
+set height [expr {$rowsy + $py2 + $topextra}]
+set ccy [grid [expr {($height - ($cy2 - $cy1)) / 2.0 - $cy1}]]
+set cby [grid [expr {($height - ($by2 - $by1)) / 2.0 - $by1}]]
 
-kirnoise::place ota_nmirror_ring $mirrorx $mirrory mirror
+kirnoise::place ota_nrows_ring $mirrorx $mirrory nrows
 kirnoise::place ota_pair_ring $pairx $pairy pair
 kirnoise::place ota_prows_ring $rowsx $rowsy prows
-kirnoise::place ota_cc $capx $capy cc
+kirnoise::place ota_cc $ccx $ccy cc
+kirnoise::place ota_cb $cbx $cby cb
 
 # ROUTING
 
@@ -246,20 +404,19 @@ foreach unit [dict get [kirnoise::describe ota_pair] units] {
     set previous $unit
 }
 set jogy [grid [middle [lindex [kirnoise::ring_side pair top] 3] [lindex [kirnoise::ring_side prows bottom] 1]]]
-set half [expr {$strap / 2.0}]
 foreach {from to low high} [list [lindex $boundaries end] $d1x \
         [track pair [net $xm1 d] m2 ota_pair] [list [track prows [net $xm3 d] m2 ota_pload]] \
         [lindex $boundaries 0] $o1x \
         [track pair [net $xm2 d] m2 ota_pair] [list [track prows [net $xm4 d] m2 ota_pload] \
                                                    [track prows [net $xm6 g] m2 ota_psecond]]] {
-    set lowy [grid [middle [lindex $low 1] [lindex $low 3]]]
+    set lowy [centre_y $low]
     kirnoise::via m2 m3 $from $lowy h
     kirnoise::strap m3 [expr {$from - $half}] $lowy [expr {$from + $half}] $jogy
     kirnoise::strap m3 [expr {min($from, $to) - $half}] [expr {$jogy - $half}] \
         [expr {max($from, $to) + $half}] [expr {$jogy + $half}]
     set ys [list $jogy]
     foreach rect $high {
-        set y [grid [middle [lindex $rect 1] [lindex $rect 3]]]
+        set y [centre_y $rect]
         kirnoise::via m2 m3 $to $y h
         lappend ys $y
     }
@@ -271,55 +428,127 @@ foreach {from to low high} [list [lindex $boundaries end] $d1x \
 # would lie between two XM2 units and couple to inp alone. Second metal
 # leaves the pair, third metal crosses the mirror's tracks.
 set tail [lowest pair [net $xm1 s] m2 ota_pair]
-set taily [grid [middle [lindex $tail 1] [lindex $tail 3]]]
-set bary [grid [middle [lindex [kirnoise::ring_side pair bottom] 1] [lindex [kirnoise::ring_side mirror top] 3]]]
-set taildrains [track mirror [net $xm5 d] m2 ota_nmirror]
+set taily [centre_y $tail]
+set bary [grid [middle [lindex [kirnoise::ring_side pair bottom] 1] [lindex [kirnoise::ring_side nrows top] 3]]]
+set taildrains [track nrows [net $xm5 d] m2 ota_nmirror]
 foreach x [list [lindex $boundaries 0] [lindex $boundaries end]] {
     kirnoise::strap m2 [expr {$x - $half}] [expr {$bary - $half}] [expr {$x + $half}] $taily
     drop $x [list [list $x $bary $x $bary] $taildrains]
 }
 
-# Output: second-stage drains, the sink's drains and the capacitor's bottom plate
-set outx [grid [expr {$columnwidth + 1.0}]]
+# Output. The sink's drains leave the NMOS ring on the right to a strap in
+# the channel beside Cc, which climbs to the gap above the pair and enters
+# the PMOS ring past the end of the d1 jog. The second stage's drain track
+# is drawn on to meet it.
+set outx [grid [expr {$column1 + 1.0}]]
+set sink [track nrows [net $xm7 d] m2 ota_nsink]
+set sinky [centre_y $sink]
+set sinkexit [grid [expr {[lindex $sink 2] - 0.3}]]
+kirnoise::via m2 m3 $sinkexit $sinky h
 set second [track prows [net $xm6 d] m2 ota_psecond]
-set secondy [grid [middle [lindex $second 1] [lindex $second 3]]]
-set secondx [grid [expr {[lindex $second 2] - 0.3}]]
-kirnoise::via m2 m3 $secondx $secondy h
-kirnoise::strap m3 $secondx [expr {$secondy - $half}] [expr {$outx + $half}] [expr {$secondy + $half}]
-set sink [track mirror [net $xm7 d] m2 ota_nmirror]
-set sinky [grid [middle [lindex $sink 1] [lindex $sink 3]]]
-kirnoise::via m2 m3 $outx $sinky h
-kirnoise::strap m3 [expr {$outx - $half}] $sinky [expr {$outx + $half}] $secondy
-set plate [track cc [lindex $cc 1] [dict get [kirnoise::device mim] bottom] ota_cc]
+set secondy [centre_y $second]
+set outdrop [grid [expr {[lindex $boundaries end] + 1.0}]]
+if {$outdrop + 0.3 > [lindex $second 2]} {
+    kirnoise::strap m2 [lindex $second 2] [lindex $second 1] [expr {$outdrop + 0.3}] [lindex $second 3]
+}
+kirnoise::via m2 m3 $outdrop $secondy h
+set plate [lowest cc [lindex $cc 1] [dict get [kirnoise::device mim] bottom] ota_cc]
 set platey [grid [expr {[lindex $plate 1] + 1.0}]]
+wire [list $sinkexit $sinky $outx $sinky $outx $jogy $outdrop $jogy $outdrop $secondy]
+wire [list $outx $sinky $outx $platey]
 kirnoise::strap m3 $outx [expr {$platey - $half}] [lindex $plate 0] [expr {$platey + $half}]
 
-# Rz above the PMOS ring on the o1 strap, its z end to the capacitor's top bar
-set rzx $o1x
-set rzy [grid [expr {$rowsy + $py2 + $gap - $ry1}]]
-kirnoise::place ota_rz $rzx $rzy rz
-set oterminal [track rz $oend m1 ota_rz]
-set otermy [grid [middle [lindex $oterminal 1] [lindex $oterminal 3]]]
-kirnoise::via m1 m3 $o1x $otermy
-set gatetrack [track prows [net $xm6 g] m2 ota_psecond]
-kirnoise::strap m3 [expr {$o1x - $half}] [middle [lindex $gatetrack 1] [lindex $gatetrack 3]] \
-    [expr {$o1x + $half}] $otermy
-set zterminal [track rz $zend m1 ota_rz]
-set ztermy [grid [middle [lindex $zterminal 1] [lindex $zterminal 3]]]
-kirnoise::via m1 m4 $rzx $ztermy
-set bar [track cc $zend [dict get [kirnoise::device mim] top] ota_cc]
-kirnoise::strap m4 [expr {$rzx - $half}] [expr {$ztermy - $half}] [lindex $bar 0] [expr {$ztermy + $half}]
-if {$ztermy < [lindex $bar 1] || $ztermy > [lindex $bar 3]} {
-    set topbary [grid [middle [lindex $bar 1] [lindex $bar 3]]]
-    set barx [grid [expr {[lindex $bar 0] + $half}]]
-    kirnoise::strap m4 [expr {$barx - $half}] [tcl::mathfunc::min $ztermy $topbary] \
-        [expr {$barx + $half}] [tcl::mathfunc::max $ztermy $topbary]
-    kirnoise::strap m4 [expr {$rzx - $half}] [expr {$ztermy - $half}] [expr {$barx + $half}] [expr {$ztermy + $half}]
+# o1 to Cb's bottom plate: the pair's o1 track drawn on to the left channel
+# on second metal, then third metal into the nearest sheet of the plate at
+# least 1 um inside it. The last piece is 0.8 um wide and covers the via's
+# pad, whose ends would otherwise leave notches beside the wide sheet.
+set pairo1 [track pair [net $xm2 d] m2 ota_pair]
+set pairo1y [centre_y $pairo1]
+set cbplates [ports_of cb [lindex $cb 1] [dict get [kirnoise::device mim] bottom] ota_cb]
+set cbedge [expr {$cbx + $bx2}]
+set sheet {}
+set distance {}
+foreach rect $cbplates {
+    if {abs([lindex $rect 2] - $cbedge) > 1e-6} {
+        continue
+    }
+    set d [expr {max([lindex $rect 1] + 1.0 - $pairo1y, $pairo1y - [lindex $rect 3] + 1.0, 0.0)}]
+    if {$distance eq {} || $d < $distance} {
+        set sheet $rect
+        set distance $d
+    }
 }
+set entryy [expr {min(max($pairo1y, [lindex $sheet 1] + 1.0), [lindex $sheet 3] - 1.0)}]
+set entryy [grid $entryy]
+set entryx [grid [expr {$cbedge + 1.0}]]
+kirnoise::strap m2 $entryx [lindex $pairo1 1] [lindex $pairo1 0] [lindex $pairo1 3]
+kirnoise::via m2 m3 $entryx $pairo1y h
+wire [list $entryx $pairo1y $entryx $entryy]
+kirnoise::strap m3 [expr {$cbedge - 0.3}] [expr {$entryy - 0.4}] [expr {$entryx + $half}] [expr {$entryy + 0.4}]
+
+# Rz beside Cc's bar, its o1 end level with the loads' o1 track and joined
+# to it on third metal, its z end joined to the bar on fourth metal. Rz
+# keeps the o1 via's third metal 1.34 um clear of Cc's top plates.
+set loado1 [track prows [net $xm4 d] m2 ota_pload]
+set loado1y [centre_y $loado1]
+set rzx [grid [expr {$ccx + $cx1 - 1.8}]]
+set rzy [grid [expr {$loado1y - [centre_y [lindex [own_ports ota_rz $oend m1] 0]]}]]
+kirnoise::place ota_rz $rzx $rzy rz
+set loadexit [grid [expr {[lindex $loado1 2] - 0.3}]]
+kirnoise::via m2 m3 $loadexit $loado1y h
+kirnoise::via m1 m3 $rzx $loado1y h
+wire [list $loadexit $loado1y $rzx $loado1y]
+set ztermy [centre_y [track rz $zend m1 ota_rz]]
+kirnoise::via m1 m4 $rzx $ztermy
+set bar [track cc $zend m4 ota_cc]
+set bary4 [centre_y $bar]
+kirnoise::strap m4 [expr {$rzx - $half}] [expr {min($ztermy, $bary4)}] [expr {$rzx + $half}] [expr {max($ztermy, $bary4)}]
+kirnoise::strap m4 [expr {$rzx - $half}] [lindex $bar 1] [lindex $bar 0] [lindex $bar 3]
+
+# Rb with its ibias end level with XM8's gate track and joined to it on
+# second metal. Its sink_gate end drops to Cb's bar on fourth metal and
+# reaches XM7's gate track on third metal.
+set gatetracks [lsort -real -index 1 [ports_of nrows [net $xm8 g] m2 ota_nmirror]]
+set biasgate [lindex $gatetracks end]
+set biasy [centre_y $biasgate]
+if {$inslot} {
+    set rbx [grid [expr {$cbedge - $hx2}]]
+} else {
+    set rbx [grid [expr {$cbedge + $chaingap - $hx1}]]
+}
+set rby [grid [expr {$biasy - [centre_y [lindex [own_ports ota_rb [net $xm8 g] m1] 0]]}]]
+set cbbar [track cb [lindex $cb 0] m4 ota_cb]
+set chainbox [list [expr {$rbx + $hx1}] [expr {$rby + $hy1}] [expr {$rbx + $hx2}] [expr {$rby + $hy2}]]
+foreach rect [concat $cbplates [list $cbbar]] {
+    lassign $rect a1 b1 a2 b2
+    lassign $chainbox c1 d1 c2 d2
+    if {$a1 < $c2 + 0.5 && $c1 < $a2 + 0.5 && $b1 < $d2 + 0.5 && $d1 < $b2 + 0.5} {
+        error "layout: the bias chain {$chainbox} does not fit beside Cb's plates and bar"
+    }
+}
+kirnoise::place ota_rb $rbx $rby rb
+set biasend [track rb [net $xm8 g] m1 ota_rb]
+set biasendx [grid [middle [lindex $biasend 0] [lindex $biasend 2]]]
+kirnoise::via m1 m2 $biasendx $biasy h
+kirnoise::strap m2 $biasendx [lindex $biasgate 1] [lindex $biasgate 0] [lindex $biasgate 3]
+
+set sinkend [track rb [net $xm7 g] m1 ota_rb]
+set sinkendx [grid [middle [lindex $sinkend 0] [lindex $sinkend 2]]]
+set sinkendy [centre_y $sinkend]
+kirnoise::via m1 m4 $sinkendx $sinkendy
+kirnoise::strap m4 [expr {$sinkendx - $half}] [lindex $cbbar 1] [expr {$sinkendx + $half}] $sinkendy
+if {$sinkendx > [lindex $cbbar 2]} {
+    kirnoise::strap m4 [lindex $cbbar 2] [lindex $cbbar 1] [expr {$sinkendx + $half}] [lindex $cbbar 3]
+}
+set sinkgate [track nrows [net $xm7 g] m2 ota_nsink]
+set sinkgatey [centre_y $sinkgate]
+set sinkentry [grid [expr {[lindex $sinkgate 0] + 0.3}]]
+kirnoise::via m2 m3 $sinkentry $sinkgatey h
+wire [list $sinkendx $sinkendy $sinkendx $sinkgatey $sinkentry $sinkgatey]
 
 # Substrate rings joined on first metal at both ends and in the middle
 set upper [kirnoise::ring_side pair bottom]
-set lower [kirnoise::ring_side mirror top]
+set lower [kirnoise::ring_side nrows top]
 set left [expr {max([lindex $upper 0], [lindex $lower 0]) + 1.0}]
 set right [expr {min([lindex $upper 2], [lindex $lower 2]) - 1.0}]
 foreach x [list $left [middle $left $right] $right] {
@@ -327,20 +556,92 @@ foreach x [list $left [middle $left $right] $right] {
     kirnoise::strap m1 [expr {$x - 0.5}] [lindex $lower 1] [expr {$x + 0.5}] [lindex $upper 3]
 }
 
+# SUPPLY
+#
+# Each supply is a rail on the top metal along the cell's edge, over the
+# outer band of its ring, and a plate over its rows down to the lower of
+# their rail tracks. Every source column reaches the plate through a via
+# stack on its rail track, so that XM8, XM5 and XM7 share one source
+# potential. The rings reach the rails at many points. A plate reaches
+# 1.6 um past its outer rail track, because the top-metal pad of a via
+# stack grows to 2.82 um along the column for its minimum area.
+set platemargin 1.6
+
+set mirrorrail [lindex [ports_of nrows [net $xm8 s] m2 ota_nmirror left] 0]
+set bottomband [kirnoise::ring_side nrows bottom]
+kirnoise::strap m5 0 0 $width $rail
+kirnoise::strap m5 [lindex $bottomband 0] 0 [lindex $bottomband 2] [grid [expr {[centre_y $mirrorrail] + $platemargin}]]
+
+set loadrail [lindex [ports_of prows [net $xm3 s] m2 ota_pload left] 0]
+set topband [kirnoise::ring_side prows top]
+kirnoise::strap m5 0 [expr {$height - $rail}] $width $height
+kirnoise::strap m5 [lindex $topband 0] [grid [expr {[centre_y $loadrail] - $platemargin}]] [lindex $topband 2] $height
+
+set stacks 0
+foreach {instance cell supply reserved} [list \
+        nrows ota_nsink [net $xm7 s] [list $sinkexit $sinkentry] \
+        nrows ota_nmirror [net $xm8 s] [concat $boundaries \
+            [lmap rect [ports_of nrows [net $xm8 d] m3 ota_nmirror] {middle [lindex $rect 0] [lindex $rect 2]}]] \
+        prows ota_pload [net $xm3 s] [list $d1x $o1x $outdrop $loadexit] \
+        prows ota_psecond [net $xm6 s] [list $o1x $outdrop]] {
+    incr stacks [supply_stacks $instance $supply $cell $reserved]
+}
+
+# Ring ties about every 6 um along the band under each rail, clear of the
+# third-metal wires that end near the band
+set keepclear(nrows) [concat $boundaries [list $sinkexit $sinkentry]]
+set keepclear(prows) [list $d1x $o1x $outdrop $loadexit]
+foreach instance {nrows prows} side {bottom top} {
+    lassign [kirnoise::ring_side $instance $side] x1 y1 x2 y2
+    set y [centre_y [list $x1 $y1 $x2 $y2]]
+    set count [expr {int(($x2 - $x1 - 2.0) / 6.0)}]
+    for {set k 0} {$k <= $count} {incr k} {
+        set x [grid [expr {$x1 + 1.0 + $k * ($x2 - $x1 - 2.0) / $count}]]
+        set clear 1
+        foreach r $keepclear($instance) {
+            if {abs($x - $r) < 1.2} {
+                set clear 0
+            }
+        }
+        if {$clear} {
+            kirnoise::via m1 m5 $x $y h
+            incr stacks
+        }
+    }
+}
+
 # PORT LABELS IN THE TOP CELL
-set side [kirnoise::ring_side mirror bottom]
-pad [net $xm8 b] m1 $side [grid [expr {[lindex $side 0] + 2.0}]]
-set side [kirnoise::ring_side prows top]
-pad [net $xm3 b] m1 $side [grid [expr {[lindex $side 0] + 2.0}]]
-foreach {instance net cell} [list mirror [net $xm8 g] ota_nmirror pair [net $xm1 g] ota_pair \
-                                  pair [net $xm2 g] ota_pair] {
+foreach net [list [net $xm8 s] [net $xm3 s]] y [list [expr {$rail / 2.0}] [expr {$height - $rail / 2.0}]] {
+    foreach x [list 1.0 [expr {$width - 1.0}]] {
+        kirnoise::label $net m5 [expr {$x - 0.5}] [expr {$y - 0.5}] [expr {$x + 0.5}] [expr {$y + 0.5}] -port
+    }
+}
+pad [net $xm8 g] m2 [list $biasendx [lindex $biasgate 1] [lindex $biasgate 0] [lindex $biasgate 3]] \
+    [grid [middle $cbedge [lindex $biasgate 0]]]
+foreach {instance net cell} [list pair [net $xm1 g] ota_pair pair [net $xm2 g] ota_pair] {
     set rect [track $instance $net m2 $cell]
     pad $net m2 $rect [grid [expr {[lindex $rect 0] + 0.6}]]
 }
-pad [net $xm6 d] m3 [list [expr {$outx - $half}] $sinky [expr {$outx + $half}] $secondy] $outx
+pad [net $xm6 d] m3 [list [expr {$outx - $half}] $sinky [expr {$outx + $half}] $jogy] $outx
 
 kirnoise::gds $top [file join [pwd] $build $top.gds]
-puts "layout: wrote [file join $build $top.gds]"
+puts "layout: wrote [file join $build $top.gds], [format %.2f $width] by [format %.2f $height] um,\
+      $stacks supply via stacks"
+
+# CAPACITOR ARRAYS ALONE
+# Each MIM array is flattened and extracted without the rest of the cell, so
+# that doc/ota.md can tell the coupling inside the kit's units from our wiring.
+# This runs after the GDS is written, since Magic drops the RPM implant from
+# the resistors when a cell's GDS is written twice in one session.
+set alone [file join [pwd] $build alone]
+set lines {}
+foreach cell {ota_cc ota_cb} {
+    dict for {pair femtofarads} [kirnoise::coupling $cell -folder $alone] {
+        lappend lines [format "%s %s %s %.2f fF" $cell {*}$pair $femtofarads]
+    }
+}
+kirnoise::write_text [file join $alone coupling.txt] [join $lines \n]
+puts "layout: wrote [file join $build alone coupling.txt]"
 
 } message]} {
     puts stderr "layout: $message"

@@ -19,12 +19,14 @@ A primitive checks all its arguments before it creates a cell. A value off the g
 | `pair` | NAME -device -w -l -nf -units 2 -gates {A B} -drains {A B} -source NET ?-groups -dummies? | ABBA (ABBABAAB for four) with dummies, both sides with equal wire length and the same neighbouring tracks |
 | `guardring` | NAME -tap ptap\|ntap -net NET (-cell CELL \| -box {x1 y1 x2 y2}) ?-clearance -rows? | a closed tap ring with contacts and first metal, its net labelled, the enclosed cell's rail ports tied to it, one well over all for ntap |
 | `stack` | NAME -cells {BOTTOM ... TOP} ?-gap? | cells one above the other, centred |
-| `mimarray` | NAME -w -l -units N -top NET -bottom NET ?-columns -strap? | MIM units on a grid, bottom plates on one sheet |
+| `mimarray` | NAME -w -l -units N -top NET -bottom NET ?-columns -strap -bar top\|bottom? | MIM units on a grid, the bottom plates of each row on one sheet, the top plates on a bar above or below; a short row lies next to the bar |
 | `resistor` | NAME -l -ends {TOP BOTTOM} ?-device res_high_po_0p35 -body? | one resistor of the kit's generator |
+| `resistorchain` | NAME -l LENGTH\|{LENGTHS} -nets {N0 N1 ... Nk} ?-device res_xhigh_po_0p35 -body -groups? | k resistors side by side, joined in series on first metal from N0 to Nk |
 | `place`, `strap`, `via`, `label` | cell x y, metal x1 y1 x2 y2, from to x y ?h\|v?, net metal x1 y1 x2 y2 ?-port? | drawing in the edit cell |
 | `port`, `ring_side` | instance net, instance side | port rectangles and ring bands of a placed primitive |
 | `write` | NAME ?-folder? | NAME.mag, .gds, .spice and .desc, by default in build/primitives/KIT |
 | `drc` | NAME ?-why? | Magic's DRC count under the kit's full rules |
+| `coupling`, `coupling_read` | NAME ?-folder?, FILE | the cell flattened and extracted alone with every capacitor kept, as a dict of net pairs to fF |
 | `netlist` | read FILE ?SUBCKT?, instance, param, model, nets, instances | the xschem netlist by instance name |
 
 The SPICE subcircuit and the description file are written from the primitive's own description, not extracted. The description names each unit, its group, its row and its position in the row, with its centre in microns.
@@ -35,4 +37,5 @@ The SPICE subcircuit and the description file are written from the primitive's o
 - A ratio where more than one group has an odd count is refused by name (design review R10).
 - A pair's tracks run, top to bottom, rail, source, drain A, drain B, source. The rail track takes the coupling of the near gate track, and each drain has a source track and the other drain for neighbours, so both sides see the same stack. Where the tracks run below the diffusion, every column of a pair reaches the lowest track.
 - A full-rule DRC run leaves the checked cells writing GDS without derived layers such as RPM, so `drc` checks a flattened copy and restores the DRC style.
+- Writing the GDS of the same cell twice in one Magic session drops the RPM implant from high_po and xhigh_po units, which then extract as plain poly. Write each cell's GDS once per session.
 - Tests: `magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc tests/tcl/all.tcl`.
