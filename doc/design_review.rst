@@ -1,7 +1,7 @@
 Design review
 =============
 
-The findings R1 to R13 come from the design review of the plan, which its record places before any design work. R14 to R16 came afterwards from single-device and first-cut probes on the kits' models. A second reading of the plan and the specification added R17 and R18. R19 to R24 came from running the first landed OTA through benches outside the project and from reading its layout, and one more review of the class-AB change added R25 to R28. The integrator's benches have now run on its schematic, and the rows from R17 on say what they showed. This table keeps each finding with its failing case, the fix we took and the test or run that covers it. A row whose part is not built yet says so, and its item stands in signoff/pending.
+The findings R1 to R13 come from the design review of the plan, which its record places before any design work. R14 to R16 came afterwards from single-device and first-cut probes on the kits' models. A second reading of the plan and the specification added R17 and R18. R19 to R24 came from running the first landed OTA through benches outside the project and from reading its layout, and one more review of the class-AB change added R25 to R28. R29 and R30 came from the class-AB redesign itself. The integrator's benches have run on its schematic with the class-AB OTA, and the rows from R17 on say what they showed. This table keeps each finding with its failing case, the fix we took and the test or run that covers it. A row whose part is not built yet says so, and its item stands in signoff/pending.
 
 The runs named below are listed with their commands in doc/ota.md, doc/integrator.md and doc/benches.md.
 
@@ -17,7 +17,7 @@ The runs named below are listed with their commands in doc/ota.md, doc/integrato
    * - R1
      - high
      - A load mirror at gm3/gm1 = 0.5 needs about 0.5 V of overdrive, so the second-stage device gets too little gm for its current and runs into triode at the top of the output swing.
-     - The loads run at gm/ID 10.8 at tt, so gm3/gm1 is 0.6. XM6 has 7 units of the load's unit against the 2 of XM4, which gives it the loads' current density, about 130 uA and a gm6 of 1.51 mS at tt. The loads are wider than the plan's gm/ID of 7.5 asks, for R15.
+     - The loads run at gm/ID 10.8 at tt, so gm3/gm1 is 0.60. XM6 carries the loads' current density (113 uA on 90 um against 75 uA on 60 um), for a gm6 of 1.22 mS at tt. The class-AB drive adds XM7's gm above the level-shift doublet, 2.8 mS in all at tt. The loads are wider than the plan's gm/ID of 7.5 asks, for R15.
      - ota_ac prints gm, Vds and Vdsat of every device at the three corners on the extracted netlist, and margins.py reduces that table to the least Vds - Vdsat. ota_op prints the margin of each device by name on the schematic. ota_swing sweeps the follower over the output swing at ss_hot and prints the small-signal gain.
    * - R2
      - high
@@ -27,13 +27,13 @@ The runs named below are listed with their commands in doc/ota.md, doc/integrato
    * - R3
      - high
      - At ss_hot gm1 falls and the high MIM corner raises Cc, so an OTA designed for 30 MHz at tt misses the 20 MHz row.
-     - gm1 is 681 uS at tt with Cc = 3 pF, and the schematic gives 37.1 MHz at tt.
-     - ota_ac at ss_hot in `signoff run signoff/integrator_sky130.toml`, on the extracted netlist, gives 25.3 MHz against the 20 MHz row. The schematic gives 26.9 MHz there.
+     - gm1 is 1349 uS at tt with Cc = 3 pF, and the schematic gives 89.2 MHz at tt.
+     - ota_ac at ss_hot in `signoff run signoff/integrator_sky130.toml`, on the extracted netlist, gives 63.5 MHz against the 20 MHz row. The schematic gives 64.7 MHz there.
    * - R4
      - high
      - A dynamic-range budget that leaves out flicker noise, the real gm3/gm1 and the second stage fails the 68 dB row at 125 C.
-     - The pair and load sizes of the OTA follow the four-term budget (pair 80/2 um, loads 40/1 um, Cc = 3 pF). The dr bench belongs to the integrator and is not built yet.
-     - None yet. integrator_sky130:spec:dynamic_range stands in signoff/pending.
+     - The OTA follows the four-term budget with the class-AB sink (pair 120/1.5 um, loads 60/0.75 um, Cc = 3 pF), and the dr bench measures every term by device.
+     - dr on the schematic gives 69.77 dB at ss_hot, with the switches at 54 uV, the first stage at 61 uV, the second stage with its bias at 37 uV and flicker at 18 uV (doc/integrator.md). integrator_sky130:spec:dynamic_range stands in signoff/pending until the integrator has a layout.
    * - R5
      - high
      - Switches that sit at vcm on SG13G2 are both off at ss, -40 C with minimum-length gates. The plan gives SKY130 the same budget at 1.62 V.
@@ -42,13 +42,13 @@ The runs named below are listed with their commands in doc/ota.md, doc/integrato
    * - R6
      - medium
      - At ff_cold gm1 rises and Cc falls while the PMOS gm6 hardly moves, so PM falls to 50 to 57 deg.
-     - Rz is 1.31 kohm at tt, above the 1.02 kohm of the plan's rule with our gm6, because the rule value left 66.7 deg at ff_cold. The zero sits near 80 MHz at tt.
-     - ota_ac at ff_cold in `signoff run signoff/integrator_sky130.toml`, on the extracted netlist, gives 73.8 deg against the 60 deg row.
+     - Rz is 877 ohm at tt, which places the zero near 103 MHz with the second stage's gm above the doublet. A larger Rz lifts the gain into a plateau near 0 dB and gave back its margin after extraction (doc/ota.md).
+     - ota_ac at ff_cold in `signoff run signoff/integrator_sky130.toml`, on the extracted netlist, gives 73.9 deg against the 60 deg row. ota_load gives 54.9 deg into 2.5 pF at ff_cold on the schematic.
    * - R7
      - medium
      - A PM read as 180 deg plus the wrapped phase reads 248 deg for a healthy OTA driven at inn, and passes the Cc/5 fault.
      - ota_ac drives inp, takes the lag from the unwrapped phase relative to its 1 Hz value, prints the 1 Hz phase and prints no PM outside 0 to 180 deg.
-     - tests/benches cases for a PM just inside and just outside 0 and 180 deg, an inverted drive and a 1 Hz phase just inside and outside 45 deg. The Cc/5 hand run in doc/benches.md with the patch tests/faults/cc_fifth.patch. The [[fault]] entry comes with the integrator, and faults:cc-fifth stands in signoff/pending.
+     - tests/benches cases for a PM just inside and just outside 0 and 180 deg, an inverted drive and a 1 Hz phase just inside and outside 45 deg. The Cc/5 hand run on the class-AB OTA in doc/benches.md with the patch tests/faults/cc_fifth.patch: 6.6 deg at ss_hot and no PM (below 0) at tt and ff_cold. The [[fault]] entry comes with the integrator's layout, and faults:cc-fifth stands in signoff/pending.
    * - R8
      - medium
      - The integrator has no DC feedback, so a transient bench without a loop drives vout to a rail and the supply row passes blindly.
@@ -82,13 +82,13 @@ The runs named below are listed with their commands in doc/ota.md, doc/integrato
    * - R14
      - high
      - The SKY130 nfet model's channel thermal noise is 2.0 to 3.4 times (2/3) 4kT gm, which breaks a textbook noise budget.
-     - The pair runs at gm/ID 18.1 at tt and 14.5 at ss_hot with Cc = 3 pF. The noise budget takes each device's gamma from the single-transistor bench.
-     - device_noise.py at each device's OTA operating point gives the pair 3.00 times (2/3) 4kT gm at tt and 3.17 at ss_hot. The PMOS loads read 1.55 and 1.60, above the plan's 0.7 to 1.15, which holds only in weak inversion. The dr bench comes with the integrator.
+     - The pair runs at gm/ID 17.9 at tt and 14.6 at ss_hot with Cc = 3 pF. The noise budget takes each device's gamma from the single-transistor bench.
+     - device_noise.py at each device's OTA operating point gives the pair 2.99 times (2/3) 4kT gm at tt and 3.16 at ss_hot. The PMOS loads read 1.51 and 1.56, above the plan's 0.7 to 1.15. The dr bench's per-device split at ss_hot is in doc/integrator.md.
    * - R15
      - medium
      - The SKY130 pfet needs a Vsg of about 1.29 V at ss, -40 C, which leaves the pair and the tail about 0.17 V each at 1.62 V with vcm = 0.81 V.
      - vcm is 0.9 V, and the load is sized with the slow cold crossing in view.
-     - ota_op through plain_run.py at ss, -40 C, 1.62 V. The least Vds - Vdsat is 101 mV on the tail XM5, and the pair keeps 104 mV.
+     - ota_op through plain_run.py at ss, -40 C, 1.62 V. The least Vds - Vdsat is 95 mV on the tail XM5, and the pair keeps 121 mV. THD at that crossing misses, R29.
    * - R16
      - high
      - The SG13G2 nmos has a low intrinsic gain, so a plain two-stage OTA misses the 60 dB row at ss_hot.
@@ -98,47 +98,47 @@ The runs named below are listed with their commands in doc/ota.md, doc/integrato
      - medium
      - At 3 fs/64 and 0.8 Vpp out, S1 samples only the output's change per cycle, about 0.235 Vpp, so the thd bench never drives the pair past its linear range as a user at fs/6 would.
      - The thd bench runs at 3 fs/64 and at 11 fs/64 with 0.4 V peak at the output and reports the worse figure.
-     - thd on the schematic at tt, ss_hot, ff_cold and ss, -40 C, 1.62 V. At 3 fs/64 every corner meets the row by 8 dB or more (-68.3 dB at worst, ss_hot), while 11 fs/64 gives -55.8, -49.5, -61.7 and -52.5 dB. The finding holds, and 11 fs/64 sets the figure at every corner.
+     - thd on the schematic at tt, ss_hot, ff_cold and ss, -40 C, 1.62 V. 11 fs/64 is the worse frequency at every corner, -74.1, -64.6, -72.8 and -53.9 dB against -81.0, -78.2, -73.2 and -72.0 dB at 3 fs/64. The finding holds.
    * - R18
      - medium
      - Settling measured against the value at the end of one p2 can never exceed the length of p2, so a slow OTA passes the settling row.
      - The settle bench holds p2 and p2d high for 400 ns after the step, takes the final value at the end of that phase, measures from p2 rising and runs both directions.
-     - settle on the schematic gives 71.1, 101.3, 51.7 and 72.6 ns at tt, ss_hot, ff_cold and ss, -40 C, 1.62 V, all longer than the 50 ns of a normal p2 at ss_hot and tt, which a one-phase bench could not have shown. The bench tests include a record that never enters its band.
+     - settle on the schematic gives 45.3, 62.7, 34.2 and 48.0 ns at tt, ss_hot, ff_cold and ss, -40 C, 1.62 V. The class-A OTA gave 71.1 and 101.3 ns at tt and ss_hot, longer than a normal p2, which a one-phase bench could not have shown. The rule is held by the settling row of the specification, a stretch row that signoff prints with its figure at every run, not by a row of signoff/pending. The bench tests include a record that never enters its band.
    * - R19
      - high
      - 11 fs/64, 0.8 Vpp out: the class-A sink (130 uA) cannot discharge the load, feedback network and Cc fast enough, and the integrator's THD is far above -60 dB at tt and ss_hot, mostly second harmonic.
-     - Class-AB sink fed from o1 through a level-shift capacitor, tail raised so Itail/Cc is 30 V/us or more at ss_hot, Cc kept near 3 pF. This belongs to the OTA redesign, the next issue.
-     - thd on the schematic with the landed OTA confirms it: -55.8 dB at tt and -49.5 dB at ss_hot at 11 fs/64, with the second and third harmonics near -59 dBc each at tt. integrator_sky130:spec:integrator_thd/schematic stands in signoff/pending.
+     - Class-AB sink, XM7's gate fed from o1 through Cb = 3 pF and biased from the bias leg through Rb, four xhigh_po segments of 58 kohm in all. The tail doubled to 16 units for 45.5 V/us at ss_hot, and Cc stays at 3 pF.
+     - thd on the schematic with the class-AB OTA: -74.1 dB at tt, -64.6 dB at ss_hot and -72.8 dB at ff_cold, the worse of the two frequencies, against the class-A OTA's -55.8 and -49.5 dB at tt and ss_hot. integrator_sky130:spec:integrator_thd stands in signoff/pending until the integrator has a layout. The extracted integrator comes with its layout.
    * - R20
      - high
      - DR at ss_hot: phase-2 noise across Cs near 96 uV with the landed OTA leaves about 0.2 dB over the 68 dB row.
-     - The redesign keeps 1 dB of margin at ss_hot, and the budget uses the measured load gamma.
-     - dr on the schematic with the real switches gives 108.2 uV in phase 2 and 67.70 dB at ss_hot, 0.3 dB under the row, and 68.37 dB at tt. Phase 1 reads 0.79 of kT/Cs at tt. integrator_sky130:spec:dynamic_range/schematic stands in signoff/pending.
+     - The class-AB sink filters the bias leg before XM7's gate, and the budget uses the measured load gamma.
+     - dr on the schematic gives 80.9 uV in phase 2 and 69.77 dB at ss_hot, 1.77 dB over the row, and 70.17 dB at tt. Phase 1 reads 0.79 of kT/Cs at tt.
    * - R21
      - medium
      - Settling to 0.1% takes 60 to 90 ns with ideal switches, against the 50 ns stretch row.
-     - Expected, as the settling section says. The row stays a measured stretch row, and the class-AB doublet must not add a slow tail.
-     - settle on the schematic with the real switches: 71.1 ns at tt, 101.3 ns at ss_hot, 51.7 ns at ff_cold, the rising step the slower. The stretch row is printed unmet.
+     - Expected, as the settling section says. The class-AB OTA shortened it, and the doublet adds no visible tail (R28).
+     - settle on the schematic with the real switches: 45.3 ns at tt, 62.7 ns at ss_hot, 34.2 ns at ff_cold, the rising step the slower. The stretch row is printed unmet at ss_hot.
    * - R22
      - medium
      - PM into the integrator's phase-2 load, gain margin and the follower step are quoted in the OTA note from scratch runs that are not kept.
-     - An ota_load bench measures PM and gain margin into the phase-2 network and into 2.5 pF. This belongs to the OTA redesign.
-     - None yet. The OTA note still marks those figures as coming from runs that are not kept.
+     - The ota_load bench measures PM and gain margin into the phase-2 network and into 2.5 pF, and the follower step. Rz and Rb at temperature and the device capacitances come from ota_op, and the sizing trials from trial.py. The figures that no kept run gave were removed.
+     - ota_load at tt, ss_hot, ff_cold and ss, -40 C, 1.62 V (doc/ota.md): 96 deg or more and 12 dB or more in the phase-2 loop, 54.9 deg at worst into 2.5 pF. ota_op prints rz_ohm, rb_kohm and the device capacitances, and its tests hold them against lone-device runs.
    * - R23
      - medium
      - A bare PMOS row fails nwell.2a, because each unit's well leaves notches between units, and a bare NMOS row has no body tie. Only the ring hides both.
-     - A row draws one well over all its units. This belongs to the integrator layout.
+     - A row draws one well over all its units. This belongs to the integrator's layout.
      - None yet. primitives_sky130:* stands in signoff/pending.
    * - R24
      - medium
      - Supply rails of 0.28 um and ring metal of 0.29 um carry about 225 uA, and the mirror's vss rail shifts XM8's source by about 1 mV, a 1.7% error in the mirrored currents.
-     - Supply straps sized for their current on upper metal, rails tied to the rings at several points. This belongs to the OTA redesign.
-     - None yet.
+     - Supply rails 3 um wide on metal 5 along both long edges, widening into plates over the rows, 88 via stacks from the source columns to the plates, ring bands tied to the rails about every 6 um, and supply pins at both ends of each rail.
+     - signoff run: the extracted OTA draws 273.3 uA at tt against 273.1 uA on the schematic, 0.07%, where the class-A layout differed by 0.6%. The rail resistance has not been extracted as a figure of its own.
    * - R25
      - medium
      - A tail 50% larger on the same pair drops its gm/ID at ss_hot from 14.5 to about 13 and raises gm3/gm1 to about 0.67, so the first-stage noise grows by 3 to 8%.
-     - The pair widens with the tail. This belongs to the OTA redesign.
-     - None yet. The dr bench's per-device listing at ss_hot is the reference, with the first stage at 63 uV thermal in doc/integrator.md.
+     - The pair widened with the tail from 80/2 um to 120/1.5 um, so its gm/ID stays at 17.9 at tt and 14.6 at ss_hot and gm3/gm1 at 0.60 and 0.62.
+     - dr at ss_hot with per-device contributions, on the schematic: the first stage gives 61 uV thermal against 63 uV with the class-A OTA. The extracted integrator comes with its layout.
    * - R26
      - medium
      - SG13G2 at vcm 0.45 V: a tail grown for 30 V/us leaves its node near 0.10 V at ss_hot, and the cascoded sink needs 0.21 to 0.27 V at the 0.20 V output trough.
@@ -148,9 +148,19 @@ The runs named below are listed with their commands in doc/ota.md, doc/integrato
      - low
      - The plan blamed the second stage from the spectrum, but the first stage alone puts 37 to 46% of its power between 10 and 100 MHz.
      - The excess is attributed from the per-device split of the dr bench.
-     - noise_split.py, the post script of dr, at ss_hot: the bias diode XM8 and the sink XM7 give 39% of the power, the input pair and loads 32% and the switches 19%. The hand budget had left out the bias diode, whose noise the sink copies 14 times (doc/integrator.md).
+     - noise_split.py, the post script of dr, at ss_hot. With the class-A OTA XM8 and XM7 gave 39% of the power. With the class-AB OTA XM8 gives 0.3% and XM7 8.1%, and the input pair leads with 37% (doc/integrator.md).
    * - R28
      - low
      - The level-shift doublet sits near 90 kHz once XM7's gate is counted, and its slow term changes by only 11 to 15% over the 300 ns hold, so the settle bench cannot see a tail of up to about 3 mV.
-     - A hand bound of about 0.1 mV is recorded and checked once with a hold of 6 us or more. The doublet comes with the class-AB OTA.
-     - settle at tt with a 6 us hold on the landed class-A OTA gave the same settling times and final values within 1 uV of the 400 ns hold. It is the reference that the class-AB OTA must repeat.
+     - Rb is 58 kohm, so the doublet sits near 760 kHz at tt. A hand bound of about 0.1 mV is recorded and checked once with a hold of 6 us. Rb may not be much larger, because the bias must recover from the integrator's start-up within the benches' settling periods (R30).
+     - settle at tt with a 6 us hold moved the final values by 16 uV and 10 uV against the 400 ns hold, under the hand bound, and the settling times by 0.3 ns (doc/integrator.md).
+   * - R29
+     - medium
+     - At ss, -40 C, 1.62 V the pfet loads need a Vsg near 1.25 V, so the pair keeps 0.2 V of drain-source voltage at rest, and the p2 kicks at 11 fs/64 drive XM1 out of saturation. THD there is -53.9 dB, against -52.5 dB with the class-A OTA.
+     - Not fixed. More headroom for the pair needs a lower load threshold or a lower vcm, and the plan fixes vcm at 0.9 V unless a value is shown at this crossing. The crossing run of the integrator's layout issue owns it.
+     - thd through plain_run.py at ss, -40 C, 1.62 V (doc/integrator.md). corners:crossings stands in signoff/pending.
+   * - R30
+     - medium
+     - The integrator starts with its output railed, and when the loop takes hold the step on o1 passes through Cb to XM7's gate. With Rb of 161 kohm the sink had not recovered when the supply bench's window opened at 3 us, and the supply read 339.4 uA at ss_hot. The kit models the xhigh_po body as a behavioural source, and ngspice drops its temperature coefficients, so the simulated Rb barely moves with temperature while the model card gives about -12% at 125 C and +11% at -40 C.
+     - Rb of 58 kohm (four 2 um segments) with Cb = 3 pF. The recovery then fits the benches' settling periods, and the doublet stays far above the signal's needs at any Rb within the card's temperature range.
+     - The trial rb_5p5 through trial.py and the supply bench at ss_hot (doc/ota.md). ota_op prints rb_kohm, and its tests hold it against a lone resistor at the same corner.

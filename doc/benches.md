@@ -7,7 +7,8 @@ The SKY130 benches of kirnoise_ota and kirnoise_integrator are xschem schematics
 | ota_ac | gain_db, ugbw_mhz, pm_deg, phase_1hz_deg, idd_ua, and the operating point of every MOS device as a table | schematic and extracted netlist | signoff |
 | offset | vos_mv | schematic and extracted netlist, 40 mismatch samples | signoff |
 | margins | the device table of an ota_ac run as plain lines, and least_margin_mv | every ota_ac run | signoff, as the post script of ota_ac |
-| ota_op | idd_ua, node voltages, cc_pf, and id, gm, gds, gm/ID, Vds - Vdsat and vth of XM1 to XM8 by name | schematic netlist only | plain_run.py |
+| ota_op | idd_ua, node voltages, cc_pf, cb_pf, rz_ohm, rb_kohm, and id, gm, gds, gm/ID, Vds - Vdsat, vth and gate and junction capacitances of XM1 to XM8 by name | schematic netlist only | plain_run.py |
+| ota_load | load_pm_deg, load_gm_db, pm25_deg, gm25_db, step_overshoot_pct, step_settle_ns | schematic netlist | plain_run.py |
 | ota_swing | open-loop gain at 1 Hz, and Vds - Vdsat of XM6 and XM7, with out held from 0.4 V to 1.4 V | schematic netlist only | plain_run.py |
 | device_noise | gamma of each transistor alone at its OTA operating point | kit devices | device_noise.py |
 
@@ -72,7 +73,7 @@ signoff runs it after each ota_ac run once the bench carries `post = "python3 be
 python3 benches/sky130/margins.py build/signoff/integrator_sky130.sim.ota_ac/spec/ota_ac/tt/run.log
 ```
 
-- A device under 1 uA is listed as off and left out of the least margin. The layout's dummies are off, with Vgs = 0, and an 80/2 um nfet leaks 1.5 nA at 125 C and 1.98 V (ff, a scratch run not kept in the repository), while the least bias in the OTA is the 10 uA of XM8. Without the limit, a dummy with Vds = 0 would read as the least margin on the extracted netlist.
+- A device under 1 uA is listed as off and left out of the least margin. The layout's dummies are off, with Vgs = 0, and carry only leakage, while the least bias in the OTA is the 10 uA of XM8. Without the limit, a dummy with Vds = 0 would read as the least margin on the extracted netlist.
 - ngspice cuts device names to 20 characters. That still tells the schematic devices apart. On the extracted netlist the names are the ones signoff gives.
 - It fails and prints no figure on a missing log, a value that is not a finite number, a row with more or fewer values than devices, a block without one of the five rows, a table without any device or without a conducting one, and a log in which ota_ac printed `no figures:`. signoff then reports the post as failed, and every row of that run as not measured.
 
@@ -82,9 +83,14 @@ The OTA is a unity-gain follower, out tied to inn, with inp at vcm. vos_mv = 100
 
 ## ota_op
 
-ota_op is the ota_ac circuit with a control script that names each device, `@m.xdut.xmN.msky130_fd_pr__nfet_01v8` or `..pfet_01v8`. It therefore runs on the schematic netlist only. It prints idd_ua, out_offset_mv, the node voltages (vdd, vcm, inp, inn, out, ibias, and d1, o1, tail, z inside the OTA), cc_pf and, for XM1 to XM8, id_ua, gm_us, gds_us, gm_id, margin_mv = 1000 (vds - vdsat) and vth_v as a magnitude. It prints nothing unless out sits within 50 mV of vcm.
+ota_op is the ota_ac circuit with a control script that names each device, `@m.xdut.xmN.msky130_fd_pr__nfet_01v8` or `..pfet_01v8`. It therefore runs on the schematic netlist only. It prints idd_ua, out_offset_mv, the node voltages (vdd, vcm, inp, inn, out, ibias, and d1, o1, tail, z, sink_gate inside the OTA), cc_pf, cb_pf and, for XM1 to XM8, id_ua, gm_us, gds_us, gm_id, margin_mv = 1000 (vds - vdsat), vth_v as a magnitude, and the capacitances cgg_ff, cgs_ff, cgd_ff, cgso_ff, cgdo_ff, cjd_ff and cjs_ff. Last it prints rz_ohm and rb_kohm. It prints nothing unless out sits within 50 mV of vcm.
 
-cc_pf is the instance value of XC1. The MIM model has no temperature term, so that is Cc at the corner. Rz is not printed, because ngspice reports the resistor's instance value without its temperature coefficients (1484 ohm at ss_hot against 1558 ohm measured with 0.1 V across the resistor in a scratch run).
+- cc_pf and cb_pf are the instance values of XC1 and XC2. The MIM model has no temperature term, so they are the capacitances at the corner.
+- BSIM4 gives cgs and cgd as derivatives of the gate charge, negative in a working device, so the bench prints them negated. Its cgg leaves out the overlaps cgso and cgdo, which the gate also presents, so a gate's whole capacitance is cgg + cgso + cgdo.
+- ngspice reports the kit resistor's inner elements without their temperature coefficients, and the xhigh_po body is a behavioural source with no value to ask for. Two bench current sources, Itest_rb and Itest_rz, reach the OTA's inner nodes by their flattened names. After the figures above, the script runs one more op for each resistor with 10 nA through Rb or 1 uA through Rz, and divides the drop by the current. Both drops stay under 20 mV.
+- ngspice also drops the model's tc1 and tc2 on the xhigh_po body, so rb_kohm follows the resistor corner but hardly the temperature (doc/ota.md).
+
+tests/benches/test_ota_op.py compares rz_ohm and rb_kohm with a second run that holds the same kit resistor alone with 0.1 V across it, at tt, ss_hot and ff_cold, within 0.5%. Without the temperature coefficients the ss_hot case misses that by about 5%. It compares cgg + cgso + cgdo of XM6 and XM7 with the AC gate current of the same device alone at its bias, within 2%, which cgg alone misses by 3.8% and 8%.
 
 We run it with our own command, which also serves the slow cold crossing of R15 that is not a locked corner:
 
@@ -93,7 +99,7 @@ python3 benches/sky130/plain_run.py benches/sky130/ota_op.spice --corner ss_cold
   --netlist build/ota/sky130/kirnoise_ota.spice --out build/benches/sky130/ota_op/ss_cold
 ```
 
-plain_run.py puts the deck's title first, then a header that repeats the kit's corner section of sky130.lib.spice with the resistor and capacitor corners set apart, as the locked corners need, then `.temp`, `.param vdd` and the netlist. It writes the kit's spinit as .spiceinit in the run folder, since without `ngbehavior=hsa` the kit reads W per finger. It takes the corners from signoff/integrator_sky130.limits.toml and adds ss_cold (ss, -40 C, 1.62 V, nominal resistor and capacitor). It fails on a non-zero exit, on any ngspice Error, Fatal or failed measure, on a garbled or repeated figure, and on a deck that prints no figure.
+plain_run.py puts the deck's title first, then a header that repeats the kit's corner section of sky130.lib.spice with the resistor and capacitor corners set apart, as the locked corners need, then `.temp`, `.param vdd` and the netlist. It writes the kit's spinit as .spiceinit in the run folder, since without `ngbehavior=hsa` the kit reads W per finger, and adds `set num_threads=1`. ngspice 45 takes its thread count from num_threads, two when it is unset, and not from OMP_NUM_THREADS, so every bench also sets it at the top of its control script for the runs that signoff makes. It takes the corners from signoff/integrator_sky130.limits.toml and adds ss_cold (ss, -40 C, 1.62 V, nominal resistor and capacitor). It fails on a non-zero exit, on any ngspice Error, Fatal or failed measure, on a garbled or repeated figure, and on a deck that prints no figure.
 
 ## ota_swing
 
@@ -116,6 +122,30 @@ python3 benches/sky130/plain_run.py benches/sky130/ota_swing.spice --corner ss_h
   --netlist build/ota/sky130/kirnoise_ota.spice --out build/benches/sky130/ota_swing/ss_hot
 ```
 
+## ota_load
+
+ota_load gives the OTA's margins in the loops it drives and its small step as a follower. It holds three copies of the OTA, each with its own 10 uA bias.
+
+- The first drives the integrator's phase-2 network, Cf = 2 pF from out to inn, Cs = 2 pF from inn to vcm through two 500 ohm switch resistors, and 0.2 pF from out to ground for the next stage. A 1e15 H inductor across Cf holds this loop at its DC point. With Cf it resonates near 4 mHz, whereas 1 GH would resonate at 3.6 Hz, inside the sweep, and turn the unwrapped phase by 360 deg.
+- The second is a follower into 2.5 pF.
+- The third is a follower into 1 pF. Its inp steps by +10 mV from vcm, and two 300 ns windows later by -10 mV from vcm, in a transient run with a fixed 50 ps step.
+
+We break the first two loops at the inn pin with a 0 V source and a current source into inn. Two AC runs from 1 Hz to 10 GHz give the loop gain by Tian's method, T = (i2 - v1)/(v1 + 1 - i2), which counts the loading of the OTA's own input. ota_ac leaves that loading out by its definition.
+
+| Figure | Definition |
+|---|---|
+| load_pm_deg, pm25_deg | 180 deg minus the lag at the first 0 dB crossing of T, the lag taken from the 1 Hz value of cph(T) |
+| load_gm_db, gm25_db | minus \|T\| in dB where that lag first reaches 180 deg |
+| step_overshoot_pct | largest excursion beyond the final value in percent of the output's step, the worse of the two steps |
+| step_settle_ns | time from the edge to the last exit from a band of 1% of the output's step around the final value, the worse of the two steps |
+
+No figure is printed when any output sits more than 50 mV from vcm. A loop whose 1 Hz phase lies more than 45 deg from zero prints no margins, and a PM outside 0 to 180 deg is not printed. A lag that stays below 180 deg up to 10 GHz prints a line saying so and no gain margin. A step that moves out by more than 1 mV away from its 10 mV prints no step figures, and so does one that is still outside its band within the last 75 ns of its window.
+
+```
+python3 benches/sky130/plain_run.py benches/sky130/ota_load.spice --corner CORNER \
+  --netlist build/ota/sky130/kirnoise_ota.spice --out build/benches/sky130/ota_load/CORNER
+```
+
 ## device_noise
 
 device_noise.py measures the channel thermal noise of each OTA transistor as the model gives it (R14). It runs ota_op at the chosen corner, then builds one deck per transistor from the OTA netlist line, with the same W, L, nf and layout parameters. Ideal sources hold the gate, source and bulk at the OTA's node voltages. The drain goes to its node voltage through a noiseless 1 ohm sense resistor, so the drain node is an AC short. A `.noise` run at 1 MHz gives the density of the device's channel source (the `.id` vector), which is divided by the impedance at the drain, 1/(1/Rsense + 1/Rcheck + gds).
@@ -136,15 +166,17 @@ python3 benches/sky130/device_noise.py --netlist build/ota/sky130/kirnoise_ota.s
 
 ## Tests
 
-`python3 -m unittest discover -s tests/benches` runs 119 cases in about 25 s, and `python3 -m unittest discover -s tests/checks` runs the 18 cases of thd.py. The ota_ac, offset, ota_op and ota_swing cases run the committed decks with plain_run.py on stand-in cells in tests/benches/cells.py. These are behavioural OTAs with a known gain and known poles, plus kit transistors held by their own sources for ota_op. The stand-in for ota_swing has an output that saturates within a set distance above and below 0.9 V, so that its gain at each level is known, and XM6 and XM7 hang on its output.
+`python3 -m unittest discover -s tests/benches` runs 151 cases in about 26 s, and `python3 -m unittest discover -s tests/checks` runs the 18 cases of thd.py. The ota_ac, offset, ota_op, ota_swing and ota_load cases run the committed decks with plain_run.py on stand-in cells in tests/benches/cells.py. These are behavioural OTAs with a known gain and known poles, plus kit transistors held by their own sources for ota_op. The stand-in for ota_swing has an output that saturates within a set distance above and below 0.9 V, so that its gain at each level is known, and XM6 and XM7 hang on its output.
 
 - ota_ac: gain, UGBW and PM against the analytic values of a two-pole OTA. PM just above and just below 0 deg and 180 deg (the last two from a right-half-plane pole). out 49 mV and 51 mV from vcm in both directions. A 1 Hz phase of 44 deg and 46 deg. An inverted drive. A gain under 0 dB. A crossing beyond 10 GHz.
 - offset: vos against the follower's hand value, and 99 mV and 101 mV in both directions.
 - margins: every device listed once, the least margin picked in both orders within one block and across blocks, a device in triode, an off dummy listed and not counted, 1.01 uA and 0.99 uA against the 1 uA limit, only off devices, no device, a garbled number, nan, a missing value, a missing row, a bench that printed `no figures:`, and the script run as signoff runs it, with a good log, a missing log, a garbled log and no SIGNOFF_DIR. One case runs ota_ac on the stand-in with XM5 and then XM6 in triode and reads the real log.
-- ota_op: every device and node printed, vth as a magnitude, cc_pf against the MIM model at tt and ss_hot, a device in triode reads a negative margin, out 49 mV and 51 mV from vcm.
+- ota_op: every device and node printed, vth as a magnitude, every capacitance positive, no current in sink_gate at the operating point, cc_pf and cb_pf against the MIM model at tt and ss_hot, rz_ohm and rb_kohm against a lone resistor with 0.1 V across it at tt, ss_hot and ff_cold within 0.5%, the gate capacitance of XM6 and XM7 against the AC gate current of the lone device within 2%, a device in triode reads a negative margin, out 49 mV and 51 mV from vcm.
+- ota_load: the phase-2 and 2.5 pF margins of two- and three-pole stand-ins against the hand values from their circuit equations (PM within 0.1 deg, gain margin within 0.05 dB), a case whose input capacitance moves both PMs by more than ten times that tolerance, a lag that never reaches 180 deg (no gain margin, and a line that says so), a second-order follower step against the overshoot formula and its exact settling time, a stand-in whose gain doubles on one step only, so that overshoot and settling each pick their own worse direction, a DC point 100 mV off in both directions, and a netlist without the cell or without `.ends`.
 - ota_swing: the gain at every level against the hand value, the least gain at the top and at the bottom (both orders), the lower gain and margins beyond 0.5 V to 1.3 V left out of the figures, the least XM6 and XM7 margins at the levels where they fall, XM6 in triode at the top, out 49 mV and 51 mV from its level in both directions, a level out of reach, a 1 Hz phase of 44 deg and 46 deg, and an inverted drive.
 - device_noise: gamma from hand figures, the check resistor at a factor of 2 and just inside and outside 2% in both directions, a wrong temperature, gm 2% off in both directions, a missing figure, a netlist without transistors, a missing node voltage, and a kit nfet whose check resistor must read 4kT/R within 0.5%.
-- plain_run: a garbled number, nan, a repeated figure, the least margin picked in both orders, an unknown corner, process or resistor corner, an ngspice error and an empty deck.
+- plain_run: a garbled number, nan, a repeated figure, the least margin picked in both orders, an unknown corner, process or resistor corner, an ngspice error and an empty deck. For `--samples`: the header of a mismatch sample, mean and sigma against a hand computation, the least and greatest picked with the extremes in both orders, a figure missing from or added to one sample, a garbled figure in one sample, and counts of 0, 1 and a non-integer refused.
+- trial.py (test_trial.py): the named subcircuit changed and the other one with the same instance name left alone, in both directions, a continuation line joined, an MF setting that moves m, a W setting that leaves W inside expressions alone, an unknown instance, parameter or subcircuit, garbled settings and a missing netlist.
 - Integrator benches (test_integrator_benches.py). The stand-in integrator in tests/benches/integrators.py has ideal switches, each with its own noisy series resistor of a different value, capacitors of 1 pF and an ideal amplifier, with knobs for an input offset, a supply current, a slow rise or fall and a weak second and third order bend of the sampled input. supply: idd_ua against the stand-in's current, the centre 49 mV and 51 mV off in both directions. thd: the figures within 0.3 dB of the first-order hand value, the centre just inside and outside 50 mV in both directions. settle: a fast output within 1% of its hand settling time, a slow rise and then a slow fall picked as the worse in both orders, an output too slow for the hold, and `--param hold=800n` obeyed. dr: noise1_uv within 2% of sqrt(kT/C) at tt and ss_hot, dr_db and noise_uv by the deck's formula, the phase-1 bandwidth, the centre just inside and outside 50 mV, and off in phase 2 only, and noise_split.py as the post script. switch: each resistance and both pair sums within 1% with S1's resistance rising and then falling over the input range, and step_mv against the offset in both signs. plain_run: a garbled `--param`, a parameter the deck does not set, a failing post script and a figure printed by both the deck and the post script.
 - noise_split (test_noise_split.py): the listing's numbers and totals against written files, the largest share first with two unequal devices in both orders, the device sum 0.9% and 1.1% off the total, a missing file, a garbled line, nan, a repeated name, no total line, and no folder with SIGNOFF_DIR unset.
 - threshold (test_threshold.py): the figures against the per-device listing they sum, the regular pfet's threshold rising with length, and an unknown corner.
@@ -152,35 +184,36 @@ python3 benches/sky130/device_noise.py --netlist build/ota/sky130/kirnoise_ota.s
 
 ## Results on the schematic
 
-Every run below is on the OTA schematic of commit 37f49fc (designs/ota/sky130/kirnoise_ota.sch, Cc = 3 pF, Rz on res_high_po_1p41), netlisted by `make netlists`. Each table names its command, run from the repository root. The figures on the extracted layout are in doc/ota.md.
+Every run below is on the class-AB OTA schematic committed with this note (designs/ota/sky130/kirnoise_ota.sch, Cc = 3 pF, Cb = 3 pF, Rz on res_high_po_1p41, Rb on four res_xhigh_po_0p35), netlisted by `make netlists`. Each table names its command, run from the repository root. The figures on the extracted layout and the hand budget are in doc/ota.md.
 
 ### ota_ac
 
-`signoff sim signoff/integrator_sky130.toml ota_ac --schematic --corner CORNER`, config signoff/integrator_sky130.toml. plain_run.py on the same deck and netlist gave the same figures at every corner.
+`signoff sim signoff/integrator_sky130.toml ota_ac --schematic --corner CORNER`. plain_run.py on the same deck and netlist gave the same figures at every corner, and gives the slow cold crossing.
 
 | Corner | gain_db | ugbw_mhz | pm_deg | phase_1hz_deg | idd_ua |
 |---|---|---|---|---|---|
-| tt, 27 C, 1.8 V | 80.8 | 37.1 | 79.9 | -0.0174 | 228.8 |
-| ss_hot, 125 C, 1.62 V | 76.8 | 26.9 | 83.5 | -0.0151 | 231.1 |
-| ff_cold, -40 C, 1.98 V | 82.2 | 48.1 | 74.9 | -0.0155 | 226.1 |
+| tt, 27 C, 1.8 V | 79.2 | 89.2 | 84.4 | -0.0071 | 273.1 |
+| ss_hot, 125 C, 1.62 V | 75.7 | 64.7 | 90.5 | -0.0064 | 276.8 |
+| ff_cold, -40 C, 1.98 V | 80.7 | 110.3 | 77.0 | -0.0065 | 268.9 |
+| ss, -40 C, 1.62 V | 74.2 | 118.8 | 81.4 | -0.0033 | 271.0 |
 
-The hand gain gm2/(gds2 + gds4) times gm6/(gds6 + gds7), from the ota_op figures of the same corner, gives 80.82 dB, 76.84 dB and 82.37 dB, within 0.2 dB of the bench.
+The hand gain gm2/(gds2 + gds4) times gm6/(gds6 + gds7), from the ota_op figures of the same corner, gives 79.3, 75.8, 80.9 and 74.2 dB, within 0.2 dB of the bench (doc/ota.md).
 
 ### margins
 
-`signoff sim signoff/integrator_sky130.toml ota_ac --schematic --corner CORNER`, in a copy of the repository whose ota_ac bench carries the post line. signoff accepted the line and printed least_margin_mv with the bench's figures.
+The same signoff sim runs print least_margin_mv through the post script margins.py.
 
 | Corner | least_margin_mv | Device |
 |---|---|---|
-| tt | 131.5 | XM5 |
-| ss_hot | 136.6 | XM5 |
-| ff_cold | 129.7 | XM5 |
+| tt | 125.5 | XM5 |
+| ss_hot | 129.2 | XM5 |
+| ff_cold | 124.6 | XM5 |
 
 These equal xm5_margin_mv of ota_op below.
 
 ### Cc cut to a fifth
 
-tests/faults/cc_fifth.patch is a deliberate test bug for R7. It sets XC1's W to 3.72 um instead of 19.2 um. The model takes C = ca (W + dw)(L + dw) with dw = 0.15 um at nominal, so Cc falls to 3.87/19.35 = 0.200 of its value (0.204 at cap high, 0.196 at cap low). We ran it in a copy of the working tree, from its root:
+tests/faults/cc_fifth.patch is a deliberate test bug for R7. It sets XC1's W to 3.72 um instead of 19.2 um. The model takes C = ca (W + dw)(L + dw) with dw = 0.15 um at nominal, so Cc falls to 3.87/19.35 = 0.200 of its value (0.204 at cap high, 0.196 at cap low). We ran it on the class-AB OTA in a copy of the working tree, from its root:
 
 ```
 patch -p1 < tests/faults/cc_fifth.patch
@@ -190,15 +223,15 @@ signoff sim signoff/integrator_sky130.toml ota_ac --schematic --corner CORNER
 
 | Corner | gain_db | ugbw_mhz | pm_deg | phase_1hz_deg |
 |---|---|---|---|---|
-| tt | 80.8 | 105.9 | 3.4 | -0.0032 |
-| ss_hot | 76.8 | 82.7 | 10.9 | -0.0027 |
-| ff_cold | 82.2 | 129.4 | none, -3.6 deg is below 0 | -0.0028 |
+| tt | 79.2 | 203.7 | none, -1.2 deg is below 0 | -0.0010 |
+| ss_hot | 75.7 | 163.2 | 6.6 | -0.0009 |
+| ff_cold | 80.7 | 241.5 | none, -8.6 deg is below 0 | -0.0009 |
 
-The 1 Hz phase is near zero at every corner, so the drive polarity is right and the low PM is the fault's, as R7 expects. The phase-margin row missed at tt and ss_hot and was not measured at ff_cold, so it fails at every corner.
+The 1 Hz phase is near zero at every corner, so the drive polarity is right and the low PM is the fault's, as R7 expects. The phase-margin row misses at ss_hot and is not measured at tt and ff_cold, so it fails at every corner. The [[fault]] entry comes with the integrator's layout.
 
 ### offset
 
-`signoff sim signoff/integrator_sky130.toml offset --schematic --samples 40`, at tt. The 40 samples span -2.01 to 2.16 mV with a mean of -0.01 mV and a sigma of 0.97 mV, against the 2 mV stretch row.
+`signoff sim signoff/integrator_sky130.toml offset --schematic --samples 40`, at tt. The 40 samples span -1.85 to 2.10 mV with a sigma of 0.92 mV, against the 2 mV stretch row. On the extracted netlist `signoff run` gives 0.85 mV.
 
 ### Operating point
 
@@ -206,17 +239,17 @@ The 1 Hz phase is near zero at every corner, so the drive polarity is right and 
 
 | Device | tt | ss_hot | ff_cold | ss, -40 C, 1.62 V |
 |---|---|---|---|---|
-| XM1 | 331 mV, 681 uS | 212 mV, 559 uS | 475 mV, 787 uS | 114 mV, 780 uS |
-| XM2 | 322 mV, 681 uS | 203 mV, 559 uS | 467 mV, 787 uS | 104 mV, 779 uS |
-| XM3 | 991 mV, 408 uS | 836 mV, 343 uS | 1094 mV, 479 uS | 1118 mV, 472 uS |
-| XM4 | 999 mV, 408 uS | 845 mV, 343 uS | 1102 mV, 479 uS | 1128 mV, 472 uS |
-| XM5 | 131 mV, 1277 uS | 137 mV, 1077 uS | 130 mV, 1450 uS | 101 mV, 1438 uS |
-| XM6 | 733 mV, 1506 uS | 520 mV, 1250 uS | 938 mV, 1783 uS | 574 mV, 1757 uS |
-| XM7 | 808 mV, 2398 uS | 782 mV, 2004 uS | 827 mV, 2751 uS | 826 mV, 2753 uS |
+| XM1 | 347 mV, 1349 uS | 235 mV, 1117 uS | 487 mV, 1545 uS | 124 mV, 1532 uS |
+| XM2 | 346 mV, 1349 uS | 235 mV, 1117 uS | 485 mV, 1545 uS | 121 mV, 1531 uS |
+| XM3 | 979 mV, 815 uS | 821 mV, 687 uS | 1085 mV, 951 uS | 1110 mV, 937 uS |
+| XM4 | 980 mV, 815 uS | 821 mV, 687 uS | 1086 mV, 951 uS | 1114 mV, 937 uS |
+| XM5 | 126 mV, 2549 uS | 129 mV, 2151 uS | 125 mV, 2893 uS | 95 mV, 2870 uS |
+| XM6 | 737 mV, 1219 uS | 527 mV, 1015 uS | 941 mV, 1439 uS | 577 mV, 1416 uS |
+| XM7 | 808 mV, 1884 uS | 782 mV, 1575 uS | 827 mV, 2162 uS | 826 mV, 2163 uS |
 | XM8 | 565 mV, 168 uS | 506 mV, 140 uS | 605 mV, 194 uS | 637 mV, 192 uS |
-| supply current | 228.8 uA | 231.1 uA | 226.1 uA | 228.2 uA |
+| supply current | 273.1 uA | 276.8 uA | 268.9 uA | 271.0 uA |
 
-The tail XM5 has the least margin at every corner, 101 mV at the slow cold crossing, where the pair keeps 104 mV (R15). cc_pf reads 2.995 pF at tt and at the slow cold crossing, 3.373 pF at ss_hot and 2.640 pF at ff_cold.
+The tail XM5 has the least margin at every corner, 95 mV at the slow cold crossing, where the pair keeps 121 mV (R15).
 
 ### Output swing
 
@@ -224,21 +257,21 @@ plain_run.py on ota_swing.spice at ss_hot, with the command given under ota_swin
 
 | out | gain at 1 Hz | XM6 Vds - Vdsat | XM7 Vds - Vdsat |
 |---|---|---|---|
-| 0.4 V | 75.3 dB | 1025 mV | 282 mV |
-| 0.5 V | 76.4 dB | 924 mV | 382 mV |
-| 0.9 V | 76.8 dB | 520 mV | 782 mV |
-| 1.3 V | 69.8 dB | 115 mV | 1182 mV |
-| 1.35 V | 65.4 dB | 64 mV | 1232 mV |
-| 1.4 V | 57.8 dB | 12 mV | 1282 mV |
+| 0.4 V | 74.6 dB | 1032 mV | 282 mV |
+| 0.5 V | 75.5 dB | 931 mV | 382 mV |
+| 0.9 V | 75.7 dB | 527 mV | 782 mV |
+| 1.3 V | 69.5 dB | 122 mV | 1182 mV |
+| 1.35 V | 65.7 dB | 70 mV | 1232 mV |
+| 1.4 V | 58.7 dB | 18 mV | 1282 mV |
 
-Over the swing the gain is least at its top, 69.8 dB at 1.3 V, where XM6 keeps 115 mV. Above 1.3 V XM6 nears triode, and the gain falls another 12 dB by 1.4 V. The same run at the other corners gives these figures.
+Over the swing the gain is least at its top, 69.5 dB at 1.3 V, where XM6 keeps 122 mV. The same run at the other corners gives these figures.
 
 | Corner | gain_0v5_db | gain_0v9_db | gain_1v3_db | gain_least_db | xm6_margin_least_mv | xm7_margin_least_mv |
 |---|---|---|---|---|---|---|
-| tt | 80.0 | 80.8 | 79.3 | 79.3 | 329 | 408 |
-| ss_hot | 76.4 | 76.8 | 69.8 | 69.8 | 115 | 382 |
-| ff_cold | 80.9 | 82.2 | 81.8 | 80.9 | 534 | 427 |
-| ss, -40 C, 1.62 V | 74.6 | 74.6 | 70.4 | 70.4 | 170 | 426 |
+| tt | 78.7 | 79.2 | 77.6 | 77.6 | 334 | 408 |
+| ss_hot | 75.5 | 75.7 | 69.5 | 69.5 | 122 | 382 |
+| ff_cold | 79.7 | 80.7 | 80.1 | 79.7 | 538 | 427 |
+| ss, -40 C, 1.62 V | 74.3 | 74.2 | 70.2 | 70.2 | 173 | 426 |
 
 XM6's least margin falls at 1.3 V and XM7's at 0.5 V at every corner. The gain at 0.9 V equals gain_db of ota_ac at the same corner.
 
@@ -248,14 +281,14 @@ device_noise.py at tt and ss_hot, with the command given under device_noise. The
 
 | Device | Model | gm/ID at tt | gamma / (2/3) at tt | gm/ID at ss_hot | gamma / (2/3) at ss_hot |
 |---|---|---|---|---|---|
-| XM1, XM2 | nfet_01v8 | 18.1 | 3.00 | 14.5 | 3.17 |
-| XM3, XM4 | pfet_01v8 | 10.8 | 1.55 | 8.9 | 1.60 |
-| XM5 | nfet_01v8 | 17.0 | 2.77 | 14.0 | 2.95 |
-| XM6 | pfet_01v8 | 10.5 | 1.56 | 8.7 | 1.61 |
+| XM1, XM2 | nfet_01v8 | 17.9 | 2.99 | 14.6 | 3.16 |
+| XM3, XM4 | pfet_01v8 | 10.8 | 1.51 | 9.0 | 1.56 |
+| XM5 | nfet_01v8 | 16.9 | 2.77 | 14.0 | 2.95 |
+| XM6 | pfet_01v8 | 10.8 | 1.51 | 9.0 | 1.55 |
 | XM7 | nfet_01v8 | 16.7 | 2.85 | 13.9 | 3.04 |
 | XM8 | nfet_01v8 | 16.8 | 2.86 | 14.0 | 3.04 |
 
-The pair reads 3.0 at gm/ID 18, inside the 2.0 to 3.4 that R14 found for the nfet. The PMOS loads read 1.55 to 1.60, above the 0.7 to 1.15 that the plan gives for pfet_01v8. A single pfet of the load's size (40/1 um, 8 fingers, Vsd = 0.9 V, tt), swept in a scratch run that is not kept in the repository, reads 0.8 to 1.1 at gm/ID 17 to 25, where it carries under 5 uA, and 1.4 to 1.75 at gm/ID 6 to 13, at 20 to 130 uA. The plan's range therefore holds only in weak inversion. The noise budget's load term should use the measured gamma. The body and terminal resistors add under 0.3% to the channel noise.
+The pair reads 3.0 at gm/ID 18, inside the 2.0 to 3.4 that R14 found for the nfet. The PMOS loads read 1.51 to 1.56, above the 0.7 to 1.15 that the plan gives for pfet_01v8, which the plan took from devices in weak inversion. The noise budget's load term should use the measured gamma. The body and terminal resistors add under 0.3% to the channel noise.
 
 ## Integrator benches
 
@@ -320,3 +353,16 @@ Each of nfet_01v8, pfet_01v8, nfet_01v8_lvt and pfet_01v8_lvt sits alone with it
 ### plain_run.py options
 
 `--param NAME=VALUE` appends `.param NAME=VALUE` before the deck's `.end`. ngspice keeps the last value of a parameter given twice, so it overrides the deck's own. A parameter that no `.param` line of the deck sets fails the run, so a misspelt name cannot pass unseen. `--post COMMAND` runs a post script as signoff does, with SIGNOFF_DIR set to the run folder, and adds its figures. A figure printed by both fails the run.
+
+`--samples N` runs the deck N times with the kit's mismatch on, `.param MC_MM_SWITCH=1` and `.option seed=K` for K from 1 to N, as signoff draws its samples. Each run has its own folder, OUT/seed_K. For every figure it prints NAME_mean, NAME_sigma (with N - 1), NAME_least and NAME_greatest with the seed of each, and a samples line. A sample that fails, prints nothing or prints another set of figures than the first fails the whole run. N must be 2 or more, since a sigma needs two samples.
+
+### trial.py
+
+A sizing trial changes instance parameters of a built netlist and runs the same benches on the copy, so that a trial that the notes quote is a kept run. It rewrites only the named subcircuit, because instance names repeat between cells (XM1 is in both kirnoise_tgate and kirnoise_ota).
+
+```
+python3 benches/sky130/trial.py build/ota/sky130/kirnoise_ota.spice --subckt kirnoise_ota \
+  --set XM6:W=120,L=1,nf=24 --out build/trials/xm6_long/kirnoise_ota.spice
+```
+
+The copy then goes to plain_run.py with `--netlist`. An MF setting moves the m that xschem writes beside it. It fails on a setting it cannot read, a value that is not a number, an instance or parameter that the subcircuit does not have, a subcircuit that the netlist does not have and a missing netlist.

@@ -1,6 +1,6 @@
 # kirnoise_integrator on SKY130
 
-kirnoise_integrator is a stray-insensitive, delaying, non-inverting switched-capacitor integrator, H(z) = (Cs/Cf) z^-1/(1 - z^-1) with Cs = Cf = 2 pF, around the landed kirnoise_ota. Four transmission gates switch Cs, each with its own inverter for the complementary gate. The schematic is designs/integrator/sky130/kirnoise_integrator.sch, and the transmission gate is designs/integrator/sky130/kirnoise_tgate.sch. Every size is kept there. The block has no layout yet.
+kirnoise_integrator is a stray-insensitive, delaying, non-inverting switched-capacitor integrator, H(z) = (Cs/Cf) z^-1/(1 - z^-1) with Cs = Cf = 2 pF, around kirnoise_ota. Four transmission gates switch Cs, each with its own inverter for the complementary gate. The schematic is designs/integrator/sky130/kirnoise_integrator.sch, and the transmission gate is designs/integrator/sky130/kirnoise_tgate.sch. Every size is kept there. The block has no layout yet.
 
 The user supplies the four clock phases. p1 falls before p1d, so S3 opens first and the charge on Cs is fixed by the top-plate switch (bottom-plate sampling). The two phase pairs never overlap.
 
@@ -59,14 +59,14 @@ The switch bench measures each switch in place by drawing 1 uA through it, S1 ov
 
 | Corner | S1 worst | S1 at vcm | S3 | S2 | S4 | phase 1 pair | phase 2 pair |
 |---|---|---|---|---|---|---|---|
-| ss, -40 C, 1.62 V | 382 | 356 | 862 | 356 | 860 | 1244 | 1217 |
+| ss, -40 C, 1.62 V | 382 | 356 | 862 | 356 | 860 | 1244 | 1216 |
 | ss_hot | 230 | 225 | 544 | 225 | 544 | 773 | 768 |
 | tt | 142 | 140 | 338 | 140 | 338 | 480 | 478 |
 | ff_cold | 89 | 81 | 195 | 81 | 195 | 284 | 276 |
 
 All figures are in ohm. The phase-1 pair keeps 22% of margin at the slow cold crossing.
 
-S3 and S4 are smaller than S1 and S2 because their charge lands on the virtual-ground side. The charge that S1 and S2 inject goes to the driven bottom plate and is not integrated. In sizing trials, whose decks are not kept in the repository, a single 24/28 um gate left 6.1 mV on a 2 pF hold capacitor at tt, about 27 fC from the nfet and 10 fC of the opposite sign from the pfet. With that gate in all four places the integrator's output sat 44 mV off centre in the k = 1/8 bench loop, close to the 50 mV centring condition. In the same trials an nfet to pfet width ratio of 0.4 brought the step on the hold capacitor to 0.4 mV at tt, and we kept that ratio.
+S3 and S4 are smaller than S1 and S2 because their charge lands on the virtual-ground side. The charge that S1 and S2 inject goes to the driven bottom plate and is not integrated. We chose the widths and the nfet to pfet ratio of 0.4 in charge-injection trials on a lone hold capacitor, whose decks are not kept in the repository. The switch bench's step_mv below is the kept measure of what the switches leave on Cf.
 
 ### Charge injection
 
@@ -74,45 +74,59 @@ The switch bench runs the integrator open loop with vin at vcm for 12 periods. E
 
 | Corner | step per period |
 |---|---|
-| ff_cold, -40 C, 1.98 V | -2.73 mV |
-| tt | -1.62 mV |
-| ss_hot | -0.97 mV |
-| ss, -40 C, 1.62 V | -0.79 mV |
+| ff_cold, -40 C, 1.98 V | -2.46 mV |
+| tt | -1.41 mV |
+| ss_hot | -0.76 mV |
+| ss, -40 C, 1.62 V | -0.63 mV |
 
-The k = 1/8 bench loop multiplies this error by 8, so ff_cold puts the output centre 22 mV below vcm. The thd bench, which samples vout at the end of p2, finds its centre at -24.5 mV there, and the supply bench, which averages vout over whole periods, at -29.2 mV. We have not traced the remaining few millivolts between these figures.
+The k = 1/8 bench loop multiplies this error by 8, so ff_cold puts the output centre about 20 mV below vcm. The thd bench, which samples vout at the end of p2, finds its centre at -22.5 mV there, and the supply bench, which averages vout over whole periods, at -28.4 mV. We have not traced the remaining millivolts between these figures.
+
+The switches are the same as with the class-A OTA. Their resistances moved by under 1 ohm with the new OTA, and step_mv by up to 0.3 mV, which is the OTA's offset.
 
 ## Results on the schematic
 
-The table gives the six binding rows and the settling stretch row on the schematic netlists, without layout parasitics. The integrator benches and the OTA benches are described in doc/benches.md.
+The integrator runs around the class-AB OTA of doc/ota.md. The table gives the six binding rows and the settling stretch row on the schematic netlists, without layout parasitics, except for the OTA rows of the last table, which signoff holds to the extracted OTA. The integrator benches and the OTA benches are described in doc/benches.md.
 
-| Row | Limit | tt | ss_hot | ff_cold | ss, -40 C, 1.62 V |
-|---|---|---|---|---|---|
-| ota_dc_gain | at least 60 dB | 80.8 | 76.8 | 82.2 | 74.6 |
-| ota_ugbw | at least 20 MHz | 37.1 | 26.9 | 48.1 | 44.7 |
-| ota_phase_margin | at least 60 deg | 79.9 | 83.5 | 74.9 | 81.0 |
-| supply_current | at most 300 uA | 231.8 | 234.4 | 229.0 | 230.6 |
-| integrator_thd | at most -60 dB | -55.8, missed | -49.5, missed | -61.7 | -52.5, missed |
-| dynamic_range | at least 68 dB | 68.37 | 67.70, missed | 69.00 | 70.94 |
-| settling (stretch) | at most 50 ns | 71.1 | 101.3 | 51.7 | 72.6 |
+| Row | Limit | Design target | tt | ss_hot | ff_cold | ss, -40 C, 1.62 V |
+|---|---|---|---|---|---|---|
+| ota_dc_gain | at least 60 dB | 76.7 dB | 79.2 | 75.7 | 80.7 | 74.2 |
+| ota_ugbw | at least 20 MHz | 25.6 MHz | 89.2 | 64.7 | 110.3 | 118.8 |
+| ota_phase_margin | at least 60 deg | 73.6 deg | 84.4 | 90.5 | 77.0 | 81.4 |
+| supply_current | at most 300 uA | 285 uA | 276.5 | 282.8 | 271.9 | 273.6 |
+| integrator_thd | at most -60 dB | -63 dB | -74.1 | -64.6 | -72.8 | -53.9, missed |
+| dynamic_range | at least 68 dB | 69.2 dB | 70.17 | 69.77 | 70.50 | 72.81 |
+| settling (stretch) | at most 50 ns | | 45.3 | 62.7, missed | 34.2 | 48.0 |
+
+The design targets are those of the redesign, set at tt, ss_hot and ff_cold. They are not the specification's limits. The open-loop targets are the margins of the class-A OTA after extraction.
+
+After extraction, in `signoff run`, the OTA rows read as follows.
+
+| Row | tt | ss_hot | ff_cold | target |
+|---|---|---|---|---|
+| ota_dc_gain | 79.2 dB | 75.7 dB | 80.7 dB | 76.7 dB at ss_hot, missed by 1.0 dB |
+| ota_ugbw | 89.0 MHz | 63.5 MHz | 111.0 MHz | met |
+| ota_phase_margin | 81.3 deg | 88.2 deg | 73.9 deg | met |
+
+Every binding row meets its limit at tt, ss_hot and ff_cold, and every design target is met there except the gain at ss_hot. doc/ota.md gives the four recorded attempts at the gain and why we kept the phase margin instead. The slow cold crossing misses the THD row, as the THD section explains.
 
 The commands, from the repository root after `make`, are these.
 
-- tt, ss_hot and ff_cold, OTA rows: `signoff sim signoff/integrator_sky130.toml ota_ac --schematic --corner CORNER`.
-- tt, ss_hot and ff_cold, integrator rows: `signoff run signoff/integrator_sky130.toml`, which holds the integrator's rows to its schematic while it has no layout. `signoff sim signoff/integrator_sky130.toml BENCH --schematic --corner CORNER` gave the same figures.
+- tt, ss_hot and ff_cold, OTA rows on the schematic: `signoff sim signoff/integrator_sky130.toml ota_ac --schematic --corner CORNER`.
+- tt, ss_hot and ff_cold, integrator rows and the extracted OTA rows: `signoff run signoff/integrator_sky130.toml`, which holds the integrator's rows to its schematic while it has no layout.
 - ss, -40 C, 1.62 V: `python3 benches/sky130/plain_run.py benches/sky130/BENCH.spice --corner ss_cold --netlist NETLIST --out build/benches/sky130/BENCH/ss_cold`, with the OTA netlist build/ota/sky130/kirnoise_ota.spice for ota_ac and the integrator netlist build/integrator/sky130/kirnoise_integrator.spice for the others. thd adds `--post "python3 checks/thd.py"` and dr adds `--post "python3 benches/sky130/noise_split.py"`.
-
-In signoff run the OTA rows are held to the extracted OTA and read 80.7, 76.7 and 82.0 dB, 35.4, 25.6 and 46.0 MHz, and 78.3, 81.8 and 73.6 deg at tt, ss_hot and ff_cold (doc/ota.md).
 
 ### THD
 
 | Corner | thd_3_db (3 fs/64) | thd_11_db (11 fs/64) | output centre |
 |---|---|---|---|
-| tt | -72.9 | -55.8 | -13.2 mV, -15.1 mV |
-| ss_hot | -68.3 | -49.5 | -6.9 mV, -11.7 mV |
-| ff_cold | -73.0 | -61.7 | -24.5 mV, -25.3 mV |
-| ss, -40 C, 1.62 V | -74.6 | -52.5 | -7.9 mV, -7.9 mV |
+| tt | -81.0 | -74.1 | -11.6 mV, -11.5 mV |
+| ss_hot | -78.2 | -64.6 | -4.7 mV, -4.7 mV |
+| ff_cold | -73.2 | -72.8 | -22.5 mV, -22.5 mV |
+| ss, -40 C, 1.62 V | -72.0 | -53.9 | -6.4 mV, -5.2 mV |
 
-At 11 fs/64 the second and third harmonics are close to equal, -58.9 and -58.8 dBc at tt (thd.py's listing). Each p2 then moves the output by up to 0.41 V and kicks the virtual ground far past the pair's linear range, and the falling output is slew-limited by the fixed 130 uA sink (design review R19). The OTA redesign takes this up. At 3 fs/64 every corner meets the row by 8 dB or more, which is why the bench runs both frequencies (R17).
+With the class-A OTA the same bench read -55.8 dB at tt and -49.5 dB at ss_hot at 11 fs/64 (R19). The class-AB sink now gives the falling output its current, and the doubled tail gives the first stage 45.5 V/us at ss_hot. At ss_hot the second harmonic leads at 11 fs/64, -66.5 dBc against -72.4 dBc for the third (thd.py's listing), so 1.6 dB of margin remains to the -63 dB target.
+
+The slow cold crossing misses the -60 dB row at 11 fs/64. There the pfet loads need a Vsg near 1.25 V, so the pair's drains sit at 0.37 V and its drain-source voltage at rest is 0.2 V (ota_op at ss_cold). A p2 kick of the virtual ground that raises inn steers the tail into XM1 and pulls d1 down further, so XM1 leaves saturation for part of each large step. We saw this in a run that saved the bench's node voltages, which is not kept in the repository, and give no figure from it. The harmonics spread from the second to the sixth, -56 dBc for HD6 at bin 2, as a kick-driven error would. The class-A OTA missed here too, with -52.5 dB. This crossing is not a locked corner, and the crossing run of the integrator's layout issue owns it. A remedy needs more headroom for the pair, a lower load threshold or a lower vcm, and the plan fixes vcm at 0.9 V unless a value is shown at this crossing.
 
 ### Dynamic range
 
@@ -120,44 +134,43 @@ The dr bench integrates the noise across Cs in each phase up to 100 times that p
 
 | Corner | phase 1 | phase 2 | total | bandwidth 1 | bandwidth 2 | DR |
 |---|---|---|---|---|---|---|
-| tt | 40.5 uV | 100.0 uV | 107.9 uV | 161.8 MHz | 18.7 MHz | 68.37 dB |
-| ss_hot | 43.5 uV | 108.2 uV | 116.6 uV | 89.1 MHz | 13.2 MHz | 67.70 dB |
-| ff_cold | 38.4 uV | 92.7 uV | 100.4 uV | 320.0 MHz | 25.7 MHz | 69.00 dB |
-| ss, -40 C, 1.62 V | 33.1 uV | 73.1 uV | 80.3 uV | 63.7 MHz | 20.7 MHz | 70.94 dB |
+| tt | 40.5 uV | 77.8 uV | 87.7 uV | 161.8 MHz | 34.7 MHz | 70.17 dB |
+| ss_hot | 43.5 uV | 80.9 uV | 91.9 uV | 89.1 MHz | 24.5 MHz | 69.77 dB |
+| ff_cold | 38.4 uV | 75.2 uV | 84.4 uV | 320.0 MHz | 47.6 MHz | 70.50 dB |
+| ss, -40 C, 1.62 V | 33.1 uV | 55.6 uV | 64.7 uV | 63.7 MHz | 40.5 MHz | 72.81 dB |
 
 The post script noise_split.py splits each phase by device. At ss_hot, from `signoff run`:
 
 | Device | phase 1 | phase 2 thermal | phase 2 flicker | share of the power |
 |---|---|---|---|---|
-| XM8, bias diode | | 55.7 uV | 14.6 uV | 24.4% |
-| XM7, second-stage sink | | 43.7 uV | 7.3 uV | 14.5% |
-| XM1, input pair | | 41.0 uV | 11.7 uV | 13.4% |
-| XM2, input pair | | 37.3 uV | 11.6 uV | 11.2% |
-| S3 pfet | 32.7 uV | | | 7.9% |
-| XM6, second stage | | 25.2 uV | 1.0 uV | 4.7% |
-| XM4, load | | 21.8 uV | 5.5 uV | 3.7% |
-| XR1 body, Rz | | 21.6 uV | | 3.4% |
-| XM3, load | | 20.5 uV | 5.4 uV | 3.3% |
-| S1 pfet | 21.0 uV | | | 3.2% |
-| S4 pfet | | 20.2 uV | | 3.0% |
+| XM1, input pair | | 39.6 uV | 11.6 uV | 20.2% |
+| XM2, input pair | | 36.1 uV | 11.5 uV | 17.0% |
+| S3 pfet | 32.1 uV | | | 12.7% |
+| XM7, second-stage sink | | 25.8 uV | 3.4 uV | 8.1% |
+| S4 pfet | | 22.9 uV | | 6.5% |
+| XM4, load | | 21.0 uV | 4.9 uV | 5.5% |
+| S1 pfet | 20.5 uV | | | 5.2% |
+| XM3, load | | 19.5 uV | 4.8 uV | 4.8% |
+| XR1 body, Rz | | 18.7 uV | | 4.1% |
+| S3 nfet | 16.1 uV | | | 3.1% |
 
-Devices under 3% are left out of this table and stand in the bench's listing. Grouped as root sums of squares of the listing's rows, the switches give 50 uV, the first stage 63 uV, the tail 14 uV and the second stage with its bias and Rz 79 uV, all thermal, and the flicker of every device 25 uV.
+Devices under 3% are left out of this table and stand in the bench's listing. The bias diode XM8 now gives 0.3% and the Rb chain under 0.1%. Grouped as root sums of squares of the listing's rows, the switches give 54 uV, the first stage 61 uV thermal, the tail 13 uV and the second stage with its bias, Rz and Rb 37 uV, and the flicker of every device 18 uV.
 
-| Term at 125 C | hand budget (architecture) | dr bench at ss_hot |
-|---|---|---|
-| switches | 74.1 uV | 50 uV |
-| first stage, thermal | 56 uV | 63 uV |
-| second stage and Rz, thermal | 28 uV | 79 uV with the bias diode, of which XM8 and XM7 give 71 uV |
-| flicker | 20 uV | 25 uV |
-| total | 99.1 uV, 69.1 dB | 116.6 uV, 67.70 dB |
+| Term at 125 C | hand budget (architecture) | class-A OTA | class-AB OTA |
+|---|---|---|---|
+| switches | 74.1 uV | 50 uV | 54 uV |
+| first stage, thermal | 56 uV | 63 uV | 61 uV |
+| second stage and Rz, thermal | 28 uV | 79 uV | 37 uV |
+| flicker | 20 uV | 25 uV | 18 uV |
+| total | 99.1 uV, 69.1 dB | 116.6 uV, 67.70 dB | 91.9 uV, 69.77 dB |
 
-The hand budget counts 2kT/Cs for the switches as an upper bound, and the bench gives less, for the reason in the comparison below. The first stage lies 12% over the hand term, partly because the loads read a gamma of 1.6 rather than the plan's 0.7 to 1.15 (R20). The large miss is the second stage. The hand budget left out the bias diode XM8, whose noise current the sink XM7 copies with a gain of 14 into the output node, and XM8 with XM7 give 39% of the power at ss_hot. A filter between the bias leg and XM7's gate should remove most of it. The class-AB sink of the next issue puts a large resistance there, and the redesign must show the result on this bench. This attribution comes from the per-device split, not from the spectrum's shape (R27).
+The class-A OTA lost its dynamic range in the bias diode XM8, whose noise current the sink copied 14 times into the output node. In the class-AB OTA, Rb and Cb low-pass the bias leg at about 600 kHz before XM7's gate, so XM8's share fell from 24.4% to 0.3% and the second-stage group from 79 to 37 uV. The first stage holds its 61 uV with the wider pair, as R25 asks, because its gm/ID and gm3/gm1 stayed at 14.6 and 0.62 at ss_hot. The hand budget counts 2kT/Cs for the switches as an upper bound, and the bench gives less, for the reason under the checks below. This attribution comes from the per-device split, not from the spectrum's shape (R27).
 
 ### Settling
 
-The settle bench takes a 0.4 V step in a p2 held for 400 ns and measures from p2 rising to the last time vout leaves 0.1% of the step around its final value, in both directions. The rising step is slower at every corner, 71.1 ns against 67.1 ns at tt. With UGBW near 37 MHz and beta near 0.45 this follows the plan's estimate of 60 to 90 ns, so the 50 ns stretch row stays unmet, as R21 expects.
+The settle bench takes a 0.4 V step in a p2 held for 400 ns and measures from p2 rising to the last time vout leaves 0.1% of the step around its final value, in both directions. The rising step is slower at every corner, 45.3 ns against 44.1 ns at tt. The class-A OTA needed 71.1 ns there. The stretch row of 50 ns is met at tt, ff_cold and the slow cold crossing and missed at ss_hot, 62.7 ns.
 
-The same bench with the hold raised to 6 us at tt (`--param hold=6u` on plain_run, out to build/benches/sky130/settle/tt_hold6u) gave the same 71.146 ns and 67.061 ns, and final values within 1 uV of the 400 ns run (steps of 0.399259 V and -0.400325 V in both). The class-A OTA has no level-shift doublet, so this run sets the reference for R28. The class-AB OTA must repeat it.
+The level-shift doublet sits near 760 kHz at tt (doc/ota.md). Above the first pole the loop gain is close to gm1/(s Cc) whatever the second stage does, so the doublet only moves the loop gain by the ratio of the OTA's dominant pole to the doublet, about 1%. By the doublet rule the slow term is then that 1% of the doublet frequency over the loop's unity-gain frequency (beta times UGBW, 34.7 MHz as bandwidth2 of the dr bench), times the 0.4 V step. That is about 0.1 mV, which the 400 ns hold already lets decay by a further factor of e. The same bench with the hold raised to 6 us at tt (`--param hold=6u` on plain_run, out to build/benches/sky130/settle/tt_hold6u) gave steps of 0.399288 V and -0.400272 V against 0.399304 V and -0.400282 V in the 400 ns run, a difference of 16 uV and 10 uV, and settling times of 45.1 and 43.9 ns. The tail is below the hand bound and far inside the 0.1% band of 400 uV (R28).
 
 ## Checks of our own reductions
 
@@ -167,6 +180,7 @@ The same bench with the hold raised to 6 us at tt (`--param hold=6u` on plain_ru
 
 ## What is open
 
-- The integrator has no layout yet, so every integrator row stands in signoff/pending.
-- integrator_thd misses on the schematic at tt, ss_hot and the slow cold crossing, and dynamic_range misses at ss_hot. Both are the input to the OTA redesign.
-- The settling stretch row misses at every corner.
+- The integrator has no layout yet, so its supply, THD and dynamic-range rows stand in signoff/pending with their schematic figures.
+- The OTA's gain at ss_hot is 1.0 dB under the redesign's target of 76.7 dB, with four recorded attempts in doc/ota.md.
+- THD at the slow cold crossing misses the -60 dB row at 11 fs/64.
+- The settling stretch row misses at ss_hot.
