@@ -4,6 +4,8 @@
 
 The copy is run like the netlist it came from, with plain_run.py --netlist FILE.
 Instance names repeat between subcircuits, so only the named subcircuit changes.
+--cell OTHER puts the named subcircuit of OTHER, an extracted netlist for example, in
+place of the netlist's own.
 """
 
 import argparse
@@ -72,18 +74,58 @@ def apply(text, changes, subckt):
     return "\n".join(result) + "\n"
 
 
+def block(text, subckt, source):
+    lines = text.splitlines()
+    start = end = None
+    for index, line in enumerate(lines):
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt" and len(words) > 1 and words[1] == subckt:
+            if start is not None:
+                raise TrialError("%s holds subcircuit %s twice" % (source, subckt))
+            start = index
+        elif words[0].lower() == ".ends" and start is not None and end is None:
+            end = index
+    if start is None:
+        raise TrialError("no subcircuit %s in %s" % (subckt, source))
+    if end is None:
+        raise TrialError("subcircuit %s in %s has no .ends" % (subckt, source))
+    return lines, start, end
+
+
+# The ports must agree, or the instances of the cell would connect other nets.
+def replace(text, subckt, other):
+    lines, start, end = block(text, subckt, "the netlist")
+    others, first, last = block(other, subckt, "the cell's netlist")
+    if lines[start].split()[2:] != others[first].split()[2:]:
+        raise TrialError("the ports of %s differ: %s against %s"
+                         % (subckt, " ".join(lines[start].split()[2:]), " ".join(others[first].split()[2:])))
+    return "\n".join(lines[:start] + others[first:last + 1] + lines[end + 1:]) + "\n"
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("netlist")
     parser.add_argument("--subckt", required=True)
-    parser.add_argument("--set", action="append", required=True, dest="settings")
+    parser.add_argument("--set", action="append", default=[], dest="settings")
+    parser.add_argument("--cell", metavar="NETLIST")
     parser.add_argument("--out", required=True)
     args = parser.parse_args(argv)
     try:
         source = pathlib.Path(args.netlist)
         if not source.is_file():
             raise TrialError("no netlist %s" % source)
-        text = apply(source.read_text(), parse(args.settings), args.subckt)
+        if not args.settings and args.cell is None:
+            raise TrialError("nothing to change: give --set or --cell")
+        text = source.read_text()
+        if args.cell is not None:
+            cell = pathlib.Path(args.cell)
+            if not cell.is_file():
+                raise TrialError("no netlist %s" % cell)
+            text = replace(text, args.subckt, cell.read_text())
+        if args.settings:
+            text = apply(text, parse(args.settings), args.subckt)
     except TrialError as error:
         print("trial: %s" % error, file=sys.stderr)
         return 1

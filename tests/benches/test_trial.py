@@ -102,5 +102,61 @@ class TrialTest(unittest.TestCase):
             self.assertIn(" MF=4 m=4", line_of(text, "kirnoise_ota", "XC2"))
 
 
+EXTRACTED = """* kirnoise_ota, extracted
+.subckt kirnoise_ota vdd vss out
+X0 out__a1 d1__b2 vss vss sky130_fd_pr__nfet_01v8 w=5 l=1
+R0 out__a1 out 12.5
+C0 out vss 1.5f
+.ends kirnoise_ota
+"""
+
+
+class CellTest(unittest.TestCase):
+    def test_cell_swapped(self):
+        text = trial.replace(NETLIST, "kirnoise_ota", EXTRACTED)
+        self.assertIn("R0 out__a1 out 12.5", text)
+        self.assertNotIn("XC2 sink_gate", text)
+        self.assertIn(" W=24 nf=4 ", line_of(text, "kirnoise_tgate", "XM1"))
+        self.assertEqual(text.count(".subckt kirnoise_ota"), 1)
+
+    def test_ports_must_agree(self):
+        other = EXTRACTED.replace("vdd vss out", "vdd out vss", 1)
+        with self.assertRaisesRegex(trial.TrialError, "ports of kirnoise_ota differ"):
+            trial.replace(NETLIST, "kirnoise_ota", other)
+
+    def test_cell_missing_from_other(self):
+        with self.assertRaisesRegex(trial.TrialError, "no subcircuit kirnoise_ota in the cell's netlist"):
+            trial.replace(NETLIST, "kirnoise_ota", EXTRACTED.replace("kirnoise_ota", "nokit_ota"))
+
+    def test_cell_without_ends(self):
+        with self.assertRaisesRegex(trial.TrialError, "has no .ends"):
+            trial.replace(NETLIST, "kirnoise_ota", EXTRACTED.replace(".ends kirnoise_ota", ""))
+
+    def test_cell_twice(self):
+        with self.assertRaisesRegex(trial.TrialError, "twice"):
+            trial.replace(NETLIST, "kirnoise_ota", EXTRACTED + EXTRACTED)
+
+    def test_nothing_to_change(self):
+        with tempfile.TemporaryDirectory() as folder:
+            source = pathlib.Path(folder) / "in.spice"
+            source.write_text(NETLIST)
+            stderr = io.StringIO()
+            with contextlib.redirect_stderr(stderr):
+                code = trial.main([str(source), "--subckt", "kirnoise_ota", "--out", str(pathlib.Path(folder) / "out.spice")])
+            self.assertEqual(code, 1)
+            self.assertIn("nothing to change", stderr.getvalue())
+
+    def test_missing_cell_netlist(self):
+        with tempfile.TemporaryDirectory() as folder:
+            source = pathlib.Path(folder) / "in.spice"
+            source.write_text(NETLIST)
+            stderr = io.StringIO()
+            with contextlib.redirect_stderr(stderr):
+                code = trial.main([str(source), "--subckt", "kirnoise_ota", "--cell", str(pathlib.Path(folder) / "none.spice"),
+                                   "--out", str(pathlib.Path(folder) / "out.spice")])
+            self.assertEqual(code, 1)
+            self.assertIn("no netlist", stderr.getvalue())
+
+
 if __name__ == "__main__":
     unittest.main()

@@ -166,7 +166,7 @@ python3 benches/sky130/device_noise.py --netlist build/ota/sky130/kirnoise_ota.s
 
 ## Tests
 
-`python3 -m unittest discover -s tests/benches` runs 151 cases in about 26 s, and `python3 -m unittest discover -s tests/checks` runs the 18 cases of thd.py. The ota_ac, offset, ota_op, ota_swing and ota_load cases run the committed decks with plain_run.py on stand-in cells in tests/benches/cells.py. These are behavioural OTAs with a known gain and known poles, plus kit transistors held by their own sources for ota_op. The stand-in for ota_swing has an output that saturates within a set distance above and below 0.9 V, so that its gain at each level is known, and XM6 and XM7 hang on its output.
+`python3 -m unittest discover -s tests/benches` runs 158 cases in about 30 s on an idle machine, and `python3 -m unittest discover -s tests/checks` runs the 18 cases of thd.py. The ota_ac, offset, ota_op, ota_swing and ota_load cases run the committed decks with plain_run.py on stand-in cells in tests/benches/cells.py. These are behavioural OTAs with a known gain and known poles, plus kit transistors held by their own sources for ota_op. The stand-in for ota_swing has an output that saturates within a set distance above and below 0.9 V, so that its gain at each level is known, and XM6 and XM7 hang on its output.
 
 - ota_ac: gain, UGBW and PM against the analytic values of a two-pole OTA. PM just above and just below 0 deg and 180 deg (the last two from a right-half-plane pole). out 49 mV and 51 mV from vcm in both directions. A 1 Hz phase of 44 deg and 46 deg. An inverted drive. A gain under 0 dB. A crossing beyond 10 GHz.
 - offset: vos against the follower's hand value, and 99 mV and 101 mV in both directions.
@@ -176,7 +176,7 @@ python3 benches/sky130/device_noise.py --netlist build/ota/sky130/kirnoise_ota.s
 - ota_swing: the gain at every level against the hand value, the least gain at the top and at the bottom (both orders), the lower gain and margins beyond 0.5 V to 1.3 V left out of the figures, the least XM6 and XM7 margins at the levels where they fall, XM6 in triode at the top, out 49 mV and 51 mV from its level in both directions, a level out of reach, a 1 Hz phase of 44 deg and 46 deg, and an inverted drive.
 - device_noise: gamma from hand figures, the check resistor at a factor of 2 and just inside and outside 2% in both directions, a wrong temperature, gm 2% off in both directions, a missing figure, a netlist without transistors, a missing node voltage, and a kit nfet whose check resistor must read 4kT/R within 0.5%.
 - plain_run: a garbled number, nan, a repeated figure, the least margin picked in both orders, an unknown corner, process or resistor corner, an ngspice error and an empty deck. For `--samples`: the header of a mismatch sample, mean and sigma against a hand computation, the least and greatest picked with the extremes in both orders, a figure missing from or added to one sample, a garbled figure in one sample, and counts of 0, 1 and a non-integer refused.
-- trial.py (test_trial.py): the named subcircuit changed and the other one with the same instance name left alone, in both directions, a continuation line joined, an MF setting that moves m, a W setting that leaves W inside expressions alone, an unknown instance, parameter or subcircuit, garbled settings and a missing netlist.
+- trial.py (test_trial.py): the named subcircuit changed and the other one with the same instance name left alone, in both directions, a continuation line joined, an MF setting that moves m, a W setting that leaves W inside expressions alone, an unknown instance, parameter or subcircuit, garbled settings and a missing netlist. For `--cell`: the cell swapped with the other subcircuit left alone, ports in another order, the cell missing from the other netlist, without `.ends` or there twice, nothing to change, and a missing cell netlist.
 - Integrator benches (test_integrator_benches.py). The stand-in integrator in tests/benches/integrators.py has ideal switches, each with its own noisy series resistor of a different value, capacitors of 1 pF and an ideal amplifier, with knobs for an input offset, a supply current, a slow rise or fall and a weak second and third order bend of the sampled input. supply: idd_ua against the stand-in's current, the centre 49 mV and 51 mV off in both directions. thd: the figures within 0.3 dB of the first-order hand value, the centre just inside and outside 50 mV in both directions. settle: a fast output within 1% of its hand settling time, a slow rise and then a slow fall picked as the worse in both orders, an output too slow for the hold, and `--param hold=800n` obeyed. dr: noise1_uv within 2% of sqrt(kT/C) at tt and ss_hot, dr_db and noise_uv by the deck's formula, the phase-1 bandwidth, the centre just inside and outside 50 mV, and off in phase 2 only, and noise_split.py as the post script. switch: each resistance and both pair sums within 1% with S1's resistance rising and then falling over the input range, and step_mv against the offset in both signs. plain_run: a garbled `--param`, a parameter the deck does not set, a failing post script and a figure printed by both the deck and the post script.
 - noise_split (test_noise_split.py): the listing's numbers and totals against written files, the largest share first with two unequal devices in both orders, the device sum 0.9% and 1.1% off the total, a missing file, a garbled line, nan, a repeated name, no total line, and no folder with SIGNOFF_DIR unset.
 - threshold (test_threshold.py): the figures against the per-device listing they sum, the regular pfet's threshold rising with length, and an unknown corner.
@@ -366,3 +366,10 @@ python3 benches/sky130/trial.py build/ota/sky130/kirnoise_ota.spice --subckt kir
 ```
 
 The copy then goes to plain_run.py with `--netlist`. An MF setting moves the m that xschem writes beside it. It fails on a setting it cannot read, a value that is not a number, an instance or parameter that the subcircuit does not have, a subcircuit that the netlist does not have and a missing netlist.
+
+`--cell OTHER` puts the named subcircuit of another netlist in place of the netlist's own, for example the OTA that signoff extracted into the integrator's netlist. The ports of the two must agree. It fails on a subcircuit that either netlist lacks or holds twice, one without `.ends`, and ports that differ.
+
+```
+python3 benches/sky130/trial.py build/integrator/sky130/kirnoise_integrator.spice --subckt kirnoise_ota \
+  --cell build/signoff/integrator_sky130/netlists/kirnoise_ota.spice --out build/trials/extracted_ota/kirnoise_integrator.spice
+```
