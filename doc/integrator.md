@@ -115,6 +115,28 @@ The commands, from the repository root after `make`, are these.
 - tt, ss_hot and ff_cold, integrator rows and the extracted OTA rows: `signoff run signoff/integrator_sky130.toml`, which holds the integrator's rows to its schematic while it has no layout.
 - ss, -40 C, 1.62 V: `python3 benches/sky130/plain_run.py benches/sky130/BENCH.spice --corner ss_cold --netlist NETLIST --out build/benches/sky130/BENCH/ss_cold`, with the OTA netlist build/ota/sky130/kirnoise_ota.spice for ota_ac and the integrator netlist build/integrator/sky130/kirnoise_integrator.spice for the others. thd adds `--post "python3 checks/thd.py"` and dr adds `--post "python3 benches/sky130/noise_split.py"`.
 
+### With the extracted OTA
+
+signoff holds the integrator's rows to its schematic until the integrator has a layout, so its benches run there with the OTA's schematic. We also ran them outside CI on the integrator's netlist with the OTA that `signoff run` extracted with wire resistance and capacitance, put in by trial.py.
+
+```
+python3 benches/sky130/trial.py build/integrator/sky130/kirnoise_integrator.spice --subckt kirnoise_ota \
+  --cell build/signoff/integrator_sky130/netlists/kirnoise_ota.spice --out build/trials/extracted_ota/kirnoise_integrator.spice
+python3 benches/sky130/plain_run.py benches/sky130/BENCH.spice --corner CORNER \
+  --netlist build/trials/extracted_ota/kirnoise_integrator.spice --out build/trials/extracted_ota/BENCH/CORNER
+```
+
+thd and dr add their post scripts as above. The 14,000 wire resistors of the extracted OTA make the transient benches slow, 17 minutes for the supply bench and more than an hour for thd on one thread, which is why these runs stay outside CI.
+
+| Row | Design target | tt | ss_hot | ff_cold |
+|---|---|---|---|---|
+| supply_current | 285 uA | 276.7 | 281.9 | 274.3 |
+| integrator_thd | -63 dB | -74.0 | -63.5 | -74.4 |
+| dynamic_range | 69.2 dB | 70.18 | 69.77 | 70.53 |
+| settling (stretch) | | 48.0 | 66.0 | not run |
+
+With the extracted OTA every integrator target of the redesign holds at the three corners, THD at ss_hot with 0.5 dB to spare, where the schematic kept 1.6 dB. The settling run at ff_cold was left out for time.
+
 ### THD
 
 | Corner | thd_3_db (3 fs/64) | thd_11_db (11 fs/64) | output centre |
