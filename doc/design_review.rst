@@ -132,7 +132,7 @@ The runs named below are listed with their commands in doc/ota.md, doc/integrato
    * - R24
      - medium
      - Supply rails of 0.28 um and ring metal of 0.29 um carry about 225 uA, and the mirror's vss rail shifts XM8's source by about 1 mV, a 1.7% error in the mirrored currents.
-     - Supply rails 3 um wide on metal 5 along both long edges, widening into plates over the rows, 88 via stacks from the source columns to the plates, ring bands tied to the rails about every 6 um, and supply pins at both ends of each rail.
+     - Supply rails 3 um wide on metal 5 along both long edges, widening into plates over the rows, via stacks from the source columns to the plates, ring bands tied to the rails about every 6 um (88 via stacks in all), and supply pins at both ends of each rail.
      - signoff run: the extracted OTA draws 273.3 uA at tt against 273.1 uA on the schematic, 0.07%, where the class-A layout differed by 0.6%. The rail resistance has not been extracted as a figure of its own.
    * - R25
      - medium

@@ -151,6 +151,15 @@ proc kirnoise::draw_mimarray {name role w l count columns top bottom group strap
     return $name
 }
 
+# The two first-metal terminals of a resistor unit, top one first.
+proc kirnoise::resistor_terminals {cell spec} {
+    set terminals [clusters [shapes_of $cell [dict get $spec shapes metal]]]
+    if {[llength $terminals] != 2} {
+        error "kirnoise: unit $cell has [llength $terminals] first-metal terminals, not 2"
+    }
+    return [lsort -integer -decreasing -index 1 $terminals]
+}
+
 # One resistor of the kit's generator, ends on first metal, first end at the top.
 proc kirnoise::resistor {name args} {
     variable described
@@ -179,11 +188,7 @@ proc kirnoise::resistor {name args} {
     return [build $name {
         set cell [unit $role w [dict get $spec width] l $l]
         draw::place $cell 0 0 unit_0
-        set terminals [clusters [shapes_of $cell [dict get $spec shapes metal]]]
-        if {[llength $terminals] != 2} {
-            error "kirnoise: unit $cell has [llength $terminals] first-metal terminals, not 2"
-        }
-        set terminals [lsort -integer -decreasing -index 1 $terminals]
+        set terminals [resistor_terminals $cell $spec]
         set ports {}
         foreach net $ends terminal $terminals edge {top bottom} {
             lappend ports [list $net [dict get $spec terminal] {*}$terminal $edge $name]
@@ -265,11 +270,7 @@ proc kirnoise::draw_resistorchain {name role lengths nets groups body} {
         lassign [shapes_bbox $cell] bx1 by1 bx2 by2
         set x [expr {$cursor - $bx1}]
         set instance [draw::place $cell $x 0 unit_$k]
-        set terminals [clusters [shapes_of $cell [dict get $spec shapes metal]]]
-        if {[llength $terminals] != 2} {
-            error "kirnoise: unit $cell has [llength $terminals] first-metal terminals, not 2"
-        }
-        set terminals [lsort -integer -decreasing -index 1 $terminals]
+        set terminals [resistor_terminals $cell $spec]
         lappend ends [lmap terminal $terminals {draw::shift $terminal $x 0}]
         lappend boxes [list [expr {$x + $bx1}] $by1 [expr {$x + $bx2}] $by2]
         if {$k % 2} {

@@ -295,6 +295,15 @@ proc pad {net metal rect x} {
     kirnoise::label $net $metal [expr {$x - 0.1}] [expr {$y - 0.05}] [expr {$x + 0.1}] [expr {$y + 0.05}] -port
 }
 
+proc clear_of {x positions distance} {
+    foreach position $positions {
+        if {abs($x - $position) < $distance} {
+            return 0
+        }
+    }
+    return 1
+}
+
 # Via stacks from a row's rail track up to the supply plate, one on every
 # source column that keeps clear of the given x positions. Pads of stacks
 # too close for their spacing are joined. The third-metal pads are 0.33 um
@@ -305,13 +314,7 @@ proc supply_stacks {instance rail cell reserved} {
     set xs {}
     foreach column [ports_of $instance $rail m1 $cell {}] {
         set x [grid [middle [lindex $column 0] [lindex $column 2]]]
-        set clear 1
-        foreach r $reserved {
-            if {abs($x - $r) < $::keepout} {
-                set clear 0
-            }
-        }
-        if {$clear} {
+        if {[clear_of $x $reserved $::keepout]} {
             lappend xs $x
         }
     }
@@ -597,13 +600,7 @@ foreach instance {nrows prows} side {bottom top} {
     set count [expr {int(($x2 - $x1 - 2.0) / 6.0)}]
     for {set k 0} {$k <= $count} {incr k} {
         set x [grid [expr {$x1 + 1.0 + $k * ($x2 - $x1 - 2.0) / $count}]]
-        set clear 1
-        foreach r $keepclear($instance) {
-            if {abs($x - $r) < 1.2} {
-                set clear 0
-            }
-        }
-        if {$clear} {
+        if {[clear_of $x $keepclear($instance) 1.2]} {
             kirnoise::via m1 m5 $x $y h
             incr stacks
         }
@@ -626,7 +623,7 @@ pad [net $xm6 d] m3 [list [expr {$outx - $half}] $sinky [expr {$outx + $half}] $
 
 kirnoise::gds $top [file join [pwd] $build $top.gds]
 puts "layout: wrote [file join $build $top.gds], [format %.2f $width] by [format %.2f $height] um,\
-      $stacks supply via stacks"
+      $stacks supply via stacks to source columns and ring bands"
 
 # CAPACITOR ARRAYS ALONE
 # Each MIM array is flattened and extracted without the rest of the cell, so

@@ -170,7 +170,7 @@ designs/ota/sky130/layout.tcl draws the OTA from the kirnoise primitives and rea
 - Cb sits on the left as a 2 by 2 array of MIM units with its bar below, and the Rb chain (kirnoise::resistorchain, four xhigh_po segments joined on first metal) beside it. The chain runs from XM8's gate to Cb's bar and on to XM7's gate track.
 - The transistor column holds, from top to bottom, the PMOS rows in an ntap ring (loads XM3 and XM4, then XM6), the pair XM1 and XM2 as one ABBA row in a ptap ring, and the NMOS rows in a ptap ring. The upper NMOS row is the mirror XM8 and XM5, and the lower one is XM7 with its own gate strap on sink_gate, its centre unit under XM8.
 - Cc sits on the right as a 2 by 2 array with its bar on top, and Rz sits just left of that bar, so that z is about 3 um of metal 4.
-- The supplies are rails 3 um wide on metal 5 along the top (vdd) and the bottom (vss) edges. Each rail widens into a plate over its rows, every source column of the rows reaches its plate through a via stack (88 in all), and the outer ring bands are tied to the rails about every 6 um. Both supplies carry port labels at both ends of their rail (design review R24).
+- The supplies are rails 3 um wide on metal 5 along the top (vdd) and the bottom (vss) edges. Each rail widens into a plate over its rows, every source column of the rows reaches its plate through a via stack, and the outer ring bands are tied to the rails about every 6 um, 88 via stacks in all. Both supplies carry port labels at both ends of their rail (design review R24).
 - The six ports carry labels on metal in the top cell.
 
 The cell is 152.81 by 47.71 um, 7290.6 um2, against 4684 um2 for the class-A OTA. Most of the growth is Cb. signoff's extraction gives 744.1 fF of wiring capacitance in all.
