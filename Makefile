@@ -16,7 +16,7 @@ OTA = build/ota/sky130
 INTEGRATOR = build/integrator/sky130
 LIBRARY = $(wildcard lib/kirnoise/*.tcl)
 
-.PHONY: all netlists layouts decks test check clean
+.PHONY: all netlists layouts decks test check crossings clean
 
 all: netlists layouts
 
@@ -28,7 +28,7 @@ $(OTA)/kirnoise_ota.spice: designs/ota/sky130/kirnoise_ota.sch designs/ota/sky13
 	$(XSCHEM) --tcl '$(XSCHEM_SETUP); set top_is_subckt 1' -o $(@D) -N $(@F) $<
 	test -s $@
 
-$(INTEGRATOR)/kirnoise_integrator.spice: designs/integrator/sky130/kirnoise_integrator.sch designs/integrator/sky130/kirnoise_integrator.sym designs/integrator/sky130/kirnoise_tgate.sch designs/integrator/sky130/kirnoise_tgate.sym designs/ota/sky130/kirnoise_ota.sch designs/ota/sky130/kirnoise_ota.sym xschemrc
+$(INTEGRATOR)/kirnoise_integrator.spice: designs/integrator/sky130/kirnoise_integrator.sch designs/integrator/sky130/kirnoise_integrator.sym $(wildcard designs/integrator/sky130/kirnoise_tgate_*.sch designs/integrator/sky130/kirnoise_tgate_*.sym) designs/ota/sky130/kirnoise_ota.sch designs/ota/sky130/kirnoise_ota.sym xschemrc
 	mkdir -p $(@D)
 	$(XSCHEM) --tcl '$(XSCHEM_SETUP); set top_is_subckt 1' -o $(@D) -N $(@F) $<
 	test -s $@
@@ -66,6 +66,32 @@ test:
 
 check: all test
 	signoff run signoff/integrator_sky130.toml
+
+# CROSSINGS OUTSIDE CI
+# Each row's bench once on the extracted netlists at the crossings that the
+# locked corners leave out: make -j4 crossings.
+CROSSINGS = ss_cold ff_hot_low ff_rc_high ss_rc_low
+CROSSING_BENCHES = ota_ac supply thd dr
+CROSSING_RUNS = $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSINGS),build/crossings/$(bench).$(corner).txt))
+post_ota_ac = --post "python3 benches/sky130/margins.py"
+post_thd = --post "python3 checks/thd.py"
+post_dr = --post "python3 benches/sky130/noise_split.py"
+cell_ota_ac = kirnoise_ota
+
+crossings: $(CROSSING_RUNS)
+	@for run in $(CROSSING_RUNS); do echo "== $$run"; cat $$run; done
+
+build/crossings/extracted.stamp: all
+	signoff extract signoff/integrator_sky130.toml kirnoise_ota kirnoise_integrator
+	mkdir -p $(@D)
+	touch $@
+
+build/crossings/%.txt: build/crossings/extracted.stamp $(BUILT_DECKS)
+	python3 benches/sky130/plain_run.py build/benches/sky130/$(basename $*).spice \
+		--corner $(subst .,,$(suffix $*)) --out build/crossings/$* \
+		--netlist build/extracted/$(or $(cell_$(basename $*)),kirnoise_integrator).spice \
+		$(post_$(basename $*)) >$@.part
+	mv $@.part $@
 
 clean:
 	rm -rf build

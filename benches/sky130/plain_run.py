@@ -19,9 +19,14 @@ PDK_ROOT = pathlib.Path(os.environ.get("PDK_ROOT", ""))
 COMBINED = PDK_ROOT / "sky130A/libs.tech/combined"
 LIMITS = pathlib.Path("signoff/integrator_sky130.limits.toml")
 
-# The slow cold crossing of R15 is not a locked corner.
+# The crossings are not locked corners. ss_cold is the slow cold crossing of R15.
 EXTRA_CORNERS = {
     "ss_cold": {"name": "ss_cold", "process": "ss", "vdd": 1.62, "temp": -40},
+    "ff_hot_low": {"name": "ff_hot_low", "process": "ff", "vdd": 1.62, "temp": 125},
+    "ff_rc_high": {"name": "ff_rc_high", "process": "ff", "vdd": 1.8, "temp": 27,
+                   "res": "high", "cap": "high"},
+    "ss_rc_low": {"name": "ss_rc_low", "process": "ss", "vdd": 1.8, "temp": 27,
+                  "res": "low", "cap": "low"},
 }
 
 RESCAP_FILE = {"nom": "typical", "high": "high", "low": "low"}

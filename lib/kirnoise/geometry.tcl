@@ -85,11 +85,12 @@ proc kirnoise::draw::label {net metal x1 y1 x2 y2 {port 0}} {
     }
 }
 
-# Place CELL with its origin at (x, y) in the edit cell.
-proc kirnoise::draw::place {cell x y {name {}}} {
+# Place CELL with its origin at (x, y) in the edit cell. An orientation
+# such as 0h mirrors it left to right about its origin.
+proc kirnoise::draw::place {cell x y {name {}} {orientation 0}} {
     set parent [::magic::cellname list self]
     ::magic::box values ${x}i ${y}i ${x}i ${y}i
-    set instance [::magic::getcell $cell child 0 0 parent ${x}i ${y}i]
+    set instance [::magic::getcell $cell $orientation child 0 0 parent ${x}i ${y}i]
     if {$name ne {}} {
         ::magic::select cell $instance
         ::magic::identify $name

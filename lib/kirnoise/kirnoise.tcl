@@ -13,7 +13,7 @@ namespace eval kirnoise {
     array set placed {}
 }
 
-foreach part {kits values geometry units arrange rows guardring passives netlist views} {
+foreach part {kits values geometry units arrange rows guardring passives switches netlist views} {
     source [file join $kirnoise::here $part.tcl]
 }
 unset part

@@ -37,6 +37,32 @@ dict set kirnoise::tables sky130 {
             shapes {diffusion {pdiff pdiffc pmos} metal {metal1 viali}}
             one_side_gate 0.26
         }
+        nmos_lvt {
+            model sky130_fd_pr__nfet_01v8_lvt
+            generator sky130::sky130_fd_pr__nfet_01v8_lvt
+            class mos
+            lmin 0.15
+            wmin 0.42
+            tap ptap
+            rail vss
+            well {}
+            options {guard 0 topc 1 botc 0 full_metal 1 viasrc 100 viadrn 100 viagate 100}
+            shapes {diffusion {ndiff ndiffc nmoslvt} metal {metal1 viali}}
+            one_side_gate 0.26
+        }
+        pmos_lvt {
+            model sky130_fd_pr__pfet_01v8_lvt
+            generator sky130::sky130_fd_pr__pfet_01v8_lvt
+            class mos
+            lmin 0.35
+            wmin 0.42
+            tap ntap
+            rail vdd
+            well nwell
+            options {guard 0 topc 1 botc 0 full_metal 1 viasrc 100 viadrn 100 viagate 100}
+            shapes {diffusion {pdiff pdiffc pmoslvt} metal {metal1 viali}}
+            one_side_gate 0.26
+        }
         mim {
             model sky130_fd_pr__cap_mim_m3_1
             generator sky130::sky130_fd_pr__cap_mim_m3_1

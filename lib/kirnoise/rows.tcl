@@ -382,16 +382,22 @@ proc kirnoise::draw_row {plan} {
     }
 
     # Well over the whole row
+    # The generator's own well reaches past the diffusion above and below,
+    # so the row's well covers those wells too, or notches stay between
+    # units (R23).
     set well [dict get $spec well]
     if {$well ne {}} {
         set grow [steps [rule spacing well_enclosure]]
         set diffusions {}
         foreach slot $slots {
             lassign [dict get $slot bbox] x1 -> x2 ->
-            lappend diffusions [list $x1 $dy1 $x2 $dy2]
+            lappend diffusions [list [expr {$x1 - $grow}] [expr {$dy1 - $grow}] \
+                                    [expr {$x2 + $grow}] [expr {$dy2 + $grow}]]
+            foreach rect [shapes_of [dict get $slot cell] $well] {
+                lappend diffusions [draw::shift $rect [dict get $slot x] 0]
+            }
         }
-        lassign [draw::union $diffusions] x1 y1 x2 y2
-        draw::paint $well [expr {$x1 - $grow}] [expr {$y1 - $grow}] [expr {$x2 + $grow}] [expr {$y2 + $grow}]
+        draw::paint $well {*}[draw::union $diffusions]
     }
 
     # Description

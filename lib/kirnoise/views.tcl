@@ -102,7 +102,17 @@ proc kirnoise::spice_text {name} {
         }
         lappend devices "$device [join $terminals { }] $model $parameters"
     }
-    set lines [list "* [header {SPICE subcircuit} $name]" ".subckt $name [join $nets { }]"]
+    # A primitive with inner nets names its pins, in the order of its schematic
+    set pins $nets
+    if {[dict exists $record pins]} {
+        set pins [dict get $record pins]
+        foreach net $pins {
+            if {$net ni $nets} {
+                error "kirnoise: pin $net of $name reaches no device"
+            }
+        }
+    }
+    set lines [list "* [header {SPICE subcircuit} $name]" ".subckt $name [join $pins { }]"]
     lappend lines {*}$devices
     lappend lines ".ends $name"
     return "[join $lines \n]\n"

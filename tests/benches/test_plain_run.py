@@ -73,6 +73,19 @@ class Corners(unittest.TestCase):
         entry = plain_run.corner("ss_cold", LIMITS)
         self.assertEqual((entry["process"], entry["temp"], entry["vdd"]), ("ss", -40, 1.62))
 
+    def test_fast_hot_crossing_at_low_supply(self):
+        entry = plain_run.corner("ff_hot_low", LIMITS)
+        self.assertEqual((entry["process"], entry["temp"], entry["vdd"]), ("ff", 125, 1.62))
+
+    def test_passives_against_transistors(self):
+        fast = "\n".join(plain_run.header(plain_run.corner("ff_rc_high", LIMITS)))
+        slow = "\n".join(plain_run.header(plain_run.corner("ss_rc_low", LIMITS)))
+        self.assertIn("parameters_fet_ff.spice", fast)
+        self.assertIn("rescap/res_high__cap_high.spice", fast)
+        self.assertIn("parameters_fet_ss.spice", slow)
+        self.assertIn("rescap/res_low__cap_low.spice", slow)
+        self.assertIn(".temp 27", slow)
+
     def test_unknown_corner_fails(self):
         with self.assertRaises(plain_run.RunError):
             plain_run.corner("nocorner", LIMITS)

@@ -21,6 +21,19 @@ test drc-mirror-pmos "PMOS rows in an ntap ring over one nwell have no DRC error
     kirnoise::drc d_prows_ring
 } -result 0
 
+# A bare row has no tap, so the two tap rules fail there and nothing else;
+# a notch between the units' own wells would add nwell.2a (R23).
+test drc-row-one-well "a bare PMOS row lies in one well, so only the tap rules fail" -body {
+    kirnoise::mirror d_bare -device pmos -w 6 -l 1 -nf 2 -ratio {2 2} \
+        -drains {d1 o1} -gate d1 -groups {XM3 XM4} -diode XM3
+    set rules {}
+    foreach {why boxes} [kirnoise::drc d_bare -why] {
+        regexp {\(([^()]+)\)$} $why -> rule
+        lappend rules $rule
+    }
+    lsort $rules
+} -result {LU.3 nwell.4}
+
 test drc-mirror-short "a mirror of minimum length and width has no DRC error" -body {
     kirnoise::mirror d_short -device nmos -w 0.42 -l 0.15 -nf 1 -ratio {2 4} \
         -drains {a b} -gate g

@@ -8,25 +8,25 @@ E {}
 T {kirnoise_integrator, stray-insensitive non-inverting integrator} -300 -420 0 0 0.5 0.5 {}
 T {Cs} 220 -10 0 0 0.3 0.3 {}
 T {Cf} 420 -260 0 0 0.3 0.3 {}
-C {kirnoise_tgate.sym} 0 200 0 0 {name=xs1 wn=24 wp=60 nfn=4 nfp=4}
+C {kirnoise_tgate_bottom.sym} 0 200 0 0 {name=xs1}
 C {lab_pin.sym} -60 200 0 0 {name=l_xs1a sig_type=std_logic lab=vin}
 C {lab_pin.sym} 60 200 0 1 {name=l_xs1b sig_type=std_logic lab=cs_bot}
 C {lab_pin.sym} 0 160 0 1 {name=l_xs1c sig_type=std_logic lab=p1d}
 C {lab_pin.sym} -30 160 0 0 {name=l_xs1v sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 0 240 0 1 {name=l_xs1g sig_type=std_logic lab=vss}
-C {kirnoise_tgate.sym} 0 400 0 0 {name=xs2 wn=24 wp=60 nfn=4 nfp=4}
+C {kirnoise_tgate_bottom.sym} 0 400 0 0 {name=xs2}
 C {lab_pin.sym} -60 400 0 0 {name=l_xs2a sig_type=std_logic lab=cs_bot}
 C {lab_pin.sym} 60 400 0 1 {name=l_xs2b sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 0 360 0 1 {name=l_xs2c sig_type=std_logic lab=p2d}
 C {lab_pin.sym} -30 360 0 0 {name=l_xs2v sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 0 440 0 1 {name=l_xs2g sig_type=std_logic lab=vss}
-C {kirnoise_tgate.sym} 300 200 0 0 {name=xs3 wn=10 wp=25 nfn=2 nfp=2}
+C {kirnoise_tgate_top.sym} 300 200 0 0 {name=xs3}
 C {lab_pin.sym} 240 200 0 0 {name=l_xs3a sig_type=std_logic lab=cs_top}
 C {lab_pin.sym} 360 200 0 1 {name=l_xs3b sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 300 160 0 1 {name=l_xs3c sig_type=std_logic lab=p1}
 C {lab_pin.sym} 270 160 0 0 {name=l_xs3v sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 300 240 0 1 {name=l_xs3g sig_type=std_logic lab=vss}
-C {kirnoise_tgate.sym} 300 400 0 0 {name=xs4 wn=10 wp=25 nfn=2 nfp=2}
+C {kirnoise_tgate_top.sym} 300 400 0 0 {name=xs4}
 C {lab_pin.sym} 240 400 0 0 {name=l_xs4a sig_type=std_logic lab=cs_top}
 C {lab_pin.sym} 360 400 0 1 {name=l_xs4b sig_type=std_logic lab=vg}
 C {lab_pin.sym} 300 360 0 1 {name=l_xs4c sig_type=std_logic lab=p2}

@@ -5,11 +5,11 @@ K {}
 V {}
 S {}
 E {}
-T {kirnoise_tgate, transmission gate with its local inverter} -300 -260 0 0 0.5 0.5 {}
+T {kirnoise_tgate_bottom, bottom-plate switch with its local inverter} -300 -260 0 0 0.5 0.5 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=M1
 L=0.5
-W=\{wn\}
-nf=\{nfn\}
+W=24
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -26,8 +26,8 @@ C {lab_pin.sym} 20 30 0 1 {name=p3 sig_type=std_logic lab=b}
 C {lab_pin.sym} 20 0 0 1 {name=p4 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 0 0 0 {name=M2
 L=0.35
-W=\{wp\}
-nf=\{nfp\}
+W=60
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

@@ -2,8 +2,8 @@ v {xschem version=3.4.5 file_version=1.2
 }
 G {}
 K {type=subcircuit
-format="@name @pinlist @symname wn=@wn wp=@wp nfn=@nfn nfp=@nfp"
-template="name=x1 wn=10 wp=25 nfn=2 nfp=2"
+format="@name @pinlist @symname"
+template="name=x1"
 }
 V {}
 S {}

@@ -1,6 +1,6 @@
 # kirnoise_integrator on SKY130
 
-kirnoise_integrator is a stray-insensitive, delaying, non-inverting switched-capacitor integrator, H(z) = (Cs/Cf) z^-1/(1 - z^-1) with Cs = Cf = 2 pF, around kirnoise_ota. Four transmission gates switch Cs, each with its own inverter for the complementary gate. The schematic is designs/integrator/sky130/kirnoise_integrator.sch, and the transmission gate is designs/integrator/sky130/kirnoise_tgate.sch. Every size is kept there. The block has no layout yet.
+kirnoise_integrator is a stray-insensitive, delaying, non-inverting switched-capacitor integrator, H(z) = (Cs/Cf) z^-1/(1 - z^-1) with Cs = Cf = 2 pF, around kirnoise_ota. Four transmission gates switch Cs, each with its own inverter for the complementary gate. The schematic is designs/integrator/sky130/kirnoise_integrator.sch, and the transmission gates are designs/integrator/sky130/kirnoise_tgate_bottom.sch and kirnoise_tgate_top.sch. Every size is kept there. The block has no layout yet.
 
 The user supplies the four clock phases. p1 falls before p1d, so S3 opens first and the charge on Cs is fixed by the top-plate switch (bottom-plate sampling). The two phase pairs never overlap.
 
@@ -30,11 +30,11 @@ The netlist's subcircuit line is `.subckt kirnoise_integrator vdd vss ibias vcm 
 |---|---|---|---|
 | XC1 | cap_mim_m3_1 | 8 units of 11.03 by 11.03 um | Cs, 2.00 pF at nominal, top plate on cs_top |
 | XC2 | cap_mim_m3_1 | 8 units of 11.03 by 11.03 um | Cf, 2.00 pF at nominal, top plate on vg, bottom plate on vout |
-| xs1, xs2 | kirnoise_tgate | nfet_01v8_lvt 24/0.5 um, pfet_01v8_lvt 60/0.35 um, 4 fingers each | bottom-plate switches |
-| xs3, xs4 | kirnoise_tgate | nfet_01v8_lvt 10/0.5 um, pfet_01v8_lvt 25/0.35 um, 2 fingers each | top-plate switches |
+| xs1, xs2 | kirnoise_tgate_bottom | nfet_01v8_lvt 24/0.5 um, pfet_01v8_lvt 60/0.35 um, 4 fingers each | bottom-plate switches |
+| xs3, xs4 | kirnoise_tgate_top | nfet_01v8_lvt 10/0.5 um, pfet_01v8_lvt 25/0.35 um, 2 fingers each | top-plate switches |
 | xota | kirnoise_ota | doc/ota.md | OTA, inp on vcm |
 
-The model gives each MIM unit ca (W + dw)(L + dw) = 2 fF/um2 times 11.18 um squared, 250.0 fF. Each capacitor has its bottom plate on the driven side, as the plan asks, because the bottom plate carries the larger parasitic to substrate. kirnoise_tgate takes wn, wp, nfn and nfp as parameters, so the layout reads each switch's size from its instance line. Its inverter is nfet_01v8 2/0.15 um and pfet_01v8 4/0.15 um.
+The model gives each MIM unit ca (W + dw)(L + dw) = 2 fF/um2 times 11.18 um squared, 250.0 fF. Each capacitor has its bottom plate on the driven side, as the plan asks, because the bottom plate carries the larger parasitic to substrate. Each gate's inverter is nfet_01v8 2/0.15 um and pfet_01v8 4/0.15 um. The two gate sizes are two cells with fixed sizes rather than one cell with parameters, because netgen compares a subcircuit instance with the subcircuit's default parameters and not with the instance's, as a netgen run on a parametrised copy showed. That run is not kept.
 
 ## Switches
 

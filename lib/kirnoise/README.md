@@ -14,14 +14,16 @@ A primitive checks all its arguments before it creates a cell. A value off the g
 
 | Procedure | Arguments | Result |
 |---|---|---|
-| `kit` | NAME (only sky130 today) | selects the kit table; an unknown name lists the known kits |
+| `kit` | NAME (only sky130 today) | selects the kit table, whose transistor roles are nmos, pmos, nmos_lvt and pmos_lvt; an unknown name lists the known kits |
 | `mirror` | NAME -device nmos\|pmos -w -l -nf -ratio {1 8 14} -drains NETS -gate NET ?-source -groups -diode GROUP -dummies 1 -dummyfingers 1? | one interdigitated row, each group's centroid at the row centre, a dummy at each end, gates on one strap |
 | `pair` | NAME -device -w -l -nf -units 2 -gates {A B} -drains {A B} -source NET ?-groups -dummies? | ABBA (ABBABAAB for four) with dummies, both sides with equal wire length and the same neighbouring tracks |
 | `guardring` | NAME -tap ptap\|ntap -net NET (-cell CELL \| -box {x1 y1 x2 y2}) ?-clearance -rows? | a closed tap ring with contacts and first metal, its net labelled, the enclosed cell's rail ports tied to it, one well over all for ntap |
 | `stack` | NAME -cells {BOTTOM ... TOP} ?-gap? | cells one above the other, centred |
 | `mimarray` | NAME -w -l -units N -top NET -bottom NET ?-columns -strap -bar top\|bottom? | MIM units on a grid, the bottom plates of each row on one sheet, the top plates on a bar above or below; a short row lies next to the bar |
+| `caparray` | NAME -w -l -groups {cs 8 cf 8} -top {cs cs_top cf vg} -bottom {cs cs_bot cf vout} -dummy NET ?-rows -sides {cs south cf north} -device mim -strap? | each group in whole columns, ordered about the centre so that every centroid lies on it, in a closed ring of dummy units with both plates on NET; each group leaves on its own side to a top bar one metal up and a bottom bar on the plate metal; the .spice view lists the dummies as capacitors on NET, as Magic extracts them |
 | `resistor` | NAME -l -ends {TOP BOTTOM} ?-device res_high_po_0p35 -body? | one resistor of the kit's generator |
 | `resistorchain` | NAME -l LENGTH\|{LENGTHS} -nets {N0 N1 ... Nk} ?-device res_xhigh_po_0p35 -body -groups? | k resistors side by side, joined in series on first metal from N0 to Nk |
+| `tgate` | NAME -wn -ln -nfn -wp -lp -nfp -nets {CLK A B ?CLKB?} ?-supplies {VDD VSS} -nmos nmos_lvt -pmos pmos_lvt -inverter {wn 2 ln 0.15 nfn 1 wp 4 lp 0.15 nfp 1}\|none? | a transmission gate with its local inverter, the NMOS pair in a ptap ring on the west and the PMOS pair in an ntap ring over one nwell on the east; A is a third-metal strap along the west side, B one along the east side, CLK reaches the west edge on second metal; with -inverter none, CLKB is a port beside CLK |
 | `place`, `strap`, `via`, `label` | cell x y, metal x1 y1 x2 y2, from to x y ?h\|v?, net metal x1 y1 x2 y2 ?-port? | drawing in the edit cell |
 | `port`, `ring_side` | instance net, instance side | port rectangles and ring bands of a placed primitive |
 | `write` | NAME ?-folder? | NAME.mag, .gds, .spice and .desc, by default in build/primitives/KIT |
