@@ -52,9 +52,13 @@ decks: $(BUILT_DECKS)
 	cp $(BUILT_DECKS) benches/sky130/
 
 # LAYOUTS
-layouts: $(OTA)/kirnoise_ota.gds
+layouts: $(OTA)/kirnoise_ota.gds $(INTEGRATOR)/kirnoise_integrator.gds
 
 $(OTA)/kirnoise_ota.gds: designs/ota/sky130/layout.tcl $(OTA)/kirnoise_ota.spice $(LIBRARY)
+	$(MAGIC) $< </dev/null
+	test -s $@
+
+$(INTEGRATOR)/kirnoise_integrator.gds: designs/integrator/sky130/layout.tcl $(INTEGRATOR)/kirnoise_integrator.spice $(OTA)/kirnoise_ota.gds $(LIBRARY)
 	$(MAGIC) $< </dev/null
 	test -s $@
 
