@@ -1,7 +1,7 @@
 Design review
 =============
 
-The findings R1 to R13 come from the design review of the plan, which its record places before any design work. R14 to R16 came afterwards from single-device and first-cut probes on the kits' models. A second reading of the plan and the specification added R17 and R18. R19 to R24 came from running the first landed OTA through benches outside the project and from reading its layout, and one more review of the class-AB change added R25 to R28. R29 and R30 came from the class-AB redesign itself. The integrator's benches have run on its schematic with the class-AB OTA, and the rows from R17 on say what they showed. This table keeps each finding with its failing case, the fix we took and the test or run that covers it. A row whose part is not built yet says so, and its item stands in signoff/pending.
+The findings R1 to R13 come from the design review of the plan, which its record places before any design work. R14 to R16 came afterwards from single-device and first-cut probes on the kits' models. A second reading of the plan and the specification added R17 and R18. R19 to R24 came from running the first landed OTA through benches outside the project and from reading its layout, and one more review of the class-AB change added R25 to R28. R29 and R30 came from the class-AB redesign itself. The integrator is laid out, and the rows from R17 on say what its benches showed on the schematic and after extraction. This table keeps each finding with its failing case, the fix we took and the test or run that covers it. A row whose part is not built yet says so, and its item stands in signoff/pending.
 
 The runs named below are listed with their commands in doc/ota.md, doc/integrator.md and doc/benches.md.
 
@@ -57,8 +57,8 @@ The runs named below are listed with their commands in doc/ota.md, doc/integrato
    * - R9
      - medium
      - Under a layout fault signoff probes only nets labelled in the top cell, so the Cs/4 fault would error instead of being caught.
-     - Not built yet. cs_top, cs_bot and vg will carry labels in the integrator's top cell.
-     - None yet. faults:cs-quarter stands in signoff/pending.
+     - cs_top, cs_bot and vg carry labels on metal in the integrator's top cell (designs/integrator/sky130/layout.tcl).
+     - The cs-quarter [[fault]] in signoff run: the layout rebuilds with two units of Cs and the dr bench probes the labelled nets of the extracted block, 65.43, 64.77 and 66.14 dB at tt, ss_hot and ff_cold against the 68 dB row. cc-fifth fails the phase-margin row the same way (5.5 deg at ss_hot, below 0 at tt and ff_cold). The SG13G2 faults stand in signoff/pending.
    * - R10
      - medium
      - A mirror of ratio 1 3, or a one-finger 1 1, cannot put both centroids at the row centre.
@@ -108,17 +108,17 @@ The runs named below are listed with their commands in doc/ota.md, doc/integrato
      - high
      - 11 fs/64, 0.8 Vpp out: the class-A sink (130 uA) cannot discharge the load, feedback network and Cc fast enough, and the integrator's THD is far above -60 dB at tt and ss_hot, mostly second harmonic.
      - Class-AB sink, XM7's gate fed from o1 through Cb = 3 pF and biased from the bias leg through Rb, four xhigh_po segments of 58 kohm in all. The tail doubled to 16 units for 45.5 V/us at ss_hot, and Cc stays at 3 pF.
-     - thd on the schematic with the class-AB OTA: -74.1 dB at tt, -64.6 dB at ss_hot and -72.8 dB at ff_cold, the worse of the two frequencies, against the class-A OTA's -55.8 and -49.5 dB at tt and ss_hot. integrator_sky130:spec:integrator_thd stands in signoff/pending until the integrator has a layout. The extracted integrator comes with its layout.
+     - thd on the schematic with the class-AB OTA: -74.1 dB at tt, -64.6 dB at ss_hot and -72.8 dB at ff_cold, the worse of the two frequencies, against the class-A OTA's -55.8 and -49.5 dB at tt and ss_hot. After extraction, in signoff run, -66.3, -63.6 and -66.7 dB.
    * - R20
      - high
      - DR at ss_hot: phase-2 noise across Cs near 96 uV with the landed OTA leaves about 0.2 dB over the 68 dB row.
      - The class-AB sink filters the bias leg before XM7's gate, and the budget uses the measured load gamma.
-     - dr on the schematic gives 80.9 uV in phase 2 and 69.77 dB at ss_hot, 1.77 dB over the row, and 70.17 dB at tt. Phase 1 reads 0.79 of kT/Cs at tt.
+     - dr on the schematic gives 80.9 uV in phase 2 and 69.77 dB at ss_hot, 1.77 dB over the row, and 70.17 dB at tt. Phase 1 reads 0.79 of kT/Cs at tt. After extraction, in signoff run, 77.9 uV in phase 2 and 70.08 dB at ss_hot.
    * - R21
      - medium
      - Settling to 0.1% takes 60 to 90 ns with ideal switches, against the 50 ns stretch row.
      - Expected, as the settling section says. The class-AB OTA shortened it, and the doublet adds no visible tail (R28).
-     - settle on the schematic with the real switches: 45.3 ns at tt, 62.7 ns at ss_hot, 34.2 ns at ff_cold, the rising step the slower. The stretch row is printed unmet at ss_hot.
+     - settle on the schematic with the real switches: 45.3 ns at tt, 62.7 ns at ss_hot, 34.2 ns at ff_cold, the rising step the slower. After extraction 47.4, 65.8 and 35.7 ns. The stretch row is printed unmet at ss_hot.
    * - R22
      - medium
      - PM into the integrator's phase-2 load, gain margin and the follower step are quoted in the OTA note from scratch runs that are not kept.
@@ -127,8 +127,8 @@ The runs named below are listed with their commands in doc/ota.md, doc/integrato
    * - R23
      - medium
      - A bare PMOS row fails nwell.2a, because each unit's well leaves notches between units, and a bare NMOS row has no body tie. Only the ring hides both.
-     - A row draws one well over all its units. This belongs to the integrator's layout.
-     - None yet. primitives_sky130:* stands in signoff/pending.
+     - A row draws one well over all its units and over the generator's own wells, which reach past the diffusion and left notches until this fix. The transmission gate draws each transistor as a row in its own ring, the PMOS pair under one well.
+     - tests/tcl/drc.test: a bare PMOS row fails only the tap rules nwell.4 and LU.3 in Magic's full rules, and every MOS primitive in its ring has none. The integrator passes drc in signoff run. The primitive sweep, bare and ringed, is not built, and primitives_sky130:* stands in signoff/pending.
    * - R24
      - medium
      - Supply rails of 0.28 um and ring metal of 0.29 um carry about 225 uA, and the mirror's vss rail shifts XM8's source by about 1 mV, a 1.7% error in the mirrored currents.
@@ -138,7 +138,7 @@ The runs named below are listed with their commands in doc/ota.md, doc/integrato
      - medium
      - A tail 50% larger on the same pair drops its gm/ID at ss_hot from 14.5 to about 13 and raises gm3/gm1 to about 0.67, so the first-stage noise grows by 3 to 8%.
      - The pair widened with the tail from 80/2 um to 120/1.5 um, so its gm/ID stays at 17.9 at tt and 14.6 at ss_hot and gm3/gm1 at 0.60 and 0.62.
-     - dr at ss_hot with per-device contributions, on the schematic: the first stage gives 61 uV thermal against 63 uV with the class-A OTA. The extracted integrator comes with its layout.
+     - dr at ss_hot with per-device contributions, on the schematic: the first stage gives 61 uV thermal against 63 uV with the class-A OTA. After extraction the dr bench gives 70.08 dB at ss_hot, 0.9 dB over the 69.2 dB target. Its split there lists fingers under Magic's names, so the grouping by device stays the schematic's.
    * - R26
      - medium
      - SG13G2 at vcm 0.45 V: a tail grown for 30 V/us leaves its node near 0.10 V at ss_hot, and the cascoded sink needs 0.21 to 0.27 V at the 0.20 V output trough.
@@ -157,8 +157,8 @@ The runs named below are listed with their commands in doc/ota.md, doc/integrato
    * - R29
      - medium
      - At ss, -40 C, 1.62 V the pfet loads need a Vsg near 1.25 V, so the pair keeps 0.2 V of drain-source voltage at rest, and the p2 kicks at 11 fs/64 drive XM1 out of saturation. THD there is -53.9 dB, against -52.5 dB with the class-A OTA.
-     - Not fixed. More headroom for the pair needs a lower load threshold or a lower vcm, and the plan fixes vcm at 0.9 V unless a value is shown at this crossing. The crossing run of the integrator's layout issue owns it.
-     - thd through plain_run.py at ss, -40 C, 1.62 V (doc/integrator.md). corners:crossings stands in signoff/pending.
+     - Not fixed. More headroom for the pair needs a lower load threshold or a lower vcm, and the plan fixes vcm at 0.9 V unless a value is shown at this crossing.
+     - thd at ss, -40 C, 1.62 V in make crossings, -53.1 dB on the extracted block (doc/integrator.md). corners:crossings stands in signoff/pending.
    * - R30
      - medium
      - The integrator starts with its output railed, and when the loop takes hold the step on o1 passes through Cb to XM7's gate. With Rb of 161 kohm the sink had not recovered when the supply bench's window opened at 3 us, and the supply read 339.4 uA at ss_hot. The kit models the xhigh_po body as a behavioural source, and ngspice drops its temperature coefficients, so the simulated Rb barely moves with temperature while the model card gives about -12% at 125 C and +11% at -40 C.

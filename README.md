@@ -2,7 +2,7 @@
 
 kirnoise is a Tcl library of analog layout primitives that Magic runs to draw the same devices on SKY130 and, later, on IHP SG13G2: an interdigitated mirror, an ABBA pair with dummies, a unit-capacitor array with a dummy ring, a transmission gate and a guard ring. The blocks of the project are built from these primitives. The first block is a parasitic-insensitive switched-capacitor integrator with its own two-stage Miller OTA, at 1.8 V on SKY130 and 1.2 V on SG13G2.
 
-What is built today is the SKY130 OTA, kirnoise_ota, with its class-AB sink, from its xschem schematic to a Magic layout drawn by the primitives, with its AC, offset, load and operating-point benches, and the SKY130 integrator, kirnoise_integrator, as a schematic with its supply, THD, dynamic-range and settling benches. The integrator's layout, the SG13G2 port and the noise study are still open. signoff/pending lists every item that is not built or not met.
+What is built today is the SKY130 OTA, kirnoise_ota, with its class-AB sink, and the SKY130 integrator, kirnoise_integrator, each from its xschem schematic to a Magic layout drawn by the primitives. The OTA has its AC, offset, load and operating-point benches, and the integrator its supply, THD, dynamic-range and settling benches, which signoff runs on the extracted layouts. The SG13G2 port, the primitive sweep and the noise study are still open. signoff/pending lists every item that is not built or not met.
 
 ## Set-up on a fresh machine
 
@@ -36,7 +36,7 @@ Only a `signoff run` whose last line reads SIGNOFF PASS is signed off. SIGNOFF O
 - Sizes live only in the schematic. The layout script reads them from the netlisted schematic by instance name, so a change of a width or a capacitor touches only the .sch file.
 - After a change of a bench schematic, `make decks` rewrites the committed decks in benches/sky130. signoff checks that they equal the ones just built.
 - `signoff sim signoff/integrator_sky130.toml ota_ac --schematic --corner ss_hot` runs one bench while designing.
-- `python3 benches/sky130/plain_run.py` runs a deck outside signoff, for the operating-point bench, the slow cold crossing and mismatch samples. `python3 benches/sky130/trial.py` writes a copy of a netlist with changed sizes for a sizing trial. doc/benches.md gives the commands.
+- `python3 benches/sky130/plain_run.py` runs a deck outside signoff, for the operating-point bench, the crossings and mismatch samples. `make -j6 crossings` runs each row's bench on the extracted netlists at the four crossings outside the locked corners. `python3 benches/sky130/trial.py` writes a copy of a netlist with changed sizes for a sizing trial. doc/benches.md gives the commands.
 
 ## Packages
 

@@ -99,7 +99,16 @@ python3 benches/sky130/plain_run.py benches/sky130/ota_op.spice --corner ss_cold
   --netlist build/ota/sky130/kirnoise_ota.spice --out build/benches/sky130/ota_op/ss_cold
 ```
 
-plain_run.py puts the deck's title first, then a header that repeats the kit's corner section of sky130.lib.spice with the resistor and capacitor corners set apart, as the locked corners need, then `.temp`, `.param vdd` and the netlist. It writes the kit's spinit as .spiceinit in the run folder, since without `ngbehavior=hsa` the kit reads W per finger, and adds `set num_threads=1`. ngspice 45 takes its thread count from num_threads, two when it is unset, and not from OMP_NUM_THREADS, so every bench also sets it at the top of its control script for the runs that signoff makes. It takes the corners from signoff/integrator_sky130.limits.toml and adds ss_cold (ss, -40 C, 1.62 V, nominal resistor and capacitor). It fails on a non-zero exit, on any ngspice Error, Fatal or failed measure, on a garbled or repeated figure, and on a deck that prints no figure.
+plain_run.py puts the deck's title first, then a header that repeats the kit's corner section of sky130.lib.spice with the resistor and capacitor corners set apart, as the locked corners need, then `.temp`, `.param vdd` and the netlist. It writes the kit's spinit as .spiceinit in the run folder, since without `ngbehavior=hsa` the kit reads W per finger, and adds `set num_threads=1`. ngspice 45 takes its thread count from num_threads, two when it is unset, and not from OMP_NUM_THREADS, so every bench also sets it at the top of its control script for the runs that signoff makes. It takes the corners from signoff/integrator_sky130.limits.toml and adds the four crossings of `make crossings`.
+
+| Crossing | Process | Supply | Temperature | Resistor and capacitor |
+|---|---|---|---|---|
+| ss_cold | ss | 1.62 V | -40 C | nominal |
+| ff_hot_low | ff | 1.62 V | 125 C | nominal |
+| ff_rc_high | ff | 1.8 V | 27 C | high |
+| ss_rc_low | ss | 1.8 V | 27 C | low |
+
+plain_run.py fails on a non-zero exit, on any ngspice Error, Fatal or failed measure, on a garbled or repeated figure, and on a deck that prints no figure.
 
 ## ota_swing
 
@@ -227,7 +236,7 @@ signoff sim signoff/integrator_sky130.toml ota_ac --schematic --corner CORNER
 | ss_hot | 75.7 | 163.2 | 6.6 | -0.0009 |
 | ff_cold | 80.7 | 241.5 | none, -8.6 deg is below 0 | -0.0009 |
 
-The 1 Hz phase is near zero at every corner, so the drive polarity is right and the low PM is the fault's, as R7 expects. The phase-margin row misses at ss_hot and is not measured at tt and ff_cold, so it fails at every corner. The [[fault]] entry comes with the integrator's layout.
+The 1 Hz phase is near zero at every corner, so the drive polarity is right and the low PM is the fault's, as R7 expects. The phase-margin row misses at ss_hot and is not measured at tt and ff_cold, so it fails at every corner. The cc-fifth [[fault]] of signoff/integrator_sky130.toml plants this patch and rebuilds both layouts, and doc/integrator.md gives its figures there.
 
 ### offset
 

@@ -1,6 +1,6 @@
 # kirnoise_integrator on SKY130
 
-kirnoise_integrator is a stray-insensitive, delaying, non-inverting switched-capacitor integrator, H(z) = (Cs/Cf) z^-1/(1 - z^-1) with Cs = Cf = 2 pF, around kirnoise_ota. Four transmission gates switch Cs, each with its own inverter for the complementary gate. The schematic is designs/integrator/sky130/kirnoise_integrator.sch, and the transmission gates are designs/integrator/sky130/kirnoise_tgate_bottom.sch and kirnoise_tgate_top.sch. Every size is kept there. The block has no layout yet.
+kirnoise_integrator is a stray-insensitive, delaying, non-inverting switched-capacitor integrator, H(z) = (Cs/Cf) z^-1/(1 - z^-1) with Cs = Cf = 2 pF, around kirnoise_ota. Four transmission gates switch Cs, each with its own inverter for the complementary gate. The schematic is designs/integrator/sky130/kirnoise_integrator.sch, and the transmission gates are designs/integrator/sky130/kirnoise_tgate_bottom.sch and kirnoise_tgate_top.sch. Every size is kept there. designs/integrator/sky130/layout.tcl draws the block from our primitives around the OTA's own layout, and `signoff run signoff/integrator_sky130.toml` holds every row to the extracted netlists.
 
 The user supplies the four clock phases. p1 falls before p1d, so S3 opens first and the charge on Cs is fixed by the top-plate switch (bottom-plate sampling). The two phase pairs never overlap.
 
@@ -35,6 +35,53 @@ The netlist's subcircuit line is `.subckt kirnoise_integrator vdd vss ibias vcm 
 | xota | kirnoise_ota | doc/ota.md | OTA, inp on vcm |
 
 The model gives each MIM unit ca (W + dw)(L + dw) = 2 fF/um2 times 11.18 um squared, 250.0 fF. Each capacitor has its bottom plate on the driven side, as the plan asks, because the bottom plate carries the larger parasitic to substrate. Each gate's inverter is nfet_01v8 2/0.15 um and pfet_01v8 4/0.15 um. The two gate sizes are two cells with fixed sizes rather than one cell with parameters, because netgen compares a subcircuit instance with the subcircuit's default parameters and not with the instance's, as a netgen run on a parametrised copy showed. That run is not kept.
+
+## Layout
+
+The layout script reads every size from the netlisted schematic by instance name, the gates' devices from their subcircuits and the capacitors' unit and count from XC1 and XC2, and fixes only the arrangement. `make layouts` writes build/integrator/sky130/kirnoise_integrator.gds. The block measures 158.69 by 152.23 um.
+
+```
+   vss rail over the outer ring
+            | S1 |  |  Cs bars                          |
+   clocks   | S2 |  |  Cs and Cf interleaved in a       |
+   and vin  | S3 |  |  dummy ring, ptap ring            |  vss down
+   vcm      | S4 |  |  Cf bars                          |  the east edge
+   vdd rail over the OTA's top
+   Cb   | OTA rows and pair                        Rz | Cc
+   vss rail over the outer ring
+```
+
+- The OTA comes in as its own GDS, read by Magic with `gds readonly true`, so that its resistors keep the RPM implant. Its pins are found by their labels.
+- The switch column holds S1 to S4 from the top down, each a kirnoise::tgate with its switch NMOS and inverter NMOS in a ptap ring and its PMOS pair in an ntap ring. Each gate's B strap faces the array.
+- One kirnoise::caparray holds Cs and Cf, eight units of each in four rows, column order cf cs cs cf, inside a ring of 20 dummy units whose plates are all on vss. Cs's bars face north towards S1 to S3 and Cf's bars face south towards the OTA. The array has a ptap ring of its own.
+- An outer ptap ring on vss surrounds the block. The supplies are straps on metal 5, tied to the rings by 111 via stacks.
+- The rows choose themselves from the unit counts, so the Cs-quarter fault (two units of Cs) builds as two rows with Cs in the centre column.
+
+| Net | Metal | Route |
+|---|---|---|
+| vg | metal 4 | straight up from the OTA's inn track to Cf's top bar (metal 5), and a short piece to S4's B strap, east of the column and clear of the clock wires |
+| cs_top | metal 4 | from Cs's top bar down a channel east of the column to S3 and S4 |
+| cs_bot | metal 3 | from Cs's bottom bar to S1 and S2 |
+| vout | metal 4 | from the OTA's output strap to Cf's bottom bar and the east edge |
+| vcm | metal 3 | from the west edge to the OTA's inp, S3 and S2 |
+| p1, p1d, p2, p2d | metal 2 | from the west edge to the gates' clk ports, west of the column |
+| ibias | metal 4 | bottom edge |
+
+cs_top, cs_bot and vg carry labels on metal in the top cell, so that the dr bench can probe them on the extracted netlist under a layout fault (R9).
+
+### Parasitics
+
+`signoff run` gives 1332.4 fF of wiring capacitance for the block. The table sums the capacitors of each net in build/extracted/kirnoise_integrator.spice, which `signoff extract signoff/integrator_sky130.toml kirnoise_integrator` writes (run by `make crossings`).
+
+| Net | total | to vss | largest couplings |
+|---|---|---|---|
+| vg | 178.5 fF | 40.1 fF | vout 101.4, OTA tail 9.5, OTA d1 8.5, cs_top 8.0, vcm 6.3, S4 clkb 0.99, p2 0.46 |
+| cs_top | 157.3 fF | 32.7 fF | cs_bot 101.5, vcm 5.8, vdd 5.5, S3 clkb 1.03, p2 0.90, S4 clkb 0.89, p1 0.48 |
+| cs_bot | 179.3 fF | 42.7 fF | cs_top 101.5, vcm 10.6, vin 10.6, vout 4.7, S1 and S2 clkb 2.05 each, p1d 1.04, p2d 1.04 |
+
+- The 101 fF between each capacitor's plates comes from Magic's extraction inside the kit's unit cells, about 12.7 fF for each 11.03 um unit, on top of the model's 250 fF. doc/ota.md reads the same term in the OTA's arrays as a double count of the model's own capacitance. It adds about 5% to Cs and to Cf alike, so the gain Cs/Cf does not move.
+- The clock couplings come from inside the gates. An extraction of the two gate cells alone gave the same couplings to within 0.07 fF. That run was a scratch configuration of the layout work and is not kept.
+- vg couples to the OTA's tail and d1 inside the OTA, at its input pair.
 
 ## Switches
 
@@ -83,41 +130,81 @@ The k = 1/8 bench loop multiplies this error by 8, so ff_cold puts the output ce
 
 The switches are the same as with the class-A OTA. Their resistances moved by under 1 ohm with the new OTA, and step_mv by up to 0.3 mV, which is the OTA's offset.
 
+## Results after extraction
+
+`signoff run signoff/integrator_sky130.toml` extracts both cells and runs every bench on the extracted netlists at the three locked corners. The OTA rows run on the OTA extracted with wire resistance and capacitance. The integrator's rows run on the block extracted with capacitance only (signoff's default), because its transient benches take more than an hour a corner on a resistance-extracted netlist, as the section on the extracted OTA below shows. The run ends SIGNOFF PASS.
+
+| Row | Limit | Design target | tt | ss_hot | ff_cold |
+|---|---|---|---|---|---|
+| ota_dc_gain | at least 60 dB | 76.7 dB | 79.2 | 75.7 | 80.7 |
+| ota_ugbw | at least 20 MHz | 25.6 MHz | 89.0 | 63.5 | 111.0 |
+| ota_phase_margin | at least 60 deg | 73.6 deg | 81.3 | 88.2 | 73.9 |
+| supply_current | at most 300 uA | 285 uA | 276.9 | 282.2 | 274.6 |
+| integrator_thd | at most -60 dB | -63 dB | -66.3 | -63.6 | -66.7 |
+| dynamic_range | at least 68 dB | 69.2 dB | 70.56 | 70.08 | 70.97 |
+| offset_sigma (stretch) | at most 2 mV | | 0.85 over 40 samples | | |
+| settling (stretch) | at most 50 ns | | 47.4 | 65.8, missed | 35.7 |
+| area (stretch) | at most 20000 um2 | | 24157, missed | | |
+
+The design targets are those of the OTA's redesign, set at tt, ss_hot and ff_cold. They are not the specification's limits. Every binding row meets its limit, and every target is met except the OTA's gain at ss_hot, 1.0 dB short. doc/ota.md gives the four recorded attempts at the gain and why we kept the phase margin instead.
+
+- The area misses its stretch row by 21%. The OTA's width of 152.81 um sets the block's width, and the array with its bars, 86.28 um tall, sits above it with the column beside it. A 38 um strip west of the column carries only the clock, vin and vcm wires.
+- Settling misses at ss_hot, as on the schematic.
+- THD at 11 fs/64 is -66.3 dB at tt after extraction against -74.1 dB on the schematic. At tt the largest term is HD6, folded onto bin 2, at -66.9 dBc (checks/thd.py's listing), while bins 1, 3 and 4 of the same record lie 13 dB or more below it. At ss_hot HD2 leads again, at -66.3 dBc.
+
+| Corner | thd_3_db | thd_11_db | output centre | phase 1 | phase 2 | total noise | DR |
+|---|---|---|---|---|---|---|---|
+| tt | -78.5 | -66.3 | -13.2 mV | 39.3 uV | 74.1 uV | 83.9 uV | 70.56 dB |
+| ss_hot | -70.6 | -63.6 | -6.1 mV | 42.3 uV | 77.9 uV | 88.6 uV | 70.08 dB |
+| ff_cold | -75.7 | -66.7 | -23.1 mV | 37.1 uV | 70.9 uV | 80.0 uV | 70.97 dB |
+
+The extracted dynamic range is 0.3 to 0.5 dB better than the schematic's, because the extracted capacitors are about 5% larger (see the parasitics above). The dr bench's device split on the extracted netlist lists the transistors under Magic's names, finger by finger, so the split by device below comes from the schematic.
+
+### Faults
+
+The configuration plants both faults of the specification in a copy of the project, rebuilds the netlists and layouts with `make layouts`, and runs the one row each must fail.
+
+| Fault | Patch | Must fail | Figures in `signoff run` |
+|---|---|---|---|
+| cc-fifth | tests/faults/cc_fifth.patch, XC1 of the OTA from W = 19.2 to 3.72 um | ota_phase_margin | 5.5 deg at ss_hot, no figure at tt and ff_cold, where the phase margin lies below 0 (-9.2 and -2.1 deg in the bench log) |
+| cs-quarter | tests/faults/cs_quarter.patch, XC1 of the integrator from eight units to two | dynamic_range | 65.43, 64.77 and 66.14 dB at tt, ss_hot and ff_cold |
+
+Each patch changes one value in a schematic. The layouts follow on the rebuild, the Cs-quarter array as two rows with Cs in the centre column.
+
+## Crossings
+
+`make -j6 crossings` runs each row's bench once on the extracted netlists at the crossings that the locked corners leave out. It extracts both cells with `signoff extract`, runs plain_run.py with the kit's corner files, and keeps each run's figures in build/crossings/BENCH.CORNER.txt.
+
+| Row | ss, -40 C, 1.62 V | ff, 125 C, 1.62 V | ff, 27 C, R and C high | ss, 27 C, R and C low |
+|---|---|---|---|---|
+| ota_dc_gain | 74.1 | 75.5 | 79.1 | 79.4 |
+| ota_ugbw | 120.0 | 63.9 | 119.3 | 81.4 |
+| ota_phase_margin | 75.3 | 81.0 | 78.9 | 72.4 |
+| supply_current | 271.9 | 283.1 | 279.0 | 275.4 |
+| integrator_thd | -53.1, missed | -69.3 | -70.6 | -71.5 |
+| dynamic_range | 73.10 | 69.38 | 70.58 | 70.47 |
+
+Every row holds at every crossing except THD at the slow cold one, where the schematic had already missed (-53.9 dB). The THD section below gives the cause (R29). We have not mended it, and the miss stands in signoff/pending under corners:crossings. Two probes outside the kept runs, low-threshold loads and another vcm, did not mend it either. They are not kept, so this note gives no figure from them.
+
 ## Results on the schematic
 
-The integrator runs around the class-AB OTA of doc/ota.md. The table gives the six binding rows and the settling stretch row on the schematic netlists, without layout parasitics, except for the OTA rows of the last table, which signoff holds to the extracted OTA. The integrator benches and the OTA benches are described in doc/benches.md.
+The table gives the rows on the schematic netlists, without layout parasitics. The integrator's figures at tt, ss_hot and ff_cold came from `signoff run` at commit 687e24c, while the integrator had no layout and signoff held its rows to the schematic. `signoff sim signoff/integrator_sky130.toml BENCH --schematic --corner CORNER` runs the same benches on the schematic today. The slow cold column came from plain_run.py, as below.
 
-| Row | Limit | Design target | tt | ss_hot | ff_cold | ss, -40 C, 1.62 V |
-|---|---|---|---|---|---|---|
-| ota_dc_gain | at least 60 dB | 76.7 dB | 79.2 | 75.7 | 80.7 | 74.2 |
-| ota_ugbw | at least 20 MHz | 25.6 MHz | 89.2 | 64.7 | 110.3 | 118.8 |
-| ota_phase_margin | at least 60 deg | 73.6 deg | 84.4 | 90.5 | 77.0 | 81.4 |
-| supply_current | at most 300 uA | 285 uA | 276.5 | 282.8 | 271.9 | 273.6 |
-| integrator_thd | at most -60 dB | -63 dB | -74.1 | -64.6 | -72.8 | -53.9, missed |
-| dynamic_range | at least 68 dB | 69.2 dB | 70.17 | 69.77 | 70.50 | 72.81 |
-| settling (stretch) | at most 50 ns | | 45.3 | 62.7, missed | 34.2 | 48.0 |
+| Row | Limit | tt | ss_hot | ff_cold | ss, -40 C, 1.62 V |
+|---|---|---|---|---|---|
+| ota_dc_gain | at least 60 dB | 79.2 | 75.7 | 80.7 | 74.2 |
+| ota_ugbw | at least 20 MHz | 89.2 | 64.7 | 110.3 | 118.8 |
+| ota_phase_margin | at least 60 deg | 84.4 | 90.5 | 77.0 | 81.4 |
+| supply_current | at most 300 uA | 276.5 | 282.8 | 271.9 | 273.6 |
+| integrator_thd | at most -60 dB | -74.1 | -64.6 | -72.8 | -53.9, missed |
+| dynamic_range | at least 68 dB | 70.17 | 69.77 | 70.50 | 72.81 |
+| settling (stretch) | at most 50 ns | 45.3 | 62.7, missed | 34.2 | 48.0 |
 
-The design targets are those of the redesign, set at tt, ss_hot and ff_cold. They are not the specification's limits. The open-loop targets are the margins of the class-A OTA after extraction.
-
-After extraction, in `signoff run`, the OTA rows read as follows.
-
-| Row | tt | ss_hot | ff_cold | target |
-|---|---|---|---|---|
-| ota_dc_gain | 79.2 dB | 75.7 dB | 80.7 dB | 76.7 dB at ss_hot, missed by 1.0 dB |
-| ota_ugbw | 89.0 MHz | 63.5 MHz | 111.0 MHz | met |
-| ota_phase_margin | 81.3 deg | 88.2 deg | 73.9 deg | met |
-
-Every binding row meets its limit at tt, ss_hot and ff_cold, and every design target is met there except the gain at ss_hot. doc/ota.md gives the four recorded attempts at the gain and why we kept the phase margin instead. The slow cold crossing misses the THD row, as the THD section explains.
-
-The commands, from the repository root after `make`, are these.
-
-- tt, ss_hot and ff_cold, OTA rows on the schematic: `signoff sim signoff/integrator_sky130.toml ota_ac --schematic --corner CORNER`.
-- tt, ss_hot and ff_cold, integrator rows and the extracted OTA rows: `signoff run signoff/integrator_sky130.toml`, which holds the integrator's rows to its schematic while it has no layout.
 - ss, -40 C, 1.62 V: `python3 benches/sky130/plain_run.py benches/sky130/BENCH.spice --corner ss_cold --netlist NETLIST --out build/benches/sky130/BENCH/ss_cold`, with the OTA netlist build/ota/sky130/kirnoise_ota.spice for ota_ac and the integrator netlist build/integrator/sky130/kirnoise_integrator.spice for the others. thd adds `--post "python3 checks/thd.py"` and dr adds `--post "python3 benches/sky130/noise_split.py"`.
 
-### With the extracted OTA
+### With the resistance-extracted OTA
 
-signoff holds the integrator's rows to its schematic until the integrator has a layout, so its benches run there with the OTA's schematic. We also ran them outside CI on the integrator's netlist with the OTA that `signoff run` extracted with wire resistance and capacitance, put in by trial.py.
+Before the integrator had a layout, we ran its benches outside CI on the integrator's schematic netlist with the OTA that `signoff run` extracted with wire resistance and capacitance, put in by trial.py.
 
 ```
 python3 benches/sky130/trial.py build/integrator/sky130/kirnoise_integrator.spice --subckt kirnoise_ota \
@@ -135,7 +222,7 @@ thd and dr add their post scripts as above. The 14,000 wire resistors of the ext
 | dynamic_range | 69.2 dB | 70.18 | 69.77 | 70.53 |
 | settling (stretch) | | 48.0 | 66.0 | not run |
 
-With the extracted OTA every integrator target of the redesign holds at the three corners, THD at ss_hot with 0.5 dB to spare, where the schematic kept 1.6 dB. The settling run at ff_cold was left out for time.
+With the extracted OTA every integrator target of the redesign holds at the three corners, THD at ss_hot with 0.5 dB to spare, where the schematic kept 1.6 dB. The settling run at ff_cold was left out for time. THD at tt stayed at -74.0 dB here, so the drop to -66.3 dB after extraction comes with the block's own layout and not with the OTA's wiring.
 
 ### THD
 
@@ -148,7 +235,7 @@ With the extracted OTA every integrator target of the redesign holds at the thre
 
 With the class-A OTA the same bench read -55.8 dB at tt and -49.5 dB at ss_hot at 11 fs/64 (R19). The class-AB sink now gives the falling output its current, and the doubled tail gives the first stage 45.5 V/us at ss_hot. At ss_hot the second harmonic leads at 11 fs/64, -66.5 dBc against -72.4 dBc for the third (thd.py's listing), so 1.6 dB of margin remains to the -63 dB target.
 
-The slow cold crossing misses the -60 dB row at 11 fs/64. There the pfet loads need a Vsg near 1.25 V, so the pair's drains sit at 0.37 V and its drain-source voltage at rest is 0.2 V (ota_op at ss_cold). A p2 kick of the virtual ground that raises inn steers the tail into XM1 and pulls d1 down further, so XM1 leaves saturation for part of each large step. We saw this in a run that saved the bench's node voltages, which is not kept in the repository, and give no figure from it. The harmonics spread from the second to the sixth, -56 dBc for HD6 at bin 2, as a kick-driven error would. The class-A OTA missed here too, with -52.5 dB. This crossing is not a locked corner, and the crossing run of the integrator's layout issue owns it. A remedy needs more headroom for the pair, a lower load threshold or a lower vcm, and the plan fixes vcm at 0.9 V unless a value is shown at this crossing.
+The slow cold crossing misses the -60 dB row at 11 fs/64. There the pfet loads need a Vsg near 1.25 V, so the pair's drains sit at 0.37 V and its drain-source voltage at rest is 0.2 V (ota_op at ss_cold). A p2 kick of the virtual ground that raises inn steers the tail into XM1 and pulls d1 down further, so XM1 leaves saturation for part of each large step. We saw this in a run that saved the bench's node voltages, which is not kept in the repository, and give no figure from it. The harmonics spread from the second to the sixth, -56 dBc for HD6 at bin 2, as a kick-driven error would. The class-A OTA missed here too, with -52.5 dB. This crossing is not a locked corner. After extraction the crossing run gives -53.1 dB there. A remedy needs more headroom for the pair, a lower load threshold or a lower vcm, and the plan fixes vcm at 0.9 V unless a value is shown at this crossing.
 
 ### Dynamic range
 
@@ -202,7 +289,6 @@ The level-shift doublet sits near 760 kHz at tt (doc/ota.md). Above the first po
 
 ## What is open
 
-- The integrator has no layout yet, so its supply, THD and dynamic-range rows stand in signoff/pending with their schematic figures.
-- The OTA's gain at ss_hot is 1.0 dB under the redesign's target of 76.7 dB, with four recorded attempts in doc/ota.md.
-- THD at the slow cold crossing misses the -60 dB row at 11 fs/64.
-- The settling stretch row misses at ss_hot.
+- THD at the slow cold crossing misses the -60 dB row at 11 fs/64, -53.1 dB after extraction (R29). It stands in signoff/pending under corners:crossings, which also waits for the SG13G2 crossing run.
+- The OTA's gain at ss_hot is 1.0 dB under the redesign's target of 76.7 dB, with four recorded attempts in doc/ota.md. The 60 dB limit is met.
+- The stretch rows for settling (65.8 ns at ss_hot) and area (24157 um2) miss.

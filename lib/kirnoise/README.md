@@ -39,5 +39,8 @@ The SPICE subcircuit and the description file are written from the primitive's o
 - A ratio where more than one group has an odd count is refused by name (design review R10).
 - A pair's tracks run, top to bottom, rail, source, drain A, drain B, source. The rail track takes the coupling of the near gate track, and each drain has a source track and the other drain for neighbours, so both sides see the same stack. Where the tracks run below the diffusion, every column of a pair reaches the lowest track.
 - A full-rule DRC run leaves the checked cells writing GDS without derived layers such as RPM, so `drc` checks a flattened copy and restores the DRC style.
+- A row's well covers the generator's own unit wells as well as the diffusion, because those reach past the diffusion and would leave notches between units (nwell.2a, design review R23).
+- A via from the fourth to the fifth metal painted over a MIM unit's contact in a parent cell passes DRC but leaves the top plate floating once the cell is flattened and extracted, so caparray puts it in the gap beside the dielectric.
+- `write` saves the .mag of the named cell only. A primitive's subcells (rows, rings) have their .mag only in the Magic session, and the GDS holds the whole hierarchy.
 - Writing the GDS of the same cell twice in one Magic session drops the RPM implant from high_po and xhigh_po units, which then extract as plain poly. Write each cell's GDS once per session.
 - Tests: `magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc tests/tcl/all.tcl`.
