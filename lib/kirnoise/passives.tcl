@@ -6,10 +6,8 @@
 # and a bar across the array, above it or below it. The straps are narrow
 # (2 um by default) because top metal over the bottom sheet between units
 # adds to the capacitance. A row that is not full lies next to the bar.
-proc kirnoise::mimarray {name args} {
-    variable described
-    set owner kirnoise::mimarray
-    set settings [options $owner $args {device mim columns {} group C strap 2.0 bar top} {w l units top bottom}]
+# The MIM role of -device, with -w and -l checked against its limits
+proc kirnoise::mim_role {owner settings} {
     set role [dict get $settings device]
     set spec [device $role]
     if {[dict get $spec class] ne "mim"} {
@@ -20,6 +18,15 @@ proc kirnoise::mimarray {name args} {
         length $owner $key [dict get $settings $key] \
             [dict get $spec ${key}min] [dict get $spec ${key}max] $model
     }
+    return $role
+}
+
+proc kirnoise::mimarray {name args} {
+    variable described
+    set owner kirnoise::mimarray
+    set settings [options $owner $args {device mim columns {} group C strap 2.0 bar top} {w l units top bottom}]
+    set role [mim_role $owner $settings]
+    set spec [device $role]
     set count [whole $owner units [dict get $settings units]]
     set columns [dict get $settings columns]
     if {$columns eq {}} {
@@ -351,16 +358,8 @@ proc kirnoise::caparray {name args} {
     set owner kirnoise::caparray
     set settings [options $owner $args {device mim rows {} sides {} strap 2.0} \
         {w l groups top bottom dummy}]
-    set role [dict get $settings device]
+    set role [mim_role $owner $settings]
     set spec [device $role]
-    if {[dict get $spec class] ne "mim"} {
-        error "$owner: device = $role is not a MIM capacitor"
-    }
-    set model [dict get $spec model]
-    foreach key {w l} {
-        length $owner $key [dict get $settings $key] \
-            [dict get $spec ${key}min] [dict get $spec ${key}max] $model
-    }
     set groups [caparray_groups $owner [dict get $settings groups]]
     set names [dict keys $groups]
     set top [caparray_nets $owner top [dict get $settings top] $names]

@@ -17,6 +17,8 @@ proc ::kirnoise_tests::extracted_resistors {cell} {
     magic::load $cell
     magic::select top cell
     magic::flatten $copy
+    # Without a cleared selection the load keeps the old edit cell
+    magic::select clear
     magic::load $copy
     magic::cellname filepath $copy $::folder
     cd $::folder
