@@ -133,29 +133,6 @@ foreach key {w l model} {
     }
 }
 
-# Rows: the most that fill whole columns of both groups, leave at most one
-# group on an odd column count, and keep the core no taller than wide
-set counts [list [dict get $cs units] [dict get $cf units]]
-set total [tcl::mathop::+ {*}$counts]
-set rows {}
-for {set r 1} {$r * $r <= $total} {incr r} {
-    set odd 0
-    set whole 1
-    foreach count $counts {
-        if {$count % $r} {
-            set whole 0
-        } elseif {($count / $r) % 2} {
-            incr odd
-        }
-    }
-    if {$whole && $odd <= 1} {
-        set rows $r
-    }
-}
-if {$rows eq {}} {
-    error "layout: Cs of [dict get $cs units] and Cf of [dict get $cf units] units cannot interleave"
-}
-
 # NETS OF THE BLOCK
 
 # Nets of an instance at the ports vdd vss clk a b of its gate subcircuit
@@ -267,7 +244,7 @@ foreach name {xs1 xs2 xs3 xs4} options [list $bottomgate $bottomgate $topgate $t
 
 # Cs on the north side towards S1 to S3, Cf on the south side towards the OTA
 kirnoise::caparray integrator_caps -device [kirnoise::role_of [dict get $cs model]] \
-    -w [dict get $cs w] -l [dict get $cs l] -rows $rows \
+    -w [dict get $cs w] -l [dict get $cs l] \
     -groups [list cs [dict get $cs units] cf [dict get $cf units]] \
     -top [list cs $cstop cf $vg] -bottom [list cs $csbot cf $vout] \
     -dummy $vss -sides {cs north cf south}
@@ -621,7 +598,7 @@ kirnoise::label $vdd m5 0 [expr {$vddy - 0.5}] 1.0 [expr {$vddy + 0.5}] -port
 
 kirnoise::gds $top [file join [pwd] $build $top.gds]
 puts "layout: wrote [file join $build $top.gds], [format %.2f $width] by [format %.2f $height] um,\
-      Cs and Cf in $rows rows, $stacks supply via stacks"
+      Cs and Cf in [dict get [kirnoise::describe integrator_caps] rows] rows, $stacks supply via stacks"
 
 } message]} {
     puts stderr "layout: $message"
