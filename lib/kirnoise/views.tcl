@@ -124,6 +124,19 @@ proc kirnoise::write_text {path text} {
     close $handle
 }
 
+# A cell and every cell below it, each once
+proc kirnoise::descendants {name} {
+    set result [list $name]
+    for {set i 0} {$i < [llength $result]} {incr i} {
+        foreach child [::magic::cellname list children [lindex $result $i]] {
+            if {$child ni $result} {
+                lappend result $child
+            }
+        }
+    }
+    return $result
+}
+
 # The Magic cell with its subcells, its GDS, SPICE and description.
 proc kirnoise::write {name args} {
     set settings [options kirnoise::write $args [list folder [output_folder]] {}]
@@ -133,12 +146,15 @@ proc kirnoise::write {name args} {
     set files {}
     set previous [::magic::cellname list self]
     ::magic::load $name
-    foreach cell [concat [list $name] [::magic::cellname list children $name]] {
+    set cells [descendants $name]
+    foreach cell $cells {
         if {![string match */units [::magic::cellname filepath $cell]]} {
             ::magic::cellname filepath $cell $folder
         }
     }
-    ::magic::writeall force $name
+    foreach cell $cells {
+        ::magic::writeall force $cell
+    }
     lappend files [file join $folder $name.mag]
     ::magic::gds write [file join $folder $name.gds]
     lappend files [file join $folder $name.gds]

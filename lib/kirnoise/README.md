@@ -26,7 +26,7 @@ A primitive checks all its arguments before it creates a cell. A value off the g
 | `tgate` | NAME -wn -ln -nfn -wp -lp -nfp -nets {CLK A B ?CLKB?} ?-supplies {VDD VSS} -nmos nmos_lvt -pmos pmos_lvt -inverter {wn 2 ln 0.15 nfn 1 wp 4 lp 0.15 nfp 1}\|none? | a transmission gate with its local inverter, the NMOS pair in a ptap ring on the west and the PMOS pair in an ntap ring over one nwell on the east; A is a third-metal strap along the west side, B one along the east side, CLK reaches the west edge on second metal; with -inverter none, CLKB is a port beside CLK |
 | `place`, `strap`, `via`, `label` | cell x y, metal x1 y1 x2 y2, from to x y ?h\|v?, net metal x1 y1 x2 y2 ?-port? | drawing in the edit cell |
 | `port`, `ring_side` | instance net, instance side | port rectangles and ring bands of a placed primitive |
-| `write` | NAME ?-folder? | NAME.mag, .gds, .spice and .desc, by default in build/primitives/KIT |
+| `write` | NAME ?-folder? | NAME.mag with the .mag of every cell below it, .gds, .spice and .desc, by default in build/primitives/KIT |
 | `drc` | NAME ?-why? | Magic's DRC count under the kit's full rules |
 | `coupling`, `coupling_read` | NAME ?-folder?, FILE | the cell flattened and extracted alone with every capacitor kept, as a dict of net pairs to fF |
 | `netlist` | read FILE ?SUBCKT?, instance, param, model, nets, instances | the xschem netlist by instance name |
@@ -41,6 +41,5 @@ The SPICE subcircuit and the description file are written from the primitive's o
 - A full-rule DRC run leaves the checked cells writing GDS without derived layers such as RPM, so `drc` checks a flattened copy and restores the DRC style.
 - A row's well covers the generator's own unit wells as well as the diffusion, because those reach past the diffusion and would leave notches between units (nwell.2a, design review R23).
 - A via from the fourth to the fifth metal painted over a MIM unit's contact in a parent cell passes DRC but leaves the top plate floating once the cell is flattened and extracted, so caparray puts it in the gap beside the dielectric.
-- `write` saves the .mag of the named cell only. A primitive's subcells (rows, rings) have their .mag only in the Magic session, and the GDS holds the whole hierarchy.
 - Writing the GDS of the same cell twice in one Magic session drops the RPM implant from high_po and xhigh_po units, which then extract as plain poly. Write each cell's GDS once per session.
 - Tests: `magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc tests/tcl/all.tcl`.
