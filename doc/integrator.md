@@ -148,7 +148,7 @@ The switches are the same as with the class-A OTA. Their resistances moved by un
 
 The design targets are those of the OTA's redesign, set at tt, ss_hot and ff_cold. They are not the specification's limits. Every binding row meets its limit, and every target is met except the OTA's gain at ss_hot, 1.0 dB short. doc/ota.md gives the four recorded attempts at the gain and why we kept the phase margin instead.
 
-- The area misses its stretch row by 21%. The OTA's width of 152.81 um sets the block's width, and the array with its bars, 86.28 um tall, sits above it with the column beside it. A 38 um strip west of the column carries only the clock, vin and vcm wires.
+- The area misses its stretch row by 21%. The OTA's width of 152.81 um sets the block's width, and the array with its bars, 86.28 um tall, sits above it with the column beside it. The strip west of the column, as wide as the OTA leaves it, carries only the clock, vin and vcm wires.
 - Settling misses at ss_hot, as on the schematic.
 - THD at 11 fs/64 is -66.3 dB at tt after extraction against -74.1 dB on the schematic. At tt the largest term is HD6, folded onto bin 2, at -66.9 dBc (checks/thd.py's listing), while bins 1, 3 and 4 of the same record lie 13 dB or more below it. At ss_hot HD2 leads again, at -66.3 dBc.
 
