@@ -277,6 +277,53 @@ proc kirnoise::place {cell x y {name {}}} {
     return [draw::place $cell [steps $x] [steps $y] $name]
 }
 
+# A length in microns on the kit's grid
+proc kirnoise::snap {value} {
+    number kirnoise::snap value $value
+    set step [rule grid]
+    return [expr {round($value / $step) * $step}]
+}
+
+# Centre of a rectangle x1 y1 x2 y2 in microns, on the grid
+proc kirnoise::centre_x {rect} {
+    return [snap [expr {([lindex $rect 0] + [lindex $rect 2]) / 2.0}]]
+}
+
+proc kirnoise::centre_y {rect} {
+    return [snap [expr {([lindex $rect 1] + [lindex $rect 3]) / 2.0}]]
+}
+
+# Whether a value lies at least distance from every position
+proc kirnoise::clear_of {value positions distance} {
+    foreach position $positions {
+        if {abs($value - $position) < $distance} {
+            return 0
+        }
+    }
+    return 1
+}
+
+# The bounding box of a cell that kirnoise drew, in microns
+proc kirnoise::box {cell} {
+    return [lmap v [dict get [describe $cell] bbox] {um $v}]
+}
+
+# The rectangles x1 y1 x2 y2 of a net's ports on one metal of a placed
+# instance, optionally only those of one edge and of one drawing cell
+proc kirnoise::port_rects {instance net metal {edge *} {cell *}} {
+    set result {}
+    foreach port [port $instance $net] {
+        if {[lindex $port 1] eq $metal && [string match $edge [lindex $port 6]]
+                && [string match $cell [lindex $port 7]]} {
+            lappend result [lrange $port 2 5]
+        }
+    }
+    if {$result eq {}} {
+        error "kirnoise: $instance has no $net on $metal at edge $edge from $cell"
+    }
+    return $result
+}
+
 # Port rectangles in microns: {net metal x1 y1 x2 y2 edge cell}, where cell
 # is the primitive that drew the port.
 proc kirnoise::port {instance net} {

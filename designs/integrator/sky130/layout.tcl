@@ -17,45 +17,8 @@ kirnoise::configure -output [file join [pwd] $build primitives]
 set netlistfile [file join $build $top.spice]
 set netlist [kirnoise::netlist read $netlistfile $top]
 
-proc middle {a b} {
-    return [expr {($a + $b) / 2.0}]
-}
-
-proc grid {value} {
-    set step [kirnoise::rule grid]
-    return [expr {round($value / $step) * $step}]
-}
-
-proc centre_x {rect} {
-    return [grid [middle [lindex $rect 0] [lindex $rect 2]]]
-}
-
-proc centre_y {rect} {
-    return [grid [middle [lindex $rect 1] [lindex $rect 3]]]
-}
-
-proc box_of {cell} {
-    return [lmap v [dict get [kirnoise::describe $cell] bbox] {kirnoise::um $v}]
-}
-
-# The ports of a net on one metal of a placed instance, each as x1 y1 x2 y2,
-# optionally only those of one edge and of one drawing cell.
-proc ports_of {instance net metal {edge *} {cell *}} {
-    set result {}
-    foreach port [kirnoise::port $instance $net] {
-        if {[lindex $port 1] eq $metal && [string match $edge [lindex $port 6]]
-                && [string match $cell [lindex $port 7]]} {
-            lappend result [lrange $port 2 5]
-        }
-    }
-    if {$result eq {}} {
-        error "layout: $instance has no $net on $metal at edge $edge"
-    }
-    return $result
-}
-
 proc port_of {instance net metal {edge *} {cell *}} {
-    return [lindex [ports_of $instance $net $metal $edge $cell] 0]
+    return [lindex [kirnoise::port_rects $instance $net $metal $edge $cell] 0]
 }
 
 # SWITCH SIZES FROM THE NETLIST
@@ -218,7 +181,7 @@ proc ota_label {net} {
     if {$metal eq {}} {
         error "layout: label $net of kirnoise_ota is on $found, not on a metal"
     }
-    return [list $metal [centre_x $centre] [centre_y $centre]]
+    return [list $metal [kirnoise::centre_x $centre] [kirnoise::centre_y $centre]]
 }
 
 load kirnoise_ota
@@ -275,35 +238,35 @@ set overhang 0.75
 set tiepitch 6.0
 
 lassign $ota ox1 oy1 ox2 oy2
-set vgx [grid [expr {[lindex $label($inn) 1] + 1.0}]]
+set vgx [kirnoise::snap [expr {[lindex $label($inn) 1] + 1.0}]]
 set vcmx [lindex $label($inp) 1]
 
 # Array: Cf's top bar begins just west of the drop
-lassign [box_of integrator_caps_ring] ax1 ay1 ax2 ay2
-lassign [box_of integrator_caps] cx1 cy1 cx2 cy2
+lassign [kirnoise::box integrator_caps_ring] ax1 ay1 ax2 ay2
+lassign [kirnoise::box integrator_caps] cx1 cy1 cx2 cy2
 set expansion [expr {$cx1 - $ax1}]
-set arrayleft [grid [expr {$vgx - $expansion - 1.5}]]
-set arrayx [grid [expr {$arrayleft - $ax1}]]
-set base [grid [expr {$oy2 + $riser}]]
-set arrayy [grid [expr {$base - $ay1}]]
+set arrayleft [kirnoise::snap [expr {$vgx - $expansion - 1.5}]]
+set arrayx [kirnoise::snap [expr {$arrayleft - $ax1}]]
+set base [kirnoise::snap [expr {$oy2 + $riser}]]
+set arrayy [kirnoise::snap [expr {$base - $ay1}]]
 
 # Switch column, east edges in line, S1 on top
-set channelx [grid [expr {$arrayleft - $channel}]]
-set columneast [grid [expr {$channelx - 1.0}]]
+set channelx [kirnoise::snap [expr {$arrayleft - $channel}]]
+set columneast [kirnoise::snap [expr {$channelx - 1.0}]]
 set cursor $base
 foreach name {xs4 xs3 xs2 xs1} {
-    lassign [box_of integrator_$name] gx1 gy1 gx2 gy2
-    set gatex($name) [grid [expr {$columneast - $gx2}]]
-    set gatey($name) [grid [expr {$cursor - $gy1}]]
+    lassign [kirnoise::box integrator_$name] gx1 gy1 gx2 gy2
+    set gatex($name) [kirnoise::snap [expr {$columneast - $gx2}]]
+    set gatey($name) [kirnoise::snap [expr {$cursor - $gy1}]]
     set cursor [expr {$gatey($name) + $gy2 + $gategap}]
 }
 set columntop [expr {$cursor - $gategap}]
 
 # The west channel for vcm passes west of S3 and S4
 set westmost [tcl::mathfunc::min {*}[lmap name {xs1 xs2 xs3 xs4} {
-    expr {$gatex($name) + [lindex [box_of integrator_$name] 0]}}]]
-set vcmwest [grid [expr {min($gatex(xs3) + [lindex [box_of integrator_xs3] 0], \
-                              $gatex(xs4) + [lindex [box_of integrator_xs4] 0]) - 1.5}]]
+    expr {$gatex($name) + [lindex [kirnoise::box integrator_$name] 0]}}]]
+set vcmwest [kirnoise::snap [expr {min($gatex(xs3) + [lindex [kirnoise::box integrator_xs3] 0], \
+                              $gatex(xs4) + [lindex [kirnoise::box integrator_xs4] 0]) - 1.5}]]
 
 set content [list [expr {min($ox1, $vcmwest - 1.0, $westmost - 1.0)}] [expr {$oy1 - $bottommargin}] \
     [expr {max($ox2, $arrayx + $ax2) + $sidemargin}] \
@@ -313,37 +276,37 @@ lassign $content kx1 ky1 kx2 ky2
 # Shift so that the block's corner lies at the origin. The supply rails
 # reach past the outer ring, so that the top-metal pads of the via stacks
 # on its bands stay inside them.
-set dx [grid [expr {$expansion + $overhang - $kx1}]]
-set dy [grid [expr {$expansion + $overhang - $ky1}]]
+set dx [kirnoise::snap [expr {$expansion + $overhang - $kx1}]]
+set dy [kirnoise::snap [expr {$expansion + $overhang - $ky1}]]
 kirnoise::guardring integrator_ring -tap ptap -net $vss \
-    -box [lmap v [list [expr {$kx1 + $dx}] [expr {$ky1 + $dy}] [expr {$kx2 + $dx}] [expr {$ky2 + $dy}]] {grid $v}]
-lassign [box_of integrator_ring] bx1 by1 bx2 by2
-set width [grid [expr {$bx2 + $overhang}]]
-set height [grid [expr {$by2 + $overhang}]]
+    -box [lmap v [list [expr {$kx1 + $dx}] [expr {$ky1 + $dy}] [expr {$kx2 + $dx}] [expr {$ky2 + $dy}]] {kirnoise::snap $v}]
+lassign [kirnoise::box integrator_ring] bx1 by1 bx2 by2
+set width [kirnoise::snap [expr {$bx2 + $overhang}]]
+set height [kirnoise::snap [expr {$by2 + $overhang}]]
 
 magic::cellname create $top
 magic::load $top
 
 # PLACEMENT
 kirnoise::place integrator_ring 0 0 ring
-kirnoise::place kirnoise_ota [grid $dx] [grid $dy] ota
-kirnoise::place integrator_caps_ring [grid [expr {$arrayx + $dx}]] [grid [expr {$arrayy + $dy}]] caps
+kirnoise::place kirnoise_ota [kirnoise::snap $dx] [kirnoise::snap $dy] ota
+kirnoise::place integrator_caps_ring [kirnoise::snap [expr {$arrayx + $dx}]] [kirnoise::snap [expr {$arrayy + $dy}]] caps
 foreach name {xs1 xs2 xs3 xs4} {
-    set gatex($name) [grid [expr {$gatex($name) + $dx}]]
-    set gatey($name) [grid [expr {$gatey($name) + $dy}]]
+    set gatex($name) [kirnoise::snap [expr {$gatex($name) + $dx}]]
+    set gatey($name) [kirnoise::snap [expr {$gatey($name) + $dy}]]
     kirnoise::place integrator_$name $gatex($name) $gatey($name) $name
 }
 foreach net [array names label] {
     lassign $label($net) metal x y
-    set label($net) [list $metal [grid [expr {$x + $dx}]] [grid [expr {$y + $dy}]]]
+    set label($net) [list $metal [kirnoise::snap [expr {$x + $dx}]] [kirnoise::snap [expr {$y + $dy}]]]
 }
-set vgx [grid [expr {$vgx + $dx}]]
-set vcmx [grid [expr {$vcmx + $dx}]]
-set vcmwest [grid [expr {$vcmwest + $dx}]]
-set channelx [grid [expr {$channelx + $dx}]]
-set otatop [grid [expr {$oy2 + $dy}]]
-set otaright [grid [expr {$ox2 + $dx}]]
-set otaleft [grid [expr {$ox1 + $dx}]]
+set vgx [kirnoise::snap [expr {$vgx + $dx}]]
+set vcmx [kirnoise::snap [expr {$vcmx + $dx}]]
+set vcmwest [kirnoise::snap [expr {$vcmwest + $dx}]]
+set channelx [kirnoise::snap [expr {$channelx + $dx}]]
+set otatop [kirnoise::snap [expr {$oy2 + $dy}]]
+set otaright [kirnoise::snap [expr {$ox2 + $dx}]]
+set otaleft [kirnoise::snap [expr {$ox1 + $dx}]]
 
 # ROUTING
 
@@ -372,10 +335,10 @@ set bar(cs_bot) [port_of caps $csbot m3 top]
 # Virtual ground on fourth metal: inn, Cf's top bar, S4
 lassign $label($inn) -> x inny
 kirnoise::via m2 m4 $vgx $inny h
-set vgy [centre_y $bar(vg)]
+set vgy [kirnoise::centre_y $bar(vg)]
 wire m4 [list $vgx $inny $vgx $vgy]
 kirnoise::via m4 m5 $vgx $vgy v
-set bx [centre_x $bstrap(xs4)]
+set bx [kirnoise::centre_x $bstrap(xs4)]
 if {$vgy < [lindex $bstrap(xs4) 1] + 0.5 || $vgy > [lindex $bstrap(xs4) 3] - 0.5} {
     error "layout: Cf's top bar at $vgy misses S4's B strap"
 }
@@ -389,9 +352,9 @@ lassign $label($out) metal outx outy
 if {$metal ne "m3"} {
     error "layout: the OTA's out is on $metal, expected m3"
 }
-set outdrop [grid [expr {$outx - 2.5}]]
-set bary [centre_y $bar(vout)]
-set porty [grid [expr {$otatop + 1.5}]]
+set outdrop [kirnoise::snap [expr {$outx - 2.5}]]
+set bary [kirnoise::centre_y $bar(vout)]
+set porty [kirnoise::snap [expr {$otatop + 1.5}]]
 kirnoise::via m3 m4 $outx $outy v
 kirnoise::via m3 m4 $outdrop $bary v
 wire m4 [list $outx $outy $outdrop $outy $outdrop $bary]
@@ -401,8 +364,8 @@ kirnoise::label $vout m4 [expr {$width - 0.5}] [expr {$porty - 0.25}] $width [ex
 # Analog ground: inp, the west edge, S3 and S2. It rises west of the
 # pair, clear of Cb, and crosses only the clock of S4 on its way up.
 lassign $label($inp) -> x inpy
-set vcmdown [grid [expr {$vcmx - 7.3}]]
-set busy [grid [expr {$otatop + 1.2}]]
+set vcmdown [kirnoise::snap [expr {$vcmx - 7.3}]]
+set busy [kirnoise::snap [expr {$otatop + 1.2}]]
 kirnoise::via m2 m3 $vcmx $inpy h
 wire m3 [list $vcmx $inpy $vcmdown $inpy $vcmdown $busy 0.15 $busy] 0.3
 set foot [lindex $astrap(xs3) 1]
@@ -412,31 +375,31 @@ kirnoise::label $vcm m3 0 [expr {$busy - 0.15}] 0.5 [expr {$busy + 0.15}] -port
 
 # Top plates of Cs: bar, channel, S3 and S4, crossing in the gap below S3
 # away from S4's clock
-set cstopy [centre_y $bar(cs_top)]
-set cstopx [grid [expr {[lindex $bar(cs_top) 0] + 1.5}]]
+set cstopy [kirnoise::centre_y $bar(cs_top)]
+set cstopx [kirnoise::snap [expr {[lindex $bar(cs_top) 0] + 1.5}]]
 set head [lindex $astrap(xs4) 3]
-set crossy [grid [expr {$head + 0.5}]]
-set ax [centre_x $astrap(xs4)]
+set crossy [kirnoise::snap [expr {$head + 0.5}]]
+set ax [kirnoise::centre_x $astrap(xs4)]
 kirnoise::strap m3 [lindex $astrap(xs4) 0] $head [lindex $astrap(xs4) 2] [expr {$head + 0.9}]
 kirnoise::via m3 m4 $ax $crossy v
 kirnoise::via m4 m5 $cstopx $cstopy v
 wire m4 [list $cstopx $cstopy $channelx $cstopy $channelx $crossy $ax $crossy]
-set joiny [grid [expr {[lindex $bstrap(xs3) 1] + 0.6}]]
-set bx [centre_x $bstrap(xs3)]
+set joiny [kirnoise::snap [expr {[lindex $bstrap(xs3) 1] + 0.6}]]
+set bx [kirnoise::centre_x $bstrap(xs3)]
 kirnoise::via m3 m4 $bx $joiny v
 wire m4 [list $bx $joiny $channelx $joiny]
 kirnoise::label $cstop m4 [expr {$channelx - 0.25}] [expr {$joiny + 2.0}] [expr {$channelx + 0.25}] [expr {$joiny + 3.0}]
 
 # Bottom plates of Cs
 kirnoise::strap m3 [lindex $bstrap(xs2) 0] [lindex $bstrap(xs2) 3] [lindex $bstrap(xs1) 2] [lindex $bstrap(xs1) 1]
-set csboty [centre_y $bar(cs_bot)]
+set csboty [kirnoise::centre_y $bar(cs_bot)]
 set strapend [expr {max([lindex $bstrap(xs1) 3], $csboty + 0.3)}]
 kirnoise::strap m3 [lindex $bstrap(xs1) 0] [lindex $bstrap(xs1) 1] [lindex $bstrap(xs1) 2] $strapend
 kirnoise::strap m3 [lindex $bstrap(xs1) 0] [expr {$csboty - 0.3}] [expr {[lindex $bar(cs_bot) 0] + 0.5}] [expr {$csboty + 0.3}]
 kirnoise::label $csbot m3 [lindex $bstrap(xs1) 2] [expr {$csboty - 0.3}] [expr {[lindex $bstrap(xs1) 2] + 0.6}] [expr {$csboty + 0.3}]
 
 # Input, below S1's clock
-set viny [grid [expr {[lindex $astrap(xs1) 1] + 2.0}]]
+set viny [kirnoise::snap [expr {[lindex $astrap(xs1) 1] + 2.0}]]
 kirnoise::strap m3 0 [expr {$viny - 0.15}] [lindex $astrap(xs1) 2] [expr {$viny + 0.15}]
 kirnoise::label $vin m3 0 [expr {$viny - 0.15}] 0.5 [expr {$viny + 0.15}] -port
 
@@ -456,14 +419,14 @@ kirnoise::label $ibias m4 [expr {$biasx - 0.25}] 0 [expr {$biasx + 0.25}] 0.5 -p
 # Dummy ring to the array's guard ring. The stacks sit 0.05 um outside the
 # band's centre line, so that their third-metal pads keep 0.4 um from the
 # dummies' wide bottom plates.
-set ringwest [centre_x [kirnoise::ring_side caps left]]
-set ringeast [centre_x [kirnoise::ring_side caps right]]
-foreach corner [ports_of caps $vss m4 {} integrator_caps] {
+set ringwest [kirnoise::centre_x [kirnoise::ring_side caps left]]
+set ringeast [kirnoise::centre_x [kirnoise::ring_side caps right]]
+foreach corner [kirnoise::port_rects caps $vss m4 {} integrator_caps] {
     lassign $corner x1 y1 x2 y2
-    set y [centre_y $corner]
+    set y [kirnoise::centre_y $corner]
     set x [expr {abs($x1 - $ringwest) < abs($x2 - $ringeast) ? $ringwest - 0.05 : $ringeast + 0.05}]
     kirnoise::via m1 m4 $x $y v
-    wire m4 [list $x $y [centre_x $corner] $y] 1.0
+    wire m4 [list $x $y [kirnoise::centre_x $corner] $y] 1.0
 }
 
 # SUPPLY
@@ -477,23 +440,14 @@ foreach corner [ports_of caps $vss m4 {} integrator_caps] {
 set sidestrap 2.2
 lassign $label($vss) -> x vssy
 lassign $label($vdd) -> x vddy
-set bottomrail [grid [expr {$vssy + $rail / 2.0}]]
-set toprail [grid [expr {$height - 2.0}]]
+set bottomrail [kirnoise::snap [expr {$vssy + $rail / 2.0}]]
+set toprail [kirnoise::snap [expr {$height - 2.0}]]
 kirnoise::strap m5 0 0 $width $bottomrail
 kirnoise::strap m5 0 $toprail $width $height
 kirnoise::strap m5 [expr {$width - $sidestrap}] 0 $width $height
 kirnoise::strap m5 0 [expr {$vddy - $rail / 2.0}] $otaleft [expr {$vddy + $rail / 2.0}]
 if {$otaright + 1.6 > $width - $sidestrap} {
     error "layout: the east vss strap comes within 1.6 um of the OTA's vdd rail"
-}
-
-proc clear_of {value positions distance} {
-    foreach position $positions {
-        if {abs($value - $position) < $distance} {
-            return 0
-        }
-    }
-    return 1
 }
 
 # Via stacks along a ring band, clear of the given positions
@@ -503,16 +457,16 @@ proc ties {band direction keepclear} {
     if {$direction eq "h"} {
         set from [expr {$x1 + 3.0}]
         set to [expr {$x2 - 3.0}]
-        set fixed [centre_y $band]
+        set fixed [kirnoise::centre_y $band]
     } else {
         set from [expr {$y1 + 3.0}]
         set to [expr {$y2 - 3.0}]
-        set fixed [centre_x $band]
+        set fixed [kirnoise::centre_x $band]
     }
     set count [expr {max(1, int(($to - $from) / $::tiepitch))}]
     for {set k 0} {$k <= $count} {incr k} {
-        set at [grid [expr {$from + $k * ($to - $from) / $count}]]
-        if {![clear_of $at $keepclear 2.0]} {
+        set at [kirnoise::snap [expr {$from + $k * ($to - $from) / $count}]]
+        if {![kirnoise::clear_of $at $keepclear 2.0]} {
             continue
         }
         if {$direction eq "h"} {
@@ -546,46 +500,46 @@ proc shared {net} {
 set columnstrap 1.6
 lassign [shared $vss] nx1 nx2
 lassign [shared $vdd] px1 px2
-set nx [grid [expr {$nx1 + $columnstrap / 2.0}]]
-set px [grid [expr {$px1 + $columnstrap / 2.0}]]
+set nx [kirnoise::snap [expr {$nx1 + $columnstrap / 2.0}]]
+set px [kirnoise::snap [expr {$px1 + $columnstrap / 2.0}]]
 if {$px - $nx < $columnstrap + 1.6 || $nx2 - $nx1 < $columnstrap || $px2 - $px1 < $columnstrap} {
     error "layout: the switch rings leave no room for their supply straps"
 }
 set lowest {}
 foreach name {xs1 xs2 xs3 xs4} {
     set band [port_of $name $vss m1 bottom]
-    kirnoise::via m1 m5 $nx [centre_y $band] v
-    lappend lowest [centre_y $band]
+    kirnoise::via m1 m5 $nx [kirnoise::centre_y $band] v
+    lappend lowest [kirnoise::centre_y $band]
     incr stacks
 }
-set foot [grid [expr {[tcl::mathfunc::min {*}$lowest] - 1.41}]]
+set foot [kirnoise::snap [expr {[tcl::mathfunc::min {*}$lowest] - 1.41}]]
 kirnoise::strap m5 [expr {$nx - $columnstrap / 2.0}] $foot [expr {$nx + $columnstrap / 2.0}] $toprail
 set highest {}
 foreach name {xs1 xs2 xs3 xs4} {
-    set y [centre_y [port_of $name $vdd m1 bottom]]
+    set y [kirnoise::centre_y [port_of $name $vdd m1 bottom]]
     kirnoise::via m1 m5 $px $y v
     lappend highest $y
     incr stacks
 }
-set head [grid [expr {[tcl::mathfunc::max {*}$highest] + 1.41}]]
+set head [kirnoise::snap [expr {[tcl::mathfunc::max {*}$highest] + 1.41}]]
 kirnoise::strap m5 [expr {$px - $columnstrap / 2.0}] [expr {$vddy - $rail / 2.0}] [expr {$px + $columnstrap / 2.0}] $head
 
 # Array ring: a strap 1.6 um clear of the bars' ends, tied to the east
 # band by first-metal tabs
 set eastband [kirnoise::ring_side caps right]
 set barend [lindex $bar(vg) 2]
-set tiex [grid [expr {$barend + 1.6 + $columnstrap / 2.0 + 0.05}]]
+set tiex [kirnoise::snap [expr {$barend + 1.6 + $columnstrap / 2.0 + 0.05}]]
 set bottomband [kirnoise::ring_side caps bottom]
-set arraybottom [grid [expr {[centre_y $bottomband] - $columnstrap / 2.0}]]
+set arraybottom [kirnoise::snap [expr {[kirnoise::centre_y $bottomband] - $columnstrap / 2.0}]]
 kirnoise::strap m5 [expr {$tiex - $columnstrap / 2.0}] $arraybottom [expr {$tiex + $columnstrap / 2.0}] $toprail
 # A vss strip over the array ring's bottom band screens Cf's top bar from
 # the OTA's vdd rail below it.
-set bottomy [centre_y $bottomband]
+set bottomy [kirnoise::centre_y $bottomband]
 kirnoise::strap m5 [lindex $bottomband 0] [expr {$bottomy - $columnstrap / 2.0}] [expr {$tiex + $columnstrap / 2.0}] [expr {$bottomy + $columnstrap / 2.0}]
 incr stacks [ties $bottomband h [list $vgx $outdrop]]
 set count [expr {max(1, int(([lindex $eastband 3] - [lindex $eastband 1] - 3.0) / $tiepitch))}]
 for {set k 0} {$k <= $count} {incr k} {
-    set y [grid [expr {[lindex $eastband 1] + 1.5 + $k * ([lindex $eastband 3] - [lindex $eastband 1] - 3.0) / $count}]]
+    set y [kirnoise::snap [expr {[lindex $eastband 1] + 1.5 + $k * ([lindex $eastband 3] - [lindex $eastband 1] - 3.0) / $count}]]
     kirnoise::strap m1 [lindex $eastband 2] [expr {$y - 0.25}] [expr {$tiex + 0.3}] [expr {$y + 0.25}]
     kirnoise::via m1 m5 $tiex $y v
     incr stacks

@@ -194,34 +194,10 @@ set railgap 0.5
 set keepout 0.8
 set bandmargin 0.75
 
-proc box_of {cell} {
-    set result {}
-    foreach v [dict get [kirnoise::describe $cell] bbox] {
-        lappend result [kirnoise::um $v]
-    }
-    return $result
-}
-
-# The ports of a net on one metal, drawn by a given primitive inside a placed
-# instance, each as x1 y1 x2 y2.
-proc ports_of {instance net metal cell {edge *}} {
-    set result {}
-    foreach port [kirnoise::port $instance $net] {
-        if {[lindex $port 1] eq $metal && [lindex $port 7] eq $cell
-                && [string match $edge [lindex $port 6]]} {
-            lappend result [lrange $port 2 5]
-        }
-    }
-    if {$result eq {}} {
-        error "layout: $instance has no $net on $metal from $cell"
-    }
-    return $result
-}
-
 # Distance from a ring's outer edge to the centre line of its band on one
 # side, bottom or top, in microns.
 proc band_inset {ring side} {
-    lassign [box_of $ring] x1 y1 x2 y2
+    lassign [kirnoise::box $ring] x1 y1 x2 y2
     foreach port [dict get [kirnoise::describe $ring] ringports] {
         if {[lindex $port 6] eq $side} {
             set centre [middle [kirnoise::um [lindex $port 3]] [kirnoise::um [lindex $port 5]]]
@@ -243,31 +219,22 @@ proc own_ports {cell net metal} {
 }
 
 proc track {instance net metal cell} {
-    return [lindex [ports_of $instance $net $metal $cell] 0]
+    return [lindex [kirnoise::port_rects $instance $net $metal * $cell] 0]
 }
 
 proc lowest {instance net metal cell} {
-    return [lindex [lsort -real -index 1 [ports_of $instance $net $metal $cell]] 0]
+    return [lindex [lsort -real -index 1 [kirnoise::port_rects $instance $net $metal * $cell]] 0]
 }
 
 proc middle {a b} {
     return [expr {($a + $b) / 2.0}]
 }
 
-proc centre_y {rect} {
-    return [grid [middle [lindex $rect 1] [lindex $rect 3]]]
-}
-
-proc grid {value} {
-    set step [kirnoise::rule grid]
-    return [expr {round($value / $step) * $step}]
-}
-
 # Vertical third-metal strap at x through the given tracks, with a via on each.
 proc drop {x tracks} {
     set ys {}
     foreach rect $tracks {
-        set y [centre_y $rect]
+        set y [kirnoise::centre_y $rect]
         kirnoise::via m2 m3 $x $y h
         lappend ys $y
     }
@@ -291,17 +258,8 @@ proc wire {points} {
 proc pad {net metal rect x} {
     lassign $rect x1 y1 x2 y2
     kirnoise::strap $metal [expr {$x - 0.3}] $y1 [expr {$x + 0.3}] $y2
-    set y [grid [middle $y1 $y2]]
+    set y [kirnoise::snap [middle $y1 $y2]]
     kirnoise::label $net $metal [expr {$x - 0.1}] [expr {$y - 0.05}] [expr {$x + 0.1}] [expr {$y + 0.05}] -port
-}
-
-proc clear_of {x positions distance} {
-    foreach position $positions {
-        if {abs($x - $position) < $distance} {
-            return 0
-        }
-    }
-    return 1
 }
 
 # Via stacks from a row's rail track up to the supply plate, one on every
@@ -309,12 +267,12 @@ proc clear_of {x positions distance} {
 # too close for their spacing are joined. The third-metal pads are 0.33 um
 # wide and grow to 0.75 um across the track for their minimum area.
 proc supply_stacks {instance rail cell reserved} {
-    set track [lindex [ports_of $instance $rail m2 $cell left] 0]
-    set y [centre_y $track]
+    set track [lindex [kirnoise::port_rects $instance $rail m2 left $cell] 0]
+    set y [kirnoise::centre_y $track]
     set xs {}
-    foreach column [ports_of $instance $rail m1 $cell {}] {
-        set x [grid [middle [lindex $column 0] [lindex $column 2]]]
-        if {[clear_of $x $reserved $::keepout]} {
+    foreach column [kirnoise::port_rects $instance $rail m1 {} $cell] {
+        set x [kirnoise::snap [middle [lindex $column 0] [lindex $column 2]]]
+        if {[kirnoise::clear_of $x $reserved $::keepout]} {
             lappend xs $x
         }
     }
@@ -336,23 +294,23 @@ proc supply_stacks {instance rail cell reserved} {
 magic::cellname create $top
 magic::load $top
 
-lassign [box_of ota_prows_ring] px1 py1 px2 py2
-lassign [box_of ota_pair_ring] ax1 ay1 ax2 ay2
-lassign [box_of ota_nrows_ring] nx1 ny1 nx2 ny2
-lassign [box_of ota_cc] cx1 cy1 cx2 cy2
-lassign [box_of ota_cb] bx1 by1 bx2 by2
-lassign [box_of ota_rb] hx1 hy1 hx2 hy2
+lassign [kirnoise::box ota_prows_ring] px1 py1 px2 py2
+lassign [kirnoise::box ota_pair_ring] ax1 ay1 ax2 ay2
+lassign [kirnoise::box ota_nrows_ring] nx1 ny1 nx2 ny2
+lassign [kirnoise::box ota_cc] cx1 cy1 cx2 cy2
+lassign [kirnoise::box ota_cb] bx1 by1 bx2 by2
+lassign [kirnoise::box ota_rb] hx1 hy1 hx2 hy2
 
 # PLACEMENT
 
 # The rails cover the outer ring bands, with room for the top-metal pads of
 # the via stacks on them, and the capacitors lie between the rails, so the
 # gaps between the rings grow until the arrays fit.
-set bottomextra [grid [expr {max(0.0, $bandmargin - [band_inset ota_nrows_ring bottom])}]]
-set topextra [grid [expr {max(0.0, $bandmargin - [band_inset ota_prows_ring top])}]]
+set bottomextra [kirnoise::snap [expr {max(0.0, $bandmargin - [band_inset ota_nrows_ring bottom])}]]
+set topextra [kirnoise::snap [expr {max(0.0, $bandmargin - [band_inset ota_prows_ring top])}]]
 set ringsum [expr {($ny2 - $ny1) + ($ay2 - $ay1) + ($py2 - $py1) + $bottomextra + $topextra}]
 set capheight [expr {max($cy2 - $cy1, $by2 - $by1)}]
-set gap [grid [expr {max(1.5, ($capheight + 2 * ($rail + $railgap) - $ringsum) / 2.0 + 0.005)}]]
+set gap [kirnoise::snap [expr {max(1.5, ($capheight + 2 * ($rail + $railgap) - $ringsum) / 2.0 + 0.005)}]]
 
 # Rb lies in the empty places of Cb's short bottom row, or in a wider
 # channel beside Cb when its rows are full.
@@ -363,22 +321,22 @@ if {!$inslot} {
 }
 
 set columnwidth [expr {max($px2 - $px1, $ax2 - $ax1, $nx2 - $nx1)}]
-set cbx [grid [expr {-$bx1}]]
-set column0 [grid [expr {$bx2 - $bx1 + $leftchannel}]]
-set columnx [grid [expr {$column0 + $columnwidth / 2.0}]]
+set cbx [kirnoise::snap [expr {-$bx1}]]
+set column0 [kirnoise::snap [expr {$bx2 - $bx1 + $leftchannel}]]
+set columnx [kirnoise::snap [expr {$column0 + $columnwidth / 2.0}]]
 set column1 [expr {$column0 + $columnwidth}]
-set ccx [grid [expr {$column1 + $rightchannel - $cx1}]]
+set ccx [kirnoise::snap [expr {$column1 + $rightchannel - $cx1}]]
 set width [expr {$ccx + $cx2}]
 
-set mirrorx [grid [expr {$columnx - [middle $nx1 $nx2]}]]
-set mirrory [grid [expr {$bottomextra - $ny1}]]
-set pairx [grid [expr {$columnx - [middle $ax1 $ax2]}]]
-set pairy [grid [expr {$mirrory + $ny2 + $gap - $ay1}]]
-set rowsx [grid [expr {$columnx - [middle $px1 $px2]}]]
-set rowsy [grid [expr {$pairy + $ay2 + $gap - $py1}]]
+set mirrorx [kirnoise::snap [expr {$columnx - [middle $nx1 $nx2]}]]
+set mirrory [kirnoise::snap [expr {$bottomextra - $ny1}]]
+set pairx [kirnoise::snap [expr {$columnx - [middle $ax1 $ax2]}]]
+set pairy [kirnoise::snap [expr {$mirrory + $ny2 + $gap - $ay1}]]
+set rowsx [kirnoise::snap [expr {$columnx - [middle $px1 $px2]}]]
+set rowsy [kirnoise::snap [expr {$pairy + $ay2 + $gap - $py1}]]
 set height [expr {$rowsy + $py2 + $topextra}]
-set ccy [grid [expr {($height - ($cy2 - $cy1)) / 2.0 - $cy1}]]
-set cby [grid [expr {($height - ($by2 - $by1)) / 2.0 - $by1}]]
+set ccy [kirnoise::snap [expr {($height - ($cy2 - $cy1)) / 2.0 - $cy1}]]
+set cby [kirnoise::snap [expr {($height - ($by2 - $by1)) / 2.0 - $by1}]]
 
 kirnoise::place ota_nrows_ring $mirrorx $mirrory nrows
 kirnoise::place ota_pair_ring $pairx $pairy pair
@@ -393,8 +351,8 @@ kirnoise::place ota_cb $cbx $cby cb
 # the pair to the load: d1 onto the load's diode strap, o1 at its mirror
 # image about the column.
 set diode [track prows [net $xm3 d] m3 ota_pload]
-set d1x [grid [middle [lindex $diode 0] [lindex $diode 2]]]
-set o1x [grid [expr {2 * $columnx - $d1x}]]
+set d1x [kirnoise::snap [middle [lindex $diode 0] [lindex $diode 2]]]
+set o1x [kirnoise::snap [expr {2 * $columnx - $d1x}]]
 set previous {}
 set boundaries {}
 foreach unit [dict get [kirnoise::describe ota_pair] units] {
@@ -402,24 +360,24 @@ foreach unit [dict get [kirnoise::describe ota_pair] units] {
         continue
     }
     if {$previous ne {} && [dict get $previous group] ne [dict get $unit group]} {
-        lappend boundaries [grid [expr {$pairx + [middle [dict get $previous x] [dict get $unit x]]}]]
+        lappend boundaries [kirnoise::snap [expr {$pairx + [middle [dict get $previous x] [dict get $unit x]]}]]
     }
     set previous $unit
 }
-set jogy [grid [middle [lindex [kirnoise::ring_side pair top] 3] [lindex [kirnoise::ring_side prows bottom] 1]]]
+set jogy [kirnoise::snap [middle [lindex [kirnoise::ring_side pair top] 3] [lindex [kirnoise::ring_side prows bottom] 1]]]
 foreach {from to low high} [list [lindex $boundaries end] $d1x \
         [track pair [net $xm1 d] m2 ota_pair] [list [track prows [net $xm3 d] m2 ota_pload]] \
         [lindex $boundaries 0] $o1x \
         [track pair [net $xm2 d] m2 ota_pair] [list [track prows [net $xm4 d] m2 ota_pload] \
                                                    [track prows [net $xm6 g] m2 ota_psecond]]] {
-    set lowy [centre_y $low]
+    set lowy [kirnoise::centre_y $low]
     kirnoise::via m2 m3 $from $lowy h
     kirnoise::strap m3 [expr {$from - $half}] $lowy [expr {$from + $half}] $jogy
     kirnoise::strap m3 [expr {min($from, $to) - $half}] [expr {$jogy - $half}] \
         [expr {max($from, $to) + $half}] [expr {$jogy + $half}]
     set ys [list $jogy]
     foreach rect $high {
-        set y [centre_y $rect]
+        set y [kirnoise::centre_y $rect]
         kirnoise::via m2 m3 $to $y h
         lappend ys $y
     }
@@ -431,8 +389,8 @@ foreach {from to low high} [list [lindex $boundaries end] $d1x \
 # would lie between two XM2 units and couple to inp alone. Second metal
 # leaves the pair, third metal crosses the mirror's tracks.
 set tail [lowest pair [net $xm1 s] m2 ota_pair]
-set taily [centre_y $tail]
-set bary [grid [middle [lindex [kirnoise::ring_side pair bottom] 1] [lindex [kirnoise::ring_side nrows top] 3]]]
+set taily [kirnoise::centre_y $tail]
+set bary [kirnoise::snap [middle [lindex [kirnoise::ring_side pair bottom] 1] [lindex [kirnoise::ring_side nrows top] 3]]]
 set taildrains [track nrows [net $xm5 d] m2 ota_nmirror]
 foreach x [list [lindex $boundaries 0] [lindex $boundaries end]] {
     kirnoise::strap m2 [expr {$x - $half}] [expr {$bary - $half}] [expr {$x + $half}] $taily
@@ -443,20 +401,20 @@ foreach x [list [lindex $boundaries 0] [lindex $boundaries end]] {
 # the channel beside Cc, which climbs to the gap above the pair and enters
 # the PMOS ring past the end of the d1 jog. The second stage's drain track
 # is drawn on to meet it.
-set outx [grid [expr {$column1 + 1.0}]]
+set outx [kirnoise::snap [expr {$column1 + 1.0}]]
 set sink [track nrows [net $xm7 d] m2 ota_nsink]
-set sinky [centre_y $sink]
-set sinkexit [grid [expr {[lindex $sink 2] - 0.3}]]
+set sinky [kirnoise::centre_y $sink]
+set sinkexit [kirnoise::snap [expr {[lindex $sink 2] - 0.3}]]
 kirnoise::via m2 m3 $sinkexit $sinky h
 set second [track prows [net $xm6 d] m2 ota_psecond]
-set secondy [centre_y $second]
-set outdrop [grid [expr {[lindex $boundaries end] + 1.0}]]
+set secondy [kirnoise::centre_y $second]
+set outdrop [kirnoise::snap [expr {[lindex $boundaries end] + 1.0}]]
 if {$outdrop + 0.3 > [lindex $second 2]} {
     kirnoise::strap m2 [lindex $second 2] [lindex $second 1] [expr {$outdrop + 0.3}] [lindex $second 3]
 }
 kirnoise::via m2 m3 $outdrop $secondy h
 set plate [lowest cc [lindex $cc 1] [dict get [kirnoise::device mim] bottom] ota_cc]
-set platey [grid [expr {[lindex $plate 1] + 1.0}]]
+set platey [kirnoise::snap [expr {[lindex $plate 1] + 1.0}]]
 wire [list $sinkexit $sinky $outx $sinky $outx $jogy $outdrop $jogy $outdrop $secondy]
 wire [list $outx $sinky $outx $platey]
 kirnoise::strap m3 $outx [expr {$platey - $half}] [lindex $plate 0] [expr {$platey + $half}]
@@ -466,8 +424,8 @@ kirnoise::strap m3 $outx [expr {$platey - $half}] [lindex $plate 0] [expr {$plat
 # least 1 um inside it. The last piece is 0.8 um wide and covers the via's
 # pad, whose ends would otherwise leave notches beside the wide sheet.
 set pairo1 [track pair [net $xm2 d] m2 ota_pair]
-set pairo1y [centre_y $pairo1]
-set cbplates [ports_of cb [lindex $cb 1] [dict get [kirnoise::device mim] bottom] ota_cb]
+set pairo1y [kirnoise::centre_y $pairo1]
+set cbplates [kirnoise::port_rects cb [lindex $cb 1] [dict get [kirnoise::device mim] bottom] * ota_cb]
 set cbedge [expr {$cbx + $bx2}]
 set sheet {}
 set distance {}
@@ -482,8 +440,8 @@ foreach rect $cbplates {
     }
 }
 set entryy [expr {min(max($pairo1y, [lindex $sheet 1] + 1.0), [lindex $sheet 3] - 1.0)}]
-set entryy [grid $entryy]
-set entryx [grid [expr {$cbedge + 1.0}]]
+set entryy [kirnoise::snap $entryy]
+set entryx [kirnoise::snap [expr {$cbedge + 1.0}]]
 kirnoise::strap m2 $entryx [lindex $pairo1 1] [lindex $pairo1 0] [lindex $pairo1 3]
 kirnoise::via m2 m3 $entryx $pairo1y h
 wire [list $entryx $pairo1y $entryx $entryy]
@@ -493,33 +451,33 @@ kirnoise::strap m3 [expr {$cbedge - 0.3}] [expr {$entryy - 0.4}] [expr {$entryx 
 # to it on third metal, its z end joined to the bar on fourth metal. Rz
 # keeps the o1 via's third metal 1.34 um clear of Cc's top plates.
 set loado1 [track prows [net $xm4 d] m2 ota_pload]
-set loado1y [centre_y $loado1]
-set rzx [grid [expr {$ccx + $cx1 - 1.8}]]
-set rzy [grid [expr {$loado1y - [centre_y [lindex [own_ports ota_rz $oend m1] 0]]}]]
+set loado1y [kirnoise::centre_y $loado1]
+set rzx [kirnoise::snap [expr {$ccx + $cx1 - 1.8}]]
+set rzy [kirnoise::snap [expr {$loado1y - [kirnoise::centre_y [lindex [own_ports ota_rz $oend m1] 0]]}]]
 kirnoise::place ota_rz $rzx $rzy rz
-set loadexit [grid [expr {[lindex $loado1 2] - 0.3}]]
+set loadexit [kirnoise::snap [expr {[lindex $loado1 2] - 0.3}]]
 kirnoise::via m2 m3 $loadexit $loado1y h
 kirnoise::via m1 m3 $rzx $loado1y h
 wire [list $loadexit $loado1y $rzx $loado1y]
-set ztermy [centre_y [track rz $zend m1 ota_rz]]
+set ztermy [kirnoise::centre_y [track rz $zend m1 ota_rz]]
 kirnoise::via m1 m4 $rzx $ztermy
 set bar [track cc $zend m4 ota_cc]
-set bary4 [centre_y $bar]
+set bary4 [kirnoise::centre_y $bar]
 kirnoise::strap m4 [expr {$rzx - $half}] [expr {min($ztermy, $bary4)}] [expr {$rzx + $half}] [expr {max($ztermy, $bary4)}]
 kirnoise::strap m4 [expr {$rzx - $half}] [lindex $bar 1] [lindex $bar 0] [lindex $bar 3]
 
 # Rb with its ibias end level with XM8's gate track and joined to it on
 # second metal. Its sink_gate end drops to Cb's bar on fourth metal and
 # reaches XM7's gate track on third metal.
-set gatetracks [lsort -real -index 1 [ports_of nrows [net $xm8 g] m2 ota_nmirror]]
+set gatetracks [lsort -real -index 1 [kirnoise::port_rects nrows [net $xm8 g] m2 * ota_nmirror]]
 set biasgate [lindex $gatetracks end]
-set biasy [centre_y $biasgate]
+set biasy [kirnoise::centre_y $biasgate]
 if {$inslot} {
-    set rbx [grid [expr {$cbedge - $hx2}]]
+    set rbx [kirnoise::snap [expr {$cbedge - $hx2}]]
 } else {
-    set rbx [grid [expr {$cbedge + $chaingap - $hx1}]]
+    set rbx [kirnoise::snap [expr {$cbedge + $chaingap - $hx1}]]
 }
-set rby [grid [expr {$biasy - [centre_y [lindex [own_ports ota_rb [net $xm8 g] m1] 0]]}]]
+set rby [kirnoise::snap [expr {$biasy - [kirnoise::centre_y [lindex [own_ports ota_rb [net $xm8 g] m1] 0]]}]]
 set cbbar [track cb [lindex $cb 0] m4 ota_cb]
 set chainbox [list [expr {$rbx + $hx1}] [expr {$rby + $hy1}] [expr {$rbx + $hx2}] [expr {$rby + $hy2}]]
 foreach rect [concat $cbplates [list $cbbar]] {
@@ -531,21 +489,21 @@ foreach rect [concat $cbplates [list $cbbar]] {
 }
 kirnoise::place ota_rb $rbx $rby rb
 set biasend [track rb [net $xm8 g] m1 ota_rb]
-set biasendx [grid [middle [lindex $biasend 0] [lindex $biasend 2]]]
+set biasendx [kirnoise::snap [middle [lindex $biasend 0] [lindex $biasend 2]]]
 kirnoise::via m1 m2 $biasendx $biasy h
 kirnoise::strap m2 $biasendx [lindex $biasgate 1] [lindex $biasgate 0] [lindex $biasgate 3]
 
 set sinkend [track rb [net $xm7 g] m1 ota_rb]
-set sinkendx [grid [middle [lindex $sinkend 0] [lindex $sinkend 2]]]
-set sinkendy [centre_y $sinkend]
+set sinkendx [kirnoise::snap [middle [lindex $sinkend 0] [lindex $sinkend 2]]]
+set sinkendy [kirnoise::centre_y $sinkend]
 kirnoise::via m1 m4 $sinkendx $sinkendy
 kirnoise::strap m4 [expr {$sinkendx - $half}] [lindex $cbbar 1] [expr {$sinkendx + $half}] $sinkendy
 if {$sinkendx > [lindex $cbbar 2]} {
     kirnoise::strap m4 [lindex $cbbar 2] [lindex $cbbar 1] [expr {$sinkendx + $half}] [lindex $cbbar 3]
 }
 set sinkgate [track nrows [net $xm7 g] m2 ota_nsink]
-set sinkgatey [centre_y $sinkgate]
-set sinkentry [grid [expr {[lindex $sinkgate 0] + 0.3}]]
+set sinkgatey [kirnoise::centre_y $sinkgate]
+set sinkentry [kirnoise::snap [expr {[lindex $sinkgate 0] + 0.3}]]
 kirnoise::via m2 m3 $sinkentry $sinkgatey h
 wire [list $sinkendx $sinkendy $sinkendx $sinkgatey $sinkentry $sinkgatey]
 
@@ -555,7 +513,7 @@ set lower [kirnoise::ring_side nrows top]
 set left [expr {max([lindex $upper 0], [lindex $lower 0]) + 1.0}]
 set right [expr {min([lindex $upper 2], [lindex $lower 2]) - 1.0}]
 foreach x [list $left [middle $left $right] $right] {
-    set x [grid $x]
+    set x [kirnoise::snap $x]
     kirnoise::strap m1 [expr {$x - 0.5}] [lindex $lower 1] [expr {$x + 0.5}] [lindex $upper 3]
 }
 
@@ -570,21 +528,21 @@ foreach x [list $left [middle $left $right] $right] {
 # stack grows to 2.82 um along the column for its minimum area.
 set platemargin 1.6
 
-set mirrorrail [lindex [ports_of nrows [net $xm8 s] m2 ota_nmirror left] 0]
+set mirrorrail [lindex [kirnoise::port_rects nrows [net $xm8 s] m2 left ota_nmirror] 0]
 set bottomband [kirnoise::ring_side nrows bottom]
 kirnoise::strap m5 0 0 $width $rail
-kirnoise::strap m5 [lindex $bottomband 0] 0 [lindex $bottomband 2] [grid [expr {[centre_y $mirrorrail] + $platemargin}]]
+kirnoise::strap m5 [lindex $bottomband 0] 0 [lindex $bottomband 2] [kirnoise::snap [expr {[kirnoise::centre_y $mirrorrail] + $platemargin}]]
 
-set loadrail [lindex [ports_of prows [net $xm3 s] m2 ota_pload left] 0]
+set loadrail [lindex [kirnoise::port_rects prows [net $xm3 s] m2 left ota_pload] 0]
 set topband [kirnoise::ring_side prows top]
 kirnoise::strap m5 0 [expr {$height - $rail}] $width $height
-kirnoise::strap m5 [lindex $topband 0] [grid [expr {[centre_y $loadrail] - $platemargin}]] [lindex $topband 2] $height
+kirnoise::strap m5 [lindex $topband 0] [kirnoise::snap [expr {[kirnoise::centre_y $loadrail] - $platemargin}]] [lindex $topband 2] $height
 
 set stacks 0
 foreach {instance cell supply reserved} [list \
         nrows ota_nsink [net $xm7 s] [list $sinkexit $sinkentry] \
         nrows ota_nmirror [net $xm8 s] [concat $boundaries \
-            [lmap rect [ports_of nrows [net $xm8 d] m3 ota_nmirror] {middle [lindex $rect 0] [lindex $rect 2]}]] \
+            [lmap rect [kirnoise::port_rects nrows [net $xm8 d] m3 * ota_nmirror] {middle [lindex $rect 0] [lindex $rect 2]}]] \
         prows ota_pload [net $xm3 s] [list $d1x $o1x $outdrop $loadexit] \
         prows ota_psecond [net $xm6 s] [list $o1x $outdrop]] {
     incr stacks [supply_stacks $instance $supply $cell $reserved]
@@ -596,11 +554,11 @@ set keepclear(nrows) [concat $boundaries [list $sinkexit $sinkentry]]
 set keepclear(prows) [list $d1x $o1x $outdrop $loadexit]
 foreach instance {nrows prows} side {bottom top} {
     lassign [kirnoise::ring_side $instance $side] x1 y1 x2 y2
-    set y [centre_y [list $x1 $y1 $x2 $y2]]
+    set y [kirnoise::centre_y [list $x1 $y1 $x2 $y2]]
     set count [expr {int(($x2 - $x1 - 2.0) / 6.0)}]
     for {set k 0} {$k <= $count} {incr k} {
-        set x [grid [expr {$x1 + 1.0 + $k * ($x2 - $x1 - 2.0) / $count}]]
-        if {[clear_of $x $keepclear($instance) 1.2]} {
+        set x [kirnoise::snap [expr {$x1 + 1.0 + $k * ($x2 - $x1 - 2.0) / $count}]]
+        if {[kirnoise::clear_of $x $keepclear($instance) 1.2]} {
             kirnoise::via m1 m5 $x $y h
             incr stacks
         }
@@ -614,10 +572,10 @@ foreach net [list [net $xm8 s] [net $xm3 s]] y [list [expr {$rail / 2.0}] [expr 
     }
 }
 pad [net $xm8 g] m2 [list $biasendx [lindex $biasgate 1] [lindex $biasgate 0] [lindex $biasgate 3]] \
-    [grid [middle $cbedge [lindex $biasgate 0]]]
+    [kirnoise::snap [middle $cbedge [lindex $biasgate 0]]]
 foreach {instance net cell} [list pair [net $xm1 g] ota_pair pair [net $xm2 g] ota_pair] {
     set rect [track $instance $net m2 $cell]
-    pad $net m2 $rect [grid [expr {[lindex $rect 0] + 0.6}]]
+    pad $net m2 $rect [kirnoise::snap [expr {[lindex $rect 0] + 0.6}]]
 }
 pad [net $xm6 d] m3 [list [expr {$outx - $half}] $sinky [expr {$outx + $half}] $jogy] $outx
 

@@ -26,6 +26,8 @@ A primitive checks all its arguments before it creates a cell. A value off the g
 | `tgate` | NAME -wn -ln -nfn -wp -lp -nfp -nets {CLK A B ?CLKB?} ?-supplies {VDD VSS} -nmos nmos_lvt -pmos pmos_lvt -inverter {wn 2 ln 0.15 nfn 1 wp 4 lp 0.15 nfp 1}\|none? | a transmission gate with its local inverter, the NMOS pair in a ptap ring on the west and the PMOS pair in an ntap ring over one nwell on the east; A is a third-metal strap along the west side, B one along the east side, CLK reaches the west edge on second metal; with -inverter none, CLKB is a port beside CLK |
 | `place`, `strap`, `via`, `label` | cell x y, metal x1 y1 x2 y2, from to x y ?h\|v?, net metal x1 y1 x2 y2 ?-port? | drawing in the edit cell |
 | `port`, `ring_side` | instance net, instance side | port rectangles and ring bands of a placed primitive |
+| `port_rects`, `box` | instance net metal ?edge? ?cell?, cell | a net's port rectangles on one metal of a placed instance, a drawn cell's box, in microns |
+| `snap`, `centre_x`, `centre_y`, `clear_of` | value, rect, rect, value positions distance | a length on the grid, a rectangle's centre on the grid, whether a value keeps a distance from every position |
 | `write` | NAME ?-folder? | NAME.mag with the .mag of every cell below it, .gds, .spice and .desc, by default in build/primitives/KIT |
 | `drc` | NAME ?-why? | Magic's DRC count under the kit's full rules |
 | `coupling`, `coupling_read` | NAME ?-folder?, FILE | the cell flattened and extracted alone with every capacitor kept, as a dict of net pairs to fF |
