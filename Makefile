@@ -1,6 +1,9 @@
 ifndef PDK_ROOT
 $(error PDK_ROOT must name the folder that holds sky130A)
 endif
+ifeq ($(wildcard $(PDK_ROOT)/sky130A/libs.tech),)
+$(error PDK_ROOT is $(PDK_ROOT), but $(PDK_ROOT)/sky130A/libs.tech does not exist)
+endif
 export OMP_NUM_THREADS = 1
 
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -16,7 +19,7 @@ OTA = build/ota/sky130
 INTEGRATOR = build/integrator/sky130
 LIBRARY = $(wildcard lib/kirnoise/*.tcl)
 
-.PHONY: all netlists layouts decks test check crossings clean
+.PHONY: all netlists layouts decks test check crossings dr-rc clean
 
 all: netlists layouts
 
@@ -67,8 +70,10 @@ test:
 	$(MAGIC) tests/tcl/all.tcl </dev/null
 	python3 -m unittest discover -s tests/benches
 	python3 -m unittest discover -s tests/checks
+	python3 -m unittest discover -s tests/makefile
 
 check: all test
+	@echo "signoff run: several quiet minutes while the benches run, logs in build/signoff/integrator_sky130"
 	signoff run signoff/integrator_sky130.toml
 
 # CROSSINGS OUTSIDE CI
@@ -78,7 +83,7 @@ CROSSINGS = ss_cold ff_hot_low ff_rc_high ss_rc_low
 CROSSING_BENCHES = ota_ac supply thd dr
 CROSSING_RUNS = $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSINGS),build/crossings/$(bench).$(corner).txt))
 post_ota_ac = --post "python3 benches/sky130/margins.py"
-post_thd = --post "python3 checks/thd.py"
+post_thd = --post "python3 checks/thd.py --limits signoff/integrator_sky130.limits.toml"
 post_dr = --post "python3 benches/sky130/noise_split.py"
 cell_ota_ac = kirnoise_ota
 
@@ -96,6 +101,18 @@ build/crossings/%.txt: build/crossings/extracted.stamp $(BUILT_DECKS)
 		--netlist build/extracted/$(or $(cell_$(basename $*)),kirnoise_integrator).spice \
 		$(post_$(basename $*)) >$@.part
 	mv $@.part $@
+
+# DR WITH WIRE RESISTANCE OUTSIDE CI
+# The dr bench at tt on the integrator extracted with wire resistance, read at the
+# mean of Cs's unit terminals (doc/benches.md): make dr-rc, about 3 minutes.
+EXTRACTED_RC = build/extracted_rc
+
+dr-rc: all build/benches/sky130/dr.spice
+	signoff extract signoff/integrator_sky130.toml kirnoise_integrator -D integrator_parasitics=rc --to $(EXTRACTED_RC)
+	python3 benches/sky130/capacitor_probe.py $(EXTRACTED_RC)/kirnoise_integrator.spice --out $(EXTRACTED_RC)/probed/kirnoise_integrator.spice
+	python3 benches/sky130/plain_run.py build/benches/sky130/dr.spice --corner tt \
+		--netlist $(EXTRACTED_RC)/probed/kirnoise_integrator.spice --out build/benches/sky130/dr/tt_rc \
+		--post "python3 benches/sky130/noise_split.py"
 
 clean:
 	rm -rf build

@@ -9,7 +9,7 @@ T {kirnoise_integrator sampled noise, each phase with its switches held by DC le
 C {devices/vsource.sym} -600 0 0 0 {name=Vdd value=\{vdd\}}
 C {devices/lab_pin.sym} -600 -30 0 0 {name=l1 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -600 30 0 0 {name=l2 sig_type=std_logic lab=0}
-C {devices/vsource.sym} -500 0 0 0 {name=Vcm value=0.9}
+C {devices/vsource.sym} -500 0 0 0 {name=Vcm value=\{vcm\}}
 C {devices/lab_pin.sym} -500 -30 0 0 {name=l3 sig_type=std_logic lab=vcm}
 C {devices/lab_pin.sym} -500 30 0 0 {name=l4 sig_type=std_logic lab=0}
 C {devices/isource.sym} -400 0 0 0 {name=Ibias value=10u}
@@ -48,7 +48,7 @@ C {devices/code_shown.sym} -600 350 0 0 {name=CONTROL only_toplevel=true
 value="* Rdc gives the floating virtual ground a DC path. The open switches leak about
 * 110 pA at ss_hot, which railed vout with 1 Tohm and moved it 110 mV with 1 Gohm,
 * so Rdc is 10 Mohm. Its pole near 8 kHz lies where the loop gain is still high.
-.param phase=1
+.param vcm=0.9 phase=1
 .param phase1=\{phase == 1 ? vdd : 0\} phase2=\{phase == 2 ? vdd : 0\}
 
 .control
@@ -61,7 +61,7 @@ value="* Rdc gives the floating virtual ground a DC path. The open switches leak
     alterparam phase = $phase
     reset
     op
-    let centre_mv = 1000*(v(vout) - 0.9)
+    let centre_mv = 1000*(v(vout) - v(vcm))
     set centre$phase = $&centre_mv
 
     * BANDWIDTH

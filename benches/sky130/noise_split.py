@@ -6,6 +6,8 @@ import pathlib
 import re
 import sys
 
+import capacitor_probe
+
 PHASES = (1, 2)
 TOTAL = "onoise_total"
 LINE = re.compile(r"^\s*(onoise_total\S*)\s*=\s*(\S+)\s*$")
@@ -52,20 +54,25 @@ def kind(suffix):
     return "other"
 
 
+# A netlist extracted with wire resistance lists tens of thousands of parts, so the
+# parents are looked up by prefix rather than by a search over every pair.
+def parents(name, known):
+    return [name[:index] for index, character in enumerate(name)
+            if character in "._" and name[:index] in known]
+
+
 def devices(found, source):
     names = [name for name in found if name != TOTAL]
+    known = set(names)
     totals = {}
     for name in names:
-        parent = next((other for other in names if other != name and
-                       (name.startswith(other + ".") or name.startswith(other + "_"))), None)
-        if parent is None:
+        if not parents(name, known):
             totals[name] = {"total": found[name] ** 2, "thermal": 0.0, "flicker": 0.0}
     for name in names:
-        for parent in totals:
-            if name != parent and (name.startswith(parent + ".") or name.startswith(parent + "_")):
-                part = kind(name[len(parent) + 1:])
-                if part != "other":
-                    totals[parent][part] += found[name] ** 2
+        for parent in parents(name, totals):
+            part = kind(name[len(parent) + 1:])
+            if part != "other":
+                totals[parent][part] += found[name] ** 2
     if not totals:
         raise SplitError("%s: no device lines" % source)
 
@@ -126,7 +133,22 @@ def main(argv=None):
     else:
         print("noise_split: no folder given and SIGNOFF_DIR is not set", file=sys.stderr)
         return 1
+
+    # On a netlist with wire resistance the plain nodes cs_top and cs_bot sit behind the
+    # wiring. The split is refused unless they are Cs's own terminals or its probes.
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if not netlist:
+        print("noise_split: SIGNOFF_NETLIST is not set, so the nets across Cs cannot be checked",
+              file=sys.stderr)
+        return 1
     try:
+        path = pathlib.Path(netlist)
+        if not path.is_file():
+            raise SplitError("no netlist %s" % path)
+        try:
+            capacitor_probe.check(path.read_text())
+        except capacitor_probe.ProbeError as error:
+            raise SplitError("%s: %s" % (path.name, error))
         lines = report(folder)
     except (SplitError, OSError) as error:
         print("noise_split: %s" % error, file=sys.stderr)

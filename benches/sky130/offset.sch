@@ -9,7 +9,7 @@ T {kirnoise_ota unity-gain follower at vcm, vos = out - vcm} -300 -300 0 0 0.4 0
 C {devices/vsource.sym} -300 0 0 0 {name=Vdd value=\{vdd\}}
 C {devices/lab_pin.sym} -300 -30 0 0 {name=l1 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -300 30 0 0 {name=l2 sig_type=std_logic lab=0}
-C {devices/vsource.sym} -200 0 0 0 {name=Vcm value=0.9}
+C {devices/vsource.sym} -200 0 0 0 {name=Vcm value=\{vcm\}}
 C {devices/lab_pin.sym} -200 -30 0 0 {name=l3 sig_type=std_logic lab=vcm}
 C {devices/lab_pin.sym} -200 30 0 0 {name=l4 sig_type=std_logic lab=0}
 C {devices/isource.sym} -100 0 0 0 {name=Ibias value=10u}
@@ -23,7 +23,9 @@ C {devices/lab_pin.sym} 220 40 0 0 {name=l12 sig_type=std_logic lab=vcm}
 C {devices/lab_pin.sym} 220 -40 0 0 {name=l13 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 400 0 0 1 {name=l14 sig_type=std_logic lab=out}
 C {devices/code_shown.sym} -300 200 0 0 {name=CONTROL only_toplevel=true
-value=".control
+value=".param vcm=0.9
+
+.control
   * ngspice sets its OpenMP threads at circuit setup from num_threads, two when
   * it is unset, and that overrides OMP_NUM_THREADS.
   set num_threads=1

@@ -9,7 +9,7 @@ T {kirnoise_ota loop gains by Tian's method into the integrator's phase-2 networ
 C {devices/vsource.sym} -300 0 0 0 {name=Vdd value=\{vdd\}}
 C {devices/lab_pin.sym} -300 -30 0 0 {name=l1 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -300 30 0 0 {name=l2 sig_type=std_logic lab=0}
-C {devices/vsource.sym} -200 0 0 0 {name=Vcm value=0.9}
+C {devices/vsource.sym} -200 0 0 0 {name=Vcm value=\{vcm\}}
 C {devices/lab_pin.sym} -200 -30 0 0 {name=l3 sig_type=std_logic lab=vcm}
 C {devices/lab_pin.sym} -200 30 0 0 {name=l4 sig_type=std_logic lab=0}
 T {phase-2 network, break at inn} 100 -300 0 0 0.3 0.3 {}
@@ -90,7 +90,7 @@ value="* Lfb closes the phase-2 loop at DC only. With Cf it resonates near 4 mHz
 * gain passes a notch and its unwrapped phase turns by 360 deg.
 * Vstep moves inp from vcm up by 10 mV at delay, back to vcm one window later
 * and down by 10 mV after a second window.
-.param delay=10n edge=10p window=300n
+.param vcm=0.9 delay=10n edge=10p window=300n
 .csparam delay_s=\{delay\} window_s=\{window\}
 
 .control

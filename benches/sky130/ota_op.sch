@@ -9,7 +9,7 @@ T {kirnoise_ota operating point, same loop as ota_ac, named devices and inner no
 C {devices/vsource.sym} -300 0 0 0 {name=Vdd value=\{vdd\}}
 C {devices/lab_pin.sym} -300 -30 0 0 {name=l1 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -300 30 0 0 {name=l2 sig_type=std_logic lab=0}
-C {devices/vsource.sym} -200 0 0 0 {name=Vcm value=0.9}
+C {devices/vsource.sym} -200 0 0 0 {name=Vcm value=\{vcm\}}
 C {devices/lab_pin.sym} -200 -30 0 0 {name=l3 sig_type=std_logic lab=vcm}
 C {devices/lab_pin.sym} -200 30 0 0 {name=l4 sig_type=std_logic lab=0}
 C {devices/isource.sym} -100 0 0 0 {name=Ibias value=10u}
@@ -41,7 +41,9 @@ C {devices/isource.sym} 950 0 0 0 {name=Itest_rz value=0}
 C {devices/lab_pin.sym} 950 -30 0 0 {name=l23 sig_type=std_logic lab=xdut.z}
 C {devices/lab_pin.sym} 950 30 0 0 {name=l24 sig_type=std_logic lab=0}
 C {devices/code_shown.sym} -300 200 0 0 {name=CONTROL only_toplevel=true
-value=".control
+value=".param vcm=0.9
+
+.control
   * ngspice sets its OpenMP threads at circuit setup from num_threads, two when
   * it is unset, and that overrides OMP_NUM_THREADS.
   set num_threads=1

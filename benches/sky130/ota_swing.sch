@@ -9,7 +9,7 @@ T {kirnoise_ota output level sweep with inputs at vcm, open-loop gain at 1 Hz, X
 C {devices/vsource.sym} -300 0 0 0 {name=Vdd value=\{vdd\}}
 C {devices/lab_pin.sym} -300 -30 0 0 {name=l1 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -300 30 0 0 {name=l2 sig_type=std_logic lab=0}
-C {devices/vsource.sym} -200 0 0 0 {name=Vcm value=0.9}
+C {devices/vsource.sym} -200 0 0 0 {name=Vcm value=\{vcm\}}
 C {devices/lab_pin.sym} -200 -30 0 0 {name=l3 sig_type=std_logic lab=vcm}
 C {devices/lab_pin.sym} -200 30 0 0 {name=l4 sig_type=std_logic lab=0}
 C {devices/isource.sym} -100 0 0 0 {name=Ibias value=10u}
@@ -38,14 +38,17 @@ C {devices/capa.sym} 750 0 0 0 {name=Cload value=1p m=1}
 C {devices/lab_pin.sym} 750 -30 0 0 {name=l19 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 750 30 0 0 {name=l20 sig_type=std_logic lab=0}
 C {devices/code_shown.sym} -300 200 0 0 {name=CONTROL only_toplevel=true
-value=".control
+value=".param vcm=0.9
+.csparam vcm_level=\{vcm\}
+
+.control
   * ngspice sets its OpenMP threads at circuit setup from num_threads, two when
   * it is unset, and that overrides OMP_NUM_THREADS.
   set num_threads=1
 
   * SWEEP
   * Vshift sets out - inn at DC, so the DC loop holds out at vcm + shift while both
-  * inputs stay at vcm. The integrator swings 0.5 V to 1.3 V, steps 2 to 18 of 20.
+  * inputs stay at vcm. The integrator swings vcm -/+ 0.4 V, steps 2 to 18 of 20.
   * Every vector is made in the const plot first, so that it outlives each op and ac plot.
   setplot const
   let step = 0
@@ -56,9 +59,10 @@ value=".control
   let phase_deg = 0
   let xm6_mv = 0
   let xm7_mv = 0
-  let gain_0v5_db = 0
-  let gain_0v9_db = 0
-  let gain_1v3_db = 0
+  let shift = 0
+  let gain_low_db = 0
+  let gain_vcm_db = 0
+  let gain_high_db = 0
   let least_gain_db = 1e3
   let least_gain_level = 0
   let least_xm6_mv = 1e6
@@ -67,8 +71,9 @@ value=".control
   let least_xm7_level = 0
   echo \\"out (V), gain at 1 Hz (dB), Vds - Vdsat of XM6 and XM7 (mV)\\"
   while step <= 20
-    let level = 0.4 + 0.05*step
-    alter vshift dc = level - 0.9
+    let shift = 0.05*step - 0.5
+    let level = vcm_level + shift
+    alter vshift dc = $&shift
     op
     let error_mv = 1000*(v(out) - level)
     let xm6_mv = 1000*(@m.xdut.xm6.msky130_fd_pr__pfet_01v8[vds] - @m.xdut.xm6.msky130_fd_pr__pfet_01v8[vdsat])
@@ -107,22 +112,22 @@ value=".control
       end
     end
     if step = 2
-      let gain_0v5_db = gain_db
+      let gain_low_db = gain_db
     end
     if step = 10
-      let gain_0v9_db = gain_db
+      let gain_vcm_db = gain_db
     end
     if step = 18
-      let gain_1v3_db = gain_db
+      let gain_high_db = gain_db
     end
     let step = step + 1
   end
 
   * FIGURES
   if sane = 1
-    echo \\"gain_0v5_db = $&gain_0v5_db\\"
-    echo \\"gain_0v9_db = $&gain_0v9_db\\"
-    echo \\"gain_1v3_db = $&gain_1v3_db\\"
+    echo \\"gain_low_db = $&gain_low_db\\"
+    echo \\"gain_vcm_db = $&gain_vcm_db\\"
+    echo \\"gain_high_db = $&gain_high_db\\"
     echo \\"gain_least_db = $&least_gain_db\\"
     echo \\"xm6_margin_least_mv = $&least_xm6_mv\\"
     echo \\"xm7_margin_least_mv = $&least_xm7_mv\\"

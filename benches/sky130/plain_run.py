@@ -120,9 +120,11 @@ def run(deck_text, folder):
     return log
 
 
-# A post script reads the run's folder as signoff's post scripts do, from SIGNOFF_DIR.
-def post(command, folder):
-    environment = dict(os.environ, SIGNOFF_DIR=str(pathlib.Path(folder).resolve()))
+# A post script reads the run's folder and netlist as signoff's post scripts do, from
+# SIGNOFF_DIR and SIGNOFF_NETLIST.
+def post(command, folder, netlist):
+    environment = dict(os.environ, SIGNOFF_DIR=str(pathlib.Path(folder).resolve()),
+                       SIGNOFF_NETLIST=str(pathlib.Path(netlist).resolve()))
     result = subprocess.run(command, shell=True, env=environment, capture_output=True, text=True)
     (pathlib.Path(folder) / "post.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
@@ -161,7 +163,7 @@ def measure(deck_text, entry, args, folder, seed=1, mismatch=False):
     text = compose(deck_text, entry, args.netlist, args.param, seed, mismatch)
     values = figures(run(text, folder))
     if args.post:
-        more = figures(post(args.post, folder))
+        more = figures(post(args.post, folder, args.netlist))
         for name in more:
             if name in values:
                 raise RunError("figure %s printed by both the deck and the post script" % name)

@@ -9,7 +9,7 @@ T {kirnoise_integrator settling in the k = 1/8 bench loop, a 0.4 V output step t
 C {devices/vsource.sym} -600 0 0 0 {name=Vdd value=\{vdd\}}
 C {devices/lab_pin.sym} -600 -30 0 0 {name=l1 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -600 30 0 0 {name=l2 sig_type=std_logic lab=0}
-C {devices/vsource.sym} -500 0 0 0 {name=Vcm value=0.9}
+C {devices/vsource.sym} -500 0 0 0 {name=Vcm value=\{vcm\}}
 C {devices/lab_pin.sym} -500 -30 0 0 {name=l3 sig_type=std_logic lab=vcm}
 C {devices/lab_pin.sym} -500 30 0 0 {name=l4 sig_type=std_logic lab=0}
 C {devices/isource.sym} -400 0 0 0 {name=Ibias value=10u}
@@ -56,9 +56,9 @@ C {devices/code_shown.sym} -600 450 0 0 {name=CONTROL only_toplevel=true
 value="* 40 normal periods hold vout at -0.2 V (direction 1) or +0.2 V (direction -1)
 * from vcm. The input then steps in the gap before p1 of period 40, so that the
 * p2 that follows moves vout by step. That p2 and p2d stay high for hold.
-.param hold=400n direction=1 k=0.125 step=0.4
+.param vcm=0.9 hold=400n direction=1 k=0.125 step=0.4
 .param before=\{-direction*k*step/2\} after=\{direction*(step - k*step/2)\}
-.csparam hold_s=\{hold\}
+.csparam hold_s=\{hold\} vcm_level=\{vcm\}
 
 .control
   * ngspice sets its OpenMP threads at circuit setup from num_threads, two when
@@ -84,7 +84,7 @@ value="* 40 normal periods hold vout at -0.2 V (direction 1) or +0.2 V (directio
     let error = abs(v(vout) - final)
     meas tran last_out when error=$&band cross=last from=$&p2_rise to=$&long_end >> measures.txt
     let settle = 1e9*(last_out - p2_rise)
-    let start_mv = 1000*(start - 0.9 + $direction*0.2)
+    let start_mv = 1000*(start - vcm_level + $direction*0.2)
 
     * SANITY
     if abs(start_mv) > 50

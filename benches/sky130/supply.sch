@@ -9,7 +9,7 @@ T {kirnoise_integrator clocked at 10 MHz in the k = 1/8 bench loop, vin at vcm} 
 C {devices/vsource.sym} -600 0 0 0 {name=Vdd value=\{vdd\}}
 C {devices/lab_pin.sym} -600 -30 0 0 {name=l1 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -600 30 0 0 {name=l2 sig_type=std_logic lab=0}
-C {devices/vsource.sym} -500 0 0 0 {name=Vcm value=0.9}
+C {devices/vsource.sym} -500 0 0 0 {name=Vcm value=\{vcm\}}
 C {devices/lab_pin.sym} -500 -30 0 0 {name=l3 sig_type=std_logic lab=vcm}
 C {devices/lab_pin.sym} -500 30 0 0 {name=l4 sig_type=std_logic lab=0}
 C {devices/isource.sym} -400 0 0 0 {name=Ibias value=10u}
@@ -47,7 +47,10 @@ C {devices/lab_pin.sym} 50 -30 0 0 {name=l18 sig_type=std_logic lab=x}
 C {devices/lab_pin.sym} 10 -80 0 0 {name=l19 sig_type=std_logic lab=vout}
 C {devices/lab_pin.sym} 10 -40 0 0 {name=l30 sig_type=std_logic lab=vcm}
 C {devices/code_shown.sym} -600 350 0 0 {name=CONTROL only_toplevel=true
-value=".control
+value=".param vcm=0.9
+.csparam vcm_level=\{vcm\}
+
+.control
   * ngspice sets its OpenMP threads at circuit setup from num_threads, two when
   * it is unset, and that overrides OMP_NUM_THREADS.
   set num_threads=1
@@ -61,7 +64,7 @@ value=".control
   meas tran idd_avg avg i(vdd) from=3u to=5u >> measures.txt
   meas tran out_avg avg v(vout) from=3u to=5u >> measures.txt
   let idd_ua = -1e6*idd_avg
-  let centre_mv = 1000*(out_avg - 0.9)
+  let centre_mv = 1000*(out_avg - vcm_level)
 
   * SANITY
   if abs(centre_mv) > 50

@@ -9,7 +9,7 @@ T {kirnoise_integrator switches in place, series resistance by DC and charge inj
 C {devices/vsource.sym} -600 0 0 0 {name=Vdd value=\{vdd\}}
 C {devices/lab_pin.sym} -600 -30 0 0 {name=l1 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -600 30 0 0 {name=l2 sig_type=std_logic lab=0}
-C {devices/vsource.sym} -500 0 0 0 {name=Vcm value=0.9}
+C {devices/vsource.sym} -500 0 0 0 {name=Vcm value=\{vcm\}}
 C {devices/lab_pin.sym} -500 -30 0 0 {name=l3 sig_type=std_logic lab=vcm}
 C {devices/lab_pin.sym} -500 30 0 0 {name=l4 sig_type=std_logic lab=0}
 C {devices/isource.sym} -400 0 0 0 {name=Ibias value=10u}
@@ -58,6 +58,9 @@ value="* Test currents of 1 uA drawn through each closed switch give its series
 * resistance as the drop over the current. Rdc gives the virtual ground a DC path.
 * With Cf it bleeds vout back to vcm in the open-loop run, so it is 100 Mohm, which
 * under-reads step_mv by about 0.3% and leaves vout 11 mV off vcm at ss_hot.
+.param vcm=0.9
+.csparam vcm_level=\{vcm\}
+
 .control
   * ngspice sets its OpenMP threads at circuit setup from num_threads, two when
   * it is unset, and that overrides OMP_NUM_THREADS.
@@ -126,7 +129,7 @@ value="* Test currents of 1 uA drawn through each closed switch give its series
   meas tran first find v(vout) at=194.5n >> measures.txt
   meas tran last find v(vout) at=1194.5n >> measures.txt
   let step_mv = 1000*(last - first)/10
-  if abs(last - 0.9) > 0.3
+  if abs(last - vcm_level) > 0.3
     echo \\"no step_mv: vout left the swing, $&last V after 12 periods\\"
   else
     echo \\"step_mv = $&step_mv\\"

@@ -9,7 +9,7 @@ T {kirnoise_integrator THD in the k = 1/8 bench loop, 0.8 Vpp out at 3 fs/64 and
 C {devices/vsource.sym} -600 0 0 0 {name=Vdd value=\{vdd\}}
 C {devices/lab_pin.sym} -600 -30 0 0 {name=l1 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -600 30 0 0 {name=l2 sig_type=std_logic lab=0}
-C {devices/vsource.sym} -500 0 0 0 {name=Vcm value=0.9}
+C {devices/vsource.sym} -500 0 0 0 {name=Vcm value=\{vcm\}}
 C {devices/lab_pin.sym} -500 -30 0 0 {name=l3 sig_type=std_logic lab=vcm}
 C {devices/lab_pin.sym} -500 30 0 0 {name=l4 sig_type=std_logic lab=0}
 C {devices/isource.sym} -400 0 0 0 {name=Ibias value=10u}
@@ -49,8 +49,14 @@ C {devices/lab_pin.sym} 10 -40 0 0 {name=l30 sig_type=std_logic lab=vcm}
 C {devices/code_shown.sym} -600 350 0 0 {name=CONTROL only_toplevel=true
 value="* The loop's gain at bin b is 1/|1 - (1 - k) exp(-j 2 pi b/64)|, so the input
 * amplitude below gives swing at the output.
-.param period=100n k=0.125 swing=0.4 bin=3
+.param vcm=0.9 period=100n k=0.125 swing=0.4 bin=3
 .param amplitude=\{swing*sqrt(1 + (1 - k)**2 - 2*(1 - k)*cos(2*3.14159265358979*bin/64))\}
+
+* At the default reltol of 1e-3 single bins of the record carry a numerical floor
+* of -65 to -80 dBc, so the run takes 1e-4. The output starts near a rail and the
+* loop decays by 1 - k a period, so the record waits 128 periods for the residue.
+.param tolerance=1e-4 settling=128
+.csparam vcm_level=\{vcm\} tolerance_value=\{tolerance\} settling_periods=\{settling\}
 
 .control
   * ngspice sets its OpenMP threads at circuit setup from num_threads, two when
@@ -61,16 +67,19 @@ value="* The loop's gain at bin b is 1/|1 - (1 - k) exp(-j 2 pi b/64)|, so the i
   foreach bin 3 11
     alterparam bin = $bin
     reset
-    tran 0.2n 12.9u
+    * reset drops an option set by the control script, so it is set again here.
+    option reltol=$&tolerance_value
+    let stop = (settling_periods + 65)*100n
+    tran 0.2n $&stop
 
     * SAMPLES
-    * 64 samples after 64 periods, each 1 ns before p2 falls.
+    * 64 samples after the settling periods, each 1 ns before p2 falls.
     let samples = vector(64)
     let index = 0
     while index < 64
-      let at = (64 + index)*100n + 94.5n
+      let at = (settling_periods + index)*100n + 94.5n
       meas tran sample find v(vout) at=$&at >> measures.txt
-      let samples[index] = sample - 0.9
+      let samples[index] = sample - vcm_level
       let index = index + 1
     end
 

@@ -9,7 +9,7 @@ T {Switch devices alone at vcm at full gate drive, threshold with body effect ag
 C {devices/vsource.sym} -600 0 0 0 {name=Vdd value=\{vdd\}}
 C {devices/lab_pin.sym} -600 -30 0 0 {name=l1 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -600 30 0 0 {name=l2 sig_type=std_logic lab=0}
-C {devices/vsource.sym} -500 0 0 0 {name=Vcm value=0.9}
+C {devices/vsource.sym} -500 0 0 0 {name=Vcm value=\{vcm\}}
 C {devices/lab_pin.sym} -500 -30 0 0 {name=l3 sig_type=std_logic lab=vcm}
 C {devices/lab_pin.sym} -500 30 0 0 {name=l4 sig_type=std_logic lab=0}
 C {devices/vsource.sym} -400 0 0 0 {name=Vn value=1m}
@@ -100,7 +100,7 @@ C {devices/code_shown.sym} -600 250 0 0 {name=CONTROL only_toplevel=true
 value="* Each device has its source at vcm, 1 mV across it and its gate at the far rail,
 * as a closed switch at vcm. The lvt nfet has no model under L = 0.42 um and the
 * lvt pfet none under 0.35 um.
-.param length_n=0.15 length_p=0.15 length_nl=0.5 length_pl=0.35
+.param vcm=0.9 length_n=0.15 length_p=0.15 length_nl=0.5 length_pl=0.35
 
 .control
   * ngspice sets its OpenMP threads at circuit setup from num_threads, two when

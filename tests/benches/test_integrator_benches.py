@@ -3,6 +3,7 @@ import pathlib
 import tempfile
 import unittest
 
+import cells
 import integrators
 import plain_run
 from integrators import stand_in
@@ -48,7 +49,7 @@ class Supply(unittest.TestCase):
 
 
 class Thd(unittest.TestCase):
-    POST = ("--post", "python3 checks/thd.py")
+    POST = ("--post", "python3 checks/thd.py --limits signoff/integrator_sky130.limits.toml")
 
     # the first-order hand value leaves out the cubic's own gain on the fundamental and the
     # products of the two terms through the loop, about 0.15 dB at these levels, so 0.3 dB
@@ -180,6 +181,44 @@ class Switch(unittest.TestCase):
         for offset in (0.002, -0.002):
             values, _ = figures("switch.spice", stand_in(offset_v=offset))
             self.assertAlmostEqual(values["step_mv"], 1000 * offset, delta=0.01 * abs(1000 * offset))
+
+
+class CommonMode(unittest.TestCase):
+    # The stand-in follows its vcm pin, so a deck whose source or centring condition
+    # kept 0.9 V would read 200 mV off centre at vcm = 0.7 V and print no figure.
+    LEVELS = ("0.9", "0.7")
+
+    def test_every_deck_takes_vcm_from_its_parameter(self):
+        decks = sorted(cells.BENCHES.glob("*.spice"))
+        self.assertEqual(len(decks), 11)
+        for deck in decks:
+            text = deck.read_text()
+            self.assertRegex(text, r"(?m)^Vcm vcm 0 \{vcm\}$", deck.name)
+            self.assertRegex(text, r"(?m)^\.param vcm=0\.9\b", deck.name)
+            self.assertNotRegex(text, r"(?m)^[^*].*[-+] 0\.9\b", deck.name)
+
+    def test_supply_at_two_levels(self):
+        for level in self.LEVELS:
+            result = command("supply.spice", stand_in(), "--param", "vcm=%s" % level)
+            self.assertEqual(result.returncode, 0, result.stderr)
+            values = plain_run.figures(result.stdout)
+            self.assertAlmostEqual(values["centre_mv"], 0, delta=1)
+            self.assertAlmostEqual(values["idd_ua"], 60, delta=0.6)
+
+    def test_supply_centre_just_outside_at_the_other_level(self):
+        for centre in OUTSIDE_V:
+            cell = stand_in(offset_v=centre * integrators.LOOP_K)
+            result = command("supply.spice", cell, "--param", "vcm=0.7")
+            self.assertEqual(result.returncode, 1)
+            self.assertIn("no figure", result.stderr)
+
+    def test_thd_at_two_levels(self):
+        for level in self.LEVELS:
+            result = command("thd.spice", stand_in(second=0.02, third=0.05), "--param", "vcm=%s" % level,
+                             "--post", "python3 checks/thd.py --limits signoff/integrator_sky130.limits.toml")
+            self.assertEqual(result.returncode, 0, result.stderr)
+            expected = max(integrators.thd_db(fundamental, 0.02, 0.05) for fundamental in (3, 11))
+            self.assertAlmostEqual(plain_run.figures(result.stdout)["thd_db"], expected, delta=0.3)
 
 
 class PlainRun(unittest.TestCase):

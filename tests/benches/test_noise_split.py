@@ -7,8 +7,12 @@ import tempfile
 import unittest
 
 import cells
+import capacitor_probe
 
 SCRIPT = cells.BENCHES / "noise_split.py"
+CASES = cells.ROOT / "tests/cases"
+SCHEMATIC = CASES / "capacitor_schematic.spice"
+EXTRACTED_RC = CASES / "capacitor_extracted_rc.spice"
 MOS_SWITCH = "m.xdut.xs1.xm1.msky130_fd_pr__nfet_01v8_lvt"
 MOS_PAIR = "m.xdut.xota.xm1.msky130_fd_pr__nfet_01v8"
 KIT_RESISTOR = "r.xdut.xota.xr1.x0.rbody"
@@ -43,11 +47,14 @@ def write(folder, phase1=None, phase2=None):
     (folder / "noise_phase2").write_text(lines(PHASE2) if phase2 is None else phase2)
 
 
-def run(folder=None, argument=None):
+def run(folder=None, argument=None, netlist=SCHEMATIC):
     environment = dict(os.environ)
     environment.pop("SIGNOFF_DIR", None)
+    environment.pop("SIGNOFF_NETLIST", None)
     if folder is not None:
         environment["SIGNOFF_DIR"] = str(folder)
+    if netlist is not None:
+        environment["SIGNOFF_NETLIST"] = str(netlist)
     arguments = [sys.executable, str(SCRIPT)] + ([str(argument)] if argument else [])
     return subprocess.run(arguments, cwd=cells.ROOT, env=environment, capture_output=True, text=True)
 
@@ -142,6 +149,32 @@ class Failures(unittest.TestCase):
 
     def test_no_folder(self):
         self.assert_fails(run())
+
+    # PROBED NETS
+    def assert_netlist_fails(self, netlist, reason):
+        with tempfile.TemporaryDirectory() as folder:
+            write(folder)
+            result = run(folder, netlist=netlist)
+        self.assert_fails(result)
+        self.assertIn(reason, result.stderr)
+
+    def test_no_netlist_variable(self):
+        self.assert_netlist_fails(None, "SIGNOFF_NETLIST is not set")
+
+    def test_missing_netlist(self):
+        self.assert_netlist_fails(CASES / "capacitor_none.spice", "no netlist")
+
+    def test_wire_resistance_in_front_of_cs(self):
+        self.assert_netlist_fails(EXTRACTED_RC, "X2 cs_top__label8xt9 cs_bot__label4xt17")
+
+    def test_probed_copy_passes(self):
+        with tempfile.TemporaryDirectory() as folder:
+            write(folder)
+            netlist = pathlib.Path(folder) / "cells.spice"
+            netlist.write_text(capacitor_probe.rewrite(EXTRACTED_RC.read_text())[0])
+            result = run(folder, netlist=netlist)
+        self.assertEqual(result.returncode, 0, result.stderr)
+        self.assertIn("xdut.xota.xm1", result.stdout)
 
     def test_folder_as_argument(self):
         with tempfile.TemporaryDirectory() as folder:

@@ -30,7 +30,7 @@ class OtaSwingBench(unittest.TestCase):
     def test_gain_against_hand_values(self):
         values, rows, _ = self.run_swing(top=0.6, bottom=0.8)
         self.assertEqual(len(rows), 21)
-        for name, level in (("gain_0v5_db", 0.5), ("gain_0v9_db", 0.9), ("gain_1v3_db", 1.3)):
+        for name, level in (("gain_low_db", 0.5), ("gain_vcm_db", 0.9), ("gain_high_db", 1.3)):
             self.assertAlmostEqual(values[name], cells.swing_gain_db(1e4, 0.6, 0.8, level), delta=0.05)
         for level, row in rows.items():
             self.assertAlmostEqual(row[0], cells.swing_gain_db(1e4, 0.6, 0.8, level), delta=0.05)
@@ -38,14 +38,14 @@ class OtaSwingBench(unittest.TestCase):
     # LEAST OVER THE SWING
     def test_least_gain_at_the_top(self):
         values, rows, where = self.run_swing(top=0.6, bottom=1.0)
-        self.assertEqual(values["gain_least_db"], values["gain_1v3_db"])
-        self.assertLess(values["gain_1v3_db"], values["gain_0v5_db"])
+        self.assertEqual(values["gain_least_db"], values["gain_high_db"])
+        self.assertLess(values["gain_high_db"], values["gain_low_db"])
         self.assertAlmostEqual(where[0], 1.3)
 
     def test_least_gain_at_the_bottom(self):
         values, rows, where = self.run_swing(top=1.0, bottom=0.6)
-        self.assertEqual(values["gain_least_db"], values["gain_0v5_db"])
-        self.assertLess(values["gain_0v5_db"], values["gain_1v3_db"])
+        self.assertEqual(values["gain_least_db"], values["gain_low_db"])
+        self.assertLess(values["gain_low_db"], values["gain_high_db"])
         self.assertAlmostEqual(where[0], 0.5)
 
     def test_levels_beyond_the_swing_not_counted(self):

@@ -1,6 +1,7 @@
 import contextlib
 import io
 import math
+import os
 import pathlib
 import tempfile
 import unittest
@@ -122,6 +123,27 @@ class Run(unittest.TestCase):
         text = "\n".join(plain_run.header(plain_run.corner("tt", LIMITS)))
         self.assertIn(".param MC_MM_SWITCH=0\n", text)
         self.assertIn(".option seed=1\n", text)
+
+
+class Post(unittest.TestCase):
+    # the netlist is given relative to the root, as on the command line
+    def test_netlist_for_the_post_script(self):
+        deck = "* one figure\nv1 a 0 1\n.control\n  set num_threads=1\n  op\n  echo \"one = 1\"\n.endc\n.end\n"
+        show = "python3 -c 'import os; print(\"netlist\", os.environ[\"SIGNOFF_NETLIST\"])'"
+        with tempfile.TemporaryDirectory() as folder:
+            pathlib.Path(folder, "deck.spice").write_text(deck)
+            netlist = pathlib.Path(folder, "cell.spice")
+            netlist.write_text("* no cell\n")
+            out = pathlib.Path(folder, "out")
+            relative = os.path.relpath(netlist, cells.ROOT)
+            stderr = io.StringIO()
+            with contextlib.chdir(cells.ROOT), contextlib.redirect_stdout(io.StringIO()), \
+                    contextlib.redirect_stderr(stderr):
+                code = plain_run.main([str(pathlib.Path(folder, "deck.spice")), "--corner", "tt",
+                                       "--netlist", relative, "--out", str(out), "--post", show])
+            log = (out / "post.log").read_text()
+        self.assertEqual(code, 0, stderr.getvalue())
+        self.assertEqual(log, "netlist %s\n" % netlist.resolve())
 
 
 class Summary(unittest.TestCase):

@@ -1,8 +1,10 @@
+import cmath
 import contextlib
 import io
 import math
 import os
 import pathlib
+import re
 import subprocess
 import sys
 import tempfile
@@ -16,6 +18,16 @@ import thd
 
 CENTRE_V = 0.9
 FUNDAMENTAL_V = 0.4
+SMALL = {2: 0.1e-3, 3: 0.05e-3}
+FIGURES = ["other_11_dbc", "other_3_dbc", "thd_11_db", "thd_3_db", "thd_db"]
+
+LIMITS = """
+[[spec]]
+name = "integrator_thd"
+figure = "thd.thd_db"
+max = -60
+unit = "dB"
+"""
 
 
 def samples(fundamental, harmonics=None, tone=None):
@@ -29,6 +41,20 @@ def samples(fundamental, harmonics=None, tone=None):
             value += amplitude * math.sin(harmonic * fundamental * phase + 0.3 * harmonic)
         values.append(value)
     return values
+
+
+def with_tones(values, tones):
+    """Adds a cosine at each bin of tones, its level in dBc of the fundamental."""
+    values = list(values)
+    for k, level_dbc in tones.items():
+        amplitude = FUNDAMENTAL_V * 10 ** (level_dbc / 20)
+        for index in range(thd.POINTS):
+            values[index] += amplitude * math.cos(2 * math.pi * k * index / thd.POINTS)
+    return values
+
+
+def residue(start_v):
+    return [start_v * 0.875 ** index for index in range(thd.POINTS)]
 
 
 def lines(fundamental, values):
@@ -70,16 +96,19 @@ def run_main(argv):
 
 
 class Reduction(unittest.TestCase):
-    def run_log(self, text):
+    def run_log(self, text, limits=LIMITS):
         with tempfile.TemporaryDirectory() as folder:
             path = pathlib.Path(folder) / "run.log"
             path.write_text(text)
-            return run_main([str(path)])
+            limits_path = pathlib.Path(folder) / "limits.toml"
+            if limits is not None:
+                limits_path.write_text(limits)
+            return run_main([str(path), "--limits", str(limits_path)])
 
     def values(self, text):
         status, out, err = self.run_log(text)
         self.assertEqual(status, 0, err)
-        self.assertEqual(sorted(figures(out)), ["thd_11_db", "thd_3_db", "thd_db"])
+        self.assertEqual(sorted(figures(out)), FIGURES)
         return figures(out)
 
     # NORMAL OPERATION
@@ -128,7 +157,7 @@ class Reduction(unittest.TestCase):
         self.assertEqual(status, 0, err)
         self.assertIn("bin 3: fundamental 0.4000 V, harmonics in dBc", out.splitlines())
         self.assertEqual([line for line in out.splitlines() if "=" in line],
-                         out.splitlines()[-3:])
+                         out.splitlines()[-5:])
 
     # BROKEN INPUT
     def assert_fails(self, result):
@@ -178,26 +207,167 @@ class Reduction(unittest.TestCase):
         garbled = samples(11, {2: 0.4e-3}, tone=5)
         self.assert_fails(self.run_log(log(self.good(3), lines(11, garbled))))
 
+    def test_no_limits_option_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = pathlib.Path(folder) / "run.log"
+            path.write_text(log(self.good(3), self.good(11)))
+            self.assert_fails(run_main([str(path)]))
+
+    # LIMITS FILE
+    def test_broken_limits_fail(self):
+        row = '[[spec]]\nname = "integrator_thd"\nfigure = "thd.thd_db"\n'
+        other = '[[spec]]\nname = "dynamic_range"\nfigure = "dr.dr_db"\nmin = 68\n'
+        cases = {
+            "missing": None,
+            "garbled": row + "max = -60\n[[spec\n",
+            "no row": other,
+            "no max": row + "min = -60\n",
+            "string": row + 'max = "-60"\n',
+            "two rows": row + "max = -60\n" + row + "max = -60\n",
+            "nan": row + "max = nan\n",
+            "infinite": row + "max = -inf\n",
+            "boolean": row + "max = true\n",
+        }
+        for name, limits in cases.items():
+            with self.subTest(name):
+                self.assert_fails(self.run_log(log(self.good(3), self.good(11)), limits))
+
+    def test_limit_read(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = pathlib.Path(folder) / "limits.toml"
+            path.write_text(LIMITS.replace("max = -60", "max = -55.5"))
+            self.assertEqual(thd.thd_limit(path), -55.5)
+
+        text = log(lines(3, with_tones(samples(3, SMALL), {5: -67})), lines(11, samples(11, SMALL)))
+        self.assert_refused(self.run_log(text), 3, 5, -67)
+        status, out, err = self.run_log(text, LIMITS.replace("max = -60", "max = -50"))
+        self.assertEqual(status, 0, err)
+        self.assert_other(out, 3, 5, -67)
+
+    def test_project_limits(self):
+        self.assertEqual(thd.thd_limit(ROOT / "signoff/integrator_sky130.limits.toml"), -60)
+
+    # OTHER BINS
+    def assert_refused(self, result, fundamental, k, level_dbc):
+        self.assert_fails(result)
+        match = re.search(r"bin %d: bin %d at (\S+) dBc" % (fundamental, k), result[2])
+        self.assertIsNotNone(match, result[2])
+        self.assertAlmostEqual(float(match[1]), level_dbc, delta=0.02)
+
+    # Samples printed to six digits, as ngspice prints them, move a -80 dBc bin by 0.01 dB.
+    def assert_other(self, out, fundamental, k, level_dbc):
+        prefix = "bin %d: largest other bin %d at " % (fundamental, k)
+        found = [line for line in out.splitlines() if line.startswith(prefix)]
+        self.assertEqual(len(found), 1, out)
+        self.assertAlmostEqual(float(found[0][len(prefix):].split()[0]), level_dbc, delta=0.02)
+        self.assertAlmostEqual(figures(out)["other_%d_dbc" % fundamental], level_dbc, delta=0.02)
+
+    def clean_other(self, fundamental):
+        return [lines(other, samples(other, SMALL)) for other in thd.RECORDS if other != fundamental]
+
+    def test_decaying_offset(self):
+        # A residue of a 0.875^n sums to a (1 - 0.875^64) / (1 - 0.875 exp(-j 2 pi/64)) at
+        # bin 1. A start of 160 uV reads only -81.9 dBc there, 12 dB below the refusal line,
+        # so the refused residue starts at 1 mV, -66.0 dBc.
+        def bin_1_dbc(start_v):
+            total = start_v * (1 - 0.875 ** 64) / (1 - 0.875 * cmath.exp(-2j * math.pi / 64))
+            return 20 * math.log10(2 * abs(total) / thd.POINTS / FUNDAMENTAL_V)
+
+        self.assertAlmostEqual(bin_1_dbc(160e-6), -81.9, delta=0.05)
+        for fundamental in (3, 11):
+            clean = samples(fundamental, SMALL)
+            others = self.clean_other(fundamental)
+
+            offset = [value + shift for value, shift in zip(clean, residue(1e-3))]
+            result = self.run_log(log(lines(fundamental, offset), *others))
+            self.assert_refused(result, fundamental, 1, bin_1_dbc(1e-3))
+
+            offset = [value + shift for value, shift in zip(clean, residue(160e-6))]
+            status, out, err = self.run_log(log(lines(fundamental, offset), *others))
+            self.assertEqual(status, 0, err)
+            self.assert_other(out, fundamental, 1, bin_1_dbc(160e-6))
+
+            found = self.values(log(lines(fundamental, clean), *others))
+            self.assertAlmostEqual(found["thd_%d_db" % fundamental], expected_db(SMALL), delta=0.01)
+            self.assertLess(found["other_%d_dbc" % fundamental], -100)
+
+    def test_each_side_of_the_margin(self):
+        for fundamental in (3, 11):
+            others = self.clean_other(fundamental)
+            for level_dbc in (-69.9, -70.1):
+                record = with_tones(samples(fundamental, SMALL), {5: level_dbc})
+                result = self.run_log(log(lines(fundamental, record), *others))
+                if level_dbc > -70:
+                    self.assert_refused(result, fundamental, 5, level_dbc)
+                    continue
+                status, out, err = result
+                self.assertEqual(status, 0, err)
+                self.assert_other(out, fundamental, 5, level_dbc)
+                self.assertAlmostEqual(figures(out)["thd_%d_db" % fundamental], expected_db(SMALL), delta=0.01)
+
+    def test_exactly_at_the_line_passes(self):
+        thd.check_margin(3, 5, -70.0, -60.0)
+        with self.assertRaises(thd.ThdError):
+            thd.check_margin(3, 5, math.nextafter(-70.0, 0), -60.0)
+
+    def test_largest_other_in_both_orders(self):
+        for tones, k, level_dbc in (({5: -80, 7: -85}, 5, -80), ({5: -85, 7: -80}, 7, -80)):
+            records = [lines(fundamental, with_tones(samples(fundamental, SMALL), tones))
+                       for fundamental in (3, 11)]
+            status, out, err = self.run_log(log(*records))
+            self.assertEqual(status, 0, err)
+            for fundamental in (3, 11):
+                self.assert_other(out, fundamental, k, level_dbc)
+
+    def test_bins_1_and_32_seen(self):
+        for k in (1, 32):
+            records = [lines(fundamental, with_tones(samples(fundamental, SMALL), {k: -75}))
+                       for fundamental in (3, 11)]
+            status, out, err = self.run_log(log(*records))
+            self.assertEqual(status, 0, err)
+            for fundamental in (3, 11):
+                self.assert_other(out, fundamental, k, -75)
+
+    def test_harmonics_are_not_other_bins(self):
+        harmonics = {2: 1e-3, 5: 1e-3}
+        status, out, err = self.run_log(log(lines(3, samples(3, harmonics)), lines(11, samples(11, harmonics))))
+        self.assertEqual(status, 0, err)
+        self.assertLess(figures(out)["other_3_dbc"], -100)
+        self.assertLess(figures(out)["other_11_dbc"], -100)
+
+    # LISTED MISS
+    # At reltol 1e-3 the extracted block's bin-11 record at tt carried its floor in bin 2,
+    # where HD6 folds, at -67.8 dBc, while its largest other bin read -75.6 dBc. Only the
+    # bins outside the harmonics show the floor, so this record passes with a wrong THD.
+    @unittest.expectedFailure
+    def test_floor_on_a_harmonic_bin_refused(self):
+        record = with_tones(samples(11, SMALL), {2: -67.8, 1: -75.6})
+        result = self.run_log(log(lines(11, record), *self.clean_other(11)))
+        self.assert_refused(result, 11, 2, -67.8)
+
 
 class Script(unittest.TestCase):
-    def run_script(self, environment):
-        return subprocess.run([sys.executable, str(SCRIPT)], cwd=ROOT, env=environment,
-                              capture_output=True, text=True)
+    def run_script(self, environment, folder):
+        limits = pathlib.Path(folder) / "limits.toml"
+        limits.write_text(LIMITS)
+        return subprocess.run([sys.executable, str(SCRIPT), "--limits", str(limits)], cwd=ROOT,
+                              env=environment, capture_output=True, text=True)
 
     def test_reads_signoff_dir(self):
         with tempfile.TemporaryDirectory() as folder:
             text = log(lines(3, samples(3, {2: 0.4e-3})), lines(11, samples(11, {2: 0.4e-3})))
             (pathlib.Path(folder) / "run.log").write_text(text)
-            result = self.run_script(dict(os.environ, SIGNOFF_DIR=folder))
+            result = self.run_script(dict(os.environ, SIGNOFF_DIR=folder), folder)
         self.assertEqual(result.returncode, 0, result.stderr)
         self.assertAlmostEqual(figures(result.stdout)["thd_db"], -60, delta=0.01)
 
     def test_no_signoff_dir_fails(self):
         environment = {name: value for name, value in os.environ.items() if name != "SIGNOFF_DIR"}
-        result = self.run_script(environment)
+        with tempfile.TemporaryDirectory() as folder:
+            result = self.run_script(environment, folder)
         self.assertEqual(result.returncode, 1)
         self.assertEqual(result.stdout, "")
-        self.assertTrue(result.stderr.startswith("thd: "))
+        self.assertTrue(result.stderr.startswith("thd: no log given"))
 
 
 if __name__ == "__main__":
