@@ -1,7 +1,7 @@
 Design review
 =============
 
-The findings R1 to R13 come from the design review of the plan, which its record places before any design work. R14 to R16 came afterwards from single-device and first-cut probes on the kits' models. A second reading of the plan and the specification added R17 and R18. R19 to R24 came from running the first landed OTA through benches outside the project and from reading its layout, and one more review of the class-AB change added R25 to R28. R29 and R30 came from the class-AB redesign itself. The integrator is laid out, and the rows from R17 on say what its benches showed on the schematic and after extraction. This table keeps each finding with its failing case, the fix we took and the test or run that covers it. A row whose part is not built yet says so, and its item stands in signoff/pending.
+The findings R1 to R13 come from the design review of the plan, which its record places before any design work. R14 to R16 came afterwards from single-device and first-cut probes on the kits' models. A second reading of the plan and the specification added R17 and R18. R19 to R24 came from running the first landed OTA through benches outside the project and from reading its layout, and one more review of the class-AB change added R25 to R28. R29 and R30 came from the class-AB redesign itself. R33 and R41 to R43 came from running the signed-off integrator's extracted block through its own benches at other tolerances, record starts, common modes and extractions. The integrator is laid out, and the rows from R17 on say what its benches showed on the schematic and after extraction. This table keeps each finding with its failing case, the fix we took and the test or run that covers it. A row whose part is not built yet says so, and its item stands in signoff/pending.
 
 The runs named below are listed with their commands in doc/ota.md, doc/integrator.md and doc/benches.md.
 
@@ -98,7 +98,7 @@ The runs named below are listed with their commands in doc/ota.md, doc/integrato
      - medium
      - At 3 fs/64 and 0.8 Vpp out, S1 samples only the output's change per cycle, about 0.235 Vpp, so the thd bench never drives the pair past its linear range as a user at fs/6 would.
      - The thd bench runs at 3 fs/64 and at 11 fs/64 with 0.4 V peak at the output and reports the worse figure.
-     - thd on the schematic at tt, ss_hot, ff_cold and ss, -40 C, 1.62 V. 11 fs/64 is the worse frequency at every corner, -74.1, -64.6, -72.8 and -53.9 dB against -81.0, -78.2, -73.2 and -72.0 dB at 3 fs/64. The finding holds.
+     - thd on the schematic at tt, ss_hot, ff_cold and ss, -40 C, 1.62 V, at reltol 1e-4 (R41). 11 fs/64 is the worse frequency at every corner, -77.9, -65.5, -83.8 and -54.4 dB against -95.4, -82.0, -91.4 and -71.3 dB at 3 fs/64. The finding holds.
    * - R18
      - medium
      - Settling measured against the value at the end of one p2 can never exceed the length of p2, so a slow OTA passes the settling row.
@@ -108,7 +108,7 @@ The runs named below are listed with their commands in doc/ota.md, doc/integrato
      - high
      - 11 fs/64, 0.8 Vpp out: the class-A sink (130 uA) cannot discharge the load, feedback network and Cc fast enough, and the integrator's THD is far above -60 dB at tt and ss_hot, mostly second harmonic.
      - Class-AB sink, XM7's gate fed from o1 through Cb = 3 pF and biased from the bias leg through Rb, four xhigh_po segments of 58 kohm in all. The tail doubled to 16 units for 45.5 V/us at ss_hot, and Cc stays at 3 pF.
-     - thd on the schematic with the class-AB OTA: -74.1 dB at tt, -64.6 dB at ss_hot and -72.8 dB at ff_cold, the worse of the two frequencies, against the class-A OTA's -55.8 and -49.5 dB at tt and ss_hot. After extraction, in signoff run, -66.3, -63.6 and -66.7 dB.
+     - thd on the schematic with the class-AB OTA: -77.9 dB at tt, -65.5 dB at ss_hot and -83.8 dB at ff_cold, the worse of the two frequencies, against the class-A OTA's -55.8 and -49.5 dB at tt and ss_hot with the earlier bench. After extraction, in signoff run, -76.8, -64.0 and -83.7 dB. The earlier bench at reltol 1e-3 read -66.3, -63.6 and -66.7 dB after extraction, the tt and ff_cold figures being its numerical floor (R41).
    * - R20
      - high
      - DR at ss_hot: phase-2 noise across Cs near 96 uV with the landed OTA leaves about 0.2 dB over the 68 dB row.
@@ -158,9 +158,29 @@ The runs named below are listed with their commands in doc/ota.md, doc/integrato
      - medium
      - At ss, -40 C, 1.62 V the pfet loads need a Vsg near 1.25 V, so the pair keeps 0.2 V of drain-source voltage at rest, and the p2 kicks at 11 fs/64 drive XM1 out of saturation. THD there is -53.9 dB, against -52.5 dB with the class-A OTA.
      - Not fixed. More headroom for the pair needs a lower load threshold or a lower vcm, and the plan fixes vcm at 0.9 V unless a value is shown at this crossing.
-     - thd at ss, -40 C, 1.62 V in make crossings, -53.1 dB on the extracted block (doc/integrator.md). corners:crossings stands in signoff/pending.
+     - thd at ss, -40 C, 1.62 V in make crossings, -53.5 dB on the extracted block at reltol 1e-4 (doc/integrator.md). The plan's later review traces the miss to S1's resistance, which changes with the input, rather than to the pair, and the mend belongs to a later issue. corners:crossings stands in signoff/pending.
    * - R30
      - medium
      - The integrator starts with its output railed, and when the loop takes hold the step on o1 passes through Cb to XM7's gate. With Rb of 161 kohm the sink had not recovered when the supply bench's window opened at 3 us, and the supply read 339.4 uA at ss_hot. The kit models the xhigh_po body as a behavioural source, and ngspice drops its temperature coefficients, so the simulated Rb barely moves with temperature while the model card gives about -12% at 125 C and +11% at -40 C.
      - Rb of 58 kohm (four 2 um segments) with Cb = 3 pF. The recovery then fits the benches' settling periods, and the doublet stays far above the signal's needs at any Rb within the card's temperature range.
      - The trial rb_5p5 through trial.py and the supply bench at ss_hot (doc/ota.md). ota_op prints rb_kohm, and its tests hold it against a lone resistor at the same corner.
+   * - R33
+     - medium
+     - The committed decks hard-coded vcm = 0.9 V as the source and as the centre of the 50 mV check, so a vcm trial printed no figure at 0.85 V.
+     - Every OTA and integrator deck takes vcm from `.param vcm=0.9`, for the Vcm source and for every centring condition. The OTA decks compare with the node v(vcm), the transient decks with the parameter through `.csparam vcm_level`. ota_swing steps its output about vcm and names its figures gain_low_db, gain_vcm_db and gain_high_db.
+     - tests/benches/test_integrator_benches.py runs the supply and thd decks on the stand-in integrator at vcm = 0.9 V and 0.7 V, where a deck that kept 0.9 V anywhere would read 200 mV off centre and print no figure, and a centre 51 mV off at 0.7 V in both directions prints none. A second case reads every committed deck for the parameter and the source.
+   * - R41
+     - high
+     - thd at ngspice's default reltol of 1e-3 leaves a numerical floor of about -65 to -80 dBc in single bins of the 64-point record at 11 fs/64. The figure of -66.3 dB at tt after extraction, led by HD6 on bin 2, was that floor, and so was -66.7 dB at ff_cold.
+     - thd runs at reltol 1e-4, set again after each `reset`, which drops an option set by the control script. checks/thd.py prints the largest bin outside DC, the fundamental and harmonics 2 to 7, and refuses a record whose largest such bin lies within 10 dB of the limit that it reads from the limits file.
+     - The convergence runs in doc/benches.md on the capacitance-only extraction: at 11 fs/64, reltol 1e-4 and 1e-5 agree within 0.6 dB at tt (-76.84 and -76.26 dB) and within 0.01 dB at ss_hot (-64.00 and -63.99 dB), while 1e-3 reads -67.12 and -63.57 dB. signoff run now gives -76.84, -64.00 and -83.67 dB at tt, ss_hot and ff_cold. A floor that falls on a harmonic bin, as at 1e-3 on bin 2, is not seen by the check, and tests/checks/test_thd.py keeps that case as an expected failure.
+   * - R42
+     - medium
+     - The THD record started after 64 periods, while the loop decays by 0.875 a period from an output near a rail, so start-up residue landed in bins 1 to 4, and thd.py ignored bin 1.
+     - The record starts after 128 periods (`.param settling`). thd.py looks at bin 1 and every other bin outside the harmonics, as above.
+     - The run tt_settling_64 in doc/benches.md, from period 64 at reltol 1e-4, shows the residue in bin 1 at -79.05 and -82.66 dBc and moves thd_3_db by 12 dB against the run from period 128. tests/checks/test_thd.py refuses a record with a decaying offset of 1 mV at its start and accepts the same record without it.
+   * - R43
+     - medium
+     - dr probed the labelled nets cs_top and cs_bot, which on a netlist extracted with wire resistance sit behind up to 1079 ohm of wiring, and read 68.83 dB instead of about 70.56 dB at tt.
+     - noise_split.py, the post script of dr, checks with benches/sky130/capacitor_probe.py that every capacitor across Cs sits on the probed nets, or that they are probes at the mean of Cs's unit terminals, and otherwise prints no figure. capacitor_probe.py writes such a probed copy of a netlist extracted with wire resistance, and `make dr-rc` runs dr on it.
+     - make dr-rc at tt against signoff's capacitance-only figure (doc/integrator.md). tests/benches/test_capacitor_probe.py and test_noise_split.py hold the check and the copy on written netlists of the three forms and, through ngspice, the probe's mean and its noise.

@@ -6,16 +6,35 @@ What is built today is the SKY130 OTA, kirnoise_ota, with its class-AB sink, and
 
 ## Set-up on a fresh machine
 
-PDK_ROOT must name the folder that holds the open_pdks build of SKY130 as sky130A, with its libs.tech folders for Magic, netgen, KLayout, xschem and the combined ngspice models, and libs.ref for the device models. The Makefile stops when PDK_ROOT is unset. The machine also needs Magic, netgen, KLayout, ngspice, xschem and Python 3.11 or newer on the path, and the `signoff` command. `signoff` is the project's sign-off tool and is not part of this repository. Two commands do the work.
+The machine needs Magic, netgen, KLayout, ngspice, xschem, Python 3.11 or newer and the `signoff` command on the path. `signoff` is the project's sign-off tool and is not part of this repository. PDK_ROOT names the folder that holds the open_pdks build of SKY130 as sky130A, with its libs.tech folders for Magic, netgen, KLayout, xschem and the combined ngspice models. On our machines that folder is /opt/pdk. The Makefile stops when PDK_ROOT is unset or has no sky130A/libs.tech. From the repository root:
 
 ```
-make          # builds every netlist and layout from source into build/
-make check    # runs the Tcl and bench tests, then signoff run on each configuration
+sudo apt-get install make patch python3-venv tcllib
+export PDK_ROOT=/opt/pdk
+mkdir -p ~/.xschem
+python3 -m venv build/venv
+build/venv/bin/pip install -r .ci/requirements.txt
+export PATH=$PWD/build/venv/bin:$PATH
+make          # every netlist, bench deck and layout from source into build/
+make check    # the Tcl, bench and check tests, then signoff run
 ```
+
+- xschem runs that start together can exit with no netlist when HOME has no .xschem folder, so we make one.
+- The virtual environment holds the Python packages that the project imports, today NumPy for checks/thd.py. `make clean` removes it with the rest of build/.
+- `bash .ci/run` does the same on a clean clone with an empty HOME, as CI runs it, and prints the time of every step and signoff/pending.
+
+`make check` took MAKE_CHECK on an idle machine of eight cores. The tests take TESTS_TIME, and `signoff run` the rest. signoff prints nothing for several minutes while its benches run, so the Makefile says where its logs are before it starts. On two cores, or on a loaded machine, expect two to three times as long.
 
 Only a `signoff run` whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending, and the block is not signed off.
 
-`bash .ci/run` is what CI runs. It installs the Debian and Python packages it needs, makes a temporary HOME, runs `make` and `make check`, prints signoff/pending and prints the time of every step.
+## Where the figures are
+
+| What | Where |
+|---|---|
+| the verdict, every check and every figure of the last `signoff run` | build/signoff/integrator_sky130/report.json |
+| the rows at each corner as a table and as values | build/signoff/integrator_sky130/spec/table.md and values.csv |
+| one bench at one corner, its deck, log and post-script output | build/signoff/integrator_sky130/spec/BENCH/CORNER/run.sp, run.log and post.log |
+| the kept figures, each with the command that made it | doc/integrator.md, doc/ota.md and doc/benches.md |
 
 ## Folders
 
@@ -27,7 +46,7 @@ Only a `signoff run` whose last line reads SIGNOFF PASS is signed off. SIGNOFF O
 | benches/sky130 | xschem benches and the ngspice decks netlisted from them |
 | checks | our own checks and measurements, today the THD reduction thd.py |
 | signoff | the configuration, the locked limits copied from the lock, and the pending list |
-| tests | Tcl tests, cases we write, fixtures and planted-bug patches |
+| tests | Tcl, bench, check and Makefile tests, cases we write, fixtures and planted-bug patches |
 | doc | design notes, the bench notes and the design review table |
 | build | everything generated, ignored by git |
 
@@ -36,7 +55,7 @@ Only a `signoff run` whose last line reads SIGNOFF PASS is signed off. SIGNOFF O
 - Sizes live only in the schematic. The layout script reads them from the netlisted schematic by instance name, so a change of a width or a capacitor touches only the .sch file.
 - After a change of a bench schematic, `make decks` rewrites the committed decks in benches/sky130. signoff checks that they equal the ones just built.
 - `signoff sim signoff/integrator_sky130.toml ota_ac --schematic --corner ss_hot` runs one bench while designing.
-- `python3 benches/sky130/plain_run.py` runs a deck outside signoff, for the operating-point bench, the crossings and mismatch samples. `make -j6 crossings` runs each row's bench on the extracted netlists at the four crossings outside the locked corners. `python3 benches/sky130/trial.py` writes a copy of a netlist with changed sizes for a sizing trial. doc/benches.md gives the commands.
+- `python3 benches/sky130/plain_run.py` runs a deck outside signoff, for the operating-point bench, the crossings and mismatch samples. `make -j6 crossings` runs each row's bench on the extracted netlists at the four crossings outside the locked corners, and `make dr-rc` runs the dr bench on the integrator extracted with wire resistance. Every deck takes `--param vcm=VALUE` for a trial at another common mode. `python3 benches/sky130/trial.py` writes a copy of a netlist with changed sizes for a sizing trial. doc/benches.md gives the commands.
 
 ## Packages
 

@@ -14,6 +14,8 @@ The SKY130 benches of kirnoise_ota and kirnoise_integrator are xschem schematics
 
 A bench whose own sanity condition fails prints no figure, so its rows fail instead of passing on a broken run. Any other line that a bench prints (the device table, the reason for a missing figure) carries no `=` between a name and a number, because signoff judges every such line.
 
+Every deck takes the common mode from `.param vcm=0.9`, for the Vcm source and for every condition that centres an output on it, so that `--param vcm=0.85` on plain_run.py tries another common mode without editing a deck (R33). The OTA decks compare with the node v(vcm), and the transient integrator decks with the parameter itself, passed to the control script by `.csparam vcm_level`.
+
 ## Generated decks
 
 The committed decks benches/sky130/NAME.spice are generated and must equal build/benches/sky130/NAME.spice, which signoff's rebuilt check compares. From the repository root, with a .xschem folder in HOME:
@@ -112,15 +114,15 @@ plain_run.py fails on a non-zero exit, on any ngspice Error, Fatal or failed mea
 
 ## ota_swing
 
-ota_swing holds both inputs at vcm and moves the output across the integrator's swing, to show the small-signal gain and the second-stage margins at its ends (R1). It is the ota_ac circuit with a source Vshift between out and the 1 GH inductor. At DC the loop sets inn = out - Vshift, so out settles at 0.9 V + Vshift while inp and inn stay at vcm. The control script steps Vshift so that out runs from 0.4 V to 1.4 V in 50 mV steps. At each step it runs `op` and `ac lin 1 1 1`, and prints a line with the level, the gain v(out)/(v(inp) - v(vcm)) at 1 Hz in dB, and Vds - Vdsat of XM6 and XM7 in mV.
+ota_swing holds both inputs at vcm and moves the output across the integrator's swing, to show the small-signal gain and the second-stage margins at its ends (R1). It is the ota_ac circuit with a source Vshift between out and the 1 GH inductor. At DC the loop sets inn = out - Vshift, so out settles at vcm + Vshift while inp and inn stay at vcm. The control script steps Vshift from -0.5 V to 0.5 V in 50 mV steps, so that out runs from 0.4 V to 1.4 V at the default vcm of 0.9 V. At each step it runs `op` and `ac lin 1 1 1`, and prints a line with the level, the gain v(out)/(v(inp) - v(vcm)) at 1 Hz in dB, and Vds - Vdsat of XM6 and XM7 in mV.
 
 | Figure | Definition |
 |---|---|
-| gain_0v5_db, gain_0v9_db, gain_1v3_db | gain at 1 Hz with out at 0.5 V, 0.9 V and 1.3 V |
-| gain_least_db | least gain at 1 Hz over 0.5 V to 1.3 V |
-| xm6_margin_least_mv, xm7_margin_least_mv | least Vds - Vdsat of XM6 and of XM7 over 0.5 V to 1.3 V |
+| gain_low_db, gain_vcm_db, gain_high_db | gain at 1 Hz with out at vcm - 0.4 V, vcm and vcm + 0.4 V |
+| gain_least_db | least gain at 1 Hz over vcm -/+ 0.4 V |
+| xm6_margin_least_mv, xm7_margin_least_mv | least Vds - Vdsat of XM6 and of XM7 over vcm -/+ 0.4 V |
 
-The integrator swings 0.8 Vpp about 0.9 V, so the figures cover 0.5 V to 1.3 V. The steps at 0.4, 0.45, 1.35 and 1.4 V appear in the table only. A last line names the level of each least value.
+The integrator swings 0.8 Vpp about vcm, so the figures cover vcm -/+ 0.4 V, 0.5 V to 1.3 V at the default vcm. The two steps at each end beyond that appear in the table only. The figures were named gain_0v5_db, gain_0v9_db and gain_1v3_db while vcm was fixed at 0.9 V. A last line names the level of each least value.
 
 Sanity conditions hold at every step. out must sit within 50 mV of its level, and the 1 Hz phase must lie within 45 deg of zero. If either fails at any step, no figure is printed. The gain is taken as 20 log10(|A| + 1e-20), because a railed output has zero gain and db(0) is an ngspice error that would hide the reason.
 
@@ -175,7 +177,7 @@ python3 benches/sky130/device_noise.py --netlist build/ota/sky130/kirnoise_ota.s
 
 ## Tests
 
-`python3 -m unittest discover -s tests/benches` runs 158 cases in about 30 s on an idle machine, and `python3 -m unittest discover -s tests/checks` runs the 18 cases of thd.py. The ota_ac, offset, ota_op, ota_swing and ota_load cases run the committed decks with plain_run.py on stand-in cells in tests/benches/cells.py. These are behavioural OTAs with a known gain and known poles, plus kit transistors held by their own sources for ota_op. The stand-in for ota_swing has an output that saturates within a set distance above and below 0.9 V, so that its gain at each level is known, and XM6 and XM7 hang on its output.
+`python3 -m unittest discover -s tests/benches` runs 208 cases in about 55 s on an idle machine, `python3 -m unittest discover -s tests/checks` runs the 29 cases of thd.py, one of them an expected failure, and `python3 -m unittest discover -s tests/makefile` runs the 3 cases of the Makefile's kit check. The ota_ac, offset, ota_op, ota_swing and ota_load cases run the committed decks with plain_run.py on stand-in cells in tests/benches/cells.py. These are behavioural OTAs with a known gain and known poles, plus kit transistors held by their own sources for ota_op. The stand-in for ota_swing has an output that saturates within a set distance above and below 0.9 V, the default vcm, so that its gain at each level is known, and XM6 and XM7 hang on its output.
 
 - ota_ac: gain, UGBW and PM against the analytic values of a two-pole OTA. PM just above and just below 0 deg and 180 deg (the last two from a right-half-plane pole). out 49 mV and 51 mV from vcm in both directions. A 1 Hz phase of 44 deg and 46 deg. An inverted drive. A gain under 0 dB. A crossing beyond 10 GHz.
 - offset: vos against the follower's hand value, and 99 mV and 101 mV in both directions.
@@ -184,12 +186,13 @@ python3 benches/sky130/device_noise.py --netlist build/ota/sky130/kirnoise_ota.s
 - ota_load: the phase-2 and 2.5 pF margins of two- and three-pole stand-ins against the hand values from their circuit equations (PM within 0.1 deg, gain margin within 0.05 dB), a case whose input capacitance moves both PMs by more than ten times that tolerance, a lag that never reaches 180 deg (no gain margin, and a line that says so), a second-order follower step against the overshoot formula and its exact settling time, a stand-in whose gain doubles on one step only, so that overshoot and settling each pick their own worse direction, a DC point 100 mV off in both directions, and a netlist without the cell or without `.ends`.
 - ota_swing: the gain at every level against the hand value, the least gain at the top and at the bottom (both orders), the lower gain and margins beyond 0.5 V to 1.3 V left out of the figures, the least XM6 and XM7 margins at the levels where they fall, XM6 in triode at the top, out 49 mV and 51 mV from its level in both directions, a level out of reach, a 1 Hz phase of 44 deg and 46 deg, and an inverted drive.
 - device_noise: gamma from hand figures, the check resistor at a factor of 2 and just inside and outside 2% in both directions, a wrong temperature, gm 2% off in both directions, a missing figure, a netlist without transistors, a missing node voltage, and a kit nfet whose check resistor must read 4kT/R within 0.5%.
-- plain_run: a garbled number, nan, a repeated figure, the least margin picked in both orders, an unknown corner, process or resistor corner, an ngspice error and an empty deck. For `--samples`: the header of a mismatch sample, mean and sigma against a hand computation, the least and greatest picked with the extremes in both orders, a figure missing from or added to one sample, a garbled figure in one sample, and counts of 0, 1 and a non-integer refused.
+- plain_run: SIGNOFF_NETLIST passed to the post script as a resolved path, a garbled number, nan, a repeated figure, the least margin picked in both orders, an unknown corner, process or resistor corner, an ngspice error and an empty deck. For `--samples`: the header of a mismatch sample, mean and sigma against a hand computation, the least and greatest picked with the extremes in both orders, a figure missing from or added to one sample, a garbled figure in one sample, and counts of 0, 1 and a non-integer refused.
 - trial.py (test_trial.py): the named subcircuit changed and the other one with the same instance name left alone, in both directions, a continuation line joined, an MF setting that moves m, a W setting that leaves W inside expressions alone, an unknown instance, parameter or subcircuit, garbled settings and a missing netlist. For `--cell`: the cell swapped with the other subcircuit left alone, ports in another order, the cell missing from the other netlist, without `.ends` or there twice, nothing to change, and a missing cell netlist.
-- Integrator benches (test_integrator_benches.py). The stand-in integrator in tests/benches/integrators.py has ideal switches, each with its own noisy series resistor of a different value, capacitors of 1 pF and an ideal amplifier, with knobs for an input offset, a supply current, a slow rise or fall and a weak second and third order bend of the sampled input. supply: idd_ua against the stand-in's current, the centre 49 mV and 51 mV off in both directions. thd: the figures within 0.3 dB of the first-order hand value, the centre just inside and outside 50 mV in both directions. settle: a fast output within 1% of its hand settling time, a slow rise and then a slow fall picked as the worse in both orders, an output too slow for the hold, and `--param hold=800n` obeyed. dr: noise1_uv within 2% of sqrt(kT/C) at tt and ss_hot, dr_db and noise_uv by the deck's formula, the phase-1 bandwidth, the centre just inside and outside 50 mV, and off in phase 2 only, and noise_split.py as the post script. switch: each resistance and both pair sums within 1% with S1's resistance rising and then falling over the input range, and step_mv against the offset in both signs. plain_run: a garbled `--param`, a parameter the deck does not set, a failing post script and a figure printed by both the deck and the post script.
-- noise_split (test_noise_split.py): the listing's numbers and totals against written files, the largest share first with two unequal devices in both orders, the device sum 0.9% and 1.1% off the total, a missing file, a garbled line, nan, a repeated name, no total line, and no folder with SIGNOFF_DIR unset.
+- Integrator benches (test_integrator_benches.py). The stand-in integrator in tests/benches/integrators.py has ideal switches, each with its own noisy series resistor of a different value, capacitors of 1 pF and an ideal amplifier, with knobs for an input offset, a supply current, a slow rise or fall and a weak second and third order bend of the sampled input. supply: idd_ua against the stand-in's current, the centre 49 mV and 51 mV off in both directions. thd: the figures within 0.3 dB of the first-order hand value, the centre just inside and outside 50 mV in both directions. settle: a fast output within 1% of its hand settling time, a slow rise and then a slow fall picked as the worse in both orders, an output too slow for the hold, and `--param hold=800n` obeyed. Common mode: the supply and thd decks at vcm = 0.9 V and 0.7 V, a centre 51 mV off at 0.7 V in both directions, and every committed deck read for its vcm parameter and source. dr: noise1_uv within 2% of sqrt(kT/C) at tt and ss_hot, dr_db and noise_uv by the deck's formula, the phase-1 bandwidth, the centre just inside and outside 50 mV, and off in phase 2 only, and noise_split.py as the post script. switch: each resistance and both pair sums within 1% with S1's resistance rising and then falling over the input range, and step_mv against the offset in both signs. plain_run: a garbled `--param`, a parameter the deck does not set, a failing post script and a figure printed by both the deck and the post script.
+- noise_split (test_noise_split.py): the listing's numbers and totals against written files, the largest share first with two unequal devices in both orders, the device sum 0.9% and 1.1% off the total, a missing file, a garbled line, nan, a repeated name, no total line, no folder with SIGNOFF_DIR unset, SIGNOFF_NETLIST unset or naming a missing file, a netlist with wire resistance in front of Cs refused and its probed copy accepted.
+- capacitor_probe (test_capacitor_probe.py): written netlists of the schematic, capacitance-only and resistance-extracted forms, the last refused and its rewritten copy accepted, a plate-to-plate parasitic between pieces and a unit on one piece refused, reversed plates, a probe that misses a unit, adds a foreign node, swaps one, divides by the wrong count or stands alone, a plain node driven by another element, a missing or repeated subckt, a missing .ends, garbled continuations and quotes, names in any case, a look-alike net that is no piece, ports, taken label names and unequal units refused. Through ngspice, on two units behind 5 kohm of wiring, the probe reads their mean, adds no noise of its own, and the label node reads the wiring's noise.
 - threshold (test_threshold.py): the figures against the per-device listing they sum, the regular pfet's threshold rising with length, and an unknown corner.
-- thd.py (tests/checks/test_thd.py): a sampled sine with harmonics just past -60 dB on each side, the hand case of doc/integrator.md, harmonics in both orders of size, the worse record in both orders, an aliased third harmonic at bin 31, and every failure listed under thd above.
+- thd.py (tests/checks/test_thd.py): a sampled sine with harmonics just past -60 dB on each side, the hand case of doc/integrator.md, harmonics in both orders of size, the worse record in both orders, an aliased third harmonic at bin 31, and every failure listed under thd above. For the largest other bin: a record with a decaying offset of 1 mV refused and the same record without it accepted, an other bin at -69.9 and -70.1 dBc against the -60 dB limit for both records, -70.0 dBc exactly, the larger of two other bins in both orders, bins 1 and 32 seen, harmonics not counted, and limits files that are missing, garbled, without the row, with two rows, without max or with a string for max. A floor that falls on a harmonic bin is an expected failure (see thd).
 
 ## Results on the schematic
 
@@ -275,7 +278,7 @@ plain_run.py on ota_swing.spice at ss_hot, with the command given under ota_swin
 
 Over the swing the gain is least at its top, 69.5 dB at 1.3 V, where XM6 keeps 122 mV. The same run at the other corners gives these figures.
 
-| Corner | gain_0v5_db | gain_0v9_db | gain_1v3_db | gain_least_db | xm6_margin_least_mv | xm7_margin_least_mv |
+| Corner | gain_low_db | gain_vcm_db | gain_high_db | gain_least_db | xm6_margin_least_mv | xm7_margin_least_mv |
 |---|---|---|---|---|---|---|
 | tt | 78.7 | 79.2 | 77.6 | 77.6 | 334 | 408 |
 | ss_hot | 75.5 | 75.7 | 69.5 | 69.5 | 122 | 382 |
@@ -324,9 +327,42 @@ vsig is 0. After 30 periods the bench averages i(vdd) and vout over the next 20.
 
 ### thd
 
-vsig is a coherent sine at bin 3 and then at bin 11 of 64 samples at fs, the second run by `alterparam` and `reset`. The loop's gain at bin b is 1/|1 - (1 - k) exp(-j 2 pi b/64)|, 3.31 at bin 3 and 1.03 at bin 11, and the deck sets the input amplitude from it for 0.4 V peak at the output. After 64 periods it samples 64 points and prints each as `thd_sample BIN INDEX VALUE` with the value taken from vcm. A record whose mean lies more than 50 mV from vcm prints `no figures:` instead.
+vsig is a coherent sine at bin 3 and then at bin 11 of 64 samples at fs, the second run by `alterparam` and `reset`. The loop's gain at bin b is 1/|1 - (1 - k) exp(-j 2 pi b/64)|, 3.31 at bin 3 and 1.03 at bin 11, and the deck sets the input amplitude from it for 0.4 V peak at the output. After 128 periods it samples 64 points and prints each as `thd_sample BIN INDEX VALUE` with the value taken from vcm. A record whose mean lies more than 50 mV from vcm prints `no figures:` instead.
 
-checks/thd.py reads the samples, takes the 64-point FFT of each record and sums the power of harmonics 2 to 7, folded into 0 to 32 (bin 11's harmonics land in 22, 31, 20, 9, 2 and 13). It prints each harmonic in dBc as plain lines and the figures thd_3_db, thd_11_db and thd_db, the greater of the two (R17). It fails and prints no figure on a missing log, a `no figures:` line, a missing or short record, a repeated or missing index, a garbled or non-finite sample, harmonics that collide with each other, with DC or with the fundamental, and a fundamental that is not the largest bin.
+- The transient runs at reltol 1e-4 (`.param tolerance`). At ngspice's default of 1e-3 single bins of the record carry a numerical floor of -65 to -80 dBc, which on the extracted block read as HD6 on bin 2 at tt (R41).
+- The output starts near a rail and the loop decays by 1 - k = 0.875 a period. After 64 periods the residue still showed in bins 1 to 4 near -79 dBc, so the record waits 128 periods (`.param settling`, R42).
+- An option set in the control script does not survive `reset`, so the deck sets reltol again after each `reset`.
+
+checks/thd.py reads the samples, takes the 64-point FFT of each record and sums the power of harmonics 2 to 7, folded into 0 to 32 (bin 11's harmonics land in 22, 31, 20, 9, 2 and 13). It prints each harmonic in dBc and the largest bin outside DC, the fundamental and those harmonics, bin 1 included, as plain lines. Its figures are thd_3_db, thd_11_db, thd_db (the greater of the two, R17), and other_3_dbc and other_11_dbc, the largest other bin of each record.
+
+The largest other bin is the record's floor, whether start-up residue, numerical noise or a spur. thd.py takes the THD limit from the [[spec]] row of figure thd.thd_db in the limits file named by `--limits`, and refuses a record whose largest other bin lies more than limit - 10 dB, -70 dBc for the -60 dB row. It then prints no figure. It also fails and prints no figure on a missing log, a `no figures:` line, a missing or short record, a repeated or missing index, a garbled or non-finite sample, harmonics that collide with each other, with DC or with the fundamental, a fundamental that is not the largest bin, and a limits file that is missing, garbled, without exactly one such row or without a numeric max.
+
+#### Convergence
+
+We ran the committed deck on the capacitance-only extraction that `signoff extract signoff/integrator_sky130.toml kirnoise_integrator` writes, at three tolerances and at the shorter settling, with this command from the repository root:
+
+```
+python3 benches/sky130/plain_run.py benches/sky130/thd.spice --corner CORNER \
+  --netlist build/extracted/kirnoise_integrator.spice --out build/benches/sky130/thd/RUN \
+  --post "python3 checks/thd.py --limits signoff/integrator_sky130.limits.toml" [--param tolerance=1e-5]
+```
+
+| Run | Corner | reltol | settling | thd_3_db | thd_11_db | other_3_dbc | other_11_dbc | time |
+|---|---|---|---|---|---|---|---|---|
+| tt_reltol_1e-3 | tt | 1e-3 | 128 | -80.55 | -67.12 | -73.99 | -75.63 | 218 s |
+| tt | tt | 1e-4 | 128 | -96.09 | -76.84 | -90.26 | -95.56 | 262 s |
+| tt_reltol_1e-5 | tt | 1e-5 | 128 | -94.07 | -76.26 | -117.17 | -113.21 | 407 s |
+| tt_settling_64 | tt | 1e-4 | 64 | -84.02 | -75.56 | -79.05 | -82.66 | 176 s |
+| ss_hot_reltol_1e-3 | ss_hot | 1e-3 | 128 | -70.67 | -63.57 | -73.56 | -77.36 | 218 s |
+| ss_hot | ss_hot | 1e-4 | 128 | -80.43 | -64.00 | -98.19 | -96.88 | 257 s |
+| ss_hot_reltol_1e-5 | ss_hot | 1e-5 | 128 | -80.37 | -63.99 | -106.14 | -102.05 | 380 s |
+
+The times are wall-clock seconds for both records on one thread, with two to five runs sharing the machine.
+
+- At 11 fs/64, which sets thd_db at every corner, 1e-4 and 1e-5 agree within 0.6 dB at tt and within 0.01 dB at ss_hot. At 1e-3 the same records read 9.7 dB worse at tt, where the floor fell on bin 2 as HD6, and 0.4 dB worse at ss_hot, where the real HD2 leads.
+- At 1e-4 the floor lies 20 dB or more under the refusal level of -70 dBc, so the bench resolves its limit with margin.
+- thd.py's check sees the floor only outside the harmonic bins. At 1e-3 the tt record at 11 fs/64 carried -67.78 dBc on bin 2, where HD6 folds, while its largest other bin read -75.63 dBc, so the check passed a THD that was mostly floor. The tolerance, not the check, removes that floor, and tests/checks/test_thd.py keeps the case as an expected failure.
+- The run that starts its record after 64 periods shows the residue in bin 1 of each record, at -79.05 and -82.66 dBc. It moved thd_3_db by 12 dB and thd_11_db by 1.3 dB against the run from period 128.
 
 ### dr
 
@@ -345,6 +381,24 @@ It also prints the phase-1 density at 1 MHz as a plain line. No figure is printe
 
 The post script noise_split.py reads the two files and lists each device's thermal (.id, _thermal), flicker (.1overf, _1overf) and whole contribution in each phase, with its share of the summed power, largest first. It fails unless the devices' powers add up to ngspice's total within 1%, so a device that the parsing missed cannot pass unseen. It also fails on a missing file, a garbled, non-finite or repeated line.
 
+#### Noise at the capacitor's terminals
+
+The noise that Cs samples is its charge over its capacitance, so the bench must read the voltage at the capacitor's own terminals (R43). On the schematic and on the capacitance-only extraction that signoff makes of the integrator, every unit of Cs sits on the nets cs_top and cs_bot themselves, and v(xdut.cs_top, xdut.cs_bot) is that voltage. On a netlist extracted with wire resistance each unit has terminal nodes of its own (cs_top__label8xt9 and so on), and the plain nodes sit at the layout's labels, behind up to 1079 ohm of wiring on cs_bot.
+
+- noise_split.py first checks the netlist that the run simulated, named by SIGNOFF_NETLIST, with benches/sky130/capacitor_probe.py. Every capacitor that joins a piece of cs_top to a piece of cs_bot must sit on the two plain nodes, or the plain nodes must be the probes described below. Otherwise it prints no figure, and the dynamic-range row fails rather than pass on the labels.
+- For a netlist with wire resistance, capacitor_probe.py writes a copy in which the plain nodes are renamed and two noiseless behavioural sources drive new nodes cs_top and cs_bot with the mean of the top and of the bottom terminals of Cs's MIM units. For equal units the mean is the charge over the capacitance. It refuses unequal units, plates that are reversed and nets that are ports. The copy serves the dr bench only, since the switch bench draws test currents into these nodes.
+
+```
+signoff extract CONFIG kirnoise_integrator --to build/extracted_rc
+python3 benches/sky130/capacitor_probe.py build/extracted_rc/kirnoise_integrator.spice \
+  --out build/extracted_rc/probed/kirnoise_integrator.spice
+python3 benches/sky130/plain_run.py benches/sky130/dr.spice --corner tt \
+  --netlist build/extracted_rc/probed/kirnoise_integrator.spice --out build/benches/sky130/dr/tt_rc \
+  --post "python3 benches/sky130/noise_split.py"
+```
+
+CONFIG is a copy of signoff/integrator_sky130.toml with parasitics = "rc" for the integrator, which we keep outside the repository because CI does not run it. doc/integrator.md gives the figures of this run against the capacitance-only one.
+
 ### settle
 
 40 normal periods hold vout at vcm - 0.2 V (vsig = -0.025 V). In the gap before p1 of period 40 the input steps to 0.375 V, so that the next p2 moves vout by 0.4 V to vcm + 0.2 V. That p2 and p2d stay high for the hold, 400 ns, by a second pulse source in series with each clock source. The final value is vout 1 ns before the long p2 ends, and settle is the time from p2 rising (4.05125 us) to the last time vout leaves 0.1% of the step around it. The bench runs again with the direction reversed and prints settle_ns as the worse of the two (R18).
@@ -361,7 +415,7 @@ Each of nfet_01v8, pfet_01v8, nfet_01v8_lvt and pfet_01v8_lvt sits alone with it
 
 ### plain_run.py options
 
-`--param NAME=VALUE` appends `.param NAME=VALUE` before the deck's `.end`. ngspice keeps the last value of a parameter given twice, so it overrides the deck's own. A parameter that no `.param` line of the deck sets fails the run, so a misspelt name cannot pass unseen. `--post COMMAND` runs a post script as signoff does, with SIGNOFF_DIR set to the run folder, and adds its figures. A figure printed by both fails the run.
+`--param NAME=VALUE` appends `.param NAME=VALUE` before the deck's `.end`. ngspice keeps the last value of a parameter given twice, so it overrides the deck's own. A parameter that no `.param` line of the deck sets fails the run, so a misspelt name cannot pass unseen. `--post COMMAND` runs a post script as signoff does, with SIGNOFF_DIR set to the run folder and SIGNOFF_NETLIST to the netlist, and adds its figures. A figure printed by both fails the run.
 
 `--samples N` runs the deck N times with the kit's mismatch on, `.param MC_MM_SWITCH=1` and `.option seed=K` for K from 1 to N, as signoff draws its samples. Each run has its own folder, OUT/seed_K. For every figure it prints NAME_mean, NAME_sigma (with N - 1), NAME_least and NAME_greatest with the seed of each, and a samples line. A sample that fails, prints nothing or prints another set of figures than the first fails the whole run. N must be 2 or more, since a sigma needs two samples.
 

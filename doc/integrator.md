@@ -140,7 +140,7 @@ The switches are the same as with the class-A OTA. Their resistances moved by un
 | ota_ugbw | at least 20 MHz | 25.6 MHz | 89.0 | 63.5 | 111.0 |
 | ota_phase_margin | at least 60 deg | 73.6 deg | 81.3 | 88.2 | 73.9 |
 | supply_current | at most 300 uA | 285 uA | 276.9 | 282.2 | 274.6 |
-| integrator_thd | at most -60 dB | -63 dB | -66.3 | -63.6 | -66.7 |
+| integrator_thd | at most -60 dB | -63 dB | -76.8 | -64.0 | -83.7 |
 | dynamic_range | at least 68 dB | 69.2 dB | 70.56 | 70.08 | 70.97 |
 | offset_sigma (stretch) | at most 2 mV | | 0.85 over 40 samples | | |
 | settling (stretch) | at most 50 ns | | 47.4 | 65.8, missed | 35.7 |
@@ -150,13 +150,14 @@ The design targets are those of the OTA's redesign, set at tt, ss_hot and ff_col
 
 - The area misses its stretch row by 21%. The OTA's width of 152.81 um sets the block's width, and the array with its bars, 86.28 um tall, sits above it with the column beside it. The strip west of the column, as wide as the OTA leaves it, carries only the clock, vin and vcm wires.
 - Settling misses at ss_hot, as on the schematic.
-- THD at 11 fs/64 is -66.3 dB at tt after extraction against -74.1 dB on the schematic. At tt the largest term is HD6, folded onto bin 2, at -66.9 dBc (checks/thd.py's listing), while bins 1, 3 and 4 of the same record lie 13 dB or more below it. At ss_hot HD2 leads again, at -66.3 dBc.
+- THD at 11 fs/64 leads at every corner. At tt HD3 leads at -78.8 dBc, and at ss_hot HD2 at -65.8 dBc (checks/thd.py's listing). The largest bin outside the harmonics lies at -85.9 dBc or below in every record.
+- An earlier run of the same block at ngspice's default tolerance gave -66.3 dB at tt and -66.7 dB at ff_cold, led by a term on bin 2 that did not scale with amplitude. That was the simulator's floor and not the layout (R41). The thd bench now runs at reltol 1e-4 and starts its record after 128 periods, and doc/benches.md gives the convergence runs that show it.
 
 | Corner | thd_3_db | thd_11_db | output centre | phase 1 | phase 2 | total noise | DR |
 |---|---|---|---|---|---|---|---|
-| tt | -78.5 | -66.3 | -13.2 mV | 39.3 uV | 74.1 uV | 83.9 uV | 70.56 dB |
-| ss_hot | -70.6 | -63.6 | -6.1 mV | 42.3 uV | 77.9 uV | 88.6 uV | 70.08 dB |
-| ff_cold | -75.7 | -66.7 | -23.1 mV | 37.1 uV | 70.9 uV | 80.0 uV | 70.97 dB |
+| tt | -96.1 | -76.8 | -13.6 mV | 39.3 uV | 74.1 uV | 83.9 uV | 70.56 dB |
+| ss_hot | -80.4 | -64.0 | -6.5 mV | 42.3 uV | 77.9 uV | 88.6 uV | 70.08 dB |
+| ff_cold | -92.5 | -83.7 | -23.8 mV | 37.1 uV | 70.9 uV | 80.0 uV | 70.97 dB |
 
 The extracted dynamic range is 0.3 to 0.5 dB better than the schematic's, because the extracted capacitors are about 5% larger (see the parasitics above). The dr bench's device split on the extracted netlist lists the transistors under Magic's names, finger by finger, so the split by device below comes from the schematic.
 
@@ -181,10 +182,10 @@ Each patch changes one value in a schematic. The layouts follow on the rebuild, 
 | ota_ugbw | 120.0 | 63.9 | 119.3 | 81.4 |
 | ota_phase_margin | 75.3 | 81.0 | 78.9 | 72.4 |
 | supply_current | 271.9 | 283.1 | 279.0 | 275.4 |
-| integrator_thd | -53.1, missed | -69.3 | -70.6 | -71.5 |
+| integrator_thd | -53.5, missed | -70.0 | -73.2 | -73.0 |
 | dynamic_range | 73.10 | 69.38 | 70.58 | 70.47 |
 
-Every row holds at every crossing except THD at the slow cold one, where the schematic had already missed (-53.9 dB). The THD section below gives the cause (R29). We have not mended it, and the miss stands in signoff/pending under corners:crossings. Two probes outside the kept runs, low-threshold loads and another vcm, did not mend it either. They are not kept, so this note gives no figure from them.
+Every row holds at every crossing except THD at the slow cold one, where the schematic misses too (-54.4 dB). The THD section below gives what is known of the cause. We have not mended it, and the miss stands in signoff/pending under corners:crossings. The THD figures come from the thd bench at reltol 1e-4 with its record from period 128. With the earlier bench they read -53.1, -69.3, -70.6 and -71.5 dB.
 
 ## Results on the schematic
 
@@ -196,11 +197,12 @@ The table gives the rows on the schematic netlists, without layout parasitics. T
 | ota_ugbw | at least 20 MHz | 89.2 | 64.7 | 110.3 | 118.8 |
 | ota_phase_margin | at least 60 deg | 84.4 | 90.5 | 77.0 | 81.4 |
 | supply_current | at most 300 uA | 276.5 | 282.8 | 271.9 | 273.6 |
-| integrator_thd | at most -60 dB | -74.1 | -64.6 | -72.8 | -53.9, missed |
+| integrator_thd, earlier bench | at most -60 dB | -74.1 | -64.6 | -72.8 | -53.9, missed |
 | dynamic_range | at least 68 dB | 70.17 | 69.77 | 70.50 | 72.81 |
 | settling (stretch) | at most 50 ns | 45.3 | 62.7, missed | 34.2 | 48.0 |
 
-- ss, -40 C, 1.62 V: `python3 benches/sky130/plain_run.py benches/sky130/BENCH.spice --corner ss_cold --netlist NETLIST --out build/benches/sky130/BENCH/ss_cold`, with the OTA netlist build/ota/sky130/kirnoise_ota.spice for ota_ac and the integrator netlist build/integrator/sky130/kirnoise_integrator.spice for the others. thd adds `--post "python3 checks/thd.py"` and dr adds `--post "python3 benches/sky130/noise_split.py"`.
+- The THD row came from the thd bench at reltol 1e-3 with its record from period 64. The THD section below gives the same netlist with today's bench.
+- ss, -40 C, 1.62 V: `python3 benches/sky130/plain_run.py benches/sky130/BENCH.spice --corner ss_cold --netlist NETLIST --out build/benches/sky130/BENCH/ss_cold`, with the OTA netlist build/ota/sky130/kirnoise_ota.spice for ota_ac and the integrator netlist build/integrator/sky130/kirnoise_integrator.spice for the others. thd adds `--post "python3 checks/thd.py --limits signoff/integrator_sky130.limits.toml"` and dr adds `--post "python3 benches/sky130/noise_split.py"`.
 
 ### With the resistance-extracted OTA
 
@@ -222,20 +224,22 @@ thd and dr add their post scripts as above. The 14,000 wire resistors of the ext
 | dynamic_range | 69.2 dB | 70.18 | 69.77 | 70.53 |
 | settling (stretch) | | 48.0 | 66.0 | not run |
 
-With the extracted OTA every integrator target of the redesign holds at the three corners, THD at ss_hot with 0.5 dB to spare, where the schematic kept 1.6 dB. The settling run at ff_cold was left out for time. THD at tt stayed at -74.0 dB here, so the drop to -66.3 dB after extraction comes with the block's own layout and not with the OTA's wiring.
+With the extracted OTA every integrator target of the redesign holds at the three corners, THD at ss_hot with 0.5 dB to spare, where the schematic kept 1.6 dB. The settling run at ff_cold was left out for time. These THD figures come from the thd bench as it was then, at ngspice's default reltol of 1e-3 and with its record from period 64. The drop to -66.3 dB at tt that the block's extraction showed with that bench was the simulator's floor, not the layout (R41).
 
 ### THD
 
-| Corner | thd_3_db (3 fs/64) | thd_11_db (11 fs/64) | output centre |
-|---|---|---|---|
-| tt | -81.0 | -74.1 | -11.6 mV, -11.5 mV |
-| ss_hot | -78.2 | -64.6 | -4.7 mV, -4.7 mV |
-| ff_cold | -73.2 | -72.8 | -22.5 mV, -22.5 mV |
-| ss, -40 C, 1.62 V | -72.0 | -53.9 | -6.4 mV, -5.2 mV |
+The thd bench at reltol 1e-4 with its record from period 128, on the schematic netlist, as `python3 benches/sky130/plain_run.py benches/sky130/thd.spice --corner CORNER --netlist build/integrator/sky130/kirnoise_integrator.spice --out build/benches/sky130/thd/schematic_CORNER --post "python3 checks/thd.py --limits signoff/integrator_sky130.limits.toml"`.
 
-With the class-A OTA the same bench read -55.8 dB at tt and -49.5 dB at ss_hot at 11 fs/64 (R19). The class-AB sink now gives the falling output its current, and the doubled tail gives the first stage 45.5 V/us at ss_hot. At ss_hot the second harmonic leads at 11 fs/64, -66.5 dBc against -72.4 dBc for the third (thd.py's listing), so 1.6 dB of margin remains to the -63 dB target.
+| Corner | thd_3_db (3 fs/64) | thd_11_db (11 fs/64) | largest other bin, bin 3 and bin 11 records | output centre |
+|---|---|---|---|---|
+| tt | -95.4 | -77.9 | -97.2 dBc, -98.6 dBc | -12.1 mV, -11.9 mV |
+| ss_hot | -82.0 | -65.5 | -91.9 dBc, -89.7 dBc | -4.5 mV, -4.5 mV |
+| ff_cold | -91.4 | -83.8 | -92.8 dBc, -92.3 dBc | -22.6 mV, -22.7 mV |
+| ss, -40 C, 1.62 V | -71.3 | -54.4 | -93.9 dBc, -79.1 dBc | -6.8 mV, -5.2 mV |
 
-The slow cold crossing misses the -60 dB row at 11 fs/64. There the pfet loads need a Vsg near 1.25 V, so the pair's drains sit at 0.37 V and its drain-source voltage at rest is 0.2 V (ota_op at ss_cold). A p2 kick of the virtual ground that raises inn steers the tail into XM1 and pulls d1 down further, so XM1 leaves saturation for part of each large step. We saw this in a run that saved the bench's node voltages, which is not kept in the repository, and give no figure from it. The harmonics spread from the second to the sixth, -56 dBc for HD6 at bin 2, as a kick-driven error would. The class-A OTA missed here too, with -52.5 dB. This crossing is not a locked corner. After extraction the crossing run gives -53.1 dB there. A remedy needs more headroom for the pair, a lower load threshold or a lower vcm, and the plan fixes vcm at 0.9 V unless a value is shown at this crossing.
+The same bench at reltol 1e-3 with its record from period 64 had given -74.1, -64.6, -72.8 and -53.9 dB at 11 fs/64 on this netlist. With the class-A OTA it read -55.8 dB at tt and -49.5 dB at ss_hot at 11 fs/64 (R19). The class-AB sink now gives the falling output its current, and the doubled tail gives the first stage 45.5 V/us at ss_hot. At ss_hot the second harmonic leads at 11 fs/64, -67.3 dBc against -71.6 dBc for the third (thd.py's listing), so 2.5 dB of margin remains to the -63 dB target.
+
+The slow cold crossing misses the -60 dB row at 11 fs/64, with the harmonics spread from the second to the sixth (HD6 on bin 2 at -56.7 dBc). The class-A OTA missed here too. Design review R29 put this on the pair's headroom under the pfet loads. The plan's later review (R32 of the architecture's design review) traces it instead to S1, whose resistance changes with the input over its range, so that the sampling instant moves with the signal. The mend belongs to the issue that takes the integrator over the crossing grid, and the miss stands in signoff/pending under corners:crossings.
 
 ### Dynamic range
 
@@ -247,6 +251,16 @@ The dr bench integrates the noise across Cs in each phase up to 100 times that p
 | ss_hot | 43.5 uV | 80.9 uV | 91.9 uV | 89.1 MHz | 24.5 MHz | 69.77 dB |
 | ff_cold | 38.4 uV | 75.2 uV | 84.4 uV | 320.0 MHz | 47.6 MHz | 70.50 dB |
 | ss, -40 C, 1.62 V | 33.1 uV | 55.6 uV | 64.7 uV | 63.7 MHz | 40.5 MHz | 72.81 dB |
+
+signoff extracts the integrator with capacitance only, where every unit of Cs sits on cs_top and cs_bot. With wire resistance each unit has terminals of its own, and the labelled nets lie behind the wiring. `make dr-rc` extracts the block with wire resistance (`-D integrator_parasitics=rc`), writes a copy whose cs_top and cs_bot are the mean of Cs's unit terminals (capacitor_probe.py, doc/benches.md) and runs dr on it at tt. For the reading at the labels we ran the same deck on the unprobed netlist without the post script, which refuses it: `python3 benches/sky130/plain_run.py benches/sky130/dr.spice --corner tt --netlist build/extracted_rc/kirnoise_integrator.spice --out build/benches/sky130/dr/tt_rc_labels`.
+
+| Netlist at tt | read at | phase 1 | phase 2 | total | bandwidth 1 | DR |
+|---|---|---|---|---|---|---|
+| capacitance only, `signoff run` | cs_top and cs_bot, the units' own nets | 39.3 uV | 74.1 uV | 83.9 uV | 155.8 MHz | 70.56 dB |
+| wire resistance, `make dr-rc` | the mean of the unit terminals | 40.5 uV | 73.4 uV | 83.8 uV | 121.8 MHz | 70.56 dB |
+| wire resistance, tt_rc_labels | the labels, behind the wiring | 66.2 uV | 78.1 uV | 102.3 uV | 121.9 MHz | 68.83 dB |
+
+Read at the capacitor, the two extractions agree within 0.01 dB (70.5585 and 70.5648 dB), against the 0.2 dB that R43 allows. The wiring narrows the phase-1 bandwidth from 156 to 122 MHz, but the sampled noise depends on the capacitance and not on which resistors make it. At the labels the same netlist reads 1.7 dB low, because the wiring's own noise and the drop of the capacitor's current across it add to the voltage there.
 
 The post script noise_split.py splits each phase by device. At ss_hot, from `signoff run`:
 
@@ -286,9 +300,11 @@ The level-shift doublet sits near 760 kHz at tt (doc/ota.md). Above the first po
 - **kT/Cs in phase 1.** Phase 1 reads 40.54 uV at tt against kT/Cs = 45.52 uV for 2.000 pF at 300.15 K, a variance ratio of 0.79. The bench's white density across Cs is 2.540 nV/rtHz at 1 MHz, while the switch bench gives S1 and S3 at vcm as 140 and 338 ohm. The density is therefore 0.81 of 4kT times their sum. The shortfall is in the models' channel noise of a switch in deep triode, which a lone resistor would not show, and the split between S1 and S3 follows their resistances (a power ratio of 2.41 in noise_split's listing against 2.42). A run that measures a lone switch's noise density is not kept in the repository. A factor of 2 in the integration or a wrong unit would show as 0.5 or 2 and more against 0.79.
 - **thd.py.** tests/checks/test_thd.py holds a hand case, a fundamental of 0.4 V with a second harmonic of 0.4 mV and a third of 0.2 mV. By hand THD = 10 log10((0.4e-3^2 + 0.2e-3^2)/0.4^2) = -59.03 dB, and thd.py gives -59.030 dB on samples printed to six digits as ngspice prints them.
 - **Bench tests.** tests/benches/test_integrator_benches.py runs the supply, thd, settle, dr and switch decks on a stand-in integrator of ideal switches, capacitors and an ideal amplifier with known errors, and test_noise_split.py checks the split on written noise files.
+- **Largest other bin of thd.py.** The tests add tones of known level to a sampled record and read them back within 0.02 dB, in bins 1, 5, 7 and 32.
+- **Probe of Cs.** The dynamic range read at the mean of Cs's unit terminals on the block extracted with wire resistance is compared above with the capacitance-only extraction, and tests/benches/test_capacitor_probe.py holds the probe's mean and its noise against hand values on two units in ngspice.
 
 ## What is open
 
-- THD at the slow cold crossing misses the -60 dB row at 11 fs/64, -53.1 dB after extraction (R29). It stands in signoff/pending under corners:crossings, which also waits for the SG13G2 crossing run.
+- THD at the slow cold crossing misses the -60 dB row at 11 fs/64, -53.5 dB after extraction. It stands in signoff/pending under corners:crossings, which also waits for the SG13G2 crossing run.
 - The OTA's gain at ss_hot is 1.0 dB under the redesign's target of 76.7 dB, with four recorded attempts in doc/ota.md. The 60 dB limit is met.
 - The stretch rows for settling (65.8 ns at ss_hot) and area (24157 um2) miss.
