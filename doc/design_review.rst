@@ -98,7 +98,7 @@ The runs named below are listed with their commands in doc/ota.md, doc/integrato
      - medium
      - At 3 fs/64 and 0.8 Vpp out, S1 samples only the output's change per cycle, about 0.235 Vpp, so the thd bench never drives the pair past its linear range as a user at fs/6 would.
      - The thd bench runs at 3 fs/64 and at 11 fs/64 with 0.4 V peak at the output and reports the worse figure.
-     - thd on the schematic at tt, ss_hot, ff_cold and ss, -40 C, 1.62 V, at reltol 1e-4 (R41). 11 fs/64 is the worse frequency at every corner, -77.9, -65.5, -83.8 and -54.4 dB against -95.4, -82.0, -91.4 and -71.3 dB at 3 fs/64. The finding holds.
+     - thd on the schematic at tt, ss_hot, ff_cold and ss, -40 C, 1.62 V, at reltol 1e-4 (R41). 11 fs/64 is the worse frequency at every corner, -78.5, -65.4, -83.3 and -54.3 dB against -96.1, -82.3, -90.7 and -71.6 dB at 3 fs/64. The finding holds.
    * - R18
      - medium
      - Settling measured against the value at the end of one p2 can never exceed the length of p2, so a slow OTA passes the settling row.
@@ -108,7 +108,7 @@ The runs named below are listed with their commands in doc/ota.md, doc/integrato
      - high
      - 11 fs/64, 0.8 Vpp out: the class-A sink (130 uA) cannot discharge the load, feedback network and Cc fast enough, and the integrator's THD is far above -60 dB at tt and ss_hot, mostly second harmonic.
      - Class-AB sink, XM7's gate fed from o1 through Cb = 3 pF and biased from the bias leg through Rb, four xhigh_po segments of 58 kohm in all. The tail doubled to 16 units for 45.5 V/us at ss_hot, and Cc stays at 3 pF.
-     - thd on the schematic with the class-AB OTA: -77.9 dB at tt, -65.5 dB at ss_hot and -83.8 dB at ff_cold, the worse of the two frequencies, against the class-A OTA's -55.8 and -49.5 dB at tt and ss_hot with the earlier bench. After extraction, in signoff run, -76.8, -64.0 and -83.7 dB. The earlier bench at reltol 1e-3 read -66.3, -63.6 and -66.7 dB after extraction, the tt and ff_cold figures being its numerical floor (R41).
+     - thd on the schematic with the class-AB OTA: -78.5 dB at tt, -65.4 dB at ss_hot and -83.3 dB at ff_cold, the worse of the two frequencies, against the class-A OTA's -55.8 and -49.5 dB at tt and ss_hot with the earlier bench. After extraction, in signoff run, -76.2, -64.0 and -85.0 dB. The earlier bench at reltol 1e-3 read -66.3, -63.6 and -66.7 dB after extraction, the tt and ff_cold figures being its numerical floor (R41).
    * - R20
      - high
      - DR at ss_hot: phase-2 noise across Cs near 96 uV with the landed OTA leaves about 0.2 dB over the 68 dB row.
@@ -158,7 +158,7 @@ The runs named below are listed with their commands in doc/ota.md, doc/integrato
      - medium
      - At ss, -40 C, 1.62 V the pfet loads need a Vsg near 1.25 V, so the pair keeps 0.2 V of drain-source voltage at rest, and the p2 kicks at 11 fs/64 drive XM1 out of saturation. THD there is -53.9 dB, against -52.5 dB with the class-A OTA.
      - Not fixed. More headroom for the pair needs a lower load threshold or a lower vcm, and the plan fixes vcm at 0.9 V unless a value is shown at this crossing.
-     - thd at ss, -40 C, 1.62 V in make crossings, -53.5 dB on the extracted block at reltol 1e-4 (doc/integrator.md). The plan's later review traces the miss to S1's resistance, which changes with the input, rather than to the pair, and the mend belongs to a later issue. corners:crossings stands in signoff/pending.
+     - thd at ss, -40 C, 1.62 V in make crossings, -53.4 dB on the extracted block at reltol 1e-4 (doc/integrator.md). The plan's later review traces the miss to S1's resistance, which changes with the input, rather than to the pair, and the mend belongs to a later issue. corners:crossings stands in signoff/pending.
    * - R30
      - medium
      - The integrator starts with its output railed, and when the loop takes hold the step on o1 passes through Cb to XM7's gate. With Rb of 161 kohm the sink had not recovered when the supply bench's window opened at 3 us, and the supply read 339.4 uA at ss_hot. The kit models the xhigh_po body as a behavioural source, and ngspice drops its temperature coefficients, so the simulated Rb barely moves with temperature while the model card gives about -12% at 125 C and +11% at -40 C.
@@ -172,13 +172,13 @@ The runs named below are listed with their commands in doc/ota.md, doc/integrato
    * - R41
      - high
      - thd at ngspice's default reltol of 1e-3 leaves a numerical floor of about -65 to -80 dBc in single bins of the 64-point record at 11 fs/64. The figure of -66.3 dB at tt after extraction, led by HD6 on bin 2, was that floor, and so was -66.7 dB at ff_cold.
-     - thd runs at reltol 1e-4, set again after each `reset`, which drops an option set by the control script. checks/thd.py prints the largest bin outside DC, the fundamental and harmonics 2 to 7, and refuses a record whose largest such bin lies within 10 dB of the limit that it reads from the limits file.
-     - The convergence runs in doc/benches.md on the capacitance-only extraction: at 11 fs/64, reltol 1e-4 and 1e-5 agree within 0.6 dB at tt (-76.84 and -76.26 dB) and within 0.01 dB at ss_hot (-64.00 and -63.99 dB), while 1e-3 reads -67.12 and -63.57 dB. signoff run now gives -76.84, -64.00 and -83.67 dB at tt, ss_hot and ff_cold. A floor that falls on a harmonic bin, as at 1e-3 on bin 2, is not seen by the check, and tests/checks/test_thd.py keeps that case as an expected failure.
+     - thd runs at reltol 1e-4, set by an `.options` card, which survives the `reset` between records where an option set in the control script does not. checks/thd.py prints the largest bin outside DC, the fundamental and harmonics 2 to 7, and refuses a record whose largest such bin lies within 10 dB of the limit that it reads from the limits file.
+     - The convergence runs in doc/benches.md on the capacitance-only extraction: at 11 fs/64, reltol 1e-4 and 1e-5 agree within 0.03 dB at tt (-76.20 and -76.23 dB) and at ss_hot (-64.02 and -63.99 dB), while 1e-3 reads -67.12 and -63.57 dB. signoff run now gives -76.20, -64.02 and -85.04 dB at tt, ss_hot and ff_cold. A floor that falls on a harmonic bin, as at 1e-3 on bin 2, is not seen by the check, and tests/checks/test_thd.py keeps that case as an expected failure.
    * - R42
      - medium
      - The THD record started after 64 periods, while the loop decays by 0.875 a period from an output near a rail, so start-up residue landed in bins 1 to 4, and thd.py ignored bin 1.
      - The record starts after 128 periods (`.param settling`). thd.py looks at bin 1 and every other bin outside the harmonics, as above.
-     - The run tt_settling_64 in doc/benches.md, from period 64 at reltol 1e-4, shows the residue in bin 1 at -79.05 and -82.66 dBc and moves thd_3_db by 12 dB against the run from period 128. tests/checks/test_thd.py refuses a record with a decaying offset of 1 mV at its start and accepts the same record without it.
+     - The run tt_settling_64 in doc/benches.md, from period 64 at reltol 1e-4, shows the residue in bin 1 at -80.32 and -80.17 dBc and moves thd_3_db by 6.3 dB against the run from period 128. tests/checks/test_thd.py refuses a record with a decaying offset of 1 mV at its start and accepts the same record without it.
    * - R43
      - medium
      - dr probed the labelled nets cs_top and cs_bot, which on a netlist extracted with wire resistance sit behind up to 1079 ohm of wiring, and read 68.83 dB instead of about 70.56 dB at tt.

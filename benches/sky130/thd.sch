@@ -56,7 +56,8 @@ value="* The loop's gain at bin b is 1/|1 - (1 - k) exp(-j 2 pi b/64)|, so the i
 * of -65 to -80 dBc, so the run takes 1e-4. The output starts near a rail and the
 * loop decays by 1 - k a period, so the record waits 128 periods for the residue.
 .param tolerance=1e-4 settling=128
-.csparam vcm_level=\{vcm\} tolerance_value=\{tolerance\} settling_periods=\{settling\}
+.options reltol=\{tolerance\}
+.csparam vcm_level=\{vcm\} settling_periods=\{settling\}
 
 .control
   * ngspice sets its OpenMP threads at circuit setup from num_threads, two when
@@ -67,8 +68,6 @@ value="* The loop's gain at bin b is 1/|1 - (1 - k) exp(-j 2 pi b/64)|, so the i
   foreach bin 3 11
     alterparam bin = $bin
     reset
-    * reset drops an option set by the control script, so it is set again here.
-    option reltol=$&tolerance_value
     let stop = (settling_periods + 65)*100n
     tran 0.2n $&stop
 

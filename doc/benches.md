@@ -331,7 +331,7 @@ vsig is a coherent sine at bin 3 and then at bin 11 of 64 samples at fs, the sec
 
 - The transient runs at reltol 1e-4 (`.param tolerance`). At ngspice's default of 1e-3 single bins of the record carry a numerical floor of -65 to -80 dBc, which on the extracted block read as HD6 on bin 2 at tt (R41).
 - The output starts near a rail and the loop decays by 1 - k = 0.875 a period. After 64 periods the residue still showed in bins 1 to 4 near -79 dBc, so the record waits 128 periods (`.param settling`, R42).
-- An option set in the control script does not survive `reset`, so the deck sets reltol again after each `reset`.
+- The deck sets reltol by `.options reltol={tolerance}`. An option set in the control script would not survive the `reset` between the two records.
 
 checks/thd.py reads the samples, takes the 64-point FFT of each record and sums the power of harmonics 2 to 7, folded into 0 to 32 (bin 11's harmonics land in 22, 31, 20, 9, 2 and 13). It prints each harmonic in dBc and the largest bin outside DC, the fundamental and those harmonics, bin 1 included, as plain lines. Its figures are thd_3_db, thd_11_db, thd_db (the greater of the two, R17), and other_3_dbc and other_11_dbc, the largest other bin of each record.
 
@@ -349,20 +349,21 @@ python3 benches/sky130/plain_run.py benches/sky130/thd.spice --corner CORNER \
 
 | Run | Corner | reltol | settling | thd_3_db | thd_11_db | other_3_dbc | other_11_dbc | time |
 |---|---|---|---|---|---|---|---|---|
-| tt_reltol_1e-3 | tt | 1e-3 | 128 | -80.55 | -67.12 | -73.99 | -75.63 | 218 s |
-| tt | tt | 1e-4 | 128 | -96.09 | -76.84 | -90.26 | -95.56 | 262 s |
-| tt_reltol_1e-5 | tt | 1e-5 | 128 | -94.07 | -76.26 | -117.17 | -113.21 | 407 s |
-| tt_settling_64 | tt | 1e-4 | 64 | -84.02 | -75.56 | -79.05 | -82.66 | 176 s |
-| ss_hot_reltol_1e-3 | ss_hot | 1e-3 | 128 | -70.67 | -63.57 | -73.56 | -77.36 | 218 s |
-| ss_hot | ss_hot | 1e-4 | 128 | -80.43 | -64.00 | -98.19 | -96.88 | 257 s |
-| ss_hot_reltol_1e-5 | ss_hot | 1e-5 | 128 | -80.37 | -63.99 | -106.14 | -102.05 | 380 s |
+| tt_reltol_1e-3 | tt | 1e-3 | 128 | -80.55 | -67.12 | -73.99 | -75.63 | 330 s |
+| tt | tt | 1e-4 | 128 | -91.17 | -76.20 | -99.51 | -94.51 | not timed |
+| tt_reltol_1e-5 | tt | 1e-5 | 128 | -94.28 | -76.23 | -110.00 | -108.24 | 535 s |
+| tt_settling_64 | tt | 1e-4 | 64 | -84.85 | -75.57 | -80.32 | -80.17 | 294 s |
+| ss_hot_reltol_1e-3 | ss_hot | 1e-3 | 128 | -70.67 | -63.57 | -73.56 | -77.36 | 317 s |
+| ss_hot | ss_hot | 1e-4 | 128 | -80.45 | -64.02 | -96.13 | -99.36 | 382 s |
+| ss_hot_reltol_1e-5 | ss_hot | 1e-5 | 128 | -80.52 | -63.99 | -106.01 | -101.73 | 525 s |
 
-The times are wall-clock seconds for both records on one thread, with two to five runs sharing the machine.
+The times are wall-clock seconds for both records on one thread, with up to fourteen runs sharing eight cores.
 
-- At 11 fs/64, which sets thd_db at every corner, 1e-4 and 1e-5 agree within 0.6 dB at tt and within 0.01 dB at ss_hot. At 1e-3 the same records read 9.7 dB worse at tt, where the floor fell on bin 2 as HD6, and 0.4 dB worse at ss_hot, where the real HD2 leads.
-- At 1e-4 the floor lies 20 dB or more under the refusal level of -70 dBc, so the bench resolves its limit with margin.
+- At 11 fs/64, which sets thd_db at every corner, 1e-4 and 1e-5 agree within 0.03 dB at tt and at ss_hot. At 1e-3 the same records read 9.1 dB worse at tt, where the floor fell on bin 2 as HD6, and 0.45 dB worse at ss_hot, where the real HD2 leads.
+- At 1e-4 the floor lies 24 dB or more under the refusal level of -70 dBc, so the bench resolves its limit with margin.
+- An earlier form of the deck set reltol from the control script after each `reset`. It listed the same options, yet its 1e-4 runs read -76.84 dB at tt against -76.20 dB with the `.options` card, which agrees with 1e-5. We have not traced the difference.
 - thd.py's check sees the floor only outside the harmonic bins. At 1e-3 the tt record at 11 fs/64 carried -67.78 dBc on bin 2, where HD6 folds, while its largest other bin read -75.63 dBc, so the check passed a THD that was mostly floor. The tolerance, not the check, removes that floor, and tests/checks/test_thd.py keeps the case as an expected failure.
-- The run that starts its record after 64 periods shows the residue in bin 1 of each record, at -79.05 and -82.66 dBc. It moved thd_3_db by 12 dB and thd_11_db by 1.3 dB against the run from period 128.
+- The run that starts its record after 64 periods shows the residue in bin 1 of each record, at -80.32 and -80.17 dBc. It moved thd_3_db by 6.3 dB and thd_11_db by 0.6 dB against the run from period 128.
 
 ### dr
 

@@ -140,7 +140,7 @@ The switches are the same as with the class-A OTA. Their resistances moved by un
 | ota_ugbw | at least 20 MHz | 25.6 MHz | 89.0 | 63.5 | 111.0 |
 | ota_phase_margin | at least 60 deg | 73.6 deg | 81.3 | 88.2 | 73.9 |
 | supply_current | at most 300 uA | 285 uA | 276.9 | 282.2 | 274.6 |
-| integrator_thd | at most -60 dB | -63 dB | -76.8 | -64.0 | -83.7 |
+| integrator_thd | at most -60 dB | -63 dB | -76.2 | -64.0 | -85.0 |
 | dynamic_range | at least 68 dB | 69.2 dB | 70.56 | 70.08 | 70.97 |
 | offset_sigma (stretch) | at most 2 mV | | 0.85 over 40 samples | | |
 | settling (stretch) | at most 50 ns | | 47.4 | 65.8, missed | 35.7 |
@@ -150,14 +150,14 @@ The design targets are those of the OTA's redesign, set at tt, ss_hot and ff_col
 
 - The area misses its stretch row by 21%. The OTA's width of 152.81 um sets the block's width, and the array with its bars, 86.28 um tall, sits above it with the column beside it. The strip west of the column, as wide as the OTA leaves it, carries only the clock, vin and vcm wires.
 - Settling misses at ss_hot, as on the schematic.
-- THD at 11 fs/64 leads at every corner. At tt HD3 leads at -78.8 dBc, and at ss_hot HD2 at -65.8 dBc (checks/thd.py's listing). The largest bin outside the harmonics lies at -85.9 dBc or below in every record.
+- THD at 11 fs/64 leads at every corner. At tt HD3 leads at -78.8 dBc, and at ss_hot HD2 at -65.7 dBc (checks/thd.py's listing). The largest bin outside the harmonics lies at -93.1 dBc or below in every record.
 - An earlier run of the same block at ngspice's default tolerance gave -66.3 dB at tt and -66.7 dB at ff_cold, led by a term on bin 2 that did not scale with amplitude. That was the simulator's floor and not the layout (R41). The thd bench now runs at reltol 1e-4 and starts its record after 128 periods, and doc/benches.md gives the convergence runs that show it.
 
 | Corner | thd_3_db | thd_11_db | output centre | phase 1 | phase 2 | total noise | DR |
 |---|---|---|---|---|---|---|---|
-| tt | -96.1 | -76.8 | -13.6 mV | 39.3 uV | 74.1 uV | 83.9 uV | 70.56 dB |
-| ss_hot | -80.4 | -64.0 | -6.5 mV | 42.3 uV | 77.9 uV | 88.6 uV | 70.08 dB |
-| ff_cold | -92.5 | -83.7 | -23.8 mV | 37.1 uV | 70.9 uV | 80.0 uV | 70.97 dB |
+| tt | -91.2 | -76.2 | -13.6 mV | 39.3 uV | 74.1 uV | 83.9 uV | 70.56 dB |
+| ss_hot | -80.5 | -64.0 | -6.5 mV | 42.3 uV | 77.9 uV | 88.6 uV | 70.08 dB |
+| ff_cold | -97.4 | -85.0 | -23.8 mV | 37.1 uV | 70.9 uV | 80.0 uV | 70.97 dB |
 
 The extracted dynamic range is 0.3 to 0.5 dB better than the schematic's, because the extracted capacitors are about 5% larger (see the parasitics above). The dr bench's device split on the extracted netlist lists the transistors under Magic's names, finger by finger, so the split by device below comes from the schematic.
 
@@ -182,10 +182,10 @@ Each patch changes one value in a schematic. The layouts follow on the rebuild, 
 | ota_ugbw | 120.0 | 63.9 | 119.3 | 81.4 |
 | ota_phase_margin | 75.3 | 81.0 | 78.9 | 72.4 |
 | supply_current | 271.9 | 283.1 | 279.0 | 275.4 |
-| integrator_thd | -53.5, missed | -70.0 | -73.2 | -73.0 |
+| integrator_thd | -53.4, missed | -69.7 | -73.2 | -73.1 |
 | dynamic_range | 73.10 | 69.38 | 70.58 | 70.47 |
 
-Every row holds at every crossing except THD at the slow cold one, where the schematic misses too (-54.4 dB). The THD section below gives what is known of the cause. We have not mended it, and the miss stands in signoff/pending under corners:crossings. The THD figures come from the thd bench at reltol 1e-4 with its record from period 128. With the earlier bench they read -53.1, -69.3, -70.6 and -71.5 dB.
+Every row holds at every crossing except THD at the slow cold one, where the schematic misses too (-54.3 dB). The THD section below gives what is known of the cause. We have not mended it, and the miss stands in signoff/pending under corners:crossings. The THD figures come from the thd bench at reltol 1e-4 with its record from period 128. With the earlier bench they read -53.1, -69.3, -70.6 and -71.5 dB.
 
 ## Results on the schematic
 
@@ -232,14 +232,14 @@ The thd bench at reltol 1e-4 with its record from period 128, on the schematic n
 
 | Corner | thd_3_db (3 fs/64) | thd_11_db (11 fs/64) | largest other bin, bin 3 and bin 11 records | output centre |
 |---|---|---|---|---|
-| tt | -95.4 | -77.9 | -97.2 dBc, -98.6 dBc | -12.1 mV, -11.9 mV |
-| ss_hot | -82.0 | -65.5 | -91.9 dBc, -89.7 dBc | -4.5 mV, -4.5 mV |
-| ff_cold | -91.4 | -83.8 | -92.8 dBc, -92.3 dBc | -22.6 mV, -22.7 mV |
-| ss, -40 C, 1.62 V | -71.3 | -54.4 | -93.9 dBc, -79.1 dBc | -6.8 mV, -5.2 mV |
+| tt | -96.1 | -78.5 | -105.2 dBc, -91.2 dBc | -12.1 mV, -11.9 mV |
+| ss_hot | -82.3 | -65.4 | -94.2 dBc, -95.1 dBc | -4.5 mV, -4.5 mV |
+| ff_cold | -90.7 | -83.3 | -85.7 dBc, -93.9 dBc | -22.6 mV, -22.7 mV |
+| ss, -40 C, 1.62 V | -71.6 | -54.3 | -91.7 dBc, -79.1 dBc | -6.8 mV, -5.2 mV |
 
-The same bench at reltol 1e-3 with its record from period 64 had given -74.1, -64.6, -72.8 and -53.9 dB at 11 fs/64 on this netlist. With the class-A OTA it read -55.8 dB at tt and -49.5 dB at ss_hot at 11 fs/64 (R19). The class-AB sink now gives the falling output its current, and the doubled tail gives the first stage 45.5 V/us at ss_hot. At ss_hot the second harmonic leads at 11 fs/64, -67.3 dBc against -71.6 dBc for the third (thd.py's listing), so 2.5 dB of margin remains to the -63 dB target.
+The same bench at reltol 1e-3 with its record from period 64 had given -74.1, -64.6, -72.8 and -53.9 dB at 11 fs/64 on this netlist. With the class-A OTA it read -55.8 dB at tt and -49.5 dB at ss_hot at 11 fs/64 (R19). The class-AB sink now gives the falling output its current, and the doubled tail gives the first stage 45.5 V/us at ss_hot. At ss_hot the second harmonic leads at 11 fs/64, -67.3 dBc against -71.6 dBc for the third (thd.py's listing), so 2.4 dB of margin remains to the -63 dB target.
 
-The slow cold crossing misses the -60 dB row at 11 fs/64, with the harmonics spread from the second to the sixth (HD6 on bin 2 at -56.7 dBc). The class-A OTA missed here too. Design review R29 put this on the pair's headroom under the pfet loads. The plan's later review (R32 of the architecture's design review) traces it instead to S1, whose resistance changes with the input over its range, so that the sampling instant moves with the signal. The mend belongs to the issue that takes the integrator over the crossing grid, and the miss stands in signoff/pending under corners:crossings.
+The slow cold crossing misses the -60 dB row at 11 fs/64, with the harmonics spread from the second to the sixth (HD6 on bin 2 at -56.6 dBc). The class-A OTA missed here too. Design review R29 put this on the pair's headroom under the pfet loads. The plan's later review (R32 of the architecture's design review) traces it instead to S1, whose resistance changes with the input over its range, so that the sampling instant moves with the signal. The mend belongs to the issue that takes the integrator over the crossing grid, and the miss stands in signoff/pending under corners:crossings.
 
 ### Dynamic range
 
@@ -305,6 +305,6 @@ The level-shift doublet sits near 760 kHz at tt (doc/ota.md). Above the first po
 
 ## What is open
 
-- THD at the slow cold crossing misses the -60 dB row at 11 fs/64, -53.5 dB after extraction. It stands in signoff/pending under corners:crossings, which also waits for the SG13G2 crossing run.
+- THD at the slow cold crossing misses the -60 dB row at 11 fs/64, -53.4 dB after extraction. It stands in signoff/pending under corners:crossings, which also waits for the SG13G2 crossing run.
 - The OTA's gain at ss_hot is 1.0 dB under the redesign's target of 76.7 dB, with four recorded attempts in doc/ota.md. The 60 dB limit is met.
 - The stretch rows for settling (65.8 ns at ss_hot) and area (24157 um2) miss.
