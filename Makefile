@@ -19,7 +19,7 @@ OTA = build/ota/sky130
 INTEGRATOR = build/integrator/sky130
 LIBRARY = $(wildcard lib/kirnoise/*.tcl)
 
-.PHONY: all netlists layouts decks test check crossings dr-rc clean
+.PHONY: all netlists layouts decks test check grid grid-ota dr-rc clean
 
 all: netlists layouts
 
@@ -76,31 +76,88 @@ check: all test
 	@echo "signoff run: several quiet minutes while the benches run, logs in build/signoff/integrator_sky130"
 	signoff run signoff/integrator_sky130.toml
 
-# CROSSINGS OUTSIDE CI
-# Each row's bench once on the extracted netlists at the crossings that the
-# locked corners leave out: make -j4 crossings.
-CROSSINGS = ss_cold ff_hot_low ff_rc_high ss_rc_low
-CROSSING_BENCHES = ota_ac supply thd dr
-CROSSING_RUNS = $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSINGS),build/crossings/$(bench).$(corner).txt))
+# CROSSING GRID OUTSIDE CI
+# ota_ac on the extracted OTA and ota_op on the schematic OTA at all 225 points
+# of the grid, then supply, thd and dr on the extracted integrator at the
+# integrator points and the 5 points of least phase margin of ota_ac. make grid
+# writes the tables to build/grid/tables.md, and make grid-ota runs the OTA alone.
+JOBS ?= 8
+GRID = build/grid
+GRID_TOOLS = benches/sky130/grid.py benches/sky130/plain_run.py
+GRID_RUN = python3 benches/sky130/grid.py run --jobs $(JOBS)
+GRID_TABLE = python3 benches/sky130/grid.py table --limits signoff/integrator_sky130.limits.toml
+OTA_GRID = ota_ac ota_op
+INTEGRATOR_GRID = supply thd dr
+
+netlist_ota_ac = build/extracted/kirnoise_ota.spice
+netlist_ota_op = $(OTA)/kirnoise_ota.spice
+netlist_supply = build/extracted/kirnoise_integrator.spice
+netlist_thd = build/extracted/kirnoise_integrator.spice
+netlist_dr = build/extracted/kirnoise_integrator.spice
+
 post_ota_ac = --post "python3 benches/sky130/margins.py"
 post_thd = --post "python3 checks/thd.py --limits signoff/integrator_sky130.limits.toml"
 post_dr = --post "python3 benches/sky130/noise_split.py"
-cell_ota_ac = kirnoise_ota
 
-crossings: $(CROSSING_RUNS)
-	@for run in $(CROSSING_RUNS); do echo "== $$run"; cat $$run; done
+# A limit that names a figure, as ota_ac.pm_deg, is read from the locked limits.
+figures_ota_ac = --figure gain_db:least:ota_ac.gain_db --figure ugbw_mhz:least:ota_ac.ugbw_mhz \
+	--figure pm_deg:least:ota_ac.pm_deg --figure gm_db:least --figure idd_ua:greatest \
+	--figure least_margin_mv:least
+figures_ota_op = --figure rz_margin_ohm:least:0 \
+	--figure zero_mhz:least --figure zero_mhz:greatest --figure crossover_mhz:least --figure crossover_mhz:greatest \
+	--figure gm_ii_us:least --figure gm_ii_us:greatest --figure k_sink:least --figure k_sink:greatest
+figures_supply = --figure idd_ua:greatest:supply.idd_ua
+figures_thd = --figure thd_3_db:greatest:thd.thd_db --figure thd_11_db:greatest:thd.thd_db
+figures_dr = --figure dr_db:least:dr.dr_db
 
-build/crossings/extracted.stamp: all
+grid_table = printf '\n\#\# %s on %s\n\n' $(1) $(netlist_$(1)) && $(GRID_TABLE) $(GRID)/$(1)/results.csv $(figures_$(1))
+grid_failed = @failed="$$(ls $(1:%=$(GRID)/%/failed) 2>/dev/null)"; \
+	for marker in $$failed; do echo "grid: points failed in $$(dirname $$marker)/results.csv"; done; \
+	test -z "$$failed"
+
+# JOBS runs go at a time within one bench, so the benches go one after the other
+# even under make -j.
+.NOTPARALLEL: $(GRID)/tables.md grid-ota
+
+grid: $(GRID)/tables.md
+	cat $<
+	$(call grid_failed,$(OTA_GRID) $(INTEGRATOR_GRID))
+
+grid-ota: $(OTA_GRID:%=$(GRID)/%/results.csv)
+	$(call grid_table,ota_ac)
+	$(call grid_table,ota_op)
+	$(call grid_failed,$(OTA_GRID))
+
+$(GRID)/tables.md: $(OTA_GRID:%=$(GRID)/%/results.csv) $(INTEGRATOR_GRID:%=$(GRID)/%/results.csv)
+	printf '# Crossing grid\n' >$@.part
+	($(call grid_table,ota_ac)) >>$@.part
+	($(call grid_table,ota_op)) >>$@.part
+	($(call grid_table,supply)) >>$@.part
+	($(call grid_table,thd)) >>$@.part
+	($(call grid_table,dr)) >>$@.part
+	mv $@.part $@
+
+$(GRID)/extracted.stamp: $(OTA)/kirnoise_ota.gds $(INTEGRATOR)/kirnoise_integrator.gds signoff/integrator_sky130.toml
 	signoff extract signoff/integrator_sky130.toml kirnoise_ota kirnoise_integrator
 	mkdir -p $(@D)
 	touch $@
 
-build/crossings/%.txt: build/crossings/extracted.stamp $(BUILT_DECKS)
-	python3 benches/sky130/plain_run.py build/benches/sky130/$(basename $*).spice \
-		--corner $(subst .,,$(suffix $*)) --out build/crossings/$* \
-		--netlist build/extracted/$(or $(cell_$(basename $*)),kirnoise_integrator).spice \
-		$(post_$(basename $*)) >$@.part
-	mv $@.part $@
+# A run with failed points still writes its results, which the later runs and
+# the tables read, and leaves a file named failed beside them, so that grid
+# fails at the end.
+$(GRID)/ota_ac/results.csv: $(GRID)/extracted.stamp
+$(GRID)/ota_op/results.csv: $(OTA)/kirnoise_ota.spice
+
+$(OTA_GRID:%=$(GRID)/%/results.csv): $(GRID)/%/results.csv: build/benches/sky130/%.spice $(GRID_TOOLS)
+	rm -f $(@D)/failed
+	$(GRID_RUN) $< --points full --netlist $(netlist_$*) $(post_$*) --out $(@D) || touch $(@D)/failed
+	test -s $@
+
+$(INTEGRATOR_GRID:%=$(GRID)/%/results.csv): $(GRID)/%/results.csv: build/benches/sky130/%.spice $(GRID)/extracted.stamp $(GRID)/ota_ac/results.csv $(GRID_TOOLS)
+	rm -f $(@D)/failed
+	$(GRID_RUN) $< --points integrator --worst $(GRID)/ota_ac/results.csv --worst-count 5 \
+		--netlist $(netlist_$*) $(post_$*) --out $(@D) || touch $(@D)/failed
+	test -s $@
 
 # DR WITH WIRE RESISTANCE OUTSIDE CI
 # The dr bench at tt on the integrator extracted with wire resistance, read at the

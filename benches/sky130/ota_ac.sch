@@ -99,6 +99,19 @@ value=".param vcm=0.9
           end
         end
       end
+
+      * GAIN MARGIN
+      let lag = phase_1hz - phase_deg
+      if vecmax(lag) >= 180
+        meas ac turn when lag=180 cross=1 >> measures.txt
+        meas ac turn_db find gain_db at=$&turn >> measures.txt
+        let turn_mhz = turn/1e6
+        let gm = -turn_db
+        echo \\"lag of 180 deg at $&turn_mhz MHz\\"
+        echo \\"gm_db = $&gm\\"
+      else
+        echo \\"no gm_db: the lag stays below 180 deg up to 10 GHz\\"
+      end
     end
   end
 .endc"}

@@ -137,6 +137,31 @@ value=".param vcm=0.9
       echo \\"\{$dev\}_cjs_ff = $&cjs_ff\\"
     end
 
+    * COMPENSATION
+    * Above the Rb corner XM7's gate follows o1 through Cb, so the second stage works with
+    * gm_II = gm6 + k gm7, where k = Cb/(Cb + Cgg7) counts XM7's overlaps. Rz must stay at
+    * or below 1/gm_II + 1/(2 gm1), which keeps the zero twice above the crossover.
+    setplot const
+    let gm1 = (@m.xdut.xm1.msky130_fd_pr__nfet_01v8[gm] + @m.xdut.xm2.msky130_fd_pr__nfet_01v8[gm])/2
+    let gm6 = @m.xdut.xm6.msky130_fd_pr__pfet_01v8[gm]
+    let gm7 = @m.xdut.xm7.msky130_fd_pr__nfet_01v8[gm]
+    let cgg7 = @m.xdut.xm7.msky130_fd_pr__nfet_01v8[cgg] + @m.xdut.xm7.msky130_fd_pr__nfet_01v8[cgso] + @m.xdut.xm7.msky130_fd_pr__nfet_01v8[cgdo]
+    let cb = @c.xdut.xc2.c1[capacitance]
+    let cc = @c.xdut.xc1.c1[capacitance]
+    let k_sink = cb/(cb + cgg7)
+    let gm_ii = gm6 + k_sink*gm7
+    let rz_limit_ohm = 1/gm_ii + 1/(2*gm1)
+    let crossover_mhz = 1e-6*gm1/(2*pi*cc)
+    let gm1_us = 1e6*gm1
+    let gm_ii_us = 1e6*gm_ii
+    let xm9_ohm = 1/@m.xdut.xm9.msky130_fd_pr__nfet_01v8_lvt[gds]
+    echo \\"gm1_us = $&gm1_us\\"
+    echo \\"k_sink = $&k_sink\\"
+    echo \\"gm_ii_us = $&gm_ii_us\\"
+    echo \\"rz_limit_ohm = $&rz_limit_ohm\\"
+    echo \\"crossover_mhz = $&crossover_mhz\\"
+    echo \\"xm9_ohm = $&xm9_ohm\\"
+
     * RESISTORS
     * ngspice reports the kit resistor's inner elements without their temperature coefficients,
     * and the xhigh_po body is a behavioural source with no value to ask for. So Itest_rb and
@@ -157,5 +182,17 @@ value=".param vcm=0.9
     let rz_ohm = (v(xdut.o1) - v(xdut.z))/$rz_test_a
     echo \\"rz_ohm = $&rz_ohm\\"
     alter itest_rz dc = 0
+
+    * ZERO
+    let rz_margin_ohm = const.rz_limit_ohm - rz_ohm
+    let lead_ohm = rz_ohm - 1/const.gm_ii
+    echo \\"rz_margin_ohm = $&rz_margin_ohm\\"
+    if lead_ohm > 0
+      let zero_mhz = 1e-6/(2*pi*const.cc*lead_ohm)
+      echo \\"zero_mhz = $&zero_mhz\\"
+    else
+      let rhp_zero_mhz = -1e-6/(2*pi*const.cc*lead_ohm)
+      echo \\"rhp_zero_mhz = $&rhp_zero_mhz\\"
+    end
   end
 .endc"}

@@ -29,6 +29,10 @@ EXTRA_CORNERS = {
                   "res": "low", "cap": "low"},
 }
 
+# A crossing-grid point is named PROCESS_TEMP_SUPPLY_rRES_cCAP, as ff_m40_1v98_rhigh_clow
+# for ff, -40 C, 1.98 V, R high and C low.
+GRID_POINT = re.compile(r"^(tt|ss|ff|sf|fs)_(m?)([0-9]+)_([0-9])v([0-9]+)_r(nom|high|low)_c(nom|high|low)$")
+
 RESCAP_FILE = {"nom": "typical", "high": "high", "low": "low"}
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 FAILURE = re.compile(r"^\s*(Error|Fatal|Warning from checkvalid)|failed!\s*$|aborted\s*$", re.M)
@@ -38,16 +42,29 @@ class RunError(Exception):
     pass
 
 
+def grid_point(name):
+    match = GRID_POINT.match(name)
+    if not match:
+        return None
+    process, minus, degrees, volts, decimals, res, cap = match.groups()
+    return {"name": name, "process": process, "temp": -int(degrees) if minus else int(degrees),
+            "vdd": float("%s.%s" % (volts, decimals)), "res": res, "cap": cap}
+
+
 def corner(name, limits=LIMITS):
     if name in EXTRA_CORNERS:
         return dict(EXTRA_CORNERS[name])
+    point = grid_point(name)
+    if point is not None:
+        return point
     with open(limits, "rb") as handle:
         corners = tomllib.load(handle).get("corner", [])
     for entry in corners:
         if entry["name"] == name:
             return dict(entry)
     known = sorted([entry["name"] for entry in corners] + list(EXTRA_CORNERS))
-    raise RunError("unknown corner %s (known: %s)" % (name, ", ".join(known)))
+    raise RunError("unknown corner %s (known: %s, or a grid point such as ff_m40_1v98_rhigh_clow)"
+                   % (name, ", ".join(known)))
 
 
 def header(entry, seed=1, mismatch=False):
@@ -59,6 +76,8 @@ def header(entry, seed=1, mismatch=False):
     if not (COMBINED / ("continuous/parameters_fet_%s.spice" % process)).exists():
         raise RunError("no kit process %s under %s" % (process, COMBINED))
     rescap = "res_%s__cap_%s" % (RESCAP_FILE[res], RESCAP_FILE[cap])
+    if not (COMBINED / "rescap" / (rescap + ".spice")).exists():
+        raise RunError("the kit has no R and C pair %s under %s" % (rescap, COMBINED / "rescap"))
     lines = [".param MC_MM_SWITCH=%d" % (1 if mismatch else 0), ".param MC_PR_SWITCH=0",
              ".param corner_factor=1", ".param process_mc_factor=1", ".param mismatch_factor=1"]
     includes = ["continuous/parameters_fet_%s.spice" % process,

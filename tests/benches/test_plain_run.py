@@ -91,6 +91,27 @@ class Corners(unittest.TestCase):
         with self.assertRaises(plain_run.RunError):
             plain_run.corner("nocorner", LIMITS)
 
+    def test_grid_point_cold_with_mixed_passives(self):
+        entry = plain_run.corner("ff_m40_1v98_rhigh_clow", LIMITS)
+        self.assertEqual((entry["process"], entry["temp"], entry["vdd"], entry["res"], entry["cap"]),
+                         ("ff", -40, 1.98, "high", "low"))
+        self.assertIn("rescap/res_high__cap_low.spice", "\n".join(plain_run.header(entry)))
+
+    def test_grid_point_hot_and_cross_process(self):
+        entry = plain_run.corner("sf_125_1v62_rlow_chigh", LIMITS)
+        self.assertEqual((entry["process"], entry["temp"], entry["vdd"], entry["res"], entry["cap"]),
+                         ("sf", 125, 1.62, "low", "high"))
+
+    def test_pair_that_the_kit_lacks_fails(self):
+        with self.assertRaises(plain_run.RunError):
+            plain_run.header(plain_run.corner("tt_27_1v80_rnom_clow", LIMITS))
+
+    def test_garbled_grid_points_fail(self):
+        for name in ("ff_m40_1v98_rhigh", "xx_27_1v80_rnom_cnom", "tt_27_1.80_rnom_cnom",
+                     "tt_27_1v80_rmid_cnom", "tt_-40_1v80_rnom_cnom"):
+            with self.subTest(name=name), self.assertRaises(plain_run.RunError):
+                plain_run.corner(name, LIMITS)
+
     def test_unknown_process_fails(self):
         with self.assertRaises(plain_run.RunError):
             plain_run.header({"process": "nokit", "temp": 27, "vdd": 1.8})

@@ -8,7 +8,7 @@ E {}
 T {kirnoise_integrator, stray-insensitive non-inverting integrator} -300 -420 0 0 0.5 0.5 {}
 T {Cs} 220 -10 0 0 0.3 0.3 {}
 T {Cf} 420 -260 0 0 0.3 0.3 {}
-C {kirnoise_tgate_bottom.sym} 0 200 0 0 {name=xs1}
+C {kirnoise_tgate_input.sym} 0 200 0 0 {name=xs1}
 C {lab_pin.sym} -60 200 0 0 {name=l_xs1a sig_type=std_logic lab=vin}
 C {lab_pin.sym} 60 200 0 1 {name=l_xs1b sig_type=std_logic lab=cs_bot}
 C {lab_pin.sym} 0 160 0 1 {name=l_xs1c sig_type=std_logic lab=p1d}

@@ -37,7 +37,7 @@ N 340 170 340 210 {lab=out}
 N 340 270 340 310 {lab=vss}
 N 260 240 300 240 {lab=sink_gate}
 N 340 240 380 240 {lab=vss}
-N 560 -190 560 -150 {lab=o1}
+N 560 -190 560 -150 {lab=rz_mid}
 N 560 -90 560 -40 {lab=z}
 N 500 -120 540 -120 {lab=vss}
 N 560 40 560 80 {lab=out}
@@ -187,14 +187,14 @@ C {lab_pin.sym} 340 310 0 1 {name=p30 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 260 240 0 0 {name=p31 sig_type=std_logic lab=sink_gate}
 C {lab_pin.sym} 380 240 0 1 {name=p32 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po_1p41.sym} 560 -120 0 0 {name=R1
-L=2.6
+L=1.1
 model=res_high_po_1p41
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 560 -190 0 1 {name=p33 sig_type=std_logic lab=o1}
+C {lab_pin.sym} 560 -190 0 1 {name=p33 sig_type=std_logic lab=rz_mid}
 C {lab_pin.sym} 560 -40 0 1 {name=p34 sig_type=std_logic lab=z}
 C {lab_pin.sym} 500 -120 0 0 {name=p35 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 560 10 0 0 {name=C1 model=cap_mim_m3_1 W=19.2 L=19.2 MF=4 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 560 10 0 0 {name=C1 model=cap_mim_m3_1 W=20.8 L=20.8 MF=4 spiceprefix=X}
 C {lab_pin.sym} 560 80 0 1 {name=p36 sig_type=std_logic lab=out}
 N 760 -190 760 -150 {lab=sink_gate}
 N 760 -90 760 -40 {lab=o1}
@@ -251,3 +251,25 @@ C {ipin.sym} -700 -220 0 0 {name=p102 lab=ibias}
 C {ipin.sym} -700 -180 0 0 {name=p103 lab=inp}
 C {ipin.sym} -700 -140 0 0 {name=p104 lab=inn}
 C {opin.sym} -700 -100 0 0 {name=p105 lab=out}
+N 1640 -190 1640 -150 {lab=rz_mid}
+N 1640 -90 1640 -50 {lab=o1}
+N 1560 -120 1600 -120 {lab=vdd}
+N 1640 -120 1680 -120 {lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1620 -120 0 0 {name=M9
+L=0.5
+W=40
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 1640 -190 0 1 {name=p52 sig_type=std_logic lab=rz_mid}
+C {lab_pin.sym} 1640 -50 0 1 {name=p53 sig_type=std_logic lab=o1}
+C {lab_pin.sym} 1560 -120 0 0 {name=p54 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1680 -120 0 1 {name=p55 sig_type=std_logic lab=vss}
