@@ -19,7 +19,8 @@ PDK_ROOT = pathlib.Path(os.environ.get("PDK_ROOT", ""))
 COMBINED = PDK_ROOT / "sky130A/libs.tech/combined"
 LIMITS = pathlib.Path("signoff/integrator_sky130.limits.toml")
 
-# The crossings are not locked corners. ss_cold is the slow cold crossing of R15.
+# Named crossings outside the locked corners, which earlier notes use. ss_cold is the
+# slow cold crossing of R15.
 EXTRA_CORNERS = {
     "ss_cold": {"name": "ss_cold", "process": "ss", "vdd": 1.62, "temp": -40},
     "ff_hot_low": {"name": "ff_hot_low", "process": "ff", "vdd": 1.62, "temp": 125},

@@ -84,13 +84,27 @@ value="* Test currents of 1 uA drawn through each closed switch give its series
   let r1 = (v(vin) - v(xdut.cs_bot))/test
   let r3 = (v(vcm) - v(xdut.cs_top))/test
   let r1_worst = vecmax(r1)
+  let r1_least = vecmin(r1)
   let r1_at_vcm = r1[40]
   let r3_at_vcm = r3[40]
   let phase1_ohm = r1_worst + r3_at_vcm
-  echo \\"vin and S1 resistance over the input range\\"
   print v(vin) r1 > switch_s1.txt
+
+  * S1 OVER THE INPUT RANGE
+  * Delta R, the span of R_S1 over the range, sets the signal-dependent lag of the
+  * bottom plate behind vin (R32, R38). It is a diagnostic, and thd judges S1.
+  echo \\"S1 resistance over the input range\\"
+  let step = 0
+  while step le 80
+    let offset_v = (step - 40)/100
+    let resistance = r1[step]
+    echo \\"  vin - vcm $&offset_v V: $&resistance ohm\\"
+    let step = step + 10
+  end
   setplot const
   let r1_worst_ohm = dc1.r1_worst
+  let r1_least_ohm = dc1.r1_least
+  let r1_delta_ohm = dc1.r1_worst - dc1.r1_least
   let r1_ohm = dc1.r1_at_vcm
   let r3_ohm = dc1.r3_at_vcm
   let phase1_ohm = dc1.phase1_ohm
@@ -112,6 +126,8 @@ value="* Test currents of 1 uA drawn through each closed switch give its series
   let r4_ohm = op2.r4_ohm
   let phase2_ohm = r2_ohm + r4_ohm
   echo \\"r1_worst_ohm = $&r1_worst_ohm\\"
+  echo \\"r1_least_ohm = $&r1_least_ohm\\"
+  echo \\"r1_delta_ohm = $&r1_delta_ohm\\"
   echo \\"r1_ohm = $&r1_ohm\\"
   echo \\"r3_ohm = $&r3_ohm\\"
   echo \\"r2_ohm = $&r2_ohm\\"

@@ -33,7 +33,7 @@ def behavioural(gain=1e4, poles_hz=(1e3, 50e6), offset_v=0.0):
     return "\n".join(lines) + "\n"
 
 
-def with_devices(offset_v=0.0, triode_device="xm5", pfet_gate_v=0.95):
+def with_devices(offset_v=0.0, triode_device="xm5", pfet_gate_v=0.95, rz_length=4.5):
     """The behavioural core plus XM1 to XM8 held by their own sources, one of them in triode.
 
     Rz, Cc, Rb and Cb sit on the inner nodes as in the OTA. z and sink_gate have no DC path
@@ -44,7 +44,7 @@ def with_devices(offset_v=0.0, triode_device="xm5", pfet_gate_v=0.95):
              "vpg vdd pg %.9g" % pfet_gate_v, "vpd vdd pd 0.9", "vpt vdd pt 0.05"]
     body += ["r%s %s vss 1meg" % (node, node) for node in ("d1", "tail")]
     body += ["vo1 o1 vss 0",
-             "XR1 o1 z vss sky130_fd_pr__res_high_po_1p41 L=4.5",
+             "XR1 o1 z vss sky130_fd_pr__res_high_po_1p41 L=%.9g" % rz_length,
              "XC1 z out sky130_fd_pr__cap_mim_m3_1 W=%.9g L=%.9g" % (CC_SIDE, CC_SIDE),
              "XC2 sink_gate o1 sky130_fd_pr__cap_mim_m3_1 W=%.9g L=%.9g" % (CB_SIDE, CB_SIDE)]
     chain = ("ibias", "rb1", "rb2", "rb3", "sink_gate")
@@ -53,6 +53,9 @@ def with_devices(offset_v=0.0, triode_device="xm5", pfet_gate_v=0.95):
     for name in ("xm1", "xm2", "xm5", "xm7", "xm8"):
         drain = "nt" if name == triode_device else "nd"
         body.append("%s %s ng vss vss sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1" % (name.upper(), drain))
+    # XM9 sits apart from Rz with both channel ends at 0.9 V, so that rz_ohm stays the
+    # resistor's alone and xm9_ohm is a triode channel at zero drain voltage.
+    body += ["vnine nine vss 0.9", "XM9 nine vdd nine vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=4 nf=1"]
     for name in ("xm3", "xm4", "xm6"):
         drain = "pt" if name == triode_device else "pd"
         body.append("%s %s pg vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=8 nf=2" % (name.upper(), drain))

@@ -166,12 +166,14 @@ class DynamicRange(unittest.TestCase):
 
 
 class Switch(unittest.TestCase):
-    # S1's worst is the top of its range for either slope, at vcm it is the resistor alone
+    # S1's worst and least are the ends of its range, in either order of slope, and at vcm
+    # it is the resistor alone
     def test_resistances(self):
         r1, r2, r3, r4 = SWITCH_OHM
         for slope in (150, -150):
             values, _ = figures("switch.spice", stand_in(switch_ohm=SWITCH_OHM, r1_slope_ohm=slope))
-            expected = {"r1_worst_ohm": r1 + 150, "r1_ohm": r1, "r3_ohm": r3, "r2_ohm": r2, "r4_ohm": r4,
+            expected = {"r1_worst_ohm": r1 + 150, "r1_least_ohm": r1 - 150, "r1_delta_ohm": 300,
+                        "r1_ohm": r1, "r3_ohm": r3, "r2_ohm": r2, "r4_ohm": r4,
                         "phase1_ohm": r1 + 150 + r3, "phase2_ohm": r2 + r4}
             for name, value in expected.items():
                 self.assertAlmostEqual(values[name], value, delta=0.01 * value, msg=name)

@@ -164,8 +164,12 @@ class OtaAcLog(unittest.TestCase):
                 values = cells.run_bench("ota_ac.spice", cells.with_devices(triode_device=device, pfet_gate_v=1.2), folder)
                 lines = margins.report((pathlib.Path(folder) / "run/run.log").read_text())
             self.assertIn("pm_deg", values)
-            self.assertEqual(len(lines), 11)
-            self.assertNotIn("off, not counted", "\n".join(lines))
+            # Nine devices, a header and two lines of the least. XM9, Rz's series device,
+            # carries no DC current and is the one device left out.
+            self.assertEqual(len(lines), 12)
+            off = [line for line in lines if "off, not counted" in line]
+            self.assertEqual(len(off), 1)
+            self.assertIn("xm9", off[0])
             self.assertTrue(float(least_line(lines)[0].split("=")[1]) < 0)
             self.assertIn("least margin at m.xdut.%s.msky130_fd" % device, lines)
 

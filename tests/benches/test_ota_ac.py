@@ -41,6 +41,17 @@ class OtaAcBench(unittest.TestCase):
         self.assertIn("ugbw_mhz", values)
         self.assertNotIn("pm_deg", values)
 
+    # GAIN MARGIN
+    # With p1 far below a pair of poles at p2, the lag reaches 180 deg at p2, where the
+    # gain is GBW/(2 p2), so GM = 20 log10(2 p2/GBW).
+    def test_gain_margin_of_three_poles(self):
+        for p2 in (50e6, 3e6):
+            values = self.figures(gain=1e4, poles_hz=(1e3, p2, p2))
+            self.assertAlmostEqual(values["gm_db"], 20 * math.log10(2 * p2 / 10e6), delta=0.05)
+
+    def test_two_poles_have_no_gain_margin(self):
+        self.assertNotIn("gm_db", self.figures(gain=1e4, poles_hz=(1e3, 50e6)))
+
     # SANITY CONDITIONS
     def test_offset_just_inside(self):
         for offset in (0.049, -0.049):

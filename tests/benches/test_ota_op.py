@@ -1,3 +1,4 @@
+import math
 import tempfile
 import unittest
 
@@ -120,6 +121,51 @@ class OtaOpBench(unittest.TestCase):
             self.assertLess(values[device + "_margin_mv"], 0)
             self.assertGreater(values["xm1_margin_mv"], 0)
             self.assertGreater(values["xm3_margin_mv"], 0)
+
+    # COMPENSATION
+    # The bench's gm_II, k, Rz limit, crossover and zero are formed again here from the
+    # gm, capacitances and Rz that it prints, so a swapped term or a factor of 2 shows.
+    def check_compensation(self, values):
+        cgg7 = sum(values["xm7_" + name] for name in ("cgg_ff", "cgso_ff", "cgdo_ff")) * 1e-15
+        cb = values["cb_pf"] * 1e-12
+        cc = values["cc_pf"] * 1e-12
+        gm1 = (values["xm1_gm_us"] + values["xm2_gm_us"]) / 2 * 1e-6
+        k = cb / (cb + cgg7)
+        gm_ii = values["xm6_gm_us"] * 1e-6 + k * values["xm7_gm_us"] * 1e-6
+        limit = 1 / gm_ii + 1 / (2 * gm1)
+        for name, expected in (("k_sink", k), ("gm_ii_us", gm_ii * 1e6), ("rz_limit_ohm", limit),
+                               ("gm1_us", gm1 * 1e6),
+                               ("crossover_mhz", gm1 / (2 * math.pi * cc) / 1e6),
+                               ("rz_margin_ohm", limit - values["rz_ohm"])):
+            self.assertAlmostEqual(values[name] / expected, 1, delta=1e-4, msg=name)
+        lead = values["rz_ohm"] - 1 / gm_ii
+        zero = 1 / (2 * math.pi * cc * abs(lead)) / 1e6
+        if lead > 0:
+            self.assertAlmostEqual(values["zero_mhz"] / zero, 1, delta=1e-4)
+            self.assertNotIn("rhp_zero_mhz", values)
+        else:
+            self.assertAlmostEqual(values["rhp_zero_mhz"] / zero, 1, delta=1e-4)
+            self.assertNotIn("zero_mhz", values)
+
+    def test_right_half_plane_zero(self):
+        values = self.figures()
+        self.assertIn("rhp_zero_mhz", values)
+        self.check_compensation(values)
+
+    def test_left_half_plane_zero_within_the_limit(self):
+        values = self.figures(rz_length=40)
+        self.assertIn("zero_mhz", values)
+        self.assertGreater(values["rz_margin_ohm"], 0)
+        self.check_compensation(values)
+
+    def test_rz_past_its_limit(self):
+        values = self.figures(rz_length=50)
+        self.assertLess(values["rz_margin_ohm"], 0)
+        self.check_compensation(values)
+
+    def test_series_device_in_triode(self):
+        values = self.figures()
+        self.assertGreater(values["xm9_ohm"], 0)
 
     def test_offset_just_inside(self):
         for offset in (0.049, -0.049):

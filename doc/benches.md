@@ -4,10 +4,10 @@ The SKY130 benches of kirnoise_ota and kirnoise_integrator are xschem schematics
 
 | Bench | Figures | Runs on | Run by |
 |---|---|---|---|
-| ota_ac | gain_db, ugbw_mhz, pm_deg, phase_1hz_deg, idd_ua, and the operating point of every MOS device as a table | schematic and extracted netlist | signoff |
+| ota_ac | gain_db, ugbw_mhz, pm_deg, gm_db, phase_1hz_deg, idd_ua, and the operating point of every MOS device as a table | schematic and extracted netlist | signoff |
 | offset | vos_mv | schematic and extracted netlist, 40 mismatch samples | signoff |
 | margins | the device table of an ota_ac run as plain lines, and least_margin_mv | every ota_ac run | signoff, as the post script of ota_ac |
-| ota_op | idd_ua, node voltages, cc_pf, cb_pf, rz_ohm, rb_kohm, and id, gm, gds, gm/ID, Vds - Vdsat, vth and gate and junction capacitances of XM1 to XM8 by name | schematic netlist only | plain_run.py |
+| ota_op | idd_ua, node voltages, cc_pf, cb_pf, rz_ohm, rb_kohm, the compensation figures, and id, gm, gds, gm/ID, Vds - Vdsat, vth and gate and junction capacitances of XM1 to XM8 by name | schematic netlist only | plain_run.py, grid.py |
 | ota_load | load_pm_deg, load_gm_db, pm25_deg, gm25_db, step_overshoot_pct, step_settle_ns | schematic netlist | plain_run.py |
 | ota_swing | open-loop gain at 1 Hz, and Vds - Vdsat of XM6 and XM7, with out held from 0.4 V to 1.4 V | schematic netlist only | plain_run.py |
 | device_noise | gamma of each transistor alone at its OTA operating point | kit devices | device_noise.py |
@@ -50,6 +50,7 @@ The control script first runs `op` and prints `show m : id gm gds vds vdsat` ove
 | phase_1hz_deg | unwrapped phase (`cph`) at 1 Hz |
 | ugbw_mhz | first 0 dB crossing of the gain |
 | pm_deg | 180 deg minus the lag at UGBW, the lag being the 1 Hz phase minus the unwrapped phase at UGBW |
+| gm_db | minus the gain in dB where the lag first reaches 180 deg |
 | idd_ua | current from vdd at the operating point |
 
 Sanity conditions:
@@ -58,6 +59,7 @@ Sanity conditions:
 - The 1 Hz phase must lie within 45 deg of zero. An inverted drive reads near 180 deg, and a first pole below 1 Hz makes the 1 Hz gain something other than the DC gain. Either way no figure is printed.
 - ugbw_mhz and pm_deg need a gain above 0 dB at 1 Hz and below 0 dB at 10 GHz.
 - A PM outside 0 to 180 deg prints a reason and no pm_deg, so the phase-margin row fails. An unstable OTA reads below 0, and a phase that leads (a right-half-plane pole, or a wrong unwrap) reads above 180.
+- A lag that stays under 180 deg up to 10 GHz prints a reason and no gm_db. gm_db is not a row of the specification. The crossing grid tables it against the design target of 8 dB (R31).
 
 The `meas` results go to measures.txt in the run folder, so that no intermediate value is printed as a figure.
 
@@ -91,8 +93,22 @@ ota_op is the ota_ac circuit with a control script that names each device, `@m.x
 - BSIM4 gives cgs and cgd as derivatives of the gate charge, negative in a working device, so the bench prints them negated. Its cgg leaves out the overlaps cgso and cgdo, which the gate also presents, so a gate's whole capacitance is cgg + cgso + cgdo.
 - ngspice reports the kit resistor's inner elements without their temperature coefficients, and the xhigh_po body is a behavioural source with no value to ask for. Two bench current sources, Itest_rb and Itest_rz, reach the OTA's inner nodes by their flattened names. After the figures above, the script runs one more op for each resistor with 10 nA through Rb or 1 uA through Rz, and divides the drop by the current. Both drops stay under 20 mV.
 - ngspice also drops the model's tc1 and tc2 on the xhigh_po body, so rb_kohm follows the resistor corner but hardly the temperature (doc/ota.md).
+- rz_ohm is the drop from o1 to z, so it counts the series device XM9 with XR1.
 
-tests/benches/test_ota_op.py compares rz_ohm and rb_kohm with a second run that holds the same kit resistor alone with 0.1 V across it, at tt, ss_hot and ff_cold, within 0.5%. Without the temperature coefficients the ss_hot case misses that by about 5%. It compares cgg + cgso + cgdo of XM6 and XM7 with the AC gate current of the same device alone at its bias, within 2%, which cgg alone misses by 3.8% and 8%.
+The compensation figures follow R36. Above the Rb corner XM7's gate follows o1 through Cb, so the second stage works with gm_II = gm6 + k gm7.
+
+| Figure | Definition |
+|---|---|
+| gm1_us | mean gm of XM1 and XM2 |
+| k_sink | Cb/(Cb + Cgg7), with Cgg7 = cgg + cgso + cgdo of XM7 |
+| gm_ii_us | gm6 + k gm7 |
+| rz_limit_ohm | 1/gm_II + 1/(2 gm1), the largest Rz that keeps the zero twice above the crossover |
+| rz_margin_ohm | rz_limit_ohm - rz_ohm |
+| crossover_mhz | gm1/(2 pi Cc) |
+| zero_mhz | 1/(2 pi Cc (Rz - 1/gm_II)) when Rz > 1/gm_II, else rhp_zero_mhz with the magnitude of the right-half-plane zero |
+| xm9_ohm | 1/gds of XM9, the channel of Rz's series device |
+
+tests/benches/test_ota_op.py compares rz_ohm and rb_kohm with a second run that holds the same kit resistor alone with 0.1 V across it, at tt, ss_hot and ff_cold, within 0.5%. Without the temperature coefficients the ss_hot case misses that by about 5%. It compares cgg + cgso + cgdo of XM6 and XM7 with the AC gate current of the same device alone at its bias, within 2%, which cgg alone misses by 3.8% and 8%. It forms k, gm_II, the Rz limit, the crossover and the zero again in Python from the gm, capacitances and Rz that the bench prints, within 0.01%, for a zero in each half-plane and an Rz past its limit.
 
 We run it with our own command, which also serves the slow cold crossing of R15 that is not a locked corner:
 
@@ -101,7 +117,9 @@ python3 benches/sky130/plain_run.py benches/sky130/ota_op.spice --corner ss_cold
   --netlist build/ota/sky130/kirnoise_ota.spice --out build/benches/sky130/ota_op/ss_cold
 ```
 
-plain_run.py puts the deck's title first, then a header that repeats the kit's corner section of sky130.lib.spice with the resistor and capacitor corners set apart, as the locked corners need, then `.temp`, `.param vdd` and the netlist. It writes the kit's spinit as .spiceinit in the run folder, since without `ngbehavior=hsa` the kit reads W per finger, and adds `set num_threads=1`. ngspice 45 takes its thread count from num_threads, two when it is unset, and not from OMP_NUM_THREADS, so every bench also sets it at the top of its control script for the runs that signoff makes. It takes the corners from signoff/integrator_sky130.limits.toml and adds the four crossings of `make crossings`.
+A corner is one of the locked corners, one of the four named crossings below, or a point of the crossing grid named PROCESS_TEMP_SUPPLY_rRES_cCAP, such as ff_m40_1v98_rhigh_clow for ff, -40 C, 1.98 V, R high and C low. A pair of R and C corners that the kit's rescap files lack (rnom_clow, say) is refused.
+
+plain_run.py puts the deck's title first, then a header that repeats the kit's corner section of sky130.lib.spice with the resistor and capacitor corners set apart, as the locked corners need, then `.temp`, `.param vdd` and the netlist. It writes the kit's spinit as .spiceinit in the run folder, since without `ngbehavior=hsa` the kit reads W per finger, and adds `set num_threads=1`. ngspice 45 takes its thread count from num_threads, two when it is unset, and not from OMP_NUM_THREADS, so every bench also sets it at the top of its control script for the runs that signoff makes. It takes the corners from signoff/integrator_sky130.limits.toml and adds four named crossings, which earlier notes use.
 
 | Crossing | Process | Supply | Temperature | Resistor and capacitor |
 |---|---|---|---|---|
@@ -312,7 +330,7 @@ The integrator benches instantiate `xdut vdd 0 ibias vcm vin vout p1 p1d p2 p2d 
 | thd | thd_3_db, thd_11_db, thd_db, from the post script checks/thd.py | schematic, later the extracted netlist | signoff |
 | dr | noise1_uv, noise2_uv, noise_uv, bandwidth1_mhz, bandwidth2_mhz, dr_db, and the per-device listing of noise_split.py | schematic, later the extracted netlist | signoff |
 | settle | settle_rise_ns, settle_fall_ns, settle_ns | schematic, later the extracted netlist | signoff |
-| switch | r1_worst_ohm, r1_ohm, r2_ohm, r3_ohm, r4_ohm, phase1_ohm, phase2_ohm, step_mv | schematic netlist | plain_run.py |
+| switch | r1_worst_ohm, r1_least_ohm, r1_delta_ohm, r1_ohm, r2_ohm, r3_ohm, r4_ohm, phase1_ohm, phase2_ohm, step_mv | schematic netlist | plain_run.py |
 | threshold | vth and conductance of the four switch devices against L, regular_vth_sum_v, lvt_vth_sum_v, regular_conductance_us | kit devices | plain_run.py |
 
 ### Clock and bench loop
@@ -408,7 +426,7 @@ It prints no figure for a direction whose start lies more than 50 mV from its lo
 
 ### switch
 
-The bench holds the clock pins at DC and draws 1 uA test currents through the closed switches, from bench current sources on xdut.cs_bot, xdut.cs_top and between xdut.vg and xdut.cs_top. Phase 1 sweeps vin over 0.5 to 1.3 V for S1 and reads S3 at vcm. Phase 2 reads S2 and S4 at vcm. It then runs the integrator open loop with vin at vcm for 12 periods and prints step_mv, the mean change of vout per period, which is the charge the switches leave on Cf together with the OTA's offset. A 100 Mohm resistor from xdut.vg to vout gives the operating point. With Cf it bleeds vout back by about 0.05% a period, so step_mv reads about 0.3% low. The dr bench's 10 Mohm would make that 3%.
+The bench holds the clock pins at DC and draws 1 uA test currents through the closed switches, from bench current sources on xdut.cs_bot, xdut.cs_top and between xdut.vg and xdut.cs_top. Phase 1 sweeps vin over 0.5 to 1.3 V for S1 and reads S3 at vcm. It lists R_S1 every 0.1 V of the sweep and prints its greatest and least value and their difference, Delta R (r1_delta_ohm). Delta R is a diagnostic of the input switch (R32, R38). The thd bench judges S1. Phase 2 reads S2 and S4 at vcm. It then runs the integrator open loop with vin at vcm for 12 periods and prints step_mv, the mean change of vout per period, which is the charge the switches leave on Cf together with the OTA's offset. A 100 Mohm resistor from xdut.vg to vout gives the operating point. With Cf it bleeds vout back by about 0.05% a period, so step_mv reads about 0.3% low. The dr bench's 10 Mohm would make that 3%.
 
 ### threshold
 
@@ -437,3 +455,16 @@ The copy then goes to plain_run.py with `--netlist`. An MF setting moves the m t
 python3 benches/sky130/trial.py build/integrator/sky130/kirnoise_integrator.spice --subckt kirnoise_ota \
   --cell build/signoff/integrator_sky130/netlists/kirnoise_ota.spice --out build/trials/extracted_ota/kirnoise_integrator.spice
 ```
+
+## Crossing grid
+
+benches/sky130/grid.py runs one deck through plain_run.py at many points, one ngspice thread a run and `--jobs` runs at a time, and writes results.csv with one row per point. `make grid` runs the whole grid outside CI (R31, R37).
+
+| Bench | Netlist | Points |
+|---|---|---|
+| ota_ac, with margins.py | extracted OTA | all 225: tt, ss, ff, sf, fs by -40, 27, 125 C by 1.62, 1.8, 1.98 V by the five R and C pairs of the kit's rescap files |
+| ota_op | schematic OTA | the same 225 |
+| supply, thd, dr | extracted integrator | the 27 points of tt, ss and ff with R and C nominal, ss_m40_1v62_rhigh_chigh, and the five points of least phase margin in the ota_ac results |
+
+`grid.py table` prints, for each figure asked, the least or greatest value with its point, the points that lack the figure, and the points beyond the limit. A limit written as a figure of the locked limits file, such as ota_ac.pm_deg, is read from signoff/integrator_sky130.limits.toml. `make grid` writes the tables to build/grid/tables.md, and `make grid-ota` runs the two OTA benches alone. A point whose run fails stays in results.csv with its reason, and make then fails at the end. A point without a figure counts as missing in the table and is never dropped. tests/benches/test_grid.py holds the point lists, the picks in both orders, limits just met and just broken, missing figures and failed points.
+
