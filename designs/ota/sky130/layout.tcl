@@ -76,6 +76,25 @@ set xm7 [units_like $netlist XM7 $xm8]
 set xm3 [unit_of $netlist XM3 2]
 set xm4 [units_like $netlist XM4 $xm3]
 set xm6 [units_like $netlist XM6 $xm3]
+set xm9 [unit_of $netlist XM9 1]
+
+# NETS OF THE NULLING RESISTOR
+#
+# Rz is XR1 in series with XM9, from z on Cc's top plate to o1. XM9 runs in
+# triode with its gate on vdd and its source on o1.
+set cc [kirnoise::netlist nets $netlist XC1]
+set rz [kirnoise::netlist nets $netlist XR1]
+set zend [lindex $cc 0]
+set midend [lindex [lsearch -all -inline -not -exact [lrange $rz 0 1] $zend] 0]
+if {$zend ni [lrange $rz 0 1] || $midend eq {}} {
+    error "layout: XR1 runs from [lindex $rz 0] to [lindex $rz 1], not from Cc's top plate $zend to another net"
+}
+foreach {terminal expected what} [list d $midend "XR1's end $midend" g [net $xm3 s] "vdd [net $xm3 s]" \
+        s [net $xm4 d] "o1 [net $xm4 d]" b [net $xm8 b] "vss [net $xm8 b]"] {
+    if {[net $xm9 $terminal] ne $expected} {
+        error "layout: XM9's terminal $terminal is on [net $xm9 $terminal], not on $what"
+    }
+}
 
 # PRIMITIVES
 
@@ -113,7 +132,6 @@ kirnoise::stack ota_prows -cells {ota_pload ota_psecond} -gap 1.0
 kirnoise::guardring ota_prows_ring -tap ntap -net [net $xm3 b] -cell ota_prows
 
 # Miller capacitor Cc, top plate on the first net of XC1, bar on top
-set cc [kirnoise::netlist nets $netlist XC1]
 set count [count_of $netlist XC1]
 kirnoise::mimarray ota_cc -device [kirnoise::role_of [kirnoise::netlist model $netlist XC1]] \
     -w [kirnoise::netlist param $netlist XC1 W] -l [kirnoise::netlist param $netlist XC1 L] \
@@ -129,13 +147,17 @@ kirnoise::mimarray ota_cb -device [kirnoise::role_of [kirnoise::netlist model $n
     -units $count -columns [expr {int(ceil(sqrt($count)))}] \
     -top [lindex $cb 0] -bottom [lindex $cb 1] -group XC2 -bar bottom
 
-# Zero-cancelling resistor Rz, z end on top
-set rz [kirnoise::netlist nets $netlist XR1]
-set zend [lindex $rz 0]
-set oend [lindex $rz 1]
+# Nulling resistor XR1, rz_mid end on top
 kirnoise::resistor ota_rz -device [kirnoise::role_of [kirnoise::netlist model $netlist XR1]] \
-    -l [kirnoise::netlist param $netlist XR1 L] -ends [list $zend $oend] \
+    -l [kirnoise::netlist param $netlist XR1 L] -ends [list $midend $zend] \
     -body [lindex $rz 2] -group XR1
+
+# XM9 in its own ptap ring. Its dummies have every terminal on vss, as its
+# body is, so that LVS drops them as shorted devices.
+kirnoise::mirror ota_nulling -device [role $xm9] -w [dict get $xm9 w] -l [dict get $xm9 l] \
+    -nf [dict get $xm9 nf] -ratio [list [dict get $xm9 units]] -drains [list [net $xm9 d]] \
+    -gate [net $xm9 g] -source [net $xm9 s] -groups {XM9}
+kirnoise::guardring ota_nulling_ring -tap ptap -net [net $xm9 b] -cell ota_nulling
 
 # Bias chain Rb from XM8's gate to XM7's gate, followed net by net through
 # XR2 to XR5 and drawn from the sink's end, so that the diode's end is on
@@ -175,10 +197,10 @@ kirnoise::resistorchain ota_rb -device $rbrole -l [lreverse $lengths] -nets [lre
 
 # TOP CELL
 #
-#   vdd rail over the PMOS ring ------------------------------------
-#   Cb   | PMOS rows (ntap ring)             Rz | Cc
-#        | input pair (ptap ring)               |
-#    Rb  | NMOS rows (ptap ring)                |
+#   vdd rail over the PMOS ring, slotted for vg --------------------
+#   Cb   | PMOS rows (ntap ring)   XM9 (ptap ring)   Rz | Cc
+#        | input pair (ptap ring)                       |
+#    Rb  | NMOS rows (ptap ring)                        |
 #   vss rail over the NMOS ring ------------------------------------
 #
 # Supply rails and the plates over the rows are on the top metal, clear of
@@ -253,6 +275,11 @@ proc wire {points} {
     }
 }
 
+# Where the pad of an input's gate track lies
+proc pad_x {rect} {
+    return [kirnoise::snap [expr {[lindex $rect 0] + 0.6}]]
+}
+
 # A piece of a wire drawn again in the top cell, 0.6 um long at x, with the
 # port's label on it.
 proc pad {net metal rect x} {
@@ -263,16 +290,17 @@ proc pad {net metal rect x} {
 }
 
 # Via stacks from a row's rail track up to the supply plate, one on every
-# source column that keeps clear of the given x positions. Pads of stacks
+# source column that keeps clear of the given x positions and of the vg
+# slot, when one is given. Pads of stacks
 # too close for their spacing are joined. The third-metal pads are 0.33 um
 # wide and grow to 0.75 um across the track for their minimum area.
-proc supply_stacks {instance rail cell reserved} {
+proc supply_stacks {instance rail cell reserved {slot {}}} {
     set track [lindex [kirnoise::port_rects $instance $rail m2 left $cell] 0]
     set y [kirnoise::centre_y $track]
     set xs {}
     foreach column [kirnoise::port_rects $instance $rail m1 {} $cell] {
         set x [kirnoise::snap [middle [lindex $column 0] [lindex $column 2]]]
-        if {[kirnoise::clear_of $x $reserved $::keepout]} {
+        if {[kirnoise::clear_of $x $reserved $::keepout] && [kirnoise::clear_of $x $slot $::slotstack]} {
             lappend xs $x
         }
     }
@@ -288,7 +316,7 @@ proc supply_stacks {instance rail cell reserved} {
             }
         }
     }
-    return [llength $xs]
+    return $xs
 }
 
 magic::cellname create $top
@@ -447,24 +475,59 @@ kirnoise::via m2 m3 $entryx $pairo1y h
 wire [list $entryx $pairo1y $entryx $entryy]
 kirnoise::strap m3 [expr {$cbedge - 0.3}] [expr {$entryy - 0.4}] [expr {$entryx + $half}] [expr {$entryy + 0.4}]
 
-# Rz beside Cc's bar, its o1 end level with the loads' o1 track and joined
-# to it on third metal, its z end joined to the bar on fourth metal. Rz
-# keeps the o1 via's third metal 1.34 um clear of Cc's top plates.
+# XM9 and Rz beside the PMOS ring. XM9's ring has its top band level with
+# the PMOS ring's, under the vdd rail, so that its gate track reaches the
+# rail through one stack. The loads' o1 track runs straight on third metal
+# to XM9's first source column. XM9's drain track runs on second metal to
+# Rz's rz_mid end, level with it, and Rz's z end joins Cc's bar on fourth
+# metal.
+lassign [kirnoise::box ota_nulling_ring] gx1 gy1 gx2 gy2
+set prowstop [kirnoise::ring_side prows top]
+set nullingx [kirnoise::snap [expr {$rowsx + $px2 + 1.0 - $gx1}]]
+set nullingy [kirnoise::snap [expr {[kirnoise::centre_y $prowstop] + [band_inset ota_nulling_ring top] - $gy2}]]
+set rzx [kirnoise::snap [expr {$ccx + $cx1 - 1.8}]]
+lassign [kirnoise::box ota_rz] zx1 zy1 zx2 zy2
+if {$nullingx + $gx2 + 1.0 > $rzx + $zx1} {
+    error "layout: XM9's ring reaches [expr {$nullingx + $gx2}], within 1 um of Rz at [expr {$rzx + $zx1}]"
+}
+if {$nullingy + $gy1 < [lindex [kirnoise::ring_side pair top] 3] + 1.0} {
+    error "layout: XM9's ring comes within 1 um of the pair's ring"
+}
+kirnoise::place ota_nulling_ring $nullingx $nullingy nulling
+
 set loado1 [track prows [net $xm4 d] m2 ota_pload]
 set loado1y [kirnoise::centre_y $loado1]
-set rzx [kirnoise::snap [expr {$ccx + $cx1 - 1.8}]]
-set rzy [kirnoise::snap [expr {$loado1y - [kirnoise::centre_y [lindex [own_ports ota_rz $oend m1] 0]]}]]
-kirnoise::place ota_rz $rzx $rzy rz
 set loadexit [kirnoise::snap [expr {[lindex $loado1 2] - 0.3}]]
+set sourcecolumn [lindex [lsort -real -index 0 [kirnoise::port_rects nulling [net $xm9 s] m1 {} ota_nulling]] 0]
+set sourcex [kirnoise::centre_x $sourcecolumn]
+if {$loado1y < [lindex $sourcecolumn 1] + 0.5 || $loado1y > [lindex $sourcecolumn 3] - 0.5} {
+    error "layout: the loads' o1 track at $loado1y misses XM9's source column {$sourcecolumn}"
+}
 kirnoise::via m2 m3 $loadexit $loado1y h
-kirnoise::via m1 m3 $rzx $loado1y h
-wire [list $loadexit $loado1y $rzx $loado1y]
+kirnoise::via m1 m3 $sourcex $loado1y v
+wire [list $loadexit $loado1y $sourcex $loado1y]
+
+set drain [track nulling $midend m2 ota_nulling]
+set drainy [kirnoise::centre_y $drain]
+set rzy [kirnoise::snap [expr {$drainy - [kirnoise::centre_y [lindex [own_ports ota_rz $midend m1] 0]]}]]
+kirnoise::place ota_rz $rzx $rzy rz
+kirnoise::via m1 m2 $rzx $drainy h
+kirnoise::strap m2 [lindex $drain 2] [lindex $drain 1] $rzx [lindex $drain 3]
 set ztermy [kirnoise::centre_y [track rz $zend m1 ota_rz]]
 kirnoise::via m1 m4 $rzx $ztermy
 set bar [track cc $zend m4 ota_cc]
 set bary4 [kirnoise::centre_y $bar]
 kirnoise::strap m4 [expr {$rzx - $half}] [expr {min($ztermy, $bary4)}] [expr {$rzx + $half}] [expr {max($ztermy, $bary4)}]
 kirnoise::strap m4 [expr {$rzx - $half}] [lindex $bar 1] [lindex $bar 0] [lindex $bar 3]
+
+# XM9's gate up to the vdd rail, which must hold the stack's top-metal
+# pad of 2.82 um
+set gatetrack [track nulling [net $xm9 g] m2 ota_nulling]
+set gatey [kirnoise::centre_y $gatetrack]
+if {$gatey - 1.41 < $height - $rail || $gatey + 1.41 > $height} {
+    error "layout: XM9's gate track at $gatey is not under the vdd rail"
+}
+kirnoise::via m2 m5 [kirnoise::centre_x $gatetrack] $gatey h
 
 # Rb with its ibias end level with XM8's gate track and joined to it on
 # second metal. Its sink_gate end drops to Cb's bar on fourth metal and
@@ -507,14 +570,24 @@ set sinkentry [kirnoise::snap [expr {[lindex $sinkgate 0] + 0.3}]]
 kirnoise::via m2 m3 $sinkentry $sinkgatey h
 wire [list $sinkendx $sinkendy $sinkendx $sinkgatey $sinkentry $sinkgatey]
 
-# Substrate rings joined on first metal at both ends and in the middle
-set upper [kirnoise::ring_side pair bottom]
-set lower [kirnoise::ring_side nrows top]
-set left [expr {max([lindex $upper 0], [lindex $lower 0]) + 1.0}]
-set right [expr {min([lindex $upper 2], [lindex $lower 2]) - 1.0}]
-foreach x [list $left [middle $left $right] $right] {
-    set x [kirnoise::snap $x]
-    kirnoise::strap m1 [expr {$x - 0.5}] [lindex $lower 1] [expr {$x + 0.5}] [lindex $upper 3]
+# Substrate rings joined on first metal at both ends, and the wide ones
+# in the middle too
+foreach {lowerring upperring} {nrows pair pair nulling} {
+    set upper [kirnoise::ring_side $upperring bottom]
+    set lower [kirnoise::ring_side $lowerring top]
+    set left [expr {max([lindex $upper 0], [lindex $lower 0]) + 1.0}]
+    set right [expr {min([lindex $upper 2], [lindex $lower 2]) - 1.0}]
+    if {$right - $left < 2.0} {
+        error "layout: the rings $lowerring and $upperring overlap by too little to be joined"
+    }
+    set xs [list $left $right]
+    if {$right - $left > 12.0} {
+        lappend xs [middle $left $right]
+    }
+    foreach x $xs {
+        set x [kirnoise::snap $x]
+        kirnoise::strap m1 [expr {$x - 0.5}] [lindex $lower 1] [expr {$x + 0.5}] [lindex $upper 3]
+    }
 }
 
 # SUPPLY
@@ -528,6 +601,33 @@ foreach x [list $left [middle $left $right] $right] {
 # stack grows to 2.82 um along the column for its minimum area.
 set platemargin 1.6
 
+# SLOT FOR THE VIRTUAL GROUND
+#
+# The integrator takes vg straight up on fourth metal 1.0 um east of our
+# inn pad, and slotx repeats its expression. The top metal of vdd keeps
+# 1.5 um clear of that line over the rail and the PMOS plate, because vg
+# under the vdd rail took 2.3 fF from vg to vdd (R40). The top-metal pad
+# of a source stack reaches 0.71 um from its centre across the column, and
+# that of a ring tie 1.41 um along the band.
+set slotx [kirnoise::snap [expr {[pad_x [track pair [net $xm1 g] m2 ota_pair]] + 1.0}]]
+set slot [list [expr {$slotx - 1.5}] [expr {$slotx + 1.5}]]
+set slotstack [expr {1.5 + 0.71}]
+set slottie [expr {1.5 + 1.41}]
+
+# Top metal of vdd, less the slot
+proc vdd_metal {x1 y1 x2 y2} {
+    lassign $::slot west east
+    foreach {a b} [list $x1 [expr {min($x2, $west)}] [expr {max($x1, $east)}] $x2] {
+        if {$b - $a < 1e-9} {
+            continue
+        }
+        if {$b - $a < [kirnoise::rule metals m5 width] - 1e-9} {
+            error "layout: the vg slot leaves a piece of vdd from $a to $b, narrower than the top metal's width"
+        }
+        kirnoise::strap m5 $a $y1 $b $y2
+    }
+}
+
 set mirrorrail [lindex [kirnoise::port_rects nrows [net $xm8 s] m2 left ota_nmirror] 0]
 set bottomband [kirnoise::ring_side nrows bottom]
 kirnoise::strap m5 0 0 $width $rail
@@ -535,17 +635,22 @@ kirnoise::strap m5 [lindex $bottomband 0] 0 [lindex $bottomband 2] [kirnoise::sn
 
 set loadrail [lindex [kirnoise::port_rects prows [net $xm3 s] m2 left ota_pload] 0]
 set topband [kirnoise::ring_side prows top]
-kirnoise::strap m5 0 [expr {$height - $rail}] $width $height
-kirnoise::strap m5 [lindex $topband 0] [kirnoise::snap [expr {[kirnoise::centre_y $loadrail] - $platemargin}]] [lindex $topband 2] $height
+vdd_metal 0 [expr {$height - $rail}] $width $height
+vdd_metal [lindex $topband 0] [kirnoise::snap [expr {[kirnoise::centre_y $loadrail] - $platemargin}]] [lindex $topband 2] $height
 
 set stacks 0
+set vddstacks {}
 foreach {instance cell supply reserved} [list \
         nrows ota_nsink [net $xm7 s] [list $sinkexit $sinkentry] \
         nrows ota_nmirror [net $xm8 s] [concat $boundaries \
             [lmap rect [kirnoise::port_rects nrows [net $xm8 d] m3 * ota_nmirror] {middle [lindex $rect 0] [lindex $rect 2]}]] \
         prows ota_pload [net $xm3 s] [list $d1x $o1x $outdrop $loadexit] \
         prows ota_psecond [net $xm6 s] [list $o1x $outdrop]] {
-    incr stacks [supply_stacks $instance $supply $cell $reserved]
+    set xs [supply_stacks $instance $supply $cell $reserved [expr {$instance eq "prows" ? $slotx : {}}]]
+    incr stacks [llength $xs]
+    if {$instance eq "prows"} {
+        lappend vddstacks {*}$xs
+    }
 }
 
 # Ring ties about every 6 um along the band under each rail, clear of the
@@ -558,11 +663,42 @@ foreach instance {nrows prows} side {bottom top} {
     set count [expr {int(($x2 - $x1 - 2.0) / 6.0)}]
     for {set k 0} {$k <= $count} {incr k} {
         set x [kirnoise::snap [expr {$x1 + 1.0 + $k * ($x2 - $x1 - 2.0) / $count}]]
+        if {$instance eq "prows" && ![kirnoise::clear_of $x [list $slotx] $slottie]} {
+            continue
+        }
         if {[kirnoise::clear_of $x $keepclear($instance) 1.2]} {
             kirnoise::via m1 m5 $x $y h
             incr stacks
+            if {$instance eq "prows"} {
+                lappend vddstacks $x
+            }
         }
     }
+}
+
+# When the slot lies west of the PMOS ring, the rail west of it covers no
+# PMOS source. A first-metal strap 1 um wide then joins that part to the
+# ring's top band under the slot, with two ties 3 um apart. The ties stay
+# within 6 um of the slot, because the integrator takes vcm up on third
+# metal 7.3 um west of the inp pad.
+if {[lindex $slot 1] < [lindex $topband 0]} {
+    set bridgey [kirnoise::snap [expr {[lindex $topband 3] - 0.5}]]
+    set ties [list [kirnoise::snap [expr {$slotx - $slottie - 0.1}]]]
+    lappend ties [expr {[lindex $ties 0] - 3.0}]
+    kirnoise::strap m1 [expr {[lindex $ties end] - 0.5}] [expr {$bridgey - 0.5}] \
+        [lindex [kirnoise::ring_side prows left] 2] [expr {$bridgey + 0.5}]
+    foreach x $ties {
+        kirnoise::via m1 m5 $x $bridgey h
+        incr stacks
+        lappend vddstacks $x
+    }
+}
+
+# Each side of the slot keeps its own ties to the PMOS ring
+set west [llength [lmap x $vddstacks {if {$x < $slotx} {set x} else continue}]]
+set east [expr {[llength $vddstacks] - $west}]
+if {$west < 2 || $east < 2} {
+    error "layout: vdd has $west stacks west of the vg slot and $east east of it, fewer than 2 on a side"
 }
 
 # PORT LABELS IN THE TOP CELL
@@ -575,13 +711,13 @@ pad [net $xm8 g] m2 [list $biasendx [lindex $biasgate 1] [lindex $biasgate 0] [l
     [kirnoise::snap [middle $cbedge [lindex $biasgate 0]]]
 foreach {instance net cell} [list pair [net $xm1 g] ota_pair pair [net $xm2 g] ota_pair] {
     set rect [track $instance $net m2 $cell]
-    pad $net m2 $rect [kirnoise::snap [expr {[lindex $rect 0] + 0.6}]]
+    pad $net m2 $rect [pad_x $rect]
 }
 pad [net $xm6 d] m3 [list [expr {$outx - $half}] $sinky [expr {$outx + $half}] $jogy] $outx
 
 kirnoise::gds $top [file join [pwd] $build $top.gds]
 puts "layout: wrote [file join $build $top.gds], [format %.2f $width] by [format %.2f $height] um,\
-      $stacks supply via stacks to source columns and ring bands"
+      $stacks supply via stacks to source columns and ring bands, $west of them west of the vg slot at $slotx um"
 
 # CAPACITOR ARRAYS ALONE
 # Each MIM array is flattened and extracted without the rest of the cell, so
