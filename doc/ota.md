@@ -19,7 +19,7 @@ The netlist's subcircuit line is `.subckt kirnoise_ota vdd vss ibias inp inn out
 
 ## Sizes
 
-The transistors are sky130_fd_pr__nfet_01v8 and sky130_fd_pr__pfet_01v8. W is the total width of the instance. Each instance is an integer number of equal layout units, and layout.tcl sets the unit counts of the table.
+The transistors are sky130_fd_pr__nfet_01v8 and sky130_fd_pr__pfet_01v8, except XM9, which is the low-threshold sky130_fd_pr__nfet_01v8_lvt. W is the total width of the instance. Each instance is an integer number of equal layout units, and layout.tcl sets the unit counts of the table.
 
 | Instance | Device | W (um) | L (um) | nf | Units | Role |
 |---|---|---|---|---|---|---|
@@ -29,12 +29,13 @@ The transistors are sky130_fd_pr__nfet_01v8 and sky130_fd_pr__pfet_01v8. W is th
 | XM8 | nfet_01v8 | 10 | 1 | 2 | 1 | bias diode |
 | XM5 | nfet_01v8 | 160 | 1 | 32 | 16 | tail |
 | XM7 | nfet_01v8 | 110 | 1 | 22 | 11 | second-stage sink, class AB |
-| XC1 | cap_mim_m3_1 | 19.2 | 19.2 | | MF 4 | Cc, 3.00 pF at nominal |
+| XM9 | nfet_01v8_lvt | 40 | 0.5 | 4 | 1 | part of Rz, in triode, 88 ohm at tt |
+| XC1 | cap_mim_m3_1 | 20.8 | 20.8 | | MF 4 | Cc, 3.51 pF at nominal |
 | XC2 | cap_mim_m3_1 | 19.2 | 19.2 | | MF 4 | Cb, 3.00 pF at nominal |
-| XR1 | res_high_po_1p41 | 1.41 | 2.6 | | 1 | Rz, 877 ohm at tt |
+| XR1 | res_high_po_1p41 | 1.41 | 1.1 | | 1 | part of Rz, 538 ohm at tt |
 | XR2 to XR5 | res_xhigh_po_0p35 | 0.35 | 2 | | 1 each | Rb in series, 58.1 kohm at tt |
 
-XC1 has its top plate (c0) on z and its bottom plate (c1) on out. XC2 has its top plate on sink_gate and its bottom plate on o1. XR1 runs from o1 to z and the Rb chain from ibias to sink_gate, all with their bodies on vss.
+XC1 has its top plate (c0) on z and its bottom plate (c1) on out. XC2 has its top plate on sink_gate and its bottom plate on o1. Rz is XR1 from z to rz_mid in series with XM9 from rz_mid to o1, 626 ohm in all at tt. XM9's gate is on vdd, so that its Vgs equals XM6's Vsg and Rz follows the second stage over temperature. The Rb chain runs from ibias to sink_gate, and all resistor bodies and XM9's body are on vss.
 
 ## Class-AB sink
 
