@@ -8,14 +8,14 @@ package require kirnoise
 
 set build build/integrator/sky130
 set top kirnoise_integrator
-set otagds build/ota/sky130/kirnoise_ota.gds
+set ota_gds build/ota/sky130/kirnoise_ota.gds
 
 if {[catch {
 
 kirnoise::kit sky130
 kirnoise::configure -output [file join [pwd] $build primitives]
-set netlistfile [file join $build $top.spice]
-set netlist [kirnoise::netlist read $netlistfile $top]
+set netlist_file [file join $build $top.spice]
+set netlist [kirnoise::netlist read $netlist_file $top]
 
 proc port_of {instance net metal {edge *} {cell *}} {
     return [lindex [kirnoise::port_rects $instance $net $metal $edge $cell] 0]
@@ -31,10 +31,10 @@ proc gate_sizes {file subckt} {
     set b [gate_port $gate b]
     set sizes [dict create]
     foreach name [kirnoise::netlist instances $gate] {
-        lassign [kirnoise::netlist nets $gate $name] d g s body
+        lassign [kirnoise::netlist nets $gate $name] drain - source
         set role [kirnoise::role_of [kirnoise::netlist model $gate $name]]
         set kind [expr {[string match nmos* $role] ? "n" : "p"}]
-        set part [expr {[lsort [list $d $s]] eq [lsort [list $a $b]] ? "switch" : "inverter"}]
+        set part [expr {[lsort [list $drain $source]] eq [lsort [list $a $b]] ? "switch" : "inverter"}]
         if {[dict exists $sizes $part $kind]} {
             error "layout: $subckt has two $part devices of type $kind"
         }
@@ -77,7 +77,7 @@ proc tgate_options {sizes} {
 
 # CAPACITOR SIZES FROM THE NETLIST
 proc mim_of {netlist name} {
-    lassign [kirnoise::netlist nets $netlist $name] topnet bottomnet
+    lassign [kirnoise::netlist nets $netlist $name] top_net bottom_net
     set m [kirnoise::netlist param $netlist $name m]
     set mf [kirnoise::netlist param $netlist $name MF]
     if {$m != $mf} {
@@ -85,7 +85,7 @@ proc mim_of {netlist name} {
     }
     return [dict create w [kirnoise::netlist param $netlist $name W] \
         l [kirnoise::netlist param $netlist $name L] units [expr {int($m)}] \
-        top $topnet bottom $bottomnet model [kirnoise::netlist model $netlist $name]]
+        top $top_net bottom $bottom_net model [kirnoise::netlist model $netlist $name]]
 }
 
 set cs [mim_of $netlist XC1]
@@ -105,19 +105,19 @@ proc gate_nets {file netlist name} {
     return [lmap port {vdd vss clk a b} {lindex $nets [lsearch -exact [dict get $gate ports] [gate_port $gate $port]]}]
 }
 foreach name {xs1 xs2 xs3 xs4} {
-    lassign [gate_nets $netlistfile $netlist $name] vdd vss clock($name) a($name) b($name)
+    lassign [gate_nets $netlist_file $netlist $name] vdd vss clock($name) a($name) b($name)
 }
 
 # OTA pins by its own port names
-set otaports [dict get [kirnoise::netlist read $netlistfile [kirnoise::netlist model $netlist xota]] ports]
-foreach port $otaports net [kirnoise::netlist nets $netlist xota] {
+set ota_ports [dict get [kirnoise::netlist read $netlist_file [kirnoise::netlist model $netlist xota]] ports]
+foreach port $ota_ports net [kirnoise::netlist nets $netlist xota] {
     set pin($net) $port
 }
 lassign [kirnoise::netlist nets $netlist xota] - - ibias inp inn out
 set vg [dict get $cf top]
 set vout [dict get $cf bottom]
-set cstop [dict get $cs top]
-set csbot [dict get $cs bottom]
+set plate_top [dict get $cs top]
+set plate_bottom [dict get $cs bottom]
 if {$inn ne $vg || $out ne $vout} {
     error "layout: Cf runs from $vg to $vout, not from the OTA's inn $inn to its out $out"
 }
@@ -133,14 +133,14 @@ proc facing {a b near} {
     }
     return {}
 }
-foreach {name near} [list xs1 [list $csbot] xs2 [list $csbot] xs3 [list $cstop] xs4 [list $vg]] {
+foreach {name near} [list xs1 [list $plate_bottom] xs2 [list $plate_bottom] xs3 [list $plate_top] xs4 [list $vg]] {
     set pair [facing $a($name) $b($name) $near]
     if {$pair eq {}} {
         error "layout: $name joins $a($name) and $b($name), not one of {$near} and another net"
     }
     lassign $pair west($name) east($name)
 }
-if {$west(xs4) ne $cstop || $west(xs2) ne $west(xs3)} {
+if {$west(xs4) ne $plate_top || $west(xs2) ne $west(xs3)} {
     error "layout: the switches do not follow S1 to S4 of the integrator"
 }
 set vcm $west(xs2)
@@ -152,9 +152,9 @@ if {$inp ne $vcm} {
 # OTA. Read-only cells are written back as read, so its resistors keep
 # the RPM implant that a second GDS write in one session would drop.
 gds readonly true
-gds read [file join [pwd] $otagds]
+gds read [file join [pwd] $ota_gds]
 if {[cellname list exists kirnoise_ota] eq "0"} {
-    error "layout: $otagds holds no cell kirnoise_ota"
+    error "layout: $ota_gds holds no cell kirnoise_ota"
 }
 
 # A label of the OTA's top cell as {metal x y}, in the OTA's coordinates
@@ -194,13 +194,9 @@ foreach net [list $inp $inn $out $ibias $vdd $vss] {
 
 # PRIMITIVES
 
-set bottomgate [tgate_options [gate_sizes $netlistfile [kirnoise::netlist model $netlist xs1]]]
-set topgate [tgate_options [gate_sizes $netlistfile [kirnoise::netlist model $netlist xs3]]]
-foreach name {xs1 xs2 xs3 xs4} options [list $bottomgate $bottomgate $topgate $topgate] {
-    if {[kirnoise::netlist model $netlist $name] ne [kirnoise::netlist model $netlist \
-            [expr {$name in {xs1 xs2} ? "xs1" : "xs3"}]]} {
-        error "layout: $name is not the gate its place in the column expects"
-    }
+# Each switch is drawn from its own gate's sizes
+foreach name {xs1 xs2 xs3 xs4} {
+    set options [tgate_options [gate_sizes $netlist_file [kirnoise::netlist model $netlist $name]]]
     kirnoise::tgate integrator_$name {*}$options -supplies [list $vdd $vss] \
         -nets [list $clock($name) $west($name) $east($name)]
 }
@@ -209,80 +205,81 @@ foreach name {xs1 xs2 xs3 xs4} options [list $bottomgate $bottomgate $topgate $t
 kirnoise::caparray integrator_caps -device [kirnoise::role_of [dict get $cs model]] \
     -w [dict get $cs w] -l [dict get $cs l] \
     -groups [list cs [dict get $cs units] cf [dict get $cf units]] \
-    -top [list cs $cstop cf $vg] -bottom [list cs $csbot cf $vout] \
+    -top [list cs $plate_top cf $vg] -bottom [list cs $plate_bottom cf $vout] \
     -dummy $vss -sides {cs north cf south}
 kirnoise::guardring integrator_caps_ring -tap ptap -net $vss -cell integrator_caps
 
 # FLOORPLAN
 #
 #   vss rail over the outer ring ---------------------------------------
-#            | S1 |  |  Cs bars                          |           |
-#   clocks   | S2 |  |  Cs and Cf interleaved in a       |           |
-#   and vin  | S3 |  |  dummy ring, ptap ring            |  vss down |
-#   vcm      | S4 |  |  Cf bars                          |  the east |
+#   vss   |     |    S1    |  |  Cs bars                   |           |
+#   down  | clocks    | S2 |  |  Cs and Cf interleaved     |           |
+#   the   | and vin   | S3 |  |  in a dummy ring,          |  vss down |
+#   west  | vcm, vdd  | S4 |  |  ptap ring, Cf bars        |  the east |
 #   vdd rail over the OTA's top -------------------------------  edge |
 #   Cb   | OTA rows and pair                        Rz | Cc          |
 #   vss rail over the outer ring ---------------------------------------
 #
 # Plan coordinates have the OTA at the origin. The virtual ground drops
 # from Cf's top bar straight onto the OTA's inn track beside the column.
+# The gates' east edges are in line, so a wider S1 reaches further west.
 
 set riser 3.0
-set gategap 2.5
+set gate_gap 2.5
 set channel 1.5
 set rail 3.0
-set sidemargin 3.0
-set topmargin 1.0
-set bottommargin 1.5
+set side_margin 3.0
+set top_margin 1.0
+set bottom_margin 1.5
 set overhang 0.75
-set tiepitch 6.0
+set tie_pitch 6.0
 
-lassign $ota ox1 oy1 ox2 oy2
-set vgx [kirnoise::snap [expr {[lindex $label($inn) 1] + 1.0}]]
-set vcmx [lindex $label($inp) 1]
+lassign $ota ota_x1 ota_y1 ota_x2 ota_y2
+set vg_drop_x [kirnoise::snap [expr {[lindex $label($inn) 1] + 1.0}]]
+set inp_x [lindex $label($inp) 1]
 
 # Array: Cf's top bar begins just west of the drop
-lassign [kirnoise::box integrator_caps_ring] ax1 ay1 ax2 ay2
-lassign [kirnoise::box integrator_caps] cx1 cy1 cx2 cy2
-set expansion [expr {$cx1 - $ax1}]
-set arrayleft [kirnoise::snap [expr {$vgx - $expansion - 1.5}]]
-set arrayx [kirnoise::snap [expr {$arrayleft - $ax1}]]
-set base [kirnoise::snap [expr {$oy2 + $riser}]]
-set arrayy [kirnoise::snap [expr {$base - $ay1}]]
+lassign [kirnoise::box integrator_caps_ring] ring_x1 ring_y1 ring_x2 ring_y2
+lassign [kirnoise::box integrator_caps] caps_x1 caps_y1 caps_x2 caps_y2
+set expansion [expr {$caps_x1 - $ring_x1}]
+set array_left [kirnoise::snap [expr {$vg_drop_x - $expansion - 1.5}]]
+set array_x [kirnoise::snap [expr {$array_left - $ring_x1}]]
+set base [kirnoise::snap [expr {$ota_y2 + $riser}]]
+set array_y [kirnoise::snap [expr {$base - $ring_y1}]]
 
 # Switch column, east edges in line, S1 on top
-set channelx [kirnoise::snap [expr {$arrayleft - $channel}]]
-set columneast [kirnoise::snap [expr {$channelx - 1.0}]]
+set channel_x [kirnoise::snap [expr {$array_left - $channel}]]
+set column_east [kirnoise::snap [expr {$channel_x - 1.0}]]
 set cursor $base
 foreach name {xs4 xs3 xs2 xs1} {
-    lassign [kirnoise::box integrator_$name] gx1 gy1 gx2 gy2
-    set gatex($name) [kirnoise::snap [expr {$columneast - $gx2}]]
-    set gatey($name) [kirnoise::snap [expr {$cursor - $gy1}]]
-    set cursor [expr {$gatey($name) + $gy2 + $gategap}]
+    lassign [kirnoise::box integrator_$name] gate_x1 gate_y1 gate_x2 gate_y2
+    set gate_x($name) [kirnoise::snap [expr {$column_east - $gate_x2}]]
+    set gate_y($name) [kirnoise::snap [expr {$cursor - $gate_y1}]]
+    set cursor [expr {$gate_y($name) + $gate_y2 + $gate_gap}]
 }
-set columntop [expr {$cursor - $gategap}]
+set column_top [expr {$cursor - $gate_gap}]
 
 # The west channel for vcm passes west of S3 and S4
 set westmost [tcl::mathfunc::min {*}[lmap name {xs1 xs2 xs3 xs4} {
-    expr {$gatex($name) + [lindex [kirnoise::box integrator_$name] 0]}}]]
-set vcmwest [kirnoise::snap [expr {min($gatex(xs3) + [lindex [kirnoise::box integrator_xs3] 0], \
-                              $gatex(xs4) + [lindex [kirnoise::box integrator_xs4] 0]) - 1.5}]]
+    expr {$gate_x($name) + [lindex [kirnoise::box integrator_$name] 0]}}]]
+set vcm_channel_x [kirnoise::snap [expr {min($gate_x(xs3) + [lindex [kirnoise::box integrator_xs3] 0], \
+                              $gate_x(xs4) + [lindex [kirnoise::box integrator_xs4] 0]) - 1.5}]]
 
-set content [list [expr {min($ox1, $vcmwest - 1.0, $westmost - 1.0)}] [expr {$oy1 - $bottommargin}] \
-    [expr {max($ox2, $arrayx + $ax2) + $sidemargin}] \
-    [expr {max($columntop, $arrayy + $ay2) + $topmargin}]]
-lassign $content kx1 ky1 kx2 ky2
+set content [list [expr {min($ota_x1, $vcm_channel_x - 1.0, $westmost - 1.0)}] [expr {$ota_y1 - $bottom_margin}] \
+    [expr {max($ota_x2, $array_x + $ring_x2) + $side_margin}] \
+    [expr {max($column_top, $array_y + $ring_y2) + $top_margin}]]
+lassign $content content_x1 content_y1 content_x2 content_y2
 
 # Shift so that the block's corner lies at the origin. The supply rails
 # reach past the outer ring, so that the top-metal pads of the via stacks
 # on its bands stay inside them.
-set dx [kirnoise::snap [expr {$expansion + $overhang - $kx1}]]
-set dy [kirnoise::snap [expr {$expansion + $overhang - $ky1}]]
+set dx [kirnoise::snap [expr {$expansion + $overhang - $content_x1}]]
+set dy [kirnoise::snap [expr {$expansion + $overhang - $content_y1}]]
 kirnoise::guardring integrator_ring -tap ptap -net $vss \
-    -box [lmap v [list [expr {$kx1 + $dx}] [expr {$ky1 + $dy}] [expr {$kx2 + $dx}] [expr {$ky2 + $dy}]] {kirnoise::snap $v}]
-lassign [kirnoise::box integrator_ring] bx1 by1 bx2 by2
-set width [kirnoise::snap [expr {$bx2 + $overhang}]]
-set height [kirnoise::snap [expr {$by2 + $overhang}]]
+    -box [lmap v [list [expr {$content_x1 + $dx}] [expr {$content_y1 + $dy}] [expr {$content_x2 + $dx}] [expr {$content_y2 + $dy}]] {kirnoise::snap $v}]
+lassign [kirnoise::box integrator_ring] block_x1 block_y1 block_x2 block_y2
+set width [kirnoise::snap [expr {$block_x2 + $overhang}]]
+set height [kirnoise::snap [expr {$block_y2 + $overhang}]]
 
 magic::cellname create $top
 magic::load $top
@@ -290,141 +287,147 @@ magic::load $top
 # PLACEMENT
 kirnoise::place integrator_ring 0 0 ring
 kirnoise::place kirnoise_ota [kirnoise::snap $dx] [kirnoise::snap $dy] ota
-kirnoise::place integrator_caps_ring [kirnoise::snap [expr {$arrayx + $dx}]] [kirnoise::snap [expr {$arrayy + $dy}]] caps
+kirnoise::place integrator_caps_ring [kirnoise::snap [expr {$array_x + $dx}]] [kirnoise::snap [expr {$array_y + $dy}]] caps
 foreach name {xs1 xs2 xs3 xs4} {
-    set gatex($name) [kirnoise::snap [expr {$gatex($name) + $dx}]]
-    set gatey($name) [kirnoise::snap [expr {$gatey($name) + $dy}]]
-    kirnoise::place integrator_$name $gatex($name) $gatey($name) $name
+    set gate_x($name) [kirnoise::snap [expr {$gate_x($name) + $dx}]]
+    set gate_y($name) [kirnoise::snap [expr {$gate_y($name) + $dy}]]
+    kirnoise::place integrator_$name $gate_x($name) $gate_y($name) $name
 }
 foreach net [array names label] {
     lassign $label($net) metal x y
     set label($net) [list $metal [kirnoise::snap [expr {$x + $dx}]] [kirnoise::snap [expr {$y + $dy}]]]
 }
-set vgx [kirnoise::snap [expr {$vgx + $dx}]]
-set vcmx [kirnoise::snap [expr {$vcmx + $dx}]]
-set vcmwest [kirnoise::snap [expr {$vcmwest + $dx}]]
-set channelx [kirnoise::snap [expr {$channelx + $dx}]]
-set otatop [kirnoise::snap [expr {$oy2 + $dy}]]
-set otaright [kirnoise::snap [expr {$ox2 + $dx}]]
-set otaleft [kirnoise::snap [expr {$ox1 + $dx}]]
+set vg_drop_x [kirnoise::snap [expr {$vg_drop_x + $dx}]]
+set inp_x [kirnoise::snap [expr {$inp_x + $dx}]]
+set vcm_channel_x [kirnoise::snap [expr {$vcm_channel_x + $dx}]]
+set channel_x [kirnoise::snap [expr {$channel_x + $dx}]]
+set ota_top [kirnoise::snap [expr {$ota_y2 + $dy}]]
+set ota_right [kirnoise::snap [expr {$ota_x2 + $dx}]]
+set ota_left [kirnoise::snap [expr {$ota_x1 + $dx}]]
 
 # ROUTING
 
-# Straps of the given metal, each a straight piece between two points
+# Straps of the given metal, each a straight piece between two points,
+# returned as rectangles
 proc wire {metal points {width 0.5}} {
-    set w [expr {$width / 2.0}]
+    set half [expr {$width / 2.0}]
+    set pieces {}
     foreach {x1 y1} [lrange $points 0 end-2] {x2 y2} [lrange $points 2 end] {
         if {$x2 eq {}} {
             break
         }
-        kirnoise::strap $metal [expr {min($x1, $x2) - $w}] [expr {min($y1, $y2) - $w}] \
-            [expr {max($x1, $x2) + $w}] [expr {max($y1, $y2) + $w}]
+        set piece [list [expr {min($x1, $x2) - $half}] [expr {min($y1, $y2) - $half}] \
+            [expr {max($x1, $x2) + $half}] [expr {max($y1, $y2) + $half}]]
+        kirnoise::strap $metal {*}$piece
+        lappend pieces $piece
     }
+    return $pieces
 }
 
 foreach name {xs1 xs2 xs3 xs4} {
-    set astrap($name) [port_of $name $west($name) m3 left integrator_$name]
-    set bstrap($name) [port_of $name $east($name) m3 right integrator_$name]
-    set clockport($name) [port_of $name $clock($name) m2 left integrator_$name]
+    set a_strap($name) [port_of $name $west($name) m3 left integrator_$name]
+    set b_strap($name) [port_of $name $east($name) m3 right integrator_$name]
+    set clock_port($name) [port_of $name $clock($name) m2 left integrator_$name]
 }
 set bar(vg) [port_of caps $vg m5 bottom]
 set bar(vout) [port_of caps $vout m3 bottom]
-set bar(cs_top) [port_of caps $cstop m5 top]
-set bar(cs_bot) [port_of caps $csbot m3 top]
+set bar(cs_top) [port_of caps $plate_top m5 top]
+set bar(cs_bot) [port_of caps $plate_bottom m3 top]
 
 # Virtual ground on fourth metal: inn, Cf's top bar, S4
-lassign $label($inn) -> x inny
-kirnoise::via m2 m4 $vgx $inny h
-set vgy [kirnoise::centre_y $bar(vg)]
-wire m4 [list $vgx $inny $vgx $vgy]
-kirnoise::via m4 m5 $vgx $vgy v
-set bx [kirnoise::centre_x $bstrap(xs4)]
-if {$vgy < [lindex $bstrap(xs4) 1] + 0.5 || $vgy > [lindex $bstrap(xs4) 3] - 0.5} {
-    error "layout: Cf's top bar at $vgy misses S4's B strap"
+lassign $label($inn) -> x inn_y
+kirnoise::via m2 m4 $vg_drop_x $inn_y h
+set vg_bar_y [kirnoise::centre_y $bar(vg)]
+set vg_route [wire m4 [list $vg_drop_x $inn_y $vg_drop_x $vg_bar_y]]
+kirnoise::via m4 m5 $vg_drop_x $vg_bar_y v
+set b_strap_x [kirnoise::centre_x $b_strap(xs4)]
+if {$vg_bar_y < [lindex $b_strap(xs4) 1] + 0.5 || $vg_bar_y > [lindex $b_strap(xs4) 3] - 0.5} {
+    error "layout: Cf's top bar at $vg_bar_y misses S4's B strap"
 }
-kirnoise::via m3 m4 $bx $vgy v
-wire m4 [list $bx $vgy $vgx $vgy]
-kirnoise::label $vg m4 [expr {$vgx - 0.25}] [expr {$vgy - 3.0}] [expr {$vgx + 0.25}] [expr {$vgy - 2.0}]
+kirnoise::via m3 m4 $b_strap_x $vg_bar_y v
+lappend vg_route {*}[wire m4 [list $b_strap_x $vg_bar_y $vg_drop_x $vg_bar_y]] $b_strap(xs4) $bar(vg)
+kirnoise::label $vg m4 [expr {$vg_drop_x - 0.25}] [expr {$vg_bar_y - 3.0}] [expr {$vg_drop_x + 0.25}] [expr {$vg_bar_y - 2.0}]
 
 # Output: OTA, Cf's bottom bar and the east edge. The drop keeps 2.5 um
 # west of the OTA's out strap, clear of Rz's fourth-metal strap above it.
-lassign $label($out) metal outx outy
+lassign $label($out) metal out_x out_y
 if {$metal ne "m3"} {
     error "layout: the OTA's out is on $metal, expected m3"
 }
-set outdrop [kirnoise::snap [expr {$outx - 2.5}]]
-set bary [kirnoise::centre_y $bar(vout)]
-set porty [kirnoise::snap [expr {$otatop + 1.5}]]
-kirnoise::via m3 m4 $outx $outy v
-kirnoise::via m3 m4 $outdrop $bary v
-wire m4 [list $outx $outy $outdrop $outy $outdrop $bary]
-wire m4 [list $outdrop $porty [expr {$width - 0.25}] $porty]
-kirnoise::label $vout m4 [expr {$width - 0.5}] [expr {$porty - 0.25}] $width [expr {$porty + 0.25}] -port
+set out_drop_x [kirnoise::snap [expr {$out_x - 2.5}]]
+set vout_bar_y [kirnoise::centre_y $bar(vout)]
+set vout_port_y [kirnoise::snap [expr {$ota_top + 1.5}]]
+kirnoise::via m3 m4 $out_x $out_y v
+kirnoise::via m3 m4 $out_drop_x $vout_bar_y v
+wire m4 [list $out_x $out_y $out_drop_x $out_y $out_drop_x $vout_bar_y]
+wire m4 [list $out_drop_x $vout_port_y [expr {$width - 0.25}] $vout_port_y]
+kirnoise::label $vout m4 [expr {$width - 0.5}] [expr {$vout_port_y - 0.25}] $width [expr {$vout_port_y + 0.25}] -port
 
 # Analog ground: inp, the west edge, S3 and S2. It rises west of the
 # pair, clear of Cb, and crosses only the clock of S4 on its way up.
-lassign $label($inp) -> x inpy
-set vcmdown [kirnoise::snap [expr {$vcmx - 7.3}]]
-set busy [kirnoise::snap [expr {$otatop + 1.2}]]
-kirnoise::via m2 m3 $vcmx $inpy h
-wire m3 [list $vcmx $inpy $vcmdown $inpy $vcmdown $busy 0.15 $busy] 0.3
-set foot [lindex $astrap(xs3) 1]
-wire m3 [list $vcmwest $busy $vcmwest [expr {$foot - 0.15}] [lindex $astrap(xs3) 2] [expr {$foot - 0.15}]] 0.3
-kirnoise::strap m3 [lindex $astrap(xs2) 0] [lindex $astrap(xs3) 3] [lindex $astrap(xs3) 2] [lindex $astrap(xs2) 1]
-kirnoise::label $vcm m3 0 [expr {$busy - 0.15}] 0.5 [expr {$busy + 0.15}] -port
+lassign $label($inp) -> x inp_y
+set vcm_riser_x [kirnoise::snap [expr {$inp_x - 7.3}]]
+set vcm_bus_y [kirnoise::snap [expr {$ota_top + 1.2}]]
+kirnoise::via m2 m3 $inp_x $inp_y h
+wire m3 [list $inp_x $inp_y $vcm_riser_x $inp_y $vcm_riser_x $vcm_bus_y 0.15 $vcm_bus_y] 0.3
+set a_strap_foot [lindex $a_strap(xs3) 1]
+wire m3 [list $vcm_channel_x $vcm_bus_y $vcm_channel_x [expr {$a_strap_foot - 0.15}] \
+    [lindex $a_strap(xs3) 2] [expr {$a_strap_foot - 0.15}]] 0.3
+kirnoise::strap m3 [lindex $a_strap(xs2) 0] [lindex $a_strap(xs3) 3] [lindex $a_strap(xs3) 2] [lindex $a_strap(xs2) 1]
+kirnoise::label $vcm m3 0 [expr {$vcm_bus_y - 0.15}] 0.5 [expr {$vcm_bus_y + 0.15}] -port
 
 # Top plates of Cs: bar, channel, S3 and S4, crossing in the gap below S3
 # away from S4's clock
-set cstopy [kirnoise::centre_y $bar(cs_top)]
-set cstopx [kirnoise::snap [expr {[lindex $bar(cs_top) 0] + 1.5}]]
-set head [lindex $astrap(xs4) 3]
-set crossy [kirnoise::snap [expr {$head + 0.5}]]
-set ax [kirnoise::centre_x $astrap(xs4)]
-kirnoise::strap m3 [lindex $astrap(xs4) 0] $head [lindex $astrap(xs4) 2] [expr {$head + 0.9}]
-kirnoise::via m3 m4 $ax $crossy v
-kirnoise::via m4 m5 $cstopx $cstopy v
-wire m4 [list $cstopx $cstopy $channelx $cstopy $channelx $crossy $ax $crossy]
-set joiny [kirnoise::snap [expr {[lindex $bstrap(xs3) 1] + 0.6}]]
-set bx [kirnoise::centre_x $bstrap(xs3)]
-kirnoise::via m3 m4 $bx $joiny v
-wire m4 [list $bx $joiny $channelx $joiny]
-kirnoise::label $cstop m4 [expr {$channelx - 0.25}] [expr {$joiny + 2.0}] [expr {$channelx + 0.25}] [expr {$joiny + 3.0}]
+set plate_top_y [kirnoise::centre_y $bar(cs_top)]
+set plate_top_x [kirnoise::snap [expr {[lindex $bar(cs_top) 0] + 1.5}]]
+set a_strap_head [lindex $a_strap(xs4) 3]
+set cross_y [kirnoise::snap [expr {$a_strap_head + 0.5}]]
+set a_strap_x [kirnoise::centre_x $a_strap(xs4)]
+kirnoise::strap m3 [lindex $a_strap(xs4) 0] $a_strap_head [lindex $a_strap(xs4) 2] [expr {$a_strap_head + 0.9}]
+kirnoise::via m3 m4 $a_strap_x $cross_y v
+kirnoise::via m4 m5 $plate_top_x $plate_top_y v
+wire m4 [list $plate_top_x $plate_top_y $channel_x $plate_top_y $channel_x $cross_y $a_strap_x $cross_y]
+set join_y [kirnoise::snap [expr {[lindex $b_strap(xs3) 1] + 0.6}]]
+set b_strap_x [kirnoise::centre_x $b_strap(xs3)]
+kirnoise::via m3 m4 $b_strap_x $join_y v
+wire m4 [list $b_strap_x $join_y $channel_x $join_y]
+kirnoise::label $plate_top m4 [expr {$channel_x - 0.25}] [expr {$join_y + 2.0}] [expr {$channel_x + 0.25}] [expr {$join_y + 3.0}]
 
 # Bottom plates of Cs
-kirnoise::strap m3 [lindex $bstrap(xs2) 0] [lindex $bstrap(xs2) 3] [lindex $bstrap(xs1) 2] [lindex $bstrap(xs1) 1]
-set csboty [kirnoise::centre_y $bar(cs_bot)]
-set strapend [expr {max([lindex $bstrap(xs1) 3], $csboty + 0.3)}]
-kirnoise::strap m3 [lindex $bstrap(xs1) 0] [lindex $bstrap(xs1) 1] [lindex $bstrap(xs1) 2] $strapend
-kirnoise::strap m3 [lindex $bstrap(xs1) 0] [expr {$csboty - 0.3}] [expr {[lindex $bar(cs_bot) 0] + 0.5}] [expr {$csboty + 0.3}]
-kirnoise::label $csbot m3 [lindex $bstrap(xs1) 2] [expr {$csboty - 0.3}] [expr {[lindex $bstrap(xs1) 2] + 0.6}] [expr {$csboty + 0.3}]
+kirnoise::strap m3 [lindex $b_strap(xs2) 0] [lindex $b_strap(xs2) 3] [lindex $b_strap(xs1) 2] [lindex $b_strap(xs1) 1]
+set plate_bottom_y [kirnoise::centre_y $bar(cs_bot)]
+set strap_end [expr {max([lindex $b_strap(xs1) 3], $plate_bottom_y + 0.3)}]
+kirnoise::strap m3 [lindex $b_strap(xs1) 0] [lindex $b_strap(xs1) 1] [lindex $b_strap(xs1) 2] $strap_end
+kirnoise::strap m3 [lindex $b_strap(xs1) 0] [expr {$plate_bottom_y - 0.3}] [expr {[lindex $bar(cs_bot) 0] + 0.5}] [expr {$plate_bottom_y + 0.3}]
+kirnoise::label $plate_bottom m3 [lindex $b_strap(xs1) 2] [expr {$plate_bottom_y - 0.3}] [expr {[lindex $b_strap(xs1) 2] + 0.6}] [expr {$plate_bottom_y + 0.3}]
 
 # Input, below S1's clock
-set viny [kirnoise::snap [expr {[lindex $astrap(xs1) 1] + 2.0}]]
-kirnoise::strap m3 0 [expr {$viny - 0.15}] [lindex $astrap(xs1) 2] [expr {$viny + 0.15}]
-kirnoise::label $vin m3 0 [expr {$viny - 0.15}] 0.5 [expr {$viny + 0.15}] -port
+set vin_y [kirnoise::snap [expr {[lindex $a_strap(xs1) 1] + 2.0}]]
+kirnoise::strap m3 0 [expr {$vin_y - 0.15}] [lindex $a_strap(xs1) 2] [expr {$vin_y + 0.15}]
+kirnoise::label $vin m3 0 [expr {$vin_y - 0.15}] 0.5 [expr {$vin_y + 0.15}] -port
 
 # Clocks
 foreach name {xs1 xs2 xs3 xs4} {
-    lassign $clockport($name) x1 y1 x2 y2
+    lassign $clock_port($name) x1 y1 x2 y2
     kirnoise::strap m2 0 $y1 $x2 $y2
     kirnoise::label $clock($name) m2 0 $y1 0.5 $y2 -port
 }
 
 # Bias current
-lassign $label($ibias) metal biasx biasy
-kirnoise::via $metal m4 $biasx $biasy h
-wire m4 [list $biasx $biasy $biasx 0.25]
-kirnoise::label $ibias m4 [expr {$biasx - 0.25}] 0 [expr {$biasx + 0.25}] 0.5 -port
+lassign $label($ibias) metal bias_x bias_y
+kirnoise::via $metal m4 $bias_x $bias_y h
+wire m4 [list $bias_x $bias_y $bias_x 0.25]
+kirnoise::label $ibias m4 [expr {$bias_x - 0.25}] 0 [expr {$bias_x + 0.25}] 0.5 -port
 
 # Dummy ring to the array's guard ring. The stacks sit 0.05 um outside the
 # band's centre line, so that their third-metal pads keep 0.4 um from the
 # dummies' wide bottom plates.
-set ringwest [kirnoise::centre_x [kirnoise::ring_side caps left]]
-set ringeast [kirnoise::centre_x [kirnoise::ring_side caps right]]
+set ring_west [kirnoise::centre_x [kirnoise::ring_side caps left]]
+set ring_east [kirnoise::centre_x [kirnoise::ring_side caps right]]
 foreach corner [kirnoise::port_rects caps $vss m4 {} integrator_caps] {
     lassign $corner x1 y1 x2 y2
     set y [kirnoise::centre_y $corner]
-    set x [expr {abs($x1 - $ringwest) < abs($x2 - $ringeast) ? $ringwest - 0.05 : $ringeast + 0.05}]
+    set x [expr {abs($x1 - $ring_west) < abs($x2 - $ring_east) ? $ring_west - 0.05 : $ring_east + 0.05}]
     kirnoise::via m1 m4 $x $y v
     wire m4 [list $x $y [kirnoise::centre_x $corner] $y] 1.0
 }
@@ -432,26 +435,28 @@ foreach corner [kirnoise::port_rects caps $vss m4 {} integrator_caps] {
 # SUPPLY
 #
 # vss runs on the top metal along the bottom edge over the OTA's rail, along
-# the top edge and down the east edge, over the outer ring's bands. vdd is
-# the OTA's top rail, drawn on to the west edge. The block draws about
+# the top edge, down the east edge and down the west edge to the vdd rail,
+# over the outer ring's bands. vdd is the OTA's top rail, drawn on to the
+# west edge. The block draws about
 # 0.3 mA, so the width comes from the top metal's rules and the via stacks,
 # not from the current.
 
-set sidestrap 2.2
-lassign $label($vss) -> x vssy
-lassign $label($vdd) -> x vddy
-set bottomrail [kirnoise::snap [expr {$vssy + $rail / 2.0}]]
-set toprail [kirnoise::snap [expr {$height - 2.0}]]
-kirnoise::strap m5 0 0 $width $bottomrail
-kirnoise::strap m5 0 $toprail $width $height
-kirnoise::strap m5 [expr {$width - $sidestrap}] 0 $width $height
-kirnoise::strap m5 0 [expr {$vddy - $rail / 2.0}] $otaleft [expr {$vddy + $rail / 2.0}]
-if {$otaright + 1.6 > $width - $sidestrap} {
+set side_strap 2.2
+lassign $label($vss) -> x vss_y
+lassign $label($vdd) -> x vdd_y
+set bottom_rail [kirnoise::snap [expr {$vss_y + $rail / 2.0}]]
+set top_rail [kirnoise::snap [expr {$height - 2.0}]]
+kirnoise::strap m5 0 0 $width $bottom_rail
+kirnoise::strap m5 0 $top_rail $width $height
+kirnoise::strap m5 [expr {$width - $side_strap}] 0 $width $height
+set vdd_metal [list [list 0 [expr {$vdd_y - $rail / 2.0}] $ota_left [expr {$vdd_y + $rail / 2.0}]]]
+kirnoise::strap m5 {*}[lindex $vdd_metal end]
+if {$ota_right + 1.6 > $width - $side_strap} {
     error "layout: the east vss strap comes within 1.6 um of the OTA's vdd rail"
 }
 
 # Via stacks along a ring band, clear of the given positions
-proc ties {band direction keepclear} {
+proc ties {band direction keep_clear} {
     lassign $band x1 y1 x2 y2
     set stacks 0
     if {$direction eq "h"} {
@@ -463,10 +468,10 @@ proc ties {band direction keepclear} {
         set to [expr {$y2 - 3.0}]
         set fixed [kirnoise::centre_x $band]
     }
-    set count [expr {max(1, int(($to - $from) / $::tiepitch))}]
+    set count [expr {max(1, int(($to - $from) / $::tie_pitch))}]
     for {set k 0} {$k <= $count} {incr k} {
         set at [kirnoise::snap [expr {$from + $k * ($to - $from) / $count}]]
-        if {![kirnoise::clear_of $at $keepclear 2.0]} {
+        if {![kirnoise::clear_of $at $keep_clear 2.0]} {
             continue
         }
         if {$direction eq "h"} {
@@ -480,75 +485,186 @@ proc ties {band direction keepclear} {
 }
 
 set stacks 0
-incr stacks [ties [kirnoise::ring_side ring bottom] h [list $biasx]]
+incr stacks [ties [kirnoise::ring_side ring bottom] h [list $bias_x]]
 incr stacks [ties [kirnoise::ring_side ring top] h {}]
-incr stacks [ties [kirnoise::ring_side ring right] v [list $porty]]
+incr stacks [ties [kirnoise::ring_side ring right] v [list $vout_port_y]]
 
 # Switch column: vss over the NMOS rings, vdd over the PMOS rings. The
 # stacks sit on the bottom bands only, because the gates' clock risers on
-# third metal end close to the top bands.
-proc shared {net} {
-    set spans {}
-    foreach name {xs1 xs2 xs3 xs4} {
-        set band [port_of $name $net m1 top]
-        lappend spans [list [lindex $band 0] [lindex $band 2]]
-    }
-    return [list [tcl::mathfunc::max {*}[lmap s $spans {lindex $s 0}]] \
-                 [tcl::mathfunc::min {*}[lmap s $spans {lindex $s 1}]]]
+# third metal end close to the top bands. Both keep to the west side of
+# their rings, away from the B straps.
+#
+# No vdd crosses S4, whose switch rows and tracks carry vg. S4's PMOS ring
+# takes vdd from the rail just below it. The strap over the PMOS rings of
+# S3 to S1 rises west of the column and steps east over S4's inverter,
+# above its switch tracks. S4's NMOS ring then takes vss on fourth metal
+# from a strap along the west edge, under the rising vdd.
+proc span {name net} {
+    set band [port_of $name $net m1 top]
+    return [list [lindex $band 0] [lindex $band 2]]
 }
-# Both keep to the west side of their rings, away from the B straps.
-set columnstrap 1.6
-lassign [shared $vss] nx1 nx2
-lassign [shared $vdd] px1 px2
-set nx [kirnoise::snap [expr {$nx1 + $columnstrap / 2.0}]]
-set px [kirnoise::snap [expr {$px1 + $columnstrap / 2.0}]]
-if {$px - $nx < $columnstrap + 1.6 || $nx2 - $nx1 < $columnstrap || $px2 - $px1 < $columnstrap} {
-    error "layout: the switch rings leave no room for their supply straps"
+set column_strap 1.6
+set upper_gates {xs1 xs2 xs3}
+
+# Where vg lies in S4: from the lower edge of its switch rows to that of
+# its inverter rows, above which the switch tracks end
+foreach unit [dict get [kirnoise::describe integrator_xs4] units] {
+    lassign [split [dict get $unit group] _] part
+    lappend lower_edge($part) [expr {$gate_y(xs4) + [dict get $unit y] \
+        - double([dict get $unit w]) / [dict get $unit nf] / 2.0}]
 }
-set lowest {}
-foreach name {xs1 xs2 xs3 xs4} {
-    set band [port_of $name $vss m1 bottom]
-    kirnoise::via m1 m5 $nx [kirnoise::centre_y $band] v
-    lappend lowest [kirnoise::centre_y $band]
-    incr stacks
+lassign [kirnoise::box integrator_xs4] x1 - x2
+set vg_zone [list [expr {$gate_x(xs4) + $x1}] [tcl::mathfunc::min {*}$lower_edge(switch)] \
+    [expr {$gate_x(xs4) + $x2}] [tcl::mathfunc::min {*}$lower_edge(inverter)]]
+
+# vdd to S4 from the rail below. The stack lies along the band, so that
+# its top-metal pad stays below the switch rows, and the strap ends in a
+# cap over the pad at the metal's full width.
+set band [port_of xs4 $vdd m1 bottom]
+set x [kirnoise::snap [expr {[lindex $band 0] + 0.3}]]
+set y [kirnoise::centre_y $band]
+kirnoise::via m1 m5 $x $y h
+incr stacks
+lappend vdd_metal [list [expr {$x - $column_strap / 2.0}] [expr {$vdd_y - $rail / 2.0}] [expr {$x + $column_strap / 2.0}] $y] \
+    [list [expr {$x - 1.41}] [expr {$y - $column_strap / 2.0}] [expr {$x + 1.41}] [expr {$y + $column_strap / 2.0}]]
+foreach piece [lrange $vdd_metal end-1 end] {
+    kirnoise::strap m5 {*}$piece
 }
-set foot [kirnoise::snap [expr {[tcl::mathfunc::min {*}$lowest] - 1.41}]]
-kirnoise::strap m5 [expr {$nx - $columnstrap / 2.0}] $foot [expr {$nx + $columnstrap / 2.0}] $toprail
+
+# vdd over the PMOS rings of S3 to S1
+set pmos_left [tcl::mathfunc::max {*}[lmap name $upper_gates {lindex [span $name $vdd] 0}]]
+set pmos_right [tcl::mathfunc::min {*}[lmap name $upper_gates {lindex [span $name $vdd] 1}]]
+if {$pmos_right - $pmos_left < $column_strap} {
+    error "layout: the PMOS rings of S1 to S3 leave no room for one vdd strap"
+}
+set vdd_strap_x [kirnoise::snap [expr {$pmos_left + $column_strap / 2.0}]]
 set highest {}
-foreach name {xs1 xs2 xs3 xs4} {
+foreach name $upper_gates {
     set y [kirnoise::centre_y [port_of $name $vdd m1 bottom]]
-    kirnoise::via m1 m5 $px $y v
+    kirnoise::via m1 m5 $vdd_strap_x $y v
     lappend highest $y
     incr stacks
 }
-set head [kirnoise::snap [expr {[tcl::mathfunc::max {*}$highest] + 1.41}]]
-kirnoise::strap m5 [expr {$px - $columnstrap / 2.0}] [expr {$vddy - $rail / 2.0}] [expr {$px + $columnstrap / 2.0}] $head
+set vdd_strap_top [kirnoise::snap [expr {[tcl::mathfunc::max {*}$highest] + 1.41}]]
+
+# Its rise west of S4 and the vcm channel, and the step over S4's inverter
+set rise_x [kirnoise::snap [expr {$vcm_channel_x - 1.15 - $column_strap / 2.0}]]
+if {$rise_x - $column_strap / 2.0 < $side_strap + 1.6} {
+    error "layout: the vdd rise west of S4 comes within 1.6 um of the west vss strap"
+}
+set step_top [kirnoise::snap [expr {[lindex $a_strap(xs4) 3] - 0.5}]]
+set step_bottom [expr {$step_top - $column_strap}]
+lappend vdd_metal \
+    [list [expr {$rise_x - $column_strap / 2.0}] [expr {$vdd_y - $rail / 2.0}] [expr {$rise_x + $column_strap / 2.0}] $step_top] \
+    [list [expr {$rise_x - $column_strap / 2.0}] $step_bottom [expr {$vdd_strap_x + $column_strap / 2.0}] $step_top] \
+    [list [expr {$vdd_strap_x - $column_strap / 2.0}] $step_bottom [expr {$vdd_strap_x + $column_strap / 2.0}] $vdd_strap_top]
+foreach piece [lrange $vdd_metal end-2 end] {
+    kirnoise::strap m5 {*}$piece
+}
+
+# vss: one strap for each run of NMOS rings of S3 to S1, from the bottom up,
+# that share room for it. A wider gate such as S1 starts a run of its own,
+# and the straps below it pass over it to the top rail.
+set runs {}
+foreach name [lreverse $upper_gates] {
+    lassign [span $name $vss] x1 x2
+    if {[llength $runs]} {
+        lassign [lindex $runs end] names run_left run_right
+        set left [expr {max($run_left, $x1)}]
+        set right [expr {min($run_right, $x2)}]
+        if {$right - $left >= $column_strap} {
+            lset runs end [list [linsert $names end $name] $left $right]
+            continue
+        }
+    }
+    if {$x2 - $x1 < $column_strap} {
+        error "layout: the NMOS ring of $name leaves no room for a vss strap"
+    }
+    lappend runs [list [list $name] $x1 $x2]
+}
+foreach run $runs {
+    lassign $run names x1 x2
+    set vss_strap_x [kirnoise::snap [expr {$x1 + $column_strap / 2.0}]]
+    if {abs($vdd_strap_x - $vss_strap_x) < $column_strap + 1.6} {
+        error "layout: the vss strap over [join $names {, }] comes within 1.6 um of the vdd strap"
+    }
+    set lowest {}
+    foreach name $names {
+        set y [kirnoise::centre_y [port_of $name $vss m1 bottom]]
+        kirnoise::via m1 m5 $vss_strap_x $y v
+        lappend lowest $y
+        incr stacks
+    }
+    set vss_strap_foot [kirnoise::snap [expr {[tcl::mathfunc::min {*}$lowest] - 1.41}]]
+    if {$vss_strap_foot < $step_top + 1.6} {
+        error "layout: the vss strap over [join $names {, }] comes within 1.6 um of the vdd step over S4"
+    }
+    kirnoise::strap m5 [expr {$vss_strap_x - $column_strap / 2.0}] $vss_strap_foot \
+        [expr {$vss_strap_x + $column_strap / 2.0}] $top_rail
+}
+
+# vss along the west edge from above the vdd rail, and on to S4's NMOS ring.
+# The stacks on the ring keep clear of the port wires at the edge.
+set west_band [kirnoise::ring_side ring left]
+set west_x [kirnoise::centre_x $west_band]
+set west_bottom [kirnoise::snap [expr {$vdd_y + $rail / 2.0 + 1.6}]]
+kirnoise::strap m5 0 $west_bottom $side_strap $top_rail
+set band [port_of xs4 $vss m1 bottom]
+set x [kirnoise::snap [expr {[lindex $band 0] + $column_strap / 2.0}]]
+set y [kirnoise::centre_y $band]
+set edge_wires [concat $vin_y $vcm_bus_y [lmap name {xs1 xs2 xs3 xs4} {kirnoise::centre_y $clock_port($name)}]]
+if {![kirnoise::clear_of $y $edge_wires 2.0] || $y < $west_bottom + 1.41} {
+    error "layout: S4's vss at $y comes close to a wire at the west edge or to the vdd rail"
+}
+kirnoise::via m1 m4 $x $y v
+kirnoise::via m1 m5 $west_x $y v
+wire m4 [list $west_x $y $x $y] 1.0
+incr stacks [expr {1 + [ties [list [lindex $west_band 0] $west_bottom [lindex $west_band 2] $top_rail] v \
+    [concat $edge_wires $y]]}]
 
 # Array ring: a strap 1.6 um clear of the bars' ends, tied to the east
 # band by first-metal tabs
-set eastband [kirnoise::ring_side caps right]
-set barend [lindex $bar(vg) 2]
-set tiex [kirnoise::snap [expr {$barend + 1.6 + $columnstrap / 2.0 + 0.05}]]
-set bottomband [kirnoise::ring_side caps bottom]
-set arraybottom [kirnoise::snap [expr {[kirnoise::centre_y $bottomband] - $columnstrap / 2.0}]]
-kirnoise::strap m5 [expr {$tiex - $columnstrap / 2.0}] $arraybottom [expr {$tiex + $columnstrap / 2.0}] $toprail
+set east_band [kirnoise::ring_side caps right]
+set bar_end [lindex $bar(vg) 2]
+set array_strap_x [kirnoise::snap [expr {$bar_end + 1.6 + $column_strap / 2.0 + 0.05}]]
+set bottom_band [kirnoise::ring_side caps bottom]
+set array_bottom [kirnoise::snap [expr {[kirnoise::centre_y $bottom_band] - $column_strap / 2.0}]]
+kirnoise::strap m5 [expr {$array_strap_x - $column_strap / 2.0}] $array_bottom [expr {$array_strap_x + $column_strap / 2.0}] $top_rail
 # A vss strip over the array ring's bottom band screens Cf's top bar from
 # the OTA's vdd rail below it.
-set bottomy [kirnoise::centre_y $bottomband]
-kirnoise::strap m5 [lindex $bottomband 0] [expr {$bottomy - $columnstrap / 2.0}] [expr {$tiex + $columnstrap / 2.0}] [expr {$bottomy + $columnstrap / 2.0}]
-incr stacks [ties $bottomband h [list $vgx $outdrop]]
-set count [expr {max(1, int(([lindex $eastband 3] - [lindex $eastband 1] - 3.0) / $tiepitch))}]
+set bottom_y [kirnoise::centre_y $bottom_band]
+kirnoise::strap m5 [lindex $bottom_band 0] [expr {$bottom_y - $column_strap / 2.0}] [expr {$array_strap_x + $column_strap / 2.0}] [expr {$bottom_y + $column_strap / 2.0}]
+incr stacks [ties $bottom_band h [list $vg_drop_x $out_drop_x]]
+set count [expr {max(1, int(([lindex $east_band 3] - [lindex $east_band 1] - 3.0) / $tie_pitch))}]
 for {set k 0} {$k <= $count} {incr k} {
-    set y [kirnoise::snap [expr {[lindex $eastband 1] + 1.5 + $k * ([lindex $eastband 3] - [lindex $eastband 1] - 3.0) / $count}]]
-    kirnoise::strap m1 [lindex $eastband 2] [expr {$y - 0.25}] [expr {$tiex + 0.3}] [expr {$y + 0.25}]
-    kirnoise::via m1 m5 $tiex $y v
+    set y [kirnoise::snap [expr {[lindex $east_band 1] + 1.5 + $k * ([lindex $east_band 3] - [lindex $east_band 1] - 3.0) / $count}]]
+    kirnoise::strap m1 [lindex $east_band 2] [expr {$y - 0.25}] [expr {$array_strap_x + 0.3}] [expr {$y + 0.25}]
+    kirnoise::via m1 m5 $array_strap_x $y v
     incr stacks
+}
+
+# VIRTUAL GROUND CLEAR OF VDD
+#
+# The OTA's fifth-metal vdd has a slot 1.5 um either side of the vg drop.
+# No vdd metal of this cell may lie over vg's route or within that distance
+# beside it, where it would couple the supply into the virtual ground, nor
+# over S4's switch rows and tracks.
+set slot 1.5
+foreach piece $vdd_metal {
+    lassign $piece x1 y1 x2 y2
+    foreach part [concat $vg_route [list $vg_zone]] margin [concat [lmap part $vg_route {set slot}] 0.0] {
+        lassign $part u1 v1 u2 v2
+        if {$x1 < $u2 + $margin && $x2 > $u1 - $margin && $y1 < $v2 + $margin && $y2 > $v1 - $margin} {
+            set beside [expr {$margin > 0 ? " or within $margin um beside it" : ""}]
+            error "layout: vdd metal at {$piece} lies over vg at {$part}$beside"
+        }
+    }
 }
 
 # PORT LABELS OF THE SUPPLIES
 kirnoise::label $vss m5 0 0.5 1.0 1.5 -port
 kirnoise::label $vss m5 [expr {$width - 1.0}] 0.5 $width 1.5 -port
-kirnoise::label $vdd m5 0 [expr {$vddy - 0.5}] 1.0 [expr {$vddy + 0.5}] -port
+kirnoise::label $vdd m5 0 [expr {$vdd_y - 0.5}] 1.0 [expr {$vdd_y + 0.5}] -port
 
 kirnoise::gds $top [file join [pwd] $build $top.gds]
 puts "layout: wrote [file join $build $top.gds], [format %.2f $width] by [format %.2f $height] um,\

@@ -42,7 +42,7 @@ Only a `signoff run` whose last line reads SIGNOFF PASS is signed off. SIGNOFF O
 |---|---|
 | lib/kirnoise | the Tcl package: kit table, unit devices, primitives, straps and labels, netlist reader |
 | designs/ota/sky130 | schematic, symbol and layout script of kirnoise_ota |
-| designs/integrator/sky130 | schematics and symbols of kirnoise_integrator and its transmission gates kirnoise_tgate_bottom and kirnoise_tgate_top, and the layout script |
+| designs/integrator/sky130 | schematics and symbols of kirnoise_integrator and its transmission gates kirnoise_tgate_input, kirnoise_tgate_bottom and kirnoise_tgate_top, and the layout script |
 | benches/sky130 | xschem benches and the ngspice decks netlisted from them |
 | checks | our own checks and measurements, today the THD reduction thd.py |
 | signoff | the configuration, the locked limits copied from the lock, and the pending list |

@@ -1,6 +1,6 @@
 # kirnoise_integrator on SKY130
 
-kirnoise_integrator is a stray-insensitive, delaying, non-inverting switched-capacitor integrator, H(z) = (Cs/Cf) z^-1/(1 - z^-1) with Cs = Cf = 2 pF, around kirnoise_ota. Four transmission gates switch Cs, each with its own inverter for the complementary gate. The schematic is designs/integrator/sky130/kirnoise_integrator.sch, and the transmission gates are designs/integrator/sky130/kirnoise_tgate_bottom.sch and kirnoise_tgate_top.sch. Every size is kept there. designs/integrator/sky130/layout.tcl draws the block from our primitives around the OTA's own layout, and `signoff run signoff/integrator_sky130.toml` holds every row to the extracted netlists.
+kirnoise_integrator is a stray-insensitive, delaying, non-inverting switched-capacitor integrator, H(z) = (Cs/Cf) z^-1/(1 - z^-1) with Cs = Cf = 2 pF, around kirnoise_ota. Four transmission gates switch Cs, each with its own inverter for the complementary gate. The schematic is designs/integrator/sky130/kirnoise_integrator.sch, and the transmission gates are designs/integrator/sky130/kirnoise_tgate_input.sch, kirnoise_tgate_bottom.sch and kirnoise_tgate_top.sch. Every size is kept there. designs/integrator/sky130/layout.tcl draws the block from our primitives around the OTA's own layout, and `signoff run signoff/integrator_sky130.toml` holds every row to the extracted netlists.
 
 The user supplies the four clock phases. p1 falls before p1d, so S3 opens first and the charge on Cs is fixed by the top-plate switch (bottom-plate sampling). The two phase pairs never overlap.
 
@@ -30,57 +30,78 @@ The netlist's subcircuit line is `.subckt kirnoise_integrator vdd vss ibias vcm 
 |---|---|---|---|
 | XC1 | cap_mim_m3_1 | 8 units of 11.03 by 11.03 um | Cs, 2.00 pF at nominal, top plate on cs_top |
 | XC2 | cap_mim_m3_1 | 8 units of 11.03 by 11.03 um | Cf, 2.00 pF at nominal, top plate on vg, bottom plate on vout |
-| xs1, xs2 | kirnoise_tgate_bottom | nfet_01v8_lvt 24/0.5 um, pfet_01v8_lvt 60/0.35 um, 4 fingers each | bottom-plate switches |
+| xs1 | kirnoise_tgate_input | nfet_01v8_lvt 96/0.5 um, pfet_01v8_lvt 240/0.35 um, 16 fingers each | input switch S1 |
+| xs2 | kirnoise_tgate_bottom | nfet_01v8_lvt 24/0.5 um, pfet_01v8_lvt 60/0.35 um, 4 fingers each | bottom-plate switch S2 |
 | xs3, xs4 | kirnoise_tgate_top | nfet_01v8_lvt 10/0.5 um, pfet_01v8_lvt 25/0.35 um, 2 fingers each | top-plate switches |
 | xota | kirnoise_ota | doc/ota.md | OTA, inp on vcm |
 
-The model gives each MIM unit ca (W + dw)(L + dw) = 2 fF/um2 times 11.18 um squared, 250.0 fF. Each capacitor has its bottom plate on the driven side, as the plan asks, because the bottom plate carries the larger parasitic to substrate. Each gate's inverter is nfet_01v8 2/0.15 um and pfet_01v8 4/0.15 um. The two gate sizes are two cells with fixed sizes rather than one cell with parameters, because netgen compares a subcircuit instance with the subcircuit's default parameters and not with the instance's, as a netgen run on a parametrised copy showed. That run is not kept.
+The model gives each MIM unit ca (W + dw)(L + dw) = 2 fF/um2 times 11.18 um squared, 250.0 fF. Each capacitor has its bottom plate on the driven side, as the plan asks, because the bottom plate carries the larger parasitic to substrate. Each gate's inverter is nfet_01v8 2/0.15 um and pfet_01v8 4/0.15 um, except S1's, which is four times as wide at 8/0.15 and 16/0.15 um. The three gate sizes are three cells with fixed sizes rather than one cell with parameters, because netgen compares a subcircuit instance with the subcircuit's default parameters and not with the instance's, as a netgen run on a parametrised copy showed. That run is not kept.
 
 ## Layout
 
-The layout script reads every size from the netlisted schematic by instance name, the gates' devices from their subcircuits and the capacitors' unit and count from XC1 and XC2, and fixes only the arrangement. `make layouts` writes build/integrator/sky130/kirnoise_integrator.gds. The block measures 158.69 by 152.23 um.
+The layout script reads every size from the netlisted schematic by instance name, the gates' devices from their subcircuits and the capacitors' unit and count from XC1 and XC2, and fixes only the arrangement. `make layouts` writes build/integrator/sky130/kirnoise_integrator.gds. The block measures 161.89 by 167.43 um.
 
 ```
    vss rail over the outer ring
-            | S1 |  |  Cs bars                          |
-   clocks   | S2 |  |  Cs and Cf interleaved in a       |
-   and vin  | S3 |  |  dummy ring, ptap ring            |  vss down
-   vcm      | S4 |  |  Cf bars                          |  the east edge
+   vss   |     |    S1    |  |  Cs bars                   |
+   down  | clocks    | S2 |  |  Cs and Cf interleaved     |
+   the   | and vin   | S3 |  |  in a dummy ring,          |  vss down
+   west  | vcm, vdd  | S4 |  |  ptap ring, Cf bars        |  the east edge
    vdd rail over the OTA's top
    Cb   | OTA rows and pair                        Rz | Cc
    vss rail over the outer ring
 ```
 
 - The OTA comes in as its own GDS, read by Magic with `gds readonly true`, so that its resistors keep the RPM implant. Its pins are found by their labels.
-- The switch column holds S1 to S4 from the top down, each a kirnoise::tgate with its switch NMOS and inverter NMOS in a ptap ring and its PMOS pair in an ntap ring. Each gate's B strap faces the array.
+- The switch column holds S1 to S4 from the top down, each a kirnoise::tgate drawn from the sizes of its own gate subcircuit, with its switch NMOS and inverter NMOS in a ptap ring and its PMOS pair in an ntap ring. Each gate's B strap faces the array, and the east edges are in line.
+- S1 is four times as wide as S2, so it reaches 17.2 um further west, and its 16 um inverter PMOS makes it 35.4 um tall against 23.4 um for S2. The column sets the block's height, and S1 adds 12.0 um to it. The OTA as built from its present schematic, 156.01 by 50.91 um, adds 3.2 um to both sides of the block.
 - One kirnoise::caparray holds Cs and Cf, eight units of each in four rows, column order cf cs cs cf, inside a ring of 20 dummy units whose plates are all on vss. Cs's bars face north towards S1 to S3 and Cf's bars face south towards the OTA. The array has a ptap ring of its own.
-- An outer ptap ring on vss surrounds the block. The supplies are straps on metal 5, tied to the rings by 111 via stacks.
+- An outer ptap ring on vss surrounds the block. The supplies are straps on metal 5, tied to the rings by 125 via stacks.
 - The rows choose themselves from the unit counts, so the Cs-quarter fault (two units of Cs) builds as two rows with Cs in the centre column.
 
 | Net | Metal | Route |
 |---|---|---|
-| vg | metal 4 | straight up from the OTA's inn track to Cf's top bar (metal 5), and a short piece to S4's B strap, east of the column and clear of the clock wires |
+| vg | metal 4 | straight up from the OTA's inn track to Cf's top bar (metal 5), 1.0 um east of the OTA's inn label, and a short piece to S4's B strap, east of the column and clear of the clock wires |
 | cs_top | metal 4 | from Cs's top bar down a channel east of the column to S3 and S4 |
 | cs_bot | metal 3 | from Cs's bottom bar to S1 and S2 |
 | vout | metal 4 | from the OTA's output strap to Cf's bottom bar and the east edge |
 | vcm | metal 3 | from the west edge to the OTA's inp, S3 and S2 |
 | p1, p1d, p2, p2d | metal 2 | from the west edge to the gates' clk ports, west of the column |
 | ibias | metal 4 | bottom edge |
+| vdd | metal 5 | the OTA's top rail drawn on to the west edge, a strap from it to S4's PMOS ring, and a rise west of S4 that steps east over S4's inverter to a strap over the PMOS rings of S3 to S1 |
+| vss | metal 5 | rails along the top and bottom edges, straps down the east edge, down the west edge to the vdd rail and over the NMOS rings of S2 and S3 and of S1, and metal 4 from the west strap to S4's NMOS ring |
 
 cs_top, cs_bot and vg carry labels on metal in the top cell, so that the dr bench can probe them on the extracted netlist under a layout fault (R9).
 
+### Virtual ground and vdd
+
+The OTA's metal-5 vdd is to have a slot 1.5 um either side of the vg drop. No vdd metal of the block lies over vg's route or within 1.5 um beside it, and none crosses S4's switch rows and tracks, which carry vg. The layout script stops with an error if a change puts vdd there.
+
+- S4's PMOS ring takes vdd from the rail just below it. The vdd strap for S3 to S1 rises west of S4 and steps east over S4's inverter, so it never passes over S4's switch tracks.
+- S4's NMOS ring cannot then be reached from the vss straps above without crossing that step, so it takes vss on metal 4 from a new strap down the west edge, under the rising vdd.
+- vss may lie over vg as a shield. The vss strip over the array ring's bottom band crosses the drop.
+- The nearest vdd metal of the block to vg is the strap to S4's PMOS ring and the step over its inverter, 2.1 and 2.2 um west of S4's B strap.
+
 ### Parasitics
 
-`signoff run` gives 1332.4 fF of wiring capacitance for the block. The table sums the capacitors of each net in build/extracted/kirnoise_integrator.spice, which `signoff extract signoff/integrator_sky130.toml kirnoise_integrator` writes (run by `make crossings`).
+`signoff run` gives 1468.2 fF of wiring capacitance for the block. `signoff extract signoff/integrator_sky130.toml kirnoise_integrator` writes the extracted netlist build/extracted/kirnoise_integrator.spice (run by `make crossings`), and benches/sky130/couplings.py sums the capacitors of each net in it:
 
-| Net | total | to vss | largest couplings |
-|---|---|---|---|
-| vg | 178.5 fF | 40.1 fF | vout 101.4, OTA tail 9.5, OTA d1 8.5, cs_top 8.0, vcm 6.3, S4 clkb 0.99, p2 0.46 |
-| cs_top | 157.3 fF | 32.7 fF | cs_bot 101.5, vcm 5.8, vdd 5.5, S3 clkb 1.03, p2 0.90, S4 clkb 0.89, p1 0.48 |
-| cs_bot | 179.3 fF | 42.7 fF | cs_top 101.5, vcm 10.6, vin 10.6, vout 4.7, S1 and S2 clkb 2.05 each, p1d 1.04, p2d 1.04 |
+```
+python3 benches/sky130/couplings.py build/extracted/kirnoise_integrator.spice vg cs_top cs_bot
+```
+
+The OTA's layout does not have XM9 yet, so `signoff extract` refuses the block. The table comes from an extraction of the same GDS against the OTA's schematic as its layout stands, without XM9 and with rz_mid joined to o1, in a scratch configuration that is not kept. It will be taken again once the OTA is redrawn with XM9 and the slot.
+
+| Net | total | to vss | to vdd | largest couplings |
+|---|---|---|---|---|
+| vg | 178.1 fF | 40.6 fF | 1.70 fF | vout 101.4, OTA tail 9.5, OTA d1 8.4, cs_top 8.0, vcm 6.3, S4 clkb 0.99, p2 0.46 |
+| cs_top | 157.0 fF | 32.3 fF | 5.59 fF | cs_bot 101.5, vg 8.0, vcm 5.8, S3 clkb 1.03, p2 0.90, S4 clkb 0.89, p1 0.48 |
+| cs_bot | 220.3 fF | 43.4 fF | 4.57 fF | cs_top 101.5, vin 40.8, vcm 10.6, S1 clkb 7.3, vout 4.7, p1d 4.0, S2 clkb 2.05 |
 
 - The 101 fF between each capacitor's plates comes from Magic's extraction inside the kit's unit cells, about 12.7 fF for each 11.03 um unit, on top of the model's 250 fF. doc/ota.md reads the same term in the OTA's arrays as a double count of the model's own capacitance. It adds about 5% to Cs and to Cf alike, so the gain Cs/Cf does not move.
-- The clock couplings come from inside the gates. An extraction of the two gate cells alone gave the same couplings to within 0.07 fF. That run was a scratch configuration of the layout work and is not kept.
+- Of vg's 1.70 fF to vdd, 0.83 fF lies inside S4, between its B strap and tracks and its PMOS ring and well, and 0.10 fF inside the OTA's inn wiring. With the vdd strap across S4, as before this change, it was 1.95 fF. With the OTA's metal-5 vdd cut 1.5 um either side of the drop in a scratch copy of the GDS, it fell to 1.38 fF.
+- cs_bot's 40.8 fF to vin lies inside S1, whose A and B tracks run the length of its 16-finger rows. It was 10.6 fF with S1 drawn as S2. It is the coupling across S1 itself, which S1 shorts while it conducts.
+- The clock couplings come from inside the gates. Extractions of S1 and S4 alone gave the same couplings to within 0.07 fF. Those runs were scratch extractions of the layout work and are not kept.
 - vg couples to the OTA's tail and d1 inside the OTA, at its input pair.
 
 ## Switches
