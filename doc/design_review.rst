@@ -1,7 +1,7 @@
 Design review
 =============
 
-The findings R1 to R13 come from the design review of the plan, which its record places before any design work. R14 to R16 came afterwards from single-device and first-cut probes on the kits' models. A second reading of the plan and the specification added R17 and R18. R19 to R24 came from running the first landed OTA through benches outside the project and from reading its layout, and one more review of the class-AB change added R25 to R28. R29 and R30 came from the class-AB redesign itself. R33 and R41 to R43 came from running the signed-off integrator's extracted block through its own benches at other tolerances, record starts, common modes and extractions. The integrator is laid out, and the rows from R17 on say what its benches showed on the schematic and after extraction. This table keeps each finding with its failing case, the fix we took and the test or run that covers it. A row whose part is not built yet says so, and its item stands in signoff/pending.
+The findings R1 to R13 come from the design review of the plan, which its record places before any design work. R14 to R16 came afterwards from single-device and first-cut probes on the kits' models. A second reading of the plan and the specification added R17 and R18. R19 to R24 came from running the first landed OTA through benches outside the project and from reading its layout, and one more review of the class-AB change added R25 to R28. R29 and R30 came from the class-AB redesign itself, and R29 was rewritten once the plan's later review found its cause. R31, R32, R36 to R38 and R40 came from the plan's later review of the crossings that the locked corners leave out. R33 and R41 to R43 came from running the signed-off integrator's extracted block through its own benches at other tolerances, record starts, common modes and extractions. The integrator is laid out, and the rows from R17 on say what its benches showed on the schematic and after extraction. This table keeps each finding with its failing case, the fix we took and the test or run that covers it. A row whose part is not built yet says so, and its item stands in signoff/pending.
 
 The runs named below are listed with their commands in doc/ota.md, doc/integrator.md and doc/benches.md.
 
@@ -27,13 +27,13 @@ The runs named below are listed with their commands in doc/ota.md, doc/integrato
    * - R3
      - high
      - At ss_hot gm1 falls and the high MIM corner raises Cc, so an OTA designed for 30 MHz at tt misses the 20 MHz row.
-     - gm1 is 1349 uS at tt with Cc = 3 pF, and the schematic gives 89.2 MHz at tt.
-     - ota_ac at ss_hot in `signoff run signoff/integrator_sky130.toml`, on the extracted netlist, gives 63.5 MHz against the 20 MHz row. The schematic gives 64.7 MHz there.
+     - gm1 is 1349 uS at tt with Cc = 3.51 pF, and the schematic gives 59.9 MHz at tt.
+     - ota_ac at ss_hot in `signoff run signoff/integrator_sky130.toml`, on the extracted netlist, gives 43.7 MHz against the 20 MHz row. The schematic gives 45.0 MHz there.
    * - R4
      - high
      - A dynamic-range budget that leaves out flicker noise, the real gm3/gm1 and the second stage fails the 68 dB row at 125 C.
-     - The OTA follows the four-term budget with the class-AB sink (pair 120/1.5 um, loads 60/0.75 um, Cc = 3 pF), and the dr bench measures every term by device.
-     - dr on the schematic gives 69.77 dB at ss_hot, with the switches at 54 uV, the first stage at 61 uV, the second stage with its bias at 37 uV and flicker at 18 uV (doc/integrator.md). integrator_sky130:spec:dynamic_range stands in signoff/pending until the integrator has a layout.
+     - The OTA follows the four-term budget with the class-AB sink (pair 120/1.5 um, loads 60/0.75 um, Cc = 3.51 pF), and the dr bench measures every term by device.
+     - dr on the schematic gives 70.34 dB at ss_hot and signoff run 70.63 dB after extraction, with the split by device in doc/integrator.md.
    * - R5
      - high
      - Switches that sit at vcm on SG13G2 are both off at ss, -40 C with minimum-length gates. The plan gives SKY130 the same budget at 1.62 V.
@@ -42,13 +42,13 @@ The runs named below are listed with their commands in doc/ota.md, doc/integrato
    * - R6
      - medium
      - At ff_cold gm1 rises and Cc falls while the PMOS gm6 hardly moves, so PM falls to 50 to 57 deg.
-     - Rz is 877 ohm at tt, which places the zero near 103 MHz with the second stage's gm above the doublet. A larger Rz lifts the gain into a plateau near 0 dB and gave back its margin after extraction (doc/ota.md).
-     - ota_ac at ff_cold in `signoff run signoff/integrator_sky130.toml`, on the extracted netlist, gives 73.9 deg against the 60 deg row. ota_load gives 54.9 deg into 2.5 pF at ff_cold on the schematic.
+     - Rz follows R36 with a series lvt NMOS that tracks the second stage (R31). It is 591 ohm at tt and places the zero at 196 MHz against a crossover gm1/(2 pi Cc) of 61 MHz.
+     - ota_ac at ff_cold in `signoff run signoff/integrator_sky130.toml`, on the extracted netlist, gives 70.3 deg against the 60 deg row, and the crossing grid covers the rest (R31). ota_load gives 50.3 deg into 2.5 pF at ff_cold on the schematic.
    * - R7
      - medium
      - A PM read as 180 deg plus the wrapped phase reads 248 deg for a healthy OTA driven at inn, and passes the Cc/5 fault.
      - ota_ac drives inp, takes the lag from the unwrapped phase relative to its 1 Hz value, prints the 1 Hz phase and prints no PM outside 0 to 180 deg.
-     - tests/benches cases for a PM just inside and just outside 0 and 180 deg, an inverted drive and a 1 Hz phase just inside and outside 45 deg. The Cc/5 hand run on the class-AB OTA in doc/benches.md with the patch tests/faults/cc_fifth.patch: 6.6 deg at ss_hot and no PM (below 0) at tt and ff_cold. The [[fault]] entry comes with the integrator's layout, and faults:cc-fifth stands in signoff/pending.
+     - tests/benches cases for a PM just inside and just outside 0 and 180 deg, an inverted drive and a 1 Hz phase just inside and outside 45 deg. The cc-fifth [[fault]] in signoff run with tests/faults/cc_fifth.patch gives 1.4 deg at tt, 9.3 deg at ss_hot and no PM (below 0) at ff_cold.
    * - R8
      - medium
      - The integrator has no DC feedback, so a transient bench without a loop drives vout to a rail and the supply row passes blindly.
@@ -58,7 +58,7 @@ The runs named below are listed with their commands in doc/ota.md, doc/integrato
      - medium
      - Under a layout fault signoff probes only nets labelled in the top cell, so the Cs/4 fault would error instead of being caught.
      - cs_top, cs_bot and vg carry labels on metal in the integrator's top cell (designs/integrator/sky130/layout.tcl).
-     - The cs-quarter [[fault]] in signoff run: the layout rebuilds with two units of Cs and the dr bench probes the labelled nets of the extracted block, 65.43, 64.77 and 66.14 dB at tt, ss_hot and ff_cold against the 68 dB row. cc-fifth fails the phase-margin row the same way (5.5 deg at ss_hot, below 0 at tt and ff_cold). The SG13G2 faults stand in signoff/pending.
+     - The cs-quarter [[fault]] in signoff run: the layout rebuilds with two units of Cs and the dr bench probes the labelled nets of the extracted block, 66.40, 65.63 and 67.08 dB at tt, ss_hot and ff_cold against the 68 dB row. cc-fifth fails the phase-margin row the same way (R7). The SG13G2 faults stand in signoff/pending.
    * - R10
      - medium
      - A mirror of ratio 1 3, or a one-finger 1 1, cannot put both centroids at the row centre.
@@ -98,7 +98,7 @@ The runs named below are listed with their commands in doc/ota.md, doc/integrato
      - medium
      - At 3 fs/64 and 0.8 Vpp out, S1 samples only the output's change per cycle, about 0.235 Vpp, so the thd bench never drives the pair past its linear range as a user at fs/6 would.
      - The thd bench runs at 3 fs/64 and at 11 fs/64 with 0.4 V peak at the output and reports the worse figure.
-     - thd on the schematic at tt, ss_hot, ff_cold and ss, -40 C, 1.62 V, at reltol 1e-4 (R41). 11 fs/64 is the worse frequency at every corner, -78.5, -65.4, -83.3 and -54.3 dB against -96.1, -82.3, -90.7 and -71.6 dB at 3 fs/64. The finding holds.
+     - thd on the schematic at tt, ss_hot, ff_cold and ss, -40 C, 1.62 V, at reltol 1e-4 (R41). 11 fs/64 is the worse frequency at every corner, -77.2, -64.9, -89.7 and -63.5 dB (the last with R and C high) against -93.7, -82.5, -98.4 and -81.3 dB at 3 fs/64. The finding holds.
    * - R18
      - medium
      - Settling measured against the value at the end of one p2 can never exceed the length of p2, so a slow OTA passes the settling row.
@@ -107,13 +107,13 @@ The runs named below are listed with their commands in doc/ota.md, doc/integrato
    * - R19
      - high
      - 11 fs/64, 0.8 Vpp out: the class-A sink (130 uA) cannot discharge the load, feedback network and Cc fast enough, and the integrator's THD is far above -60 dB at tt and ss_hot, mostly second harmonic.
-     - Class-AB sink, XM7's gate fed from o1 through Cb = 3 pF and biased from the bias leg through Rb, four xhigh_po segments of 58 kohm in all. The tail doubled to 16 units for 45.5 V/us at ss_hot, and Cc stays at 3 pF.
-     - thd on the schematic with the class-AB OTA: -78.5 dB at tt, -65.4 dB at ss_hot and -83.3 dB at ff_cold, the worse of the two frequencies, against the class-A OTA's -55.8 and -49.5 dB at tt and ss_hot with the earlier bench. After extraction, in signoff run, -76.2, -64.0 and -85.0 dB. The earlier bench at reltol 1e-3 read -66.3, -63.6 and -66.7 dB after extraction, the tt and ff_cold figures being its numerical floor (R41).
+     - Class-AB sink, XM7's gate fed from o1 through Cb = 3 pF and biased from the bias leg through Rb, four xhigh_po segments of 58 kohm in all. The tail doubled to 16 units. With Cc of 3.51 pF (R31) the first stage slews at 38.9 V/us at ss_hot.
+     - thd on the schematic with the class-AB OTA: -77.2 dB at tt, -64.9 dB at ss_hot and -89.7 dB at ff_cold, the worse of the two frequencies, against the class-A OTA's -55.8 and -49.5 dB at tt and ss_hot with an earlier bench. After extraction, in signoff run, -74.3, -62.7 and -87.8 dB.
    * - R20
      - high
      - DR at ss_hot: phase-2 noise across Cs near 96 uV with the landed OTA leaves about 0.2 dB over the 68 dB row.
      - The class-AB sink filters the bias leg before XM7's gate, and the budget uses the measured load gamma.
-     - dr on the schematic gives 80.9 uV in phase 2 and 69.77 dB at ss_hot, 1.77 dB over the row, and 70.17 dB at tt. Phase 1 reads 0.79 of kT/Cs at tt. After extraction, in signoff run, 77.9 uV in phase 2 and 70.08 dB at ss_hot.
+     - dr on the schematic gives 74.2 uV in phase 2 and 70.34 dB at ss_hot, 2.34 dB over the row, and 70.89 dB at tt. Phase 1 reads 0.79 of kT/Cs at tt. After extraction, in signoff run, 71.7 uV in phase 2 and 70.63 dB at ss_hot.
    * - R21
      - medium
      - Settling to 0.1% takes 60 to 90 ns with ideal switches, against the 50 ns stretch row.
@@ -123,7 +123,7 @@ The runs named below are listed with their commands in doc/ota.md, doc/integrato
      - medium
      - PM into the integrator's phase-2 load, gain margin and the follower step are quoted in the OTA note from scratch runs that are not kept.
      - The ota_load bench measures PM and gain margin into the phase-2 network and into 2.5 pF, and the follower step. Rz and Rb at temperature and the device capacitances come from ota_op, and the sizing trials from trial.py. The figures that no kept run gave were removed.
-     - ota_load at tt, ss_hot, ff_cold and ss, -40 C, 1.62 V (doc/ota.md): 96 deg or more and 12 dB or more in the phase-2 loop, 54.9 deg at worst into 2.5 pF. ota_op prints rz_ohm, rb_kohm and the device capacitances, and its tests hold them against lone-device runs.
+     - ota_load at tt, ss_hot, ff_cold and ss, -40 C, 1.62 V (doc/ota.md): 87 deg or more and 16 dB or more in the phase-2 loop, 50.3 deg at worst into 2.5 pF. ota_op prints rz_ohm, rb_kohm and the device capacitances, and its tests hold them against lone-device runs.
    * - R23
      - medium
      - A bare PMOS row fails nwell.2a, because each unit's well leaves notches between units, and a bare NMOS row has no body tie. Only the ring hides both.
@@ -138,7 +138,7 @@ The runs named below are listed with their commands in doc/ota.md, doc/integrato
      - medium
      - A tail 50% larger on the same pair drops its gm/ID at ss_hot from 14.5 to about 13 and raises gm3/gm1 to about 0.67, so the first-stage noise grows by 3 to 8%.
      - The pair widened with the tail from 80/2 um to 120/1.5 um, so its gm/ID stays at 17.9 at tt and 14.6 at ss_hot and gm3/gm1 at 0.60 and 0.62.
-     - dr at ss_hot with per-device contributions, on the schematic: the first stage gives 61 uV thermal against 63 uV with the class-A OTA. After extraction the dr bench gives 70.08 dB at ss_hot, 0.9 dB over the 69.2 dB target. Its split there lists fingers under Magic's names, so the grouping by device stays the schematic's.
+     - dr at ss_hot with per-device contributions, on the schematic: the pair gives 48.0 uV thermal in phase 2. After extraction the dr bench gives 70.63 dB at ss_hot, 1.4 dB over the 69.2 dB target. Its split there lists fingers under Magic's names, so the grouping by device stays the schematic's.
    * - R26
      - medium
      - SG13G2 at vcm 0.45 V: a tail grown for 30 V/us leaves its node near 0.10 V at ss_hot, and the cascoded sink needs 0.21 to 0.27 V at the 0.20 V output trough.
@@ -156,19 +156,49 @@ The runs named below are listed with their commands in doc/ota.md, doc/integrato
      - settle at tt with a 6 us hold moved the final values by 16 uV and 10 uV against the 400 ns hold, under the hand bound, and the settling times by 0.3 ns (doc/integrator.md).
    * - R29
      - medium
-     - At ss, -40 C, 1.62 V the pfet loads need a Vsg near 1.25 V, so the pair keeps 0.2 V of drain-source voltage at rest, and the p2 kicks at 11 fs/64 drive XM1 out of saturation. THD there is -53.9 dB, against -52.5 dB with the class-A OTA.
-     - Not fixed. More headroom for the pair needs a lower load threshold or a lower vcm, and the plan fixes vcm at 0.9 V unless a value is shown at this crossing.
-     - thd at ss, -40 C, 1.62 V in make crossings, -53.4 dB on the extracted block at reltol 1e-4 (doc/integrator.md). The plan's later review traces the miss to S1's resistance, which changes with the input, rather than to the pair, and the mend belongs to a later issue. corners:crossings stands in signoff/pending.
+     - THD at ss, -40 C, 1.62 V was -53.9 dB on the schematic and -53.4 dB after extraction, against the -60 dB row. This row first put it on the pair's headroom under the pfet loads. The plan's later review (R32) showed the cause to be S1, whose resistance changed from 112 to 381 ohm over the input range there, so that the bottom plate's lag behind vin moved with the signal. More headroom for the pair did not help.
+     - S1 is its own gate, kirnoise_tgate_input, four times as wide (R32).
+     - thd at ss, -40 C, 1.62 V with R and C high on the extracted block in make grid (doc/integrator.md).
    * - R30
      - medium
      - The integrator starts with its output railed, and when the loop takes hold the step on o1 passes through Cb to XM7's gate. With Rb of 161 kohm the sink had not recovered when the supply bench's window opened at 3 us, and the supply read 339.4 uA at ss_hot. The kit models the xhigh_po body as a behavioural source, and ngspice drops its temperature coefficients, so the simulated Rb barely moves with temperature while the model card gives about -12% at 125 C and +11% at -40 C.
      - Rb of 58 kohm (four 2 um segments) with Cb = 3 pF. The recovery then fits the benches' settling periods, and the doublet stays far above the signal's needs at any Rb within the card's temperature range.
      - The trial rb_5p5 through trial.py and the supply bench at ss_hot (doc/ota.md). ota_op prints rb_kohm, and its tests hold it against a lone resistor at the same corner.
+   * - R31
+     - high
+     - The extracted OTA's phase margin fell to 46.5 deg at ff, -40 C, 1.98 V with R and C high, with a gain margin near 4 dB. Rz was sized against gm6 alone, so the gain flattened into a shelf near 0 dB and the crossing jumped to 170 to 210 MHz.
+     - Rz is XR1 (0.95 um of high_po) in series with XM9, an lvt NMOS in triode whose gate sits on vdd, so that its Vgs is XM6's Vsg and its resistance rises with temperature as 1/gm_II does. Cc grew from 3.00 to 3.51 pF. ota_ac prints the gain margin.
+     - ota_ac over the 225 points of the crossing grid on the extracted OTA in make grid, with the least phase margin and gain margin and their points (doc/ota.md). The least phase margin is 65.5 deg at sf, -40 C, 1.62 V with R and C low and the least gain margin 8.4 dB at the same point with R high and C low, both past the targets of 65 deg and 8 dB.
+   * - R32
+     - high
+     - R29 blamed the pair's headroom for THD of -54 dB at ss, -40 C, 1.62 V, while the cause was S1, which ranged from 112 to 381 ohm over the input range there.
+     - S1 is its own cell, kirnoise_tgate_input, four times as wide as S2 (96/240 um of lvt devices), with an inverter three times as wide. The switch bench lists R_S1 over the input range and prints its Delta R.
+     - The switch bench at ss, -40 C, 1.62 V with R and C high gives 28 to 95 ohm, a Delta R of 67 ohm. thd at that point on the extracted block in make grid (doc/integrator.md). It reads -62.4 dB at 11 fs/64 against -53.4 dB with the narrow S1, within the -60 dB row and 0.6 dB short of the -63 dB target, which Cc of 3.51 pF costs (R31).
    * - R33
      - medium
      - The committed decks hard-coded vcm = 0.9 V as the source and as the centre of the 50 mV check, so a vcm trial printed no figure at 0.85 V.
      - Every OTA and integrator deck takes vcm from `.param vcm=0.9`, for the Vcm source and for every centring condition. The OTA decks compare with the node v(vcm), the transient decks with the parameter through `.csparam vcm_level`. ota_swing steps its output about vcm and names its figures gain_low_db, gain_vcm_db and gain_high_db.
      - tests/benches/test_integrator_benches.py runs the supply and thd decks on the stand-in integrator at vcm = 0.9 V and 0.7 V, where a deck that kept 0.9 V anywhere would read 200 mV off centre and print no figure, and a centre 51 mV off at 0.7 V in both directions prints none. A second case reads every committed deck for the parameter and the source.
+   * - R36
+     - high
+     - The plan's Rz row ignored the class-AB path. With gm_II = gm6 + k gm7 (k = Cb/(Cb + Cgg7)), Rz of 1176 ohm put the zero below the crossover.
+     - Rz at most 1/gm_II + 1/(2 gm1) at every grid point. ota_op prints gm1, k, gm_II, the Rz limit and its margin, the crossover and the zero, and xm9_ohm.
+     - ota_op at all 225 points on the schematic in make grid: the least margin is 2.6 ohm at fs, -40 C, 1.98 V with R and C high, where Rz is 626 ohm against a limit of 628 ohm (doc/ota.md). tests/benches/test_ota_op.py forms the figures again from the bench's own and holds them within 0.01%. The Cc/5 fault still fails the phase-margin row.
+   * - R37
+     - medium
+     - The grid tied R to C, while R high with C low is the worst for the shelf, and the integrator's benches ran at nominal C only, where the switch lag is shortest.
+     - plain_run.py takes any grid point as PROCESS_TEMP_SUPPLY_rRES_cCAP and refuses a pair that the kit's rescap files lack. grid.py runs the five R and C pairs as a separate axis, and the integrator's benches at ss, -40 C, 1.62 V with R and C high.
+     - make grid (doc/benches.md). tests/benches/test_plain_run.py and test_grid.py hold the point names and lists.
+   * - R38
+     - medium
+     - The input-switch budget of w Delta R Cs/2 was off by two and missed measured THD by up to 6 dB in both directions.
+     - S1 is judged by thd at ss, -40 C, 1.62 V with R and C high. Delta R is a diagnostic, and w Delta R Cs/4 gives about -68 dBc for the new S1 there.
+     - thd at that point in make grid, and the switch bench's r1_delta_ohm (doc/integrator.md).
+   * - R40
+     - low
+     - vg passed under the OTA's metal-5 vdd rail, which with S4's well gave 2.3 fF from vg to vdd.
+     - The OTA's metal-5 vdd rail and plate leave a slot 1.5 um either side of vg's drop, and no vdd metal of the integrator lies over vg's route, within 1.5 um of it or over S4's switch rows, which the layout script checks. couplings.py tables each net's capacitance to vss, to vdd and to its largest neighbours.
+     - couplings.py on the extracted block gives 1.48 fF from vg to vdd and 40.5 fF to vss (doc/integrator.md). tests/benches/test_couplings.py holds the script against hand sums.
    * - R41
      - high
      - thd at ngspice's default reltol of 1e-3 leaves a numerical floor of about -65 to -80 dBc in single bins of the 64-point record at 11 fs/64. The figure of -66.3 dB at tt after extraction, led by HD6 on bin 2, was that floor, and so was -66.7 dB at ff_cold.

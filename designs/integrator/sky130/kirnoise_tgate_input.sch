@@ -44,7 +44,7 @@ C {lab_pin.sym} 220 30 0 1 {name=p7 sig_type=std_logic lab=b}
 C {lab_pin.sym} 220 0 0 1 {name=p8 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=M3
 L=0.15
-W=8
+W=6
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -62,7 +62,7 @@ C {lab_pin.sym} 20 230 0 1 {name=p11 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 200 0 1 {name=p12 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 200 200 0 0 {name=M4
 L=0.15
-W=16
+W=12
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

@@ -187,7 +187,7 @@ C {lab_pin.sym} 340 310 0 1 {name=p30 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 260 240 0 0 {name=p31 sig_type=std_logic lab=sink_gate}
 C {lab_pin.sym} 380 240 0 1 {name=p32 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po_1p41.sym} 560 -120 0 0 {name=R1
-L=1.1
+L=0.95
 model=res_high_po_1p41
 spiceprefix=X
 mult=1}

@@ -214,18 +214,18 @@ python3 benches/sky130/device_noise.py --netlist build/ota/sky130/kirnoise_ota.s
 
 ## Results on the schematic
 
-Every run below is on the class-AB OTA schematic committed with this note (designs/ota/sky130/kirnoise_ota.sch, Cc = 3 pF, Cb = 3 pF, Rz on res_high_po_1p41, Rb on four res_xhigh_po_0p35), netlisted by `make netlists`. Each table names its command, run from the repository root. The figures on the extracted layout and the hand budget are in doc/ota.md.
+Every run below is on the class-AB OTA schematic committed with this note (designs/ota/sky130/kirnoise_ota.sch, Cc = 3.51 pF, Cb = 3 pF, Rz on res_high_po_1p41 in series with the lvt NMOS XM9, Rb on four res_xhigh_po_0p35), netlisted by `make netlists`. Each table names its command, run from the repository root. The figures on the extracted layout and the hand budget are in doc/ota.md.
 
 ### ota_ac
 
-`signoff sim signoff/integrator_sky130.toml ota_ac --schematic --corner CORNER`. plain_run.py on the same deck and netlist gave the same figures at every corner, and gives the slow cold crossing.
+`python3 benches/sky130/plain_run.py build/benches/sky130/ota_ac.spice --corner CORNER --netlist build/ota/sky130/kirnoise_ota.spice --out build/benches/sky130/ota_ac/CORNER`, which also takes the slow cold point that is not a locked corner. `signoff sim signoff/integrator_sky130.toml ota_ac --schematic --corner CORNER` runs the same deck at the locked corners.
 
-| Corner | gain_db | ugbw_mhz | pm_deg | phase_1hz_deg | idd_ua |
-|---|---|---|---|---|---|
-| tt, 27 C, 1.8 V | 79.2 | 89.2 | 84.4 | -0.0071 | 273.1 |
-| ss_hot, 125 C, 1.62 V | 75.7 | 64.7 | 90.5 | -0.0064 | 276.8 |
-| ff_cold, -40 C, 1.98 V | 80.7 | 110.3 | 77.0 | -0.0065 | 268.9 |
-| ss, -40 C, 1.62 V | 74.2 | 118.8 | 81.4 | -0.0033 | 271.0 |
+| Corner | gain_db | ugbw_mhz | pm_deg | gm_db | phase_1hz_deg | idd_ua |
+|---|---|---|---|---|---|---|
+| tt, 27 C, 1.8 V | 79.2 | 59.9 | 75.0 | 12.5 | -0.0084 | 273.1 |
+| ss_hot, 125 C, 1.62 V | 75.7 | 45.0 | 81.9 | 12.7 | -0.0076 | 276.8 |
+| ff_cold, -40 C, 1.98 V | 80.7 | 76.1 | 68.3 | 11.9 | -0.0076 | 268.9 |
+| ss, -40 C, 1.62 V, R and C high | 74.2 | 64.3 | 83.4 | 10.6 | -0.0045 | 271.0 |
 
 The hand gain gm2/(gds2 + gds4) times gm6/(gds6 + gds7), from the ota_op figures of the same corner, gives 79.3, 75.8, 80.9 and 74.2 dB, within 0.2 dB of the bench (doc/ota.md).
 
@@ -243,25 +243,26 @@ These equal xm5_margin_mv of ota_op below.
 
 ### Cc cut to a fifth
 
-tests/faults/cc_fifth.patch is a deliberate test bug for R7. It sets XC1's W to 3.72 um instead of 19.2 um. The model takes C = ca (W + dw)(L + dw) with dw = 0.15 um at nominal, so Cc falls to 3.87/19.35 = 0.200 of its value (0.204 at cap high, 0.196 at cap low). We ran it on the class-AB OTA in a copy of the working tree, from its root:
+tests/faults/cc_fifth.patch is a deliberate test bug for R7. It sets XC1's W to 4.04 um instead of 20.8 um. The model takes C = ca (W + dw)(L + dw) with dw = 0.15 um at nominal, so Cc falls to 4.19/20.95 = 0.200 of its value (0.204 at cap high, 0.196 at cap low). On the schematic we make the same change with trial.py:
 
 ```
-patch -p1 < tests/faults/cc_fifth.patch
-make netlists
-signoff sim signoff/integrator_sky130.toml ota_ac --schematic --corner CORNER
+python3 benches/sky130/trial.py build/ota/sky130/kirnoise_ota.spice --subckt kirnoise_ota \
+  --set XC1:W=4.04 --out build/trials/cc_fifth/kirnoise_ota.spice
+python3 benches/sky130/plain_run.py build/benches/sky130/ota_ac.spice --corner CORNER \
+  --netlist build/trials/cc_fifth/kirnoise_ota.spice --out build/trials/cc_fifth/ota_ac/CORNER
 ```
 
 | Corner | gain_db | ugbw_mhz | pm_deg | phase_1hz_deg |
 |---|---|---|---|---|
-| tt | 79.2 | 203.7 | none, -1.2 deg is below 0 | -0.0010 |
-| ss_hot | 75.7 | 163.2 | 6.6 | -0.0009 |
-| ff_cold | 80.7 | 241.5 | none, -8.6 deg is below 0 | -0.0009 |
+| tt | 79.2 | 172.8 | 1.5 | -0.0013 |
+| ss_hot | 75.7 | 137.9 | 9.8 | -0.0011 |
+| ff_cold | 80.7 | 207.8 | none, -5.8 deg is below 0 | -0.0012 |
 
-The 1 Hz phase is near zero at every corner, so the drive polarity is right and the low PM is the fault's, as R7 expects. The phase-margin row misses at ss_hot and is not measured at tt and ff_cold, so it fails at every corner. The cc-fifth [[fault]] of signoff/integrator_sky130.toml plants this patch and rebuilds both layouts, and doc/integrator.md gives its figures there.
+The 1 Hz phase is near zero at every corner, so the drive polarity is right and the low PM is the fault's, as R7 expects. The phase-margin row misses at tt and ss_hot and is not measured at ff_cold, so it fails at every corner. The cc-fifth [[fault]] of signoff/integrator_sky130.toml plants this patch and rebuilds both layouts, and doc/integrator.md gives its figures there.
 
 ### offset
 
-`signoff sim signoff/integrator_sky130.toml offset --schematic --samples 40`, at tt. The 40 samples span -1.85 to 2.10 mV with a sigma of 0.92 mV, against the 2 mV stretch row. On the extracted netlist `signoff run` gives 0.85 mV.
+`signoff sim signoff/integrator_sky130.toml offset --schematic --samples 40`, at tt. The 40 samples span -1.85 to 2.10 mV with a sigma of 0.92 mV, against the 2 mV stretch row. On the extracted netlist `signoff run` gives 0.74 mV.
 
 ### Operating point
 
@@ -357,7 +358,7 @@ The largest other bin is the record's floor, whether start-up residue, numerical
 
 #### Convergence
 
-We ran the committed deck on the capacitance-only extraction that `signoff extract signoff/integrator_sky130.toml kirnoise_integrator` writes, at three tolerances and at the shorter settling, with this command from the repository root:
+We ran the committed deck on the capacitance-only extraction that `signoff extract signoff/integrator_sky130.toml kirnoise_integrator` writes, of the block as it stood at commit 345db4d with the narrow S1 and Cc of 3.00 pF, at three tolerances and at the shorter settling, with this command from the repository root:
 
 ```
 python3 benches/sky130/plain_run.py benches/sky130/thd.spice --corner CORNER \
