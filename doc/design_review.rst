@@ -78,7 +78,7 @@ The runs named below are listed with their commands in doc/ota.md, doc/integrato
      - low
      - CI time was estimated near the 60-minute limit on two cores.
      - .ci/run prints the time of every step and of the whole run.
-     - The CI log prints every step's time. With the thd bench at reltol 1e-4 and its record from period 128 (R41, R42), .ci/run on a clean clone of this 8-core machine took 471 s, of which make check took 456 s and signoff's spec group 323 s. One thd run takes about 260 s a corner on one thread, against about 130 s before. We have not timed a two-core machine since this change.
+     - The CI log prints every step's time. With the thd bench at reltol 1e-4 and its record from period 128 (R41, R42), .ci/run on a clean clone of this 8-core machine took 412 s, of which make check took 404 s and signoff's spec group 312 s. One thd run takes about 260 s a corner on one thread, against about 130 s before. We have not timed a two-core machine since this change.
    * - R14
      - high
      - The SKY130 nfet model's channel thermal noise is 2.0 to 3.4 times (2/3) 4kT gm, which breaks a textbook noise budget.

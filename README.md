@@ -23,7 +23,7 @@ make check    # the Tcl, bench and check tests, then signoff run
 - The virtual environment holds the Python packages that the project imports, today NumPy for checks/thd.py. `make clean` removes it with the rest of build/.
 - `bash .ci/run` does the same on a clean clone with an empty HOME, as CI runs it, and prints the time of every step and signoff/pending.
 
-`make check` took 456 s on a clean clone on an idle machine of eight cores. The tests take about 80 s of that, and `signoff run` the rest. signoff prints nothing for several minutes while its benches run, so the Makefile says where its logs are before it starts. We have not timed it on two cores since the thd bench moved to reltol 1e-4, which doubled its run time.
+`make check` took 404 s on a clean clone on an idle machine of eight cores. The tests take under a minute of that, and `signoff run` the rest. signoff prints nothing for several minutes while its benches run, so the Makefile says where its logs are before it starts. We have not timed it on two cores since the thd bench moved to reltol 1e-4, which doubled its run time.
 
 Only a `signoff run` whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending, and the block is not signed off.
 

@@ -217,7 +217,7 @@ Every binding row holds at every point, and the OTA's part of the grid (doc/ota.
 | ff, 125 C, 1.98 V | 290.8 uA | -67.9 dB | 69.65 dB |
 | sf, -40 C, 1.62 V, R and C low, least phase margin | 277.1 uA | -68.3 dB | 73.11 dB |
 
-- THD at 11 fs/64 is worst at -40 C and 1.62 V, where S1's lag and the first stage's slew both grow, and reads -63.8 dB there with R and C nominal. With the narrow S1 the same extracted point read -53.4 dB. The 1.62 V points at -40 C are the only ones worse than -67 dB.
+- THD at 11 fs/64 is worst at -40 C and 1.62 V, where S1's lag and the first stage's slew both grow, and reads -63.8 dB there with R and C nominal. With the narrow S1 the same extracted point read -53.4 dB. Only the two ss points at -40 C and 1.62 V read worse than -66 dB. The next is ss at 125 C and 1.62 V, -66.3 dB.
 - The supply current rises with temperature and supply, and ff at 125 C and 1.98 V passes the 290 uA of the target by 0.8 uA. That target was set for ss_hot, where signoff run reads 285.9 uA.
 - DR is least hot, where kT and the OTA's noise grow.
 
