@@ -113,7 +113,7 @@ python3 benches/sky130/couplings.py build/extracted/kirnoise_integrator.spice vg
 
 ### Device choice
 
-The issue asked for switches of nfet_01v8 and pfet_01v8. At ss, -40 C and 1.62 V those devices cannot pass vcm. With its source at 0.9 V the nfet's threshold grows by body effect, and the pfet's threshold is high in this kit. The threshold bench measures each device alone with its source at vcm and its gate at the far rail, run as `python3 benches/sky130/plain_run.py benches/sky130/threshold.spice --corner ss_cold --netlist build/integrator/sky130/kirnoise_integrator.spice --out build/benches/sky130/threshold/ss_cold`.
+The plan names switches of nfet_01v8 and pfet_01v8. At ss, -40 C and 1.62 V those devices cannot pass vcm. With its source at 0.9 V the nfet's threshold grows by body effect, and the pfet's threshold is high in this kit. The threshold bench measures each device alone with its source at vcm and its gate at the far rail, run as `python3 benches/sky130/plain_run.py benches/sky130/threshold.spice --corner ss_cold --netlist build/integrator/sky130/kirnoise_integrator.spice --out build/benches/sky130/threshold/ss_cold`.
 
 | Device | L (um) | vth at ss, -40 C, 1.62 V | conductance per um of W |
 |---|---|---|---|
@@ -149,7 +149,7 @@ The switch bench measures each switch in place by drawing 1 uA through it, S1 ov
 | tt | 35 | 27 | 8 | 35 | 338 | 140 | 338 | 374 | 478 | -0.99 mV |
 | ff_cold | 22 | 19 | 3 | 20 | 195 | 81 | 195 | 218 | 276 | -1.88 mV |
 
-The resistances are in ohm. Resistors do not depend on the R corner here, and ss, -40 C, 1.62 V with R and C nominal gives the same resistances. The phase-2 pair keeps 24% of margin at the slow cold point.
+The resistances are in ohm. The switches do not follow the R and C corners, and ss, -40 C, 1.62 V with R and C nominal gives the same resistances. The phase-2 pair keeps 24% of margin at the slow cold point.
 
 S3 and S4 are smaller than S1 and S2 because their charge lands on the virtual-ground side. The charge that S1 and S2 inject goes to the driven bottom plate and is not integrated. We chose the widths of S2 to S4 and the nfet to pfet ratio of 0.4 in charge-injection trials on a lone hold capacitor, whose decks are not kept in the repository. The switch bench's step_mv below is the kept measure of what the switches leave on Cf.
 
@@ -173,7 +173,7 @@ The last column of the table above is step_mv. The switch bench runs the integra
 | settling (stretch) | at most 50 ns | | 49.2 | 69.8, missed | 36.9 |
 | area (stretch) | at most 20000 um2 | | 26458, missed | | |
 
-The design targets are those of this issue's mending over the crossing grid, not the specification's limits. Every binding row meets its limit at the three corners.
+The design targets are those we set for the mending over the crossing grid, not the specification's limits. Every binding row meets its limit at the three corners.
 
 | Corner | thd_3_db | thd_11_db | largest other bin at 11 fs/64 | phase 1 | phase 2 | total noise | bandwidth 1 | bandwidth 2 | DR |
 |---|---|---|---|---|---|---|---|---|---|
