@@ -19,17 +19,6 @@ PDK_ROOT = pathlib.Path(os.environ.get("PDK_ROOT", ""))
 COMBINED = PDK_ROOT / "sky130A/libs.tech/combined"
 LIMITS = pathlib.Path("signoff/integrator_sky130.limits.toml")
 
-# Named crossings outside the locked corners, which earlier notes use. ss_cold is the
-# slow cold crossing of R15.
-EXTRA_CORNERS = {
-    "ss_cold": {"name": "ss_cold", "process": "ss", "vdd": 1.62, "temp": -40},
-    "ff_hot_low": {"name": "ff_hot_low", "process": "ff", "vdd": 1.62, "temp": 125},
-    "ff_rc_high": {"name": "ff_rc_high", "process": "ff", "vdd": 1.8, "temp": 27,
-                   "res": "high", "cap": "high"},
-    "ss_rc_low": {"name": "ss_rc_low", "process": "ss", "vdd": 1.8, "temp": 27,
-                  "res": "low", "cap": "low"},
-}
-
 # A crossing-grid point is named PROCESS_TEMP_SUPPLY_rRES_cCAP, as ff_m40_1v98_rhigh_clow
 # for ff, -40 C, 1.98 V, R high and C low.
 GRID_POINT = re.compile(r"^(tt|ss|ff|sf|fs)_(m?)([0-9]+)_([0-9])v([0-9]+)_r(nom|high|low)_c(nom|high|low)$")
@@ -53,8 +42,6 @@ def grid_point(name):
 
 
 def corner(name, limits=LIMITS):
-    if name in EXTRA_CORNERS:
-        return dict(EXTRA_CORNERS[name])
     point = grid_point(name)
     if point is not None:
         return point
@@ -63,7 +50,7 @@ def corner(name, limits=LIMITS):
     for entry in corners:
         if entry["name"] == name:
             return dict(entry)
-    known = sorted([entry["name"] for entry in corners] + list(EXTRA_CORNERS))
+    known = sorted(entry["name"] for entry in corners)
     raise RunError("unknown corner %s (known: %s, or a grid point such as ff_m40_1v98_rhigh_clow)"
                    % (name, ", ".join(known)))
 

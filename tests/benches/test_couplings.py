@@ -87,17 +87,22 @@ class Table(unittest.TestCase):
             found = self.table(pair(first, second), ("vg", "--largest", "1"))["vg"][3]
             self.assertEqual(found, [(second, 5.0)])
 
-    # HIERARCHY
-    # A cell's inner net is named after the instance, as in x1_n, and its ports
-    # take the nets of the level above.
-    def test_subcircuit(self):
-        text = (".subckt gate a b vss\nC1 a b 2f\nC2 a inner 4f\nC3 b vss 1f\n.ends\n"
-                ".subckt top vg cs_top vss\nxs4 cs_top vg vss gate\nxs5 cs_top vg vss gate\nC9 vg vss 3f\n.ends\n")
-        total, vss, vdd, couplings = self.table(text, ("vg", "xs4_inner"))["vg"]
-        self.assertAlmostEqual(total, 9.0, places=2)
-        self.assertAlmostEqual(vss, 5.0, places=2)
-        self.assertEqual(couplings, [("cs_top", 4.0)])
-        self.assertEqual(self.table(text, ("xs4_inner",))["xs4_inner"][3], [("cs_top", 4.0)])
+    # NAMES IN ANY CASE
+    def test_case_of_names(self):
+        total, vss, vdd, couplings = self.table(FLAT.replace("Cw0 vg vout", "Cw0 VG vout"), ("Vg",))["vg"]
+        self.assertAlmostEqual(total, 122.25, places=2)
+
+    # ONE FLAT CELL
+    # An instance of a cell of the same file would hide the capacitors below it.
+    def test_instance_of_a_cell_of_the_file(self):
+        text = (".subckt gate a b vss\nC1 a b 2f\n.ends\n"
+                ".subckt top vg cs_top vss\nxs4 cs_top vg vss gate\nC9 vg vss 3f\n.ends\n")
+        result = run(text)
+        self.assertNotEqual(result.returncode, 0)
+        self.assertIn("2 subcircuits", result.stderr)
+        result = run(".subckt top vg cs_top vss\nxs4 cs_top vg vss top\nC9 vg vss 3f\n.ends\n")
+        self.assertNotEqual(result.returncode, 0)
+        self.assertIn("xs4 is an instance of a subcircuit of the file", result.stderr)
 
     # MISSING OR GARBLED INPUT
     def test_missing_net(self):
@@ -138,10 +143,15 @@ class Table(unittest.TestCase):
         self.assertIn("no netlist", result.stderr)
         self.assertEqual(result.stdout, "")
 
-    def test_two_top_cells(self):
-        result = run(".subckt a vg\nC1 vg x 1f\n.ends\n.subckt b vg\nC1 vg y 1f\n.ends\n")
+    def test_no_cell(self):
+        result = run("C1 vg x 1f\n")
         self.assertNotEqual(result.returncode, 0)
-        self.assertIn("--cell", result.stderr)
+        self.assertIn("0 subcircuits", result.stderr)
+
+    def test_unclosed_quote(self):
+        result = run(FLAT.replace("Cw1 cs_top vg 8f", "Cw1 cs_top vg '8f"))
+        self.assertNotEqual(result.returncode, 0)
+        self.assertEqual(result.stdout, "")
 
 
 if __name__ == "__main__":

@@ -70,17 +70,13 @@ class Corners(unittest.TestCase):
         entry = plain_run.corner("ss_hot", LIMITS)
         self.assertEqual((entry["process"], entry["temp"], entry["vdd"], entry["res"]), ("ss", 125, 1.62, "high"))
 
-    def test_cold_crossing(self):
-        entry = plain_run.corner("ss_cold", LIMITS)
+    def test_cold_grid_point(self):
+        entry = plain_run.corner("ss_m40_1v62_rnom_cnom", LIMITS)
         self.assertEqual((entry["process"], entry["temp"], entry["vdd"]), ("ss", -40, 1.62))
 
-    def test_fast_hot_crossing_at_low_supply(self):
-        entry = plain_run.corner("ff_hot_low", LIMITS)
-        self.assertEqual((entry["process"], entry["temp"], entry["vdd"]), ("ff", 125, 1.62))
-
     def test_passives_against_transistors(self):
-        fast = "\n".join(plain_run.header(plain_run.corner("ff_rc_high", LIMITS)))
-        slow = "\n".join(plain_run.header(plain_run.corner("ss_rc_low", LIMITS)))
+        fast = "\n".join(plain_run.header(plain_run.corner("ff_27_1v80_rhigh_chigh", LIMITS)))
+        slow = "\n".join(plain_run.header(plain_run.corner("ss_27_1v80_rlow_clow", LIMITS)))
         self.assertIn("parameters_fet_ff.spice", fast)
         self.assertIn("rescap/res_high__cap_high.spice", fast)
         self.assertIn("parameters_fet_ss.spice", slow)

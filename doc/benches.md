@@ -110,23 +110,16 @@ The compensation figures follow R36. Above the Rb corner XM7's gate follows o1 t
 
 tests/benches/test_ota_op.py compares rz_ohm and rb_kohm with a second run that holds the same kit resistor alone with 0.1 V across it, at tt, ss_hot and ff_cold, within 0.5%. Without the temperature coefficients the ss_hot case misses that by about 5%. It compares cgg + cgso + cgdo of XM6 and XM7 with the AC gate current of the same device alone at its bias, within 2%, which cgg alone misses by 3.8% and 8%. It forms k, gm_II, the Rz limit, the crossover and the zero again in Python from the gm, capacitances and Rz that the bench prints, within 0.01%, for a zero in each half-plane and an Rz past its limit.
 
-We run it with our own command, which also serves the slow cold crossing of R15 that is not a locked corner:
+We run it with our own command, which also serves points that are not locked corners, such as the slow cold point of R15:
 
 ```
-python3 benches/sky130/plain_run.py benches/sky130/ota_op.spice --corner ss_cold \
-  --netlist build/ota/sky130/kirnoise_ota.spice --out build/benches/sky130/ota_op/ss_cold
+python3 benches/sky130/plain_run.py benches/sky130/ota_op.spice --corner ss_m40_1v62_rnom_cnom \
+  --netlist build/ota/sky130/kirnoise_ota.spice --out build/benches/sky130/ota_op/ss_m40_1v62_rnom_cnom
 ```
 
-A corner is one of the locked corners, one of the four named crossings below, or a point of the crossing grid named PROCESS_TEMP_SUPPLY_rRES_cCAP, such as ff_m40_1v98_rhigh_clow for ff, -40 C, 1.98 V, R high and C low. A pair of R and C corners that the kit's rescap files lack (rnom_clow, say) is refused.
+A corner is one of the locked corners or a point of the crossing grid named PROCESS_TEMP_SUPPLY_rRES_cCAP, such as ff_m40_1v98_rhigh_clow for ff, -40 C, 1.98 V, R high and C low. A pair of R and C corners that the kit's rescap files lack (rnom_clow, say) is refused.
 
-plain_run.py puts the deck's title first, then a header that repeats the kit's corner section of sky130.lib.spice with the resistor and capacitor corners set apart, as the locked corners need, then `.temp`, `.param vdd` and the netlist. It writes the kit's spinit as .spiceinit in the run folder, since without `ngbehavior=hsa` the kit reads W per finger, and adds `set num_threads=1`. ngspice 45 takes its thread count from num_threads, two when it is unset, and not from OMP_NUM_THREADS, so every bench also sets it at the top of its control script for the runs that signoff makes. It takes the corners from signoff/integrator_sky130.limits.toml and adds four named crossings, which earlier notes use.
-
-| Crossing | Process | Supply | Temperature | Resistor and capacitor |
-|---|---|---|---|---|
-| ss_cold | ss | 1.62 V | -40 C | nominal |
-| ff_hot_low | ff | 1.62 V | 125 C | nominal |
-| ff_rc_high | ff | 1.8 V | 27 C | high |
-| ss_rc_low | ss | 1.8 V | 27 C | low |
+plain_run.py puts the deck's title first, then a header that repeats the kit's corner section of sky130.lib.spice with the resistor and capacitor corners set apart, as the locked corners need, then `.temp`, `.param vdd` and the netlist. It writes the kit's spinit as .spiceinit in the run folder, since without `ngbehavior=hsa` the kit reads W per finger, and adds `set num_threads=1`. ngspice 45 takes its thread count from num_threads, two when it is unset, and not from OMP_NUM_THREADS, so every bench also sets it at the top of its control script for the runs that signoff makes. It takes the locked corners from signoff/integrator_sky130.limits.toml.
 
 plain_run.py fails on a non-zero exit, on any ngspice Error, Fatal or failed measure, on a garbled or repeated figure, and on a deck that prints no figure.
 

@@ -113,7 +113,7 @@ python3 benches/sky130/couplings.py build/extracted/kirnoise_integrator.spice vg
 
 ### Device choice
 
-The plan names switches of nfet_01v8 and pfet_01v8. At ss, -40 C and 1.62 V those devices cannot pass vcm. With its source at 0.9 V the nfet's threshold grows by body effect, and the pfet's threshold is high in this kit. The threshold bench measures each device alone with its source at vcm and its gate at the far rail, run as `python3 benches/sky130/plain_run.py benches/sky130/threshold.spice --corner ss_cold --netlist build/integrator/sky130/kirnoise_integrator.spice --out build/benches/sky130/threshold/ss_cold`.
+The plan names switches of nfet_01v8 and pfet_01v8. At ss, -40 C and 1.62 V those devices cannot pass vcm. With its source at 0.9 V the nfet's threshold grows by body effect, and the pfet's threshold is high in this kit. The threshold bench measures each device alone with its source at vcm and its gate at the far rail, run as `python3 benches/sky130/plain_run.py benches/sky130/threshold.spice --corner ss_m40_1v62_rnom_cnom --netlist build/integrator/sky130/kirnoise_integrator.spice --out build/benches/sky130/threshold/ss_m40_1v62_rnom_cnom`.
 
 | Device | L (um) | vth at ss, -40 C, 1.62 V | conductance per um of W |
 |---|---|---|---|
