@@ -83,9 +83,9 @@ check: all test
 # writes the tables to build/grid/tables.md, and make grid-ota runs the OTA alone.
 JOBS ?= 8
 GRID = build/grid
-GRID_TOOLS = benches/sky130/grid.py benches/sky130/plain_run.py
-GRID_RUN = python3 benches/sky130/grid.py run --jobs $(JOBS)
-GRID_TABLE = python3 benches/sky130/grid.py table --limits signoff/integrator_sky130.limits.toml
+GRID_TOOLS = benches/grid.py benches/plain_run.py
+GRID_RUN = python3 benches/grid.py run --jobs $(JOBS)
+GRID_TABLE = python3 benches/grid.py table --limits signoff/integrator_sky130.limits.toml
 OTA_GRID = ota_ac ota_op
 INTEGRATOR_GRID = supply thd dr
 
@@ -95,9 +95,9 @@ netlist_supply = build/extracted/kirnoise_integrator.spice
 netlist_thd = build/extracted/kirnoise_integrator.spice
 netlist_dr = build/extracted/kirnoise_integrator.spice
 
-post_ota_ac = --post "python3 benches/sky130/margins.py"
+post_ota_ac = --post "python3 benches/margins.py"
 post_thd = --post "python3 checks/thd.py --limits signoff/integrator_sky130.limits.toml"
-post_dr = --post "python3 benches/sky130/noise_split.py"
+post_dr = --post "python3 benches/noise_split.py"
 
 # A limit that names a figure, as ota_ac.pm_deg, is read from the locked limits.
 figures_ota_ac = --figure gain_db:least:ota_ac.gain_db --figure ugbw_mhz:least:ota_ac.ugbw_mhz \
@@ -166,10 +166,10 @@ EXTRACTED_RC = build/extracted_rc
 
 dr-rc: all build/benches/sky130/dr.spice
 	signoff extract signoff/integrator_sky130.toml kirnoise_integrator -D integrator_parasitics=rc --to $(EXTRACTED_RC)
-	python3 benches/sky130/capacitor_probe.py $(EXTRACTED_RC)/kirnoise_integrator.spice --out $(EXTRACTED_RC)/probed/kirnoise_integrator.spice
-	python3 benches/sky130/plain_run.py build/benches/sky130/dr.spice --corner tt \
+	python3 benches/capacitor_probe.py $(EXTRACTED_RC)/kirnoise_integrator.spice --out $(EXTRACTED_RC)/probed/kirnoise_integrator.spice
+	python3 benches/plain_run.py build/benches/sky130/dr.spice --corner tt \
 		--netlist $(EXTRACTED_RC)/probed/kirnoise_integrator.spice --out build/benches/sky130/dr/tt_rc \
-		--post "python3 benches/sky130/noise_split.py"
+		--post "python3 benches/noise_split.py"
 
 clean:
 	rm -rf build

@@ -212,5 +212,5 @@ The runs named below are listed with their commands in doc/ota.md, doc/integrato
    * - R43
      - medium
      - dr probed the labelled nets cs_top and cs_bot, which on a netlist extracted with wire resistance sit behind up to 1079 ohm of wiring, and read 68.83 dB instead of about 70.56 dB at tt.
-     - noise_split.py, the post script of dr, checks with benches/sky130/capacitor_probe.py that every capacitor across Cs sits on the probed nets, or that they are probes at the mean of Cs's unit terminals, and otherwise prints no figure. capacitor_probe.py writes such a probed copy of a netlist extracted with wire resistance, and `make dr-rc` runs dr on it.
+     - noise_split.py, the post script of dr, checks with benches/capacitor_probe.py that every capacitor across Cs sits on the probed nets, or that they are probes at the mean of Cs's unit terminals, and otherwise prints no figure. capacitor_probe.py writes such a probed copy of a netlist extracted with wire resistance, and `make dr-rc` runs dr on it.
      - make dr-rc at tt against signoff's capacitance-only figure (doc/integrator.md). tests/benches/test_capacitor_probe.py and test_noise_split.py hold the check and the copy on written netlists of the three forms and, through ngspice, the probe's mean and its noise.

@@ -6,7 +6,8 @@ import sys
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 BENCHES = ROOT / "benches/sky130"
-sys.path.insert(0, str(BENCHES))
+SCRIPTS = ROOT / "benches"
+sys.path.insert(0, str(SCRIPTS))
 
 PORTS = ".subckt kirnoise_ota vdd vss ibias inp inn out"
 CC_SIDE = 10.0

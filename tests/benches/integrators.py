@@ -127,7 +127,7 @@ def run_bench(deck, cell_text, folder, corner="tt"):
 def command(deck, cell_text, folder, *options, corner="tt"):
     """plain_run.py as a user runs it from the repository root."""
     cell = cells.write_cell(cell_text, folder)
-    arguments = [sys.executable, str(cells.BENCHES / "plain_run.py"), str(cells.BENCHES / deck),
+    arguments = [sys.executable, str(cells.SCRIPTS / "plain_run.py"), str(cells.BENCHES / deck),
                  "--corner", corner, "--netlist", str(cell), "--out", str(pathlib.Path(folder) / "run")]
     return subprocess.run(arguments + list(options), cwd=cells.ROOT, capture_output=True, text=True)
 

@@ -6,7 +6,7 @@ import unittest
 
 import cells
 
-SCRIPT = cells.BENCHES / "couplings.py"
+SCRIPT = cells.SCRIPTS / "couplings.py"
 
 # vg in two pieces, as Magic names them with wire resistance. Its hand sum is
 # 100 + 8 + 10 + 1.5 + 2 + 0.75 = 122.25 fF, of which 11.5 fF to vss and 2 fF

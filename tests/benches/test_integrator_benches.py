@@ -154,7 +154,7 @@ class DynamicRange(unittest.TestCase):
     def test_noise_split_as_post(self):
         cell = stand_in(switch_ohm=DR_OHM, conductances=True)
         with tempfile.TemporaryDirectory() as folder:
-            result = integrators.command("dr.spice", cell, folder, "--post", "python3 benches/sky130/noise_split.py")
+            result = integrators.command("dr.spice", cell, folder, "--post", "python3 benches/noise_split.py")
             table = pathlib.Path(folder, "run", "post.log").read_text().splitlines()[2:-1]
         self.assertEqual(result.returncode, 0, result.stderr)
         rows = {line.split()[0]: line.split() for line in table}

@@ -8,7 +8,7 @@ import unittest
 import cells
 import margins
 
-SCRIPT = cells.BENCHES / "margins.py"
+SCRIPT = cells.SCRIPTS / "margins.py"
 
 
 def block(devices):

@@ -9,7 +9,7 @@ import unittest
 import cells
 import capacitor_probe
 
-SCRIPT = cells.BENCHES / "noise_split.py"
+SCRIPT = cells.SCRIPTS / "noise_split.py"
 CASES = cells.ROOT / "tests/cases"
 SCHEMATIC = CASES / "capacitor_schematic.spice"
 EXTRACTED_RC = CASES / "capacitor_extracted_rc.spice"

@@ -6,7 +6,7 @@ import tempfile
 import unittest
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
-sys.path.insert(0, str(ROOT / "benches/sky130"))
+sys.path.insert(0, str(ROOT / "benches"))
 
 import trial  # noqa: E402
 

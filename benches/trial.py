@@ -1,6 +1,6 @@
 """Write a copy of a netlist with some instance parameters changed, for a sizing trial.
 
-    python3 benches/sky130/trial.py NETLIST --subckt kirnoise_ota --set XM6:W=110,L=1,nf=22 --out FILE
+    python3 benches/trial.py NETLIST --subckt kirnoise_ota --set XM6:W=110,L=1,nf=22 --out FILE
 
 The copy is run like the netlist it came from, with plain_run.py --netlist FILE.
 Instance names repeat between subcircuits, so only the named subcircuit changes.

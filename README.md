@@ -43,6 +43,7 @@ Only a `signoff run` whose last line reads SIGNOFF PASS is signed off. SIGNOFF O
 | lib/kirnoise | the Tcl package: kit table, unit devices, primitives, straps and labels, netlist reader |
 | designs/ota/sky130 | schematic, symbol and layout script of kirnoise_ota |
 | designs/integrator/sky130 | schematics and symbols of kirnoise_integrator and its transmission gates kirnoise_tgate_input, kirnoise_tgate_bottom and kirnoise_tgate_top, and the layout script |
+| benches | the Python that runs and reduces benches on either kit, with the kit taken from the locked limits |
 | benches/sky130 | xschem benches and the ngspice decks netlisted from them |
 | checks | our own checks and measurements, today the THD reduction thd.py |
 | signoff | the configuration, the locked limits copied from the lock, and the pending list |
@@ -55,7 +56,7 @@ Only a `signoff run` whose last line reads SIGNOFF PASS is signed off. SIGNOFF O
 - Sizes live only in the schematic. The layout script reads them from the netlisted schematic by instance name, so a change of a width or a capacitor touches only the .sch file.
 - After a change of a bench schematic, `make decks` rewrites the committed decks in benches/sky130. signoff checks that they equal the ones just built.
 - `signoff sim signoff/integrator_sky130.toml ota_ac --schematic --corner ss_hot` runs one bench while designing.
-- `python3 benches/sky130/plain_run.py` runs a deck outside signoff, for the operating-point bench, the crossings and mismatch samples. `make grid` runs the crossing grid outside CI, ota_ac on the extracted OTA at 225 points and the integrator's supply, thd and dr at 33, and writes its tables to build/grid/tables.md (37 minutes on eight cores). `make dr-rc` runs the dr bench on the integrator extracted with wire resistance. Every deck takes `--param vcm=VALUE` for a trial at another common mode. `python3 benches/sky130/trial.py` writes a copy of a netlist with changed sizes for a sizing trial. doc/benches.md gives the commands.
+- `python3 benches/plain_run.py` runs a deck outside signoff, for the operating-point bench, the crossings and mismatch samples. `make grid` runs the crossing grid outside CI, ota_ac on the extracted OTA at 225 points and the integrator's supply, thd and dr at 33, and writes its tables to build/grid/tables.md (37 minutes on eight cores). `make dr-rc` runs the dr bench on the integrator extracted with wire resistance. Every deck takes `--param vcm=VALUE` for a trial at another common mode. `python3 benches/trial.py` writes a copy of a netlist with changed sizes for a sizing trial. doc/benches.md gives the commands.
 
 ## Packages
 

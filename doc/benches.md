@@ -71,10 +71,10 @@ margins.py reads the `show` table in the run.log of an ota_ac run. It prints id,
 |---|---|
 | least_margin_mv | least 1000 (abs(vds) - abs(vdsat)) over the devices that carry 1 uA or more |
 
-signoff runs it after each ota_ac run once the bench carries `post = "python3 benches/sky130/margins.py"`. It starts in the project root with SIGNOFF_DIR set to the run folder and reads run.log there. By hand it takes the log as its argument:
+signoff runs it after each ota_ac run once the bench carries `post = "python3 benches/margins.py"`. It starts in the project root with SIGNOFF_DIR set to the run folder and reads run.log there. By hand it takes the log as its argument:
 
 ```
-python3 benches/sky130/margins.py build/signoff/integrator_sky130.sim.ota_ac/spec/ota_ac/tt/run.log
+python3 benches/margins.py build/signoff/integrator_sky130.sim.ota_ac/spec/ota_ac/tt/run.log
 ```
 
 - A device under 1 uA is listed as off and left out of the least margin. The layout's dummies are off, with Vgs = 0, and carry only leakage, while the least bias in the OTA is the 10 uA of XM8. Without the limit, a dummy with Vds = 0 would read as the least margin on the extracted netlist.
@@ -113,7 +113,7 @@ tests/benches/test_ota_op.py compares rz_ohm and rb_kohm with a second run that 
 We run it with our own command, which also serves points that are not locked corners, such as the slow cold point of R15:
 
 ```
-python3 benches/sky130/plain_run.py benches/sky130/ota_op.spice --corner ss_m40_1v62_rnom_cnom \
+python3 benches/plain_run.py benches/sky130/ota_op.spice --corner ss_m40_1v62_rnom_cnom \
   --netlist build/ota/sky130/kirnoise_ota.spice --out build/benches/sky130/ota_op/ss_m40_1v62_rnom_cnom
 ```
 
@@ -140,7 +140,7 @@ Sanity conditions hold at every step. out must sit within 50 mV of its level, an
 ota_swing names XM6 and XM7, so like ota_op it runs on the schematic netlist only:
 
 ```
-python3 benches/sky130/plain_run.py benches/sky130/ota_swing.spice --corner ss_hot \
+python3 benches/plain_run.py benches/sky130/ota_swing.spice --corner ss_hot \
   --netlist build/ota/sky130/kirnoise_ota.spice --out build/benches/sky130/ota_swing/ss_hot
 ```
 
@@ -164,7 +164,7 @@ We break the first two loops at the inn pin with a 0 V source and a current sour
 No figure is printed when any output sits more than 50 mV from vcm. A loop whose 1 Hz phase lies more than 45 deg from zero prints no margins, and a PM outside 0 to 180 deg is not printed. A lag that stays below 180 deg up to 10 GHz prints a line saying so and no gain margin. A step that moves out by more than 1 mV away from its 10 mV prints no step figures, and so does one that is still outside its band within the last 75 ns of its window.
 
 ```
-python3 benches/sky130/plain_run.py benches/sky130/ota_load.spice --corner CORNER \
+python3 benches/plain_run.py benches/sky130/ota_load.spice --corner CORNER \
   --netlist build/ota/sky130/kirnoise_ota.spice --out build/benches/sky130/ota_load/CORNER
 ```
 
@@ -182,7 +182,7 @@ device_noise.py measures the channel thermal noise of each OTA transistor as the
 The check must read 1 within 2%, or the run fails. A factor of 2 in the reduction (density against power, a wrong 4kT, a wrong temperature) moves it far past that. The bench device's own gm must match the OTA's within 2%, or the bias was not repeated and the run fails.
 
 ```
-python3 benches/sky130/device_noise.py --netlist build/ota/sky130/kirnoise_ota.spice \
+python3 benches/device_noise.py --netlist build/ota/sky130/kirnoise_ota.spice \
   --op-deck benches/sky130/ota_op.spice --corner tt --out build/benches/sky130/device_noise/tt
 ```
 
@@ -211,7 +211,7 @@ Every run below is on the class-AB OTA schematic committed with this note (desig
 
 ### ota_ac
 
-`python3 benches/sky130/plain_run.py build/benches/sky130/ota_ac.spice --corner CORNER --netlist build/ota/sky130/kirnoise_ota.spice --out build/benches/sky130/ota_ac/CORNER`, which also takes the slow cold point that is not a locked corner. `signoff sim signoff/integrator_sky130.toml ota_ac --schematic --corner CORNER` runs the same deck at the locked corners.
+`python3 benches/plain_run.py build/benches/sky130/ota_ac.spice --corner CORNER --netlist build/ota/sky130/kirnoise_ota.spice --out build/benches/sky130/ota_ac/CORNER`, which also takes the slow cold point that is not a locked corner. `signoff sim signoff/integrator_sky130.toml ota_ac --schematic --corner CORNER` runs the same deck at the locked corners.
 
 | Corner | gain_db | ugbw_mhz | pm_deg | gm_db | phase_1hz_deg | idd_ua |
 |---|---|---|---|---|---|---|
@@ -239,9 +239,9 @@ These equal xm5_margin_mv of ota_op below.
 tests/faults/cc_fifth.patch is a deliberate test bug for R7. It sets XC1's W to 4.04 um instead of 20.8 um. The model takes C = ca (W + dw)(L + dw) with dw = 0.15 um at nominal, so Cc falls to 4.19/20.95 = 0.200 of its value (0.204 at cap high, 0.196 at cap low). On the schematic we make the same change with trial.py:
 
 ```
-python3 benches/sky130/trial.py build/ota/sky130/kirnoise_ota.spice --subckt kirnoise_ota \
+python3 benches/trial.py build/ota/sky130/kirnoise_ota.spice --subckt kirnoise_ota \
   --set XC1:W=4.04 --out build/trials/cc_fifth/kirnoise_ota.spice
-python3 benches/sky130/plain_run.py build/benches/sky130/ota_ac.spice --corner CORNER \
+python3 benches/plain_run.py build/benches/sky130/ota_ac.spice --corner CORNER \
   --netlist build/trials/cc_fifth/kirnoise_ota.spice --out build/trials/cc_fifth/ota_ac/CORNER
 ```
 
@@ -259,7 +259,7 @@ The 1 Hz phase is near zero at every corner, so the drive polarity is right and 
 
 ### Operating point
 
-`python3 benches/sky130/plain_run.py benches/sky130/ota_op.spice --corner CORNER --netlist build/ota/sky130/kirnoise_ota.spice --out build/benches/sky130/ota_op/CORNER`, Vds - Vdsat and gm of each device.
+`python3 benches/plain_run.py benches/sky130/ota_op.spice --corner CORNER --netlist build/ota/sky130/kirnoise_ota.spice --out build/benches/sky130/ota_op/CORNER`, Vds - Vdsat and gm of each device.
 
 | Device | tt | ss_hot | ff_cold | ss, -40 C, 1.62 V |
 |---|---|---|---|---|
@@ -354,7 +354,7 @@ The largest other bin is the record's floor, whether start-up residue, numerical
 We ran the committed deck on the capacitance-only extraction that `signoff extract signoff/integrator_sky130.toml kirnoise_integrator` writes, of the block as it stood at commit 345db4d with the narrow S1 and Cc of 3.00 pF, at three tolerances and at the shorter settling, with this command from the repository root:
 
 ```
-python3 benches/sky130/plain_run.py benches/sky130/thd.spice --corner CORNER \
+python3 benches/plain_run.py benches/sky130/thd.spice --corner CORNER \
   --netlist build/extracted/kirnoise_integrator.spice --out build/benches/sky130/thd/RUN \
   --post "python3 checks/thd.py --limits signoff/integrator_sky130.limits.toml" [--param tolerance=1e-5]
 ```
@@ -398,16 +398,16 @@ The post script noise_split.py reads the two files and lists each device's therm
 
 The noise that Cs samples is its charge over its capacitance, so the bench must read the voltage at the capacitor's own terminals (R43). On the schematic and on the capacitance-only extraction that signoff makes of the integrator, every unit of Cs sits on the nets cs_top and cs_bot themselves, and v(xdut.cs_top, xdut.cs_bot) is that voltage. On a netlist extracted with wire resistance each unit has terminal nodes of its own (cs_top__label8xt9 and so on), and the plain nodes sit at the layout's labels, behind up to 1079 ohm of wiring on cs_bot.
 
-- noise_split.py first checks the netlist that the run simulated, named by SIGNOFF_NETLIST, with benches/sky130/capacitor_probe.py. Every capacitor that joins a piece of cs_top to a piece of cs_bot must sit on the two plain nodes, or the plain nodes must be the probes described below. Otherwise it prints no figure, and the dynamic-range row fails rather than pass on the labels.
+- noise_split.py first checks the netlist that the run simulated, named by SIGNOFF_NETLIST, with benches/capacitor_probe.py. Every capacitor that joins a piece of cs_top to a piece of cs_bot must sit on the two plain nodes, or the plain nodes must be the probes described below. Otherwise it prints no figure, and the dynamic-range row fails rather than pass on the labels.
 - For a netlist with wire resistance, capacitor_probe.py writes a copy in which the plain nodes are renamed and two noiseless behavioural sources drive new nodes cs_top and cs_bot with the mean of the top and of the bottom terminals of Cs's MIM units. For equal units the mean is the charge over the capacitance. It refuses unequal units, plates that are reversed and nets that are ports. The copy serves the dr bench only, since the switch bench draws test currents into these nodes.
 
 ```
 signoff extract CONFIG kirnoise_integrator --to build/extracted_rc
-python3 benches/sky130/capacitor_probe.py build/extracted_rc/kirnoise_integrator.spice \
+python3 benches/capacitor_probe.py build/extracted_rc/kirnoise_integrator.spice \
   --out build/extracted_rc/probed/kirnoise_integrator.spice
-python3 benches/sky130/plain_run.py benches/sky130/dr.spice --corner tt \
+python3 benches/plain_run.py benches/sky130/dr.spice --corner tt \
   --netlist build/extracted_rc/probed/kirnoise_integrator.spice --out build/benches/sky130/dr/tt_rc \
-  --post "python3 benches/sky130/noise_split.py"
+  --post "python3 benches/noise_split.py"
 ```
 
 CONFIG is a copy of signoff/integrator_sky130.toml with parasitics = "rc" for the integrator, which we keep outside the repository because CI does not run it. doc/integrator.md gives the figures of this run against the capacitance-only one.
@@ -437,7 +437,7 @@ Each of nfet_01v8, pfet_01v8, nfet_01v8_lvt and pfet_01v8_lvt sits alone with it
 A sizing trial changes instance parameters of a built netlist and runs the same benches on the copy, so that a trial that the notes quote is a kept run. It rewrites only the named subcircuit, because instance names repeat between cells (XM1 is in both kirnoise_tgate and kirnoise_ota).
 
 ```
-python3 benches/sky130/trial.py build/ota/sky130/kirnoise_ota.spice --subckt kirnoise_ota \
+python3 benches/trial.py build/ota/sky130/kirnoise_ota.spice --subckt kirnoise_ota \
   --set XM6:W=120,L=1,nf=24 --out build/trials/xm6_long/kirnoise_ota.spice
 ```
 
@@ -446,13 +446,13 @@ The copy then goes to plain_run.py with `--netlist`. An MF setting moves the m t
 `--cell OTHER` puts the named subcircuit of another netlist in place of the netlist's own, for example the OTA that signoff extracted into the integrator's netlist. The ports of the two must agree. It fails on a subcircuit that either netlist lacks or holds twice, one without `.ends`, and ports that differ.
 
 ```
-python3 benches/sky130/trial.py build/integrator/sky130/kirnoise_integrator.spice --subckt kirnoise_ota \
+python3 benches/trial.py build/integrator/sky130/kirnoise_integrator.spice --subckt kirnoise_ota \
   --cell build/signoff/integrator_sky130/netlists/kirnoise_ota.spice --out build/trials/extracted_ota/kirnoise_integrator.spice
 ```
 
 ## Crossing grid
 
-benches/sky130/grid.py runs one deck through plain_run.py at many points, one ngspice thread a run and `--jobs` runs at a time, and writes results.csv with one row per point. `make grid` runs the whole grid outside CI (R31, R37).
+benches/grid.py runs one deck through plain_run.py at many points, one ngspice thread a run and `--jobs` runs at a time, and writes results.csv with one row per point. `make grid` runs the whole grid outside CI (R31, R37).
 
 | Bench | Netlist | Points |
 |---|---|---|

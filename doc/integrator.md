@@ -38,10 +38,10 @@ The netlist's subcircuit line is `.subckt kirnoise_integrator vdd vss ibias vcm 
 The model gives each MIM unit ca (W + dw)(L + dw) = 2 fF/um2 times 11.18 um squared, 250.0 fF. Each capacitor has its bottom plate on the driven side, as the plan asks, because the bottom plate carries the larger parasitic to substrate. Each gate's inverter is nfet_01v8 2/0.15 um and pfet_01v8 4/0.15 um, except S1's, which drives a gate four times as wide and is three times as wide, 6/0.15 and 12/0.15 um. At 7 um and more the kit's nfet_01v8 of 0.15 um gives a channel noise of nan at ff_cold when it conducts with no drain voltage, which voids the dr run. The trial below puts 7 um back into S1's inverter, and noise_split.py then refuses the run at ff_cold.
 
 ```
-python3 benches/sky130/trial.py build/integrator/sky130/kirnoise_integrator.spice --subckt kirnoise_tgate_input \
+python3 benches/trial.py build/integrator/sky130/kirnoise_integrator.spice --subckt kirnoise_tgate_input \
   --set XM3:W=7 --out build/trials/inverter_w7/kirnoise_integrator.spice
-python3 benches/sky130/plain_run.py build/benches/sky130/dr.spice --corner ff_cold --netlist build/trials/inverter_w7/kirnoise_integrator.spice \
-  --out build/trials/inverter_w7/dr/ff_cold --post "python3 benches/sky130/noise_split.py"
+python3 benches/plain_run.py build/benches/sky130/dr.spice --corner ff_cold --netlist build/trials/inverter_w7/kirnoise_integrator.spice \
+  --out build/trials/inverter_w7/dr/ff_cold --post "python3 benches/noise_split.py"
 ```
  The three gate sizes are three cells with fixed sizes rather than one cell with parameters, because netgen compares a subcircuit instance with the subcircuit's default parameters and not with the instance's, as a netgen run on a parametrised copy showed. That run is not kept.
 
@@ -92,10 +92,10 @@ The OTA's metal-5 vdd rail and plate leave a slot 1.5 um either side of the vg d
 
 ### Parasitics
 
-`signoff run` gives 1471.1 fF of wiring capacitance for the block. `signoff extract signoff/integrator_sky130.toml kirnoise_integrator` writes the extracted netlist build/extracted/kirnoise_integrator.spice (`make grid` runs it), and benches/sky130/couplings.py sums the capacitors of each net in it:
+`signoff run` gives 1471.1 fF of wiring capacitance for the block. `signoff extract signoff/integrator_sky130.toml kirnoise_integrator` writes the extracted netlist build/extracted/kirnoise_integrator.spice (`make grid` runs it), and benches/couplings.py sums the capacitors of each net in it:
 
 ```
-python3 benches/sky130/couplings.py build/extracted/kirnoise_integrator.spice vg cs_top cs_bot
+python3 benches/couplings.py build/extracted/kirnoise_integrator.spice vg cs_top cs_bot
 ```
 
 | Net | total | to vss | to vdd | largest couplings |
@@ -113,7 +113,7 @@ python3 benches/sky130/couplings.py build/extracted/kirnoise_integrator.spice vg
 
 ### Device choice
 
-The plan names switches of nfet_01v8 and pfet_01v8. At ss, -40 C and 1.62 V those devices cannot pass vcm. With its source at 0.9 V the nfet's threshold grows by body effect, and the pfet's threshold is high in this kit. The threshold bench measures each device alone with its source at vcm and its gate at the far rail, run as `python3 benches/sky130/plain_run.py benches/sky130/threshold.spice --corner ss_m40_1v62_rnom_cnom --netlist build/integrator/sky130/kirnoise_integrator.spice --out build/benches/sky130/threshold/ss_m40_1v62_rnom_cnom`.
+The plan names switches of nfet_01v8 and pfet_01v8. At ss, -40 C and 1.62 V those devices cannot pass vcm. With its source at 0.9 V the nfet's threshold grows by body effect, and the pfet's threshold is high in this kit. The threshold bench measures each device alone with its source at vcm and its gate at the far rail, run as `python3 benches/plain_run.py benches/sky130/threshold.spice --corner ss_m40_1v62_rnom_cnom --netlist build/integrator/sky130/kirnoise_integrator.spice --out build/benches/sky130/threshold/ss_m40_1v62_rnom_cnom`.
 
 | Device | L (um) | vth at ss, -40 C, 1.62 V | conductance per um of W |
 |---|---|---|---|
@@ -140,7 +140,7 @@ The figures are in ohm. Delta R is 67.2 ohm, so w Delta R Cs/4 at 11 fs/64 with 
 
 ### Resistance
 
-The switch bench measures each switch in place by drawing 1 uA through it, S1 over the whole input range of 0.5 to 1.3 V and the others at vcm. It runs as `python3 benches/sky130/plain_run.py build/benches/sky130/switch.spice --corner CORNER --netlist build/integrator/sky130/kirnoise_integrator.spice --out build/benches/sky130/switch/CORNER`. The budget is 1.6 kohm for the pair that is closed in each phase, S1 with S3 and S2 with S4.
+The switch bench measures each switch in place by drawing 1 uA through it, S1 over the whole input range of 0.5 to 1.3 V and the others at vcm. It runs as `python3 benches/plain_run.py build/benches/sky130/switch.spice --corner CORNER --netlist build/integrator/sky130/kirnoise_integrator.spice --out build/benches/sky130/switch/CORNER`. The budget is 1.6 kohm for the pair that is closed in each phase, S1 with S3 and S2 with S4.
 
 | Corner | S1 worst | S1 least | Delta R | S1 at vcm | S3 | S2 | S4 | phase 1 pair | phase 2 pair | step per period |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -225,7 +225,7 @@ The run took 37 minutes on eight cores that other runs shared part of the time, 
 
 ## Results on the schematic
 
-The same benches on the schematic netlists through plain_run.py, `python3 benches/sky130/plain_run.py build/benches/sky130/BENCH.spice --corner CORNER --netlist build/integrator/sky130/kirnoise_integrator.spice --out build/benches/sky130/BENCH/schematic_CORNER`, with thd adding `--post "python3 checks/thd.py --limits signoff/integrator_sky130.limits.toml"` and dr adding `--post "python3 benches/sky130/noise_split.py"`.
+The same benches on the schematic netlists through plain_run.py, `python3 benches/plain_run.py build/benches/sky130/BENCH.spice --corner CORNER --netlist build/integrator/sky130/kirnoise_integrator.spice --out build/benches/sky130/BENCH/schematic_CORNER`, with thd adding `--post "python3 checks/thd.py --limits signoff/integrator_sky130.limits.toml"` and dr adding `--post "python3 benches/noise_split.py"`.
 
 | Row | tt | ss_hot | ff_cold | ss, -40 C, 1.62 V, R and C high |
 |---|---|---|---|---|

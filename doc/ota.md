@@ -71,9 +71,9 @@ Rb and Cb form a high-pass from o1 to sink_gate. Its corner, 1/(2 pi Rb (Cb + Cg
 Rb must not be much larger. The integrator starts from a railed output at t = 0, and when the loop takes hold o1 moves by several hundred millivolts and lifts sink_gate with it. The sink then carries extra current until Rb drains the jump. A change of XM7's current moves o1 the other way through the loop, so Cb sees nearly twice the step and the recovery is slower than Rb (Cb + Cgg7). In the trial rb_5p5, with segments of 5.5 um (161 kohm at tt), sink_gate had not come back when the supply bench's window opened at 3 us, and the bench read 342.8 uA at ss_hot on the schematic against 286.2 uA with the final 58 kohm. A user's power-up takes a few microseconds for the same reason.
 
 ```
-python3 benches/sky130/trial.py build/integrator/sky130/kirnoise_integrator.spice --subckt kirnoise_ota \
+python3 benches/trial.py build/integrator/sky130/kirnoise_integrator.spice --subckt kirnoise_ota \
   --set XR2:L=5.5 --set XR3:L=5.5 --set XR4:L=5.5 --set XR5:L=5.5 --out build/trials/rb_5p5/kirnoise_integrator.spice
-python3 benches/sky130/plain_run.py benches/sky130/supply.spice --corner ss_hot \
+python3 benches/plain_run.py benches/sky130/supply.spice --corner ss_hot \
   --netlist build/trials/rb_5p5/kirnoise_integrator.spice --out build/trials/rb_5p5/supply/ss_hot
 ```
 
@@ -188,12 +188,12 @@ The figures without a note of their own come from these runs on the schematic ne
 
 | Command | What it gives |
 |---|---|
-| `python3 benches/sky130/plain_run.py build/benches/sky130/ota_ac.spice --corner CORNER --netlist build/ota/sky130/kirnoise_ota.spice --out build/benches/sky130/ota_ac/CORNER` | gain, UGBW, PM, gain margin and supply current open loop into 1 pF |
-| `python3 benches/sky130/plain_run.py build/benches/sky130/ota_op.spice --corner CORNER --netlist build/ota/sky130/kirnoise_ota.spice --out build/benches/sky130/ota_op/CORNER` | the operating point of every device, Cc, Cb, Rz, Rb, the node voltages and the compensation figures |
+| `python3 benches/plain_run.py build/benches/sky130/ota_ac.spice --corner CORNER --netlist build/ota/sky130/kirnoise_ota.spice --out build/benches/sky130/ota_ac/CORNER` | gain, UGBW, PM, gain margin and supply current open loop into 1 pF |
+| `python3 benches/plain_run.py build/benches/sky130/ota_op.spice --corner CORNER --netlist build/ota/sky130/kirnoise_ota.spice --out build/benches/sky130/ota_op/CORNER` | the operating point of every device, Cc, Cb, Rz, Rb, the node voltages and the compensation figures |
 | the same with `--samples 40 --out build/benches/sky130/ota_op/CORNER_samples` | mean, sigma, least and greatest of each figure over 40 mismatch samples |
-| `python3 benches/sky130/plain_run.py build/benches/sky130/ota_load.spice --corner CORNER --netlist build/ota/sky130/kirnoise_ota.spice --out build/benches/sky130/ota_load/CORNER` | margins into the integrator's phase-2 network and into 2.5 pF, and the follower step |
+| `python3 benches/plain_run.py build/benches/sky130/ota_load.spice --corner CORNER --netlist build/ota/sky130/kirnoise_ota.spice --out build/benches/sky130/ota_load/CORNER` | margins into the integrator's phase-2 network and into 2.5 pF, and the follower step |
 | `make grid` | the crossing grid, with its tables in build/grid/tables.md |
-| `python3 benches/sky130/device_noise.py --netlist build/ota/sky130/kirnoise_ota.spice --op-deck benches/sky130/ota_op.spice --corner CORNER --out build/benches/sky130/device_noise/CORNER` | gamma of each transistor at its operating point |
+| `python3 benches/device_noise.py --netlist build/ota/sky130/kirnoise_ota.spice --op-deck benches/sky130/ota_op.spice --corner CORNER --out build/benches/sky130/device_noise/CORNER` | gamma of each transistor at its operating point |
 
 ## What is open
 
