@@ -3,6 +3,7 @@
 import argparse
 import concurrent.futures
 import csv
+import itertools
 import math
 import os
 import pathlib
@@ -17,13 +18,19 @@ import plain_run
 PLAIN_RUN = pathlib.Path(__file__).resolve().with_name("plain_run.py")
 
 # GRID
-PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+# The axes follow the kit of the locked limits. SKY130's rescap files give five R and C
+# pairs, SG13G2's separate cornerRES.lib and cornerCAP.lib all nine.
+PROCESSES = plain_run.PROCESSES
 TEMPERATURES = (-40, 27, 125)
-SUPPLIES = (1.62, 1.8, 1.98)
-PASSIVES = (("nom", "nom"), ("low", "low"), ("high", "high"), ("high", "low"), ("low", "high"))
+SUPPLIES = {"sky130": (1.62, 1.8, 1.98), "ihp-sg13g2": (1.08, 1.2, 1.32)}
+PASSIVES = {"sky130": (("nom", "nom"), ("low", "low"), ("high", "high"), ("high", "low"), ("low", "high")),
+            "ihp-sg13g2": tuple(itertools.product(("typ", "bcs", "wcs"), repeat=2))}
 
+# The integrator runs with nominal R and C, and at the slow cold point with C high, where
+# the input switch's lag is longest.
 INTEGRATOR_PROCESSES = ("tt", "ss", "ff")
-SLOW_CORNER = "ss_m40_1v62_rhigh_chigh"
+NOMINAL = {"sky130": ("nom", "nom"), "ihp-sg13g2": ("typ", "typ")}
+SLOW_CORNER = {"sky130": "ss_m40_1v62_rhigh_chigh", "ihp-sg13g2": "ss_m40_1v08_rwcs_cwcs"}
 WORST_FIGURE = "pm_deg"
 
 # RESULTS FILE
@@ -48,10 +55,24 @@ def point_name(process, temp, vdd, res, cap):
     return "%s_%s_%dv%02d_r%s_c%s" % (process, degrees, centivolts // 100, centivolts % 100, res, cap)
 
 
-def full_points():
+def full_points(kit=plain_run.DEFAULT_KIT):
     return [point_name(process, temp, vdd, res, cap)
-            for process in PROCESSES for temp in TEMPERATURES for vdd in SUPPLIES
-            for res, cap in PASSIVES]
+            for process in PROCESSES for temp in TEMPERATURES for vdd in SUPPLIES[kit]
+            for res, cap in PASSIVES[kit]]
+
+
+# A locked corner at a supply that the grid lacks means that the table above and the
+# lock disagree.
+def limits_kit(path):
+    try:
+        kit, corners = plain_run.read_limits(path)
+    except (plain_run.RunError, OSError) as error:
+        raise GridError(str(error))
+    strays = sorted({entry.get("vdd") for entry in corners} - set(SUPPLIES[kit]), key=str)
+    if strays:
+        raise GridError("%s locks supplies %s, which the %s grid (%s V) lacks"
+                        % (path, ", ".join(map(str, strays)), kit, ", ".join("%g" % vdd for vdd in SUPPLIES[kit])))
+    return kit
 
 
 # A point without the figure is worse than any number. Ties go to the earlier point.
@@ -65,35 +86,36 @@ def worst_points(results, count):
     return (missing + [point for _, _, point in present])[:count]
 
 
-def integrator_points():
-    points = [point_name(process, temp, vdd, "nom", "nom")
-              for process in INTEGRATOR_PROCESSES for temp in TEMPERATURES for vdd in SUPPLIES]
-    return points + [SLOW_CORNER]
+def integrator_points(kit=plain_run.DEFAULT_KIT):
+    res, cap = NOMINAL[kit]
+    points = [point_name(process, temp, vdd, res, cap)
+              for process in INTEGRATOR_PROCESSES for temp in TEMPERATURES for vdd in SUPPLIES[kit]]
+    return points + [SLOW_CORNER[kit]]
 
 
-def listed_points(text):
-    known = set(full_points())
+def listed_points(text, kit=plain_run.DEFAULT_KIT):
+    known = set(full_points(kit))
     points = [name.strip() for name in text.split(",")]
     for name in points:
         if name not in known:
-            raise GridError("%r is not a point of the grid" % name)
+            raise GridError("%r is not a point of the %s grid" % (name, kit))
     repeated = sorted({name for name in points if points.count(name) > 1})
     if repeated:
         raise GridError("point %s listed twice" % ", ".join(repeated))
     return points
 
 
-def chosen_points(choice, worst=()):
-    known = set(full_points())
+def chosen_points(choice, worst=(), kit=plain_run.DEFAULT_KIT):
+    known = set(full_points(kit))
     for name in worst:
         if name not in known:
-            raise GridError("worst point %r is not a point of the grid" % name)
+            raise GridError("worst point %r is not a point of the %s grid" % (name, kit))
     if choice == "full":
-        points = full_points()
+        points = full_points(kit)
     elif choice == "integrator":
-        points = integrator_points()
+        points = integrator_points(kit)
     else:
-        points = listed_points(choice)
+        points = listed_points(choice, kit)
     return points + [name for name in worst if name not in points]
 
 
@@ -166,7 +188,7 @@ def run_point(point, args, out):
     if folder.exists():
         shutil.rmtree(folder)
     command = [sys.executable, str(PLAIN_RUN), args.deck, "--corner", point,
-               "--netlist", args.netlist, "--out", str(folder)]
+               "--netlist", args.netlist, "--out", str(folder), "--limits", args.limits]
     if args.post:
         command += ["--post", args.post]
     environment = dict(os.environ, OMP_NUM_THREADS="1")
@@ -183,7 +205,7 @@ def run_point(point, args, out):
         return {}, "failed: %s" % error
 
 
-def write_results(path, points, outcomes):
+def write_results(path, points, outcomes, kit=plain_run.DEFAULT_KIT):
     figures = []
     for point in points:
         figures += [name for name in outcomes[point][0] if name not in figures]
@@ -192,7 +214,7 @@ def write_results(path, points, outcomes):
         writer = csv.writer(handle, lineterminator="\n")
         writer.writerow(list(POINT_COLUMNS) + figures + [STATUS])
         for point in points:
-            entry = plain_run.grid_point(point)
+            entry = plain_run.grid_point(point, kit)
             values, status = outcomes[point]
             writer.writerow([point, entry["process"], entry["temp"], "%g" % entry["vdd"], entry["res"],
                              entry["cap"]] + [values.get(name, "") for name in figures] + [status])
@@ -203,9 +225,10 @@ def run(args):
     worst = ()
     if (args.worst is None) != (args.worst_count is None):
         raise GridError("--worst and --worst-count go together")
+    kit = limits_kit(args.limits)
     if args.worst is not None:
         worst = worst_points(read_results(args.worst), args.worst_count)
-    points = chosen_points(args.points, worst)
+    points = chosen_points(args.points, worst, kit)
     for path in (args.deck, args.netlist):
         if not pathlib.Path(path).is_file():
             raise GridError("no file %s" % path)
@@ -223,7 +246,7 @@ def run(args):
             outcomes[point] = future.result()
             print("%d of %d %s %s" % (done, len(points), point, outcomes[point][1]), flush=True)
 
-    write_results(results, points, outcomes)
+    write_results(results, points, outcomes, kit)
     failed = [point for point in points if outcomes[point][1] != "ok"]
     print("%d points, %d failed, results in %s" % (len(points), len(failed), results))
     return 1 if failed else 0
@@ -332,11 +355,12 @@ def main(argv=None):
     running.add_argument("--post", metavar="COMMAND")
     running.add_argument("--out", required=True)
     running.add_argument("--jobs", type=positive_count, required=True, metavar="N")
+    running.add_argument("--limits", default=str(plain_run.LIMITS), metavar="FILE")
 
     tabling = commands.add_parser("table")
     tabling.add_argument("results")
     tabling.add_argument("--figure", action="append", required=True, metavar="NAME:least|greatest[:LIMIT]")
-    tabling.add_argument("--limits", metavar="FILE")
+    tabling.add_argument("--limits", default=str(plain_run.LIMITS), metavar="FILE")
 
     try:
         args = parser.parse_args(sys.argv[1:] if argv is None else argv)

@@ -1,8 +1,9 @@
 """Run a bench deck with plain ngspice at one corner, outside signoff.
 
-The header repeats the kit's corner section of sky130.lib.spice with the resistor and
-capacitor corner chosen separately, as the locked corners need. Figures are the lines
-"name = number" that the deck prints.
+The kit is the kit key of the locked limits. On SKY130 the header repeats the kit's corner
+section of sky130.lib.spice with the resistor and capacitor corner chosen separately, as the
+locked corners need. On SG13G2 it loads the sections of the kit's corner files as signoff
+does. Figures are the lines "name = number" that the deck prints.
 """
 
 import argparse
@@ -17,11 +18,20 @@ import tomllib
 
 PDK_ROOT = pathlib.Path(os.environ.get("PDK_ROOT", ""))
 COMBINED = PDK_ROOT / "sky130A/libs.tech/combined"
+SG13G2_MODELS = PDK_ROOT / "ihp-sg13g2/libs.tech/ngspice/models"
+SG13G2_OSDI = PDK_ROOT / "ihp-sg13g2/libs.tech/ngspice/osdi"
 LIMITS = pathlib.Path("signoff/integrator_sky130.limits.toml")
+DEFAULT_KIT = "sky130"
 
-# A crossing-grid point is named PROCESS_TEMP_SUPPLY_rRES_cCAP, as ff_m40_1v98_rhigh_clow
-# for ff, -40 C, 1.98 V, R high and C low.
-GRID_POINT = re.compile(r"^(tt|ss|ff|sf|fs)_(m?)([0-9]+)_([0-9])v([0-9]+)_r(nom|high|low)_c(nom|high|low)$")
+# KITS
+# A crossing-grid point is named PROCESS_TEMP_SUPPLY_rRES_cCAP in the kit's own words for
+# its passive corners, as ff_m40_1v98_rhigh_clow for ff, -40 C, 1.98 V, R high and C low on
+# SKY130, or ss_m40_1v08_rwcs_cwcs on SG13G2, whose wcs is the high R and high C corner.
+PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+KITS = {
+    "sky130": {"passives": ("nom", "high", "low"), "example": "ff_m40_1v98_rhigh_clow"},
+    "ihp-sg13g2": {"passives": ("typ", "bcs", "wcs"), "example": "ss_m40_1v08_rwcs_cwcs"},
+}
 
 RESCAP_FILE = {"nom": "typical", "high": "high", "low": "low"}
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
@@ -32,30 +42,60 @@ class RunError(Exception):
     pass
 
 
-def grid_point(name):
-    match = GRID_POINT.match(name)
+def known_kits():
+    return ", ".join(sorted(KITS))
+
+
+def kit_of(entry):
+    kit = entry.get("kit", DEFAULT_KIT)
+    if kit not in KITS:
+        raise RunError("unknown kit %s (known kits: %s)" % (kit, known_kits()))
+    return kit
+
+
+def read_limits(path):
+    try:
+        with open(path, "rb") as handle:
+            limits = tomllib.load(handle)
+    except tomllib.TOMLDecodeError as error:
+        raise RunError("cannot read %s: %s" % (path, error))
+    if "kit" not in limits:
+        raise RunError("%s has no kit key (known kits: %s)" % (path, known_kits()))
+    kit = limits["kit"]
+    if kit not in KITS:
+        raise RunError("%s names kit %s (known kits: %s)" % (path, kit, known_kits()))
+    return kit, limits.get("corner", [])
+
+
+def grid_point(name, kit=DEFAULT_KIT):
+    words = "|".join(KITS[kit]["passives"])
+    pattern = r"^(%s)_(m?)([0-9]+)_([0-9])v([0-9]+)_r(%s)_c(%s)$" % ("|".join(PROCESSES), words, words)
+    match = re.match(pattern, name)
     if not match:
         return None
     process, minus, degrees, volts, decimals, res, cap = match.groups()
     return {"name": name, "process": process, "temp": -int(degrees) if minus else int(degrees),
-            "vdd": float("%s.%s" % (volts, decimals)), "res": res, "cap": cap}
+            "vdd": float("%s.%s" % (volts, decimals)), "res": res, "cap": cap, "kit": kit}
 
 
 def corner(name, limits=LIMITS):
-    point = grid_point(name)
+    kit, corners = read_limits(limits)
+    point = grid_point(name, kit)
     if point is not None:
         return point
-    with open(limits, "rb") as handle:
-        corners = tomllib.load(handle).get("corner", [])
     for entry in corners:
         if entry["name"] == name:
-            return dict(entry)
+            return dict(entry, kit=kit)
+    for other in KITS:
+        if other != kit and grid_point(name, other) is not None:
+            raise RunError("%s is a grid point of %s, and %s is for %s" % (name, other, limits, kit))
     known = sorted(entry["name"] for entry in corners)
-    raise RunError("unknown corner %s (known: %s, or a grid point such as ff_m40_1v98_rhigh_clow)"
-                   % (name, ", ".join(known)))
+    raise RunError("unknown corner %s (known: %s, or a grid point such as %s)"
+                   % (name, ", ".join(known), KITS[kit]["example"]))
 
 
-def header(entry, seed=1, mismatch=False):
+# HEADERS
+def sky130_models(entry, mismatch):
     process = entry["process"]
     res = entry.get("res", "nom")
     cap = entry.get("cap", "nom")
@@ -76,6 +116,54 @@ def header(entry, seed=1, mismatch=False):
     includes += ["corners/%s.spice" % process, "corners/%s/specialized_cells.spice" % process,
                  "rescap/%s.spice" % rescap, "rescap/%s__lin.spice" % rescap]
     lines += [".include %s" % (COMBINED / path) for path in includes]
+    return lines
+
+
+def sections(path):
+    if not path.is_file():
+        raise RunError("the kit has no %s" % path)
+    found = set()
+    for line in path.read_text(errors="replace").splitlines():
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".lib":
+            found.add(words[1].lower())
+    return found
+
+
+# The same sections as signoff loads for ihp-sg13g2. The diodes have no mismatch
+# section and only tt, ss and ff corners.
+def sg13g2_models(entry, mismatch):
+    process = entry["process"]
+    if process not in PROCESSES:
+        raise RunError("process must be one of %s, not %s" % (", ".join(PROCESSES), process))
+    passives = KITS["ihp-sg13g2"]["passives"]
+    parts = {part: entry.get(part, "typ") for part in ("res", "cap", "hbt")}
+    for part, value in parts.items():
+        if value not in passives:
+            raise RunError("%s must be one of %s, not %s" % (part, ", ".join(passives), value))
+    end = "_mismatch" if mismatch else ""
+    chosen = [("cornerMOSlv.lib", "mos_%s%s" % (process, end)), ("cornerMOShv.lib", "mos_%s%s" % (process, end)),
+              ("cornerRES.lib", "res_%s%s" % (parts["res"], end)), ("cornerCAP.lib", "cap_%s%s" % (parts["cap"], end)),
+              ("cornerHBT.lib", "hbt_%s%s" % (parts["hbt"], end)),
+              ("cornerDIO.lib", "dio_%s" % (process if process in ("ss", "ff") else "tt"))]
+    lines = []
+    for name, section in chosen:
+        path = SG13G2_MODELS / name
+        if section not in sections(path):
+            raise RunError("the kit's %s has no section %s" % (path, section))
+        lines.append(".lib %s %s" % (path, section))
+    bondpad = SG13G2_MODELS / "sg13g2_bondpad.lib"
+    if not bondpad.is_file():
+        raise RunError("the kit has no %s" % bondpad)
+    lines.append(".include %s" % bondpad)
+    return lines
+
+
+MODELS = {"sky130": sky130_models, "ihp-sg13g2": sg13g2_models}
+
+
+def header(entry, seed=1, mismatch=False):
+    lines = MODELS[kit_of(entry)](entry, mismatch)
     lines += [".option seed=%d" % seed, ".temp %g" % entry["temp"], ".param vdd=%g" % entry["vdd"]]
     return lines
 
@@ -105,15 +193,38 @@ def compose(deck_text, entry, netlist=None, params=(), seed=1, mismatch=False):
     return "\n".join([lines[0]] + body + tail) + "\n"
 
 
-def run(deck_text, folder):
-    folder = pathlib.Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    # ngspice takes its thread count from num_threads, two when unset, and not
-    # from OMP_NUM_THREADS.
+# START-UP FILES
+# ngspice takes its thread count from num_threads, two when unset, and not from
+# OMP_NUM_THREADS.
+def sky130_start():
     spinit = (COMBINED / "spinit").read_text()
-    (folder / ".spiceinit").write_text(spinit.rstrip("\n") + "\nset num_threads=1\n")
+    return spinit.rstrip("\n") + "\nset num_threads=1\n", {}
+
+
+# The same start-up file and environment as signoff gives ngspice for ihp-sg13g2.
+def sg13g2_start():
+    if not SG13G2_OSDI.is_dir():
+        raise RunError("the kit has no folder %s" % SG13G2_OSDI)
+    models = sorted(SG13G2_OSDI.glob("*.osdi"))
+    if not models:
+        raise RunError("the kit has no .osdi file in %s" % SG13G2_OSDI)
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
+    lines += ["osdi %s" % path for path in models]
+    return "\n".join(lines) + "\n", {"PDK": "ihp-sg13g2"}
+
+
+STARTS = {"sky130": sky130_start, "ihp-sg13g2": sg13g2_start}
+
+
+def run(deck_text, folder, kit=DEFAULT_KIT):
+    folder = pathlib.Path(folder)
+    if kit not in STARTS:
+        raise RunError("unknown kit %s (known kits: %s)" % (kit, known_kits()))
+    spiceinit, settings = STARTS[kit]()
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(spiceinit)
     (folder / "run.sp").write_text(deck_text)
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    environment = dict(os.environ, OMP_NUM_THREADS="1", **settings)
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment,
                             capture_output=True, text=True)
     log = result.stdout + result.stderr
@@ -168,7 +279,7 @@ def least(values, suffix):
 
 def measure(deck_text, entry, args, folder, seed=1, mismatch=False):
     text = compose(deck_text, entry, args.netlist, args.param, seed, mismatch)
-    values = figures(run(text, folder))
+    values = figures(run(text, folder, kit_of(entry)))
     if args.post:
         more = figures(post(args.post, folder, args.netlist))
         for name in more:
@@ -226,9 +337,10 @@ def main(argv=None):
     parser.add_argument("--param", action="append", default=[], metavar="NAME=VALUE")
     parser.add_argument("--post", metavar="COMMAND")
     parser.add_argument("--samples", type=sample_count, metavar="N")
+    parser.add_argument("--limits", default=str(LIMITS), metavar="FILE")
     args = parser.parse_args(argv)
     try:
-        entry = corner(args.corner)
+        entry = corner(args.corner, args.limits)
         deck_text = pathlib.Path(args.deck).read_text()
         if args.samples is None:
             values = measure(deck_text, entry, args, args.out)

@@ -44,6 +44,16 @@ if corner.startswith("ss"):
     print("gain is 70 dB")
 """
 
+SG13G2_LIMITS = cells.ROOT / "signoff/integrator_sg13g2.limits.toml"
+SKY130_LIMITS = cells.ROOT / "signoff/integrator_sky130.limits.toml"
+
+# Prints which limits file each point was given.
+LIMITS_RUN = """import sys
+arguments = sys.argv[1:]
+limits = arguments[arguments.index("--limits") + 1]
+print("sg13g2_limits = %d" % limits.endswith("integrator_sg13g2.limits.toml"))
+"""
+
 LOW = "tt_27_1v62_rnom_cnom"
 NOMINAL = "tt_27_1v80_rnom_cnom"
 HIGH = "tt_27_1v98_rnom_cnom"
@@ -343,6 +353,152 @@ class Run(unittest.TestCase):
         code, rows, left = self.fake_run(NOMINAL, stale=NOMINAL)
         self.assertEqual(code, 0)
         self.assertFalse(left)
+
+
+
+# KITS
+class Sg13g2Points(unittest.TestCase):
+    def test_full_grid(self):
+        points = grid.full_points("ihp-sg13g2")
+        self.assertEqual(len(points), 405)
+        self.assertEqual(len(set(points)), 405)
+        found = {tuple(plain_run.grid_point(name, "ihp-sg13g2")[key] for key in ("process", "temp", "vdd", "res", "cap"))
+                 for name in points}
+        expected = set(itertools.product(("tt", "ss", "ff", "sf", "fs"), (-40, 27, 125), (1.08, 1.2, 1.32),
+                                         ("typ", "bcs", "wcs"), ("typ", "bcs", "wcs")))
+        self.assertEqual(found, expected)
+        self.assertIn("ss_m40_1v08_rwcs_cwcs", points)
+        self.assertIn("ff_m40_1v32_rwcs_cbcs", points)
+
+    def test_integrator_points(self):
+        points = grid.integrator_points("ihp-sg13g2")
+        self.assertEqual(len(points), 28)
+        self.assertEqual(len(set(points)), 28)
+        self.assertEqual(points[-1], "ss_m40_1v08_rwcs_cwcs")
+        for name in points[:-1]:
+            entry = plain_run.grid_point(name, "ihp-sg13g2")
+            self.assertIn(entry["process"], ("tt", "ss", "ff"))
+            self.assertEqual((entry["res"], entry["cap"]), ("typ", "typ"))
+        self.assertEqual({plain_run.grid_point(name, "ihp-sg13g2")["vdd"] for name in points}, {1.08, 1.2, 1.32})
+
+    def test_sky130_grid_kept(self):
+        self.assertEqual(grid.full_points("sky130"), grid.full_points())
+        self.assertEqual(grid.integrator_points("sky130")[-1], "ss_m40_1v62_rhigh_chigh")
+
+    def test_points_of_the_other_kit_fail(self):
+        for text, kit in (("ss_m40_1v62_rhigh_chigh", "ihp-sg13g2"), ("ss_m40_1v08_rwcs_cwcs", "sky130"),
+                          ("ss_m40_1v08_rnom_cnom", "ihp-sg13g2"), ("ss_m40_1v62_rtyp_ctyp", "sky130")):
+            with self.subTest(text=text, kit=kit):
+                with self.assertRaises(grid.GridError):
+                    grid.chosen_points(text, kit=kit)
+                with self.assertRaises(grid.GridError):
+                    grid.chosen_points("integrator", [text], kit)
+
+    def test_listed_sg13g2_points(self):
+        self.assertEqual(grid.chosen_points("ss_m40_1v08_rwcs_cwcs,tt_27_1v20_rtyp_ctyp", kit="ihp-sg13g2"),
+                         ["ss_m40_1v08_rwcs_cwcs", "tt_27_1v20_rtyp_ctyp"])
+
+
+class LimitsKit(unittest.TestCase):
+    def limits(self, text):
+        folder = tempfile.TemporaryDirectory()
+        self.addCleanup(folder.cleanup)
+        path = pathlib.Path(folder.name) / "limits.toml"
+        path.write_text(text)
+        return path
+
+    def test_locked_limits(self):
+        self.assertEqual(grid.limits_kit(SKY130_LIMITS), "sky130")
+        self.assertEqual(grid.limits_kit(SG13G2_LIMITS), "ihp-sg13g2")
+
+    def test_missing_kit_key_fails(self):
+        with self.assertRaises(grid.GridError) as raised:
+            grid.limits_kit(self.limits('kind = "analog"\n'))
+        self.assertIn("ihp-sg13g2, sky130", str(raised.exception))
+
+    def test_kit_nokit_fails(self):
+        with self.assertRaises(grid.GridError) as raised:
+            grid.limits_kit(self.limits('kit = "nokit"\n'))
+        self.assertIn("ihp-sg13g2, sky130", str(raised.exception))
+
+    def test_missing_limits_fail(self):
+        with self.assertRaises(grid.GridError):
+            grid.limits_kit(pathlib.Path(tempfile.gettempdir()) / "nolimits" / "limits.toml")
+
+    # a lock at a supply that the grid lacks, just past the high supply
+    def test_locked_supply_just_past_the_grid(self):
+        corner = '[[corner]]\nname = "ff_cold"\nprocess = "ff"\nvdd = %s\ntemp = -40\n'
+        self.assertEqual(grid.limits_kit(self.limits('kit = "ihp-sg13g2"\n' + corner % "1.32")), "ihp-sg13g2")
+        with self.assertRaises(grid.GridError) as raised:
+            grid.limits_kit(self.limits('kit = "ihp-sg13g2"\n' + corner % "1.33"))
+        self.assertIn("1.33", str(raised.exception))
+        with self.assertRaises(grid.GridError):
+            grid.limits_kit(self.limits('kit = "sky130"\n' + corner % "1.32"))
+
+
+class Sg13g2Run(unittest.TestCase):
+    def run_grid(self, points, limits, fake=LIMITS_RUN):
+        with tempfile.TemporaryDirectory() as folder:
+            script = pathlib.Path(folder) / "fake_run.py"
+            script.write_text(fake)
+            deck = pathlib.Path(folder) / "deck.spice"
+            deck.write_text(DECK)
+            out = pathlib.Path(folder) / "out"
+            argv = ["run", str(deck), "--netlist", str(deck), "--points", points, "--out", str(out), "--jobs", "2"]
+            if limits is not None:
+                argv += ["--limits", str(limits)]
+            with mock.patch.object(grid, "PLAIN_RUN", script):
+                code, stdout, stderr = call(argv)
+            rows = read_rows(out / "results.csv") if (out / "results.csv").exists() else None
+        return code, stderr, rows
+
+    def test_points_get_the_limits(self):
+        code, stderr, rows = self.run_grid("ss_m40_1v08_rwcs_cwcs,tt_27_1v20_rbcs_ctyp", SG13G2_LIMITS)
+        self.assertEqual(code, 0, stderr)
+        self.assertEqual([(row["point"], row["vdd"], row["res"], row["cap"], row["sg13g2_limits"]) for row in rows],
+                         [("ss_m40_1v08_rwcs_cwcs", "1.08", "wcs", "wcs", "1"), ("tt_27_1v20_rbcs_ctyp", "1.2", "bcs", "typ", "1")])
+
+    def test_sky130_limits_by_default(self):
+        code, stderr, rows = self.run_grid(NOMINAL, None)
+        self.assertEqual(code, 0, stderr)
+        self.assertEqual(rows[0]["sg13g2_limits"], "0")
+
+    def test_sky130_point_under_sg13g2_limits_fails(self):
+        code, stderr, rows = self.run_grid(NOMINAL, SG13G2_LIMITS)
+        self.assertEqual(code, 1)
+        self.assertIn("not a point of the ihp-sg13g2 grid", stderr)
+        self.assertIsNone(rows)
+
+    def test_sg13g2_point_under_sky130_limits_fails(self):
+        code, stderr, rows = self.run_grid("ss_m40_1v08_rwcs_cwcs", SKY130_LIMITS)
+        self.assertEqual(code, 1)
+        self.assertIn("not a point of the sky130 grid", stderr)
+
+    def test_limits_of_kit_nokit_fail(self):
+        with tempfile.TemporaryDirectory() as folder:
+            limits = pathlib.Path(folder) / "limits.toml"
+            limits.write_text('kit = "nokit"\n')
+            code, stderr, rows = self.run_grid(NOMINAL, limits)
+        self.assertEqual(code, 1)
+        self.assertTrue(stderr.startswith("grid: "), stderr)
+        self.assertIn("ihp-sg13g2, sky130", stderr)
+
+    # a real SG13G2 point through plain_run, with the deck's supply from the point name
+    def test_real_sg13g2_point(self):
+        with tempfile.TemporaryDirectory() as folder:
+            deck = pathlib.Path(folder) / "deck.spice"
+            deck.write_text(DECK)
+            netlist = pathlib.Path(folder) / "cell.spice"
+            netlist.write_text("* no cell\n")
+            out = pathlib.Path(folder) / "out"
+            code, stdout, stderr = call(["run", str(deck), "--netlist", str(netlist), "--points",
+                                         "ss_m40_1v08_rwcs_cwcs", "--out", str(out), "--jobs", "1",
+                                         "--limits", str(SG13G2_LIMITS)])
+            rows = read_rows(out / "results.csv")
+            sent = (out / "ss_m40_1v08_rwcs_cwcs" / "run.sp").read_text()
+        self.assertEqual(code, 0, stderr)
+        self.assertEqual((rows[0]["vdd_v"], rows[0]["status"]), ("1.08", "ok"))
+        self.assertIn("cornerRES.lib res_wcs\n", sent)
 
 
 if __name__ == "__main__":
