@@ -142,8 +142,9 @@ def model(statement):
     return statement.words[count + 1].lower()
 
 
+# SKY130's MIMs are sky130_fd_pr__cap_mim_m3_1 and _m3_2, SG13G2's is cap_cmim.
 def mim(statement):
-    return statement.name.startswith("x") and "cap_mim" in model(statement)
+    return statement.name.startswith("x") and ("cap_mim" in model(statement) or model(statement) == "cap_cmim")
 
 
 def piece(node, net):

@@ -21,7 +21,20 @@ CHECK_OHM = 2000.0
 CHECK_TOLERANCE = 0.02
 GM_TOLERANCE = 0.02
 GROUND_NODES = ("vss", "0")
-DEVICE = re.compile(r"^(XM\d+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sky130_fd_pr__[np]fet_01v8)\s+(.*)$", re.I)
+DEVICE = re.compile(r"^(XM\d+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sky130_fd_pr__[np]fet_01v8|sg13_(?:lv|hv)_[np]mos)\s+(.*)$",
+                    re.I)
+
+# SKY130's transistors are BSIM4 devices inside the kit's subcircuit. SG13G2's are PSP 103
+# devices loaded with OSDI, n.xn.nsg13_lv_nmos inside XN, which name the drain current ids,
+# the channel thermal noise _idid and the flicker noise _flicker.
+# PSP 103 has two sources labelled flicker, and ngspice prints both. One is zero on this
+# kit, and a let of the name takes the other (test_device_noise holds this on the kit).
+FAMILIES = {
+    "sky130": {"models": re.compile(r"^sky130_fd_pr__[np]fet_01v8$"), "path": "m.xn.m%s", "current": "id",
+               "channel": "onoise.%s.id", "flicker": "onoise.%s.1overf", "whole": "onoise.%s"},
+    "ihp-sg13g2": {"models": re.compile(r"^sg13_(lv|hv)_[np]mos$"), "path": "n.xn.n%s", "current": "ids",
+                   "channel": "onoise_%s_idid", "flicker": "onoise_%s_flicker", "whole": "onoise_%s"},
+}
 
 
 class NoiseError(Exception):
@@ -38,8 +51,15 @@ def devices(netlist_text):
             found[name] = {"nodes": [node.lower() for node in match.group(2, 3, 4, 5)],
                            "model": match.group(6).lower(), "params": match.group(7)}
     if not found:
-        raise NoiseError("no nfet_01v8 or pfet_01v8 instance in the netlist")
+        raise NoiseError("no nfet_01v8, pfet_01v8, sg13_lv_nmos or sg13_lv_pmos instance in the netlist")
     return found
+
+
+def kit_of(model):
+    for kit, family in FAMILIES.items():
+        if family["models"].match(model):
+            return kit
+    raise NoiseError("no kit has a transistor %s" % model)
 
 
 def node_voltage(node, op):
@@ -53,7 +73,8 @@ def node_voltage(node, op):
 
 def deck(name, device, op):
     drain, gate, source, bulk = (node_voltage(node, op) for node in device["nodes"])
-    path = "m.xn.m" + device["model"]
+    family = FAMILIES[kit_of(device["model"])]
+    path = family["path"] % device["model"]
     lines = [
         "** device_noise %s" % name,
         "vdrain dsupply 0 %.9g" % drain,
@@ -68,16 +89,16 @@ def deck(name, device, op):
         "  op",
         "  let gm = @%s[gm]" % path,
         "  let gds = @%s[gds]" % path,
-        "  let id = @%s[id]" % path,
+        "  let id = @%s[%s]" % (path, family["current"]),
         "  setplot const",
         "  let op_gm = op1.gm",
         "  let op_gds = op1.gds",
         "  let op_id = op1.id",
         "  noise v(d) vgate lin 1 %g %g 1" % (FREQUENCY, FREQUENCY),
         "  setplot noise1",
-        "  let channel = onoise.%s.id" % path,
-        "  let flicker = onoise.%s.1overf" % path,
-        "  let whole = onoise.%s" % path,
+        "  let channel = %s" % (family["channel"] % path),
+        "  let flicker = %s" % (family["flicker"] % path),
+        "  let whole = %s" % (family["whole"] % path),
         "  let check = onoise_rcheck_thermal",
         '  echo "gm = $&op_gm"',
         '  echo "gds = $&op_gds"',
@@ -115,13 +136,16 @@ def reduce(values, temp, ota_gm):
 
 
 def measure(netlist, op, entry, folder):
+    kit = plain_run.kit_of(entry)
     results = {}
     for name, device in sorted(devices(pathlib.Path(netlist).read_text()).items()):
+        if kit_of(device["model"]) != kit:
+            raise NoiseError("%s is a %s transistor, and the corner is of %s" % (name, device["model"], kit))
         key = name + "_gm_us"
         if key not in op:
             raise NoiseError("the operating point has no %s" % key)
         text = plain_run.compose(deck(name, device, op), entry)
-        values = plain_run.figures(plain_run.run(text, pathlib.Path(folder) / name))
+        values = plain_run.figures(plain_run.run(text, pathlib.Path(folder) / name, kit))
         results[name] = dict(reduce(values, entry["temp"], op[key] * 1e-6), model=device["model"])
     return results
 
@@ -132,11 +156,12 @@ def main(argv=None):
     parser.add_argument("--op-deck", required=True)
     parser.add_argument("--corner", required=True)
     parser.add_argument("--out", required=True)
+    parser.add_argument("--limits", default=str(plain_run.LIMITS), metavar="FILE")
     args = parser.parse_args(argv)
     try:
-        entry = plain_run.corner(args.corner)
+        entry = plain_run.corner(args.corner, args.limits)
         op_text = plain_run.compose(pathlib.Path(args.op_deck).read_text(), entry, args.netlist)
-        op = plain_run.figures(plain_run.run(op_text, pathlib.Path(args.out) / "op"))
+        op = plain_run.figures(plain_run.run(op_text, pathlib.Path(args.out) / "op", plain_run.kit_of(entry)))
         results = measure(args.netlist, op, entry, args.out)
     except (NoiseError, plain_run.RunError, OSError) as error:
         print("device_noise: %s" % error, file=sys.stderr)

@@ -3,9 +3,23 @@
 import math
 import os
 import pathlib
+import re
 import sys
 
 PARAMETERS = ("id", "gm", "gds", "vds", "vdsat")
+
+# SG13G2's PSP 103 transistors are OSDI devices, which `show n : ids gm gds vds vdss`
+# lists under the title "PSP103VA: A simulator independent device loaded with OSDI".
+# PSP names the drain current ids and the saturation voltage vdss, and gives ids and vds
+# positive on a PMOS too. show cuts every name to 21 characters, as n.xdut.xm1.nsg13_lv_n,
+# so a table is told by its title and not by its names.
+PSP_PARAMETERS = ("ids", "gm", "gds", "vds", "vdss")
+TITLE = re.compile(r"^\s*([A-Za-z][\w.]*): (.*)$")
+PSP_TITLE = re.compile(r"^PSP10\d")
+
+# The kit's resistors are OSDI devices as well, under the title "r3_cmc: ...". show
+# prints ????????? for the transistor rows that they lack, so their tables are left out.
+OSDI_TITLE = "loaded with OSDI"
 
 # An extracted finger whose drain and source the extractor swapped reads a
 # negative vds, so the margin is taken on magnitudes.
@@ -32,18 +46,30 @@ def number(text, name, parameter):
     return value
 
 
+def opened(title, names):
+    match = TITLE.match(title)
+    if match and PSP_TITLE.match(match.group(1)):
+        return names, {}, PSP_PARAMETERS
+    if match and OSDI_TITLE in match.group(2):
+        return names, {}, ()
+    return names, {}, PARAMETERS
+
+
 def close(block, devices):
-    names, rows = block
-    missing = [parameter for parameter in PARAMETERS if parameter not in rows]
+    names, rows, parameters = block
+    missing = [parameter for parameter in parameters if parameter not in rows]
     if missing:
         raise TableError("no %s row for %s" % (", ".join(missing), " ".join(names)))
     for column, name in enumerate(names):
-        devices.append(dict({"name": name}, **{parameter: rows[parameter][column] for parameter in PARAMETERS}))
+        values = {common: rows[parameter][column] for common, parameter in zip(PARAMETERS, parameters)}
+        if values:
+            devices.append(dict({"name": name}, **values))
 
 
 def devices(text):
     found = []
     block = None
+    title = ""
     for line in text.splitlines():
         words = line.split()
         if block is not None and not words:
@@ -57,11 +83,12 @@ def devices(text):
                 close(block, found)
             if len(words) < 2:
                 raise TableError("a device row without devices")
-            block = (words[1:], {})
+            block = opened(title, words[1:])
             continue
-        if block is None or words[0] not in PARAMETERS:
+        title = line
+        if block is None or words[0] not in block[2]:
             continue
-        names, rows = block
+        names, rows, _ = block
         if words[0] in rows:
             raise TableError("%s row repeated for %s" % (words[0], " ".join(names)))
         if len(words) - 1 != len(names):

@@ -10,7 +10,16 @@ import capacitor_probe
 
 PHASES = (1, 2)
 TOTAL = "onoise_total"
-LINE = re.compile(r"^\s*(onoise_total\S*)\s*=\s*(\S+)\s*$")
+
+# SG13G2's devices are OSDI devices, n.PATH.nsg13_lv_nmos for a PSP transistor and
+# n.PATH.nr1 for an r3_cmc resistor. OSDI parts carry the model's own labels, which may
+# hold spaces, as "body thermal noise".
+OSDI = TOTAL + "_n."
+LINE = re.compile(r"^\s*(onoise_total_n\.\S+(?: [\w/]+)*|onoise_total\S*)\s*=\s*(\S+)\s*$")
+
+# PSP 103 labels two of its sources flicker, so ngspice prints that part twice. Their
+# powers add.
+PSP_PART = re.compile(r"^onoise_total_n\.\S+\.nsg13_(lv|hv)_[np]mos_\w+$")
 
 # The sum of the device powers must give the total that ngspice integrated, or a
 # device was missed in the parsing.
@@ -36,20 +45,23 @@ def values(text, source):
             raise SplitError("%s: %s is not a number: %r" % (source, name, number))
         if not math.isfinite(value) or value < 0:
             raise SplitError("%s: %s is %s" % (source, name, number))
-        if name in found:
+        if name in found and not PSP_PART.match(name):
             raise SplitError("%s: %s repeated" % (source, name))
-        found[name] = value
+        found[name] = math.hypot(found.get(name, 0.0), value)
     if TOTAL not in found:
         raise SplitError("%s: no %s line" % (source, TOTAL))
     return found
 
 
 # A part is named after its device with a suffix: .id for channel thermal noise and
-# .1overf for flicker on a MOS, _thermal and _1overf on a kit resistor's pieces.
+# .1overf for flicker on a SKY130 MOS, _thermal and _1overf on a SKY130 resistor's pieces.
+# On SG13G2 a PSP transistor has _idid (and _ididedge for its edge device) and _flicker,
+# and an r3_cmc resistor _body thermal noise, _end 1 resistance thermal noise and
+# _body 1/f noise.
 def kind(suffix):
-    if suffix == "id" or suffix.endswith("thermal"):
+    if suffix in ("id", "idid", "ididedge") or suffix.endswith(("thermal", "thermal noise")):
         return "thermal"
-    if suffix.endswith("1overf"):
+    if suffix.endswith(("1overf", "1/f noise")) or suffix == "flicker":
         return "flicker"
     return "other"
 
@@ -61,18 +73,25 @@ def parents(name, known):
             if character in "._" and name[:index] in known]
 
 
+# ngspice 45 prints a wrong integrated total for an OSDI device: its onoise_total line
+# repeats the input-referred total of one of its parts. An OSDI device's total is
+# therefore the sum of its parts.
 def devices(found, source):
     names = [name for name in found if name != TOTAL]
     known = set(names)
     totals = {}
     for name in names:
         if not parents(name, known):
-            totals[name] = {"total": found[name] ** 2, "thermal": 0.0, "flicker": 0.0}
+            own = 0.0 if name.startswith(OSDI) else found[name] ** 2
+            totals[name] = {"total": own, "thermal": 0.0, "flicker": 0.0}
     for name in names:
         for parent in parents(name, totals):
+            power = found[name] ** 2
             part = kind(name[len(parent) + 1:])
             if part != "other":
-                totals[parent][part] += found[name] ** 2
+                totals[parent][part] += power
+            if parent.startswith(OSDI):
+                totals[parent]["total"] += power
     if not totals:
         raise SplitError("%s: no device lines" % source)
 
@@ -86,10 +105,11 @@ def devices(found, source):
 
 def label(name):
     name = name[len(TOTAL):].lstrip("._")
-    for prefix in ("m.", "r."):
+    for prefix in ("m.", "r.", "n."):
         if name.startswith(prefix):
             name = name[len(prefix):]
-    return re.sub(r"\.msky130_fd_pr__\w+$", "", name)
+    name = re.sub(r"\.msky130_fd_pr__\w+$", "", name)
+    return re.sub(r"\.nsg13_(lv|hv)_[np]mos$", "", name)
 
 
 def report(folder):

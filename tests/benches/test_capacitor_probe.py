@@ -15,6 +15,7 @@ SCHEMATIC = (CASES / "capacitor_schematic.spice").read_text()
 EXTRACTED_C = (CASES / "capacitor_extracted_c.spice").read_text()
 EXTRACTED_RC = (CASES / "capacitor_extracted_rc.spice").read_text()
 UNITS = (CASES / "capacitor_units.spice").read_text()
+SG13G2_SCHEMATIC = (CASES / "capacitor_schematic_sg13g2.spice").read_text()
 
 RC_TOPS = ["cs_top__label8xt9", "cs_top__label8xt11", "cs_top__label8xt12", "cs_top__label8xt14"]
 RC_BOTTOMS = ["cs_bot__label4xt17", "cs_bot__label4xt15", "cs_bot__label4xt14", "cs_bot__label4xt12"]
@@ -152,6 +153,22 @@ class Check(unittest.TestCase):
                             "+ sky130_fd_pr__cap_mim_m3_1")
         self.assert_fails(text, "line 3", "X2 cs_top__label8xt9 cs_bot__label4xt17")
         self.assertIn("4 MIM units", capacitor_probe.check(capacitor_probe.rewrite(text)[0]))
+
+
+class Sg13g2(unittest.TestCase):
+    def test_schematic_passes(self):
+        self.assertIn("1 capacitor sits on", capacitor_probe.check(SG13G2_SCHEMATIC))
+
+    # cap_cmim's top plate is its first terminal, PLUS, as on SKY130's MIM.
+    def test_reversed_plates_fail(self):
+        with self.assertRaises(capacitor_probe.ProbeError) as raised:
+            capacitor_probe.check(SG13G2_SCHEMATIC.replace("XC1 cs_top cs_bot", "XC1 cs_bot cs_top"))
+        self.assertIn("reversed", str(raised.exception))
+
+    def test_look_alike_model_is_no_mim(self):
+        with self.assertRaises(capacitor_probe.ProbeError) as raised:
+            capacitor_probe.check(SG13G2_SCHEMATIC.replace("XC1 cs_top cs_bot cap_cmim", "XC1 cs_top cs_bot cap_cmim2"))
+        self.assertIn("no capacitor joins", str(raised.exception))
 
 
 class Rewrite(unittest.TestCase):
