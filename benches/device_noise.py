@@ -1,7 +1,7 @@
 """Channel thermal noise of each OTA transistor, measured alone at its OTA operating point.
 
 gamma is the drain noise current density of the model's channel source (the .id vector of
-.noise) over 4kT gm. A noisy resistor at the same drain node is reduced the same way and
+.noise on SKY130, _idid on SG13G2) over 4kT gm. A noisy resistor at the same drain node is reduced the same way and
 must give 4kT/R, which catches a wrong unit, factor or temperature in the reduction.
 """
 

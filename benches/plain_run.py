@@ -20,6 +20,7 @@ PDK_ROOT = pathlib.Path(os.environ.get("PDK_ROOT", ""))
 COMBINED = PDK_ROOT / "sky130A/libs.tech/combined"
 SG13G2_MODELS = PDK_ROOT / "ihp-sg13g2/libs.tech/ngspice/models"
 SG13G2_OSDI = PDK_ROOT / "ihp-sg13g2/libs.tech/ngspice/osdi"
+# A corner written by hand without a kit is taken as one of the default limits' kit.
 LIMITS = pathlib.Path("signoff/integrator_sky130.limits.toml")
 DEFAULT_KIT = "sky130"
 
