@@ -30,6 +30,15 @@ class KitFolder(unittest.TestCase):
         self.assertIn("%s/sky130A/libs.tech does not exist" % folder, result.stderr)
         self.assertEqual(result.stdout, "")
 
+    def test_folder_without_the_second_kit(self):
+        with tempfile.TemporaryDirectory() as folder:
+            (pathlib.Path(folder) / "sky130A/libs.tech").mkdir(parents=True)
+            (pathlib.Path(folder) / "nokit/libs.tech").mkdir(parents=True)
+            result = dry_run(folder)
+        self.assertNotEqual(result.returncode, 0)
+        self.assertIn("%s/ihp-sg13g2/libs.tech does not exist" % folder, result.stderr)
+        self.assertEqual(result.stdout, "")
+
     def test_kit_present(self):
         if "PDK_ROOT" not in os.environ:
             self.fail("PDK_ROOT is not set, so the machine's kit cannot be found")
