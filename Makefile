@@ -28,7 +28,7 @@ OTA_SG13G2 = build/ota/sg13g2
 INTEGRATOR_SG13G2 = build/integrator/sg13g2
 LIBRARY = $(wildcard lib/kirnoise/*.tcl)
 
-.PHONY: all netlists layouts decks test check grid grid-ota dr-rc clean
+.PHONY: all netlists layouts decks test check grid grid-ota grid-sg13g2 dr-rc clean
 
 all: netlists layouts
 
@@ -106,9 +106,17 @@ test:
 	python3 -m unittest discover -s tests/checks
 	python3 -m unittest discover -s tests/makefile
 
+# The two configurations run side by side. SKY130 is signed off and must stay
+# so, while SG13G2 stays open on its pending rows until its layouts exist.
 check: all test
-	@echo "signoff run: several quiet minutes while the benches run, logs in build/signoff/integrator_sky130"
-	signoff run signoff/integrator_sky130.toml
+	@echo "signoff run on both kits side by side: several quiet minutes, logs in build/signoff"
+	mkdir -p build/check
+	signoff run signoff/integrator_sky130.toml >build/check/integrator_sky130.out 2>&1 & sky130=$$!; \
+	signoff run signoff/integrator_sg13g2.toml >build/check/integrator_sg13g2.out 2>&1 & sg13g2=$$!; \
+	wait $$sky130; sky130_status=$$?; wait $$sg13g2; sg13g2_status=$$?; \
+	cat build/check/integrator_sky130.out build/check/integrator_sg13g2.out; \
+	test $$sky130_status -eq 0 && test $$sg13g2_status -eq 0 && \
+	tail -n 1 build/check/integrator_sky130.out | grep -q '^SIGNOFF PASS'
 
 # CROSSING GRID OUTSIDE CI
 # ota_ac on the extracted OTA and ota_op on the schematic OTA at all 225 points
@@ -191,6 +199,60 @@ $(INTEGRATOR_GRID:%=$(GRID)/%/results.csv): $(GRID)/%/results.csv: build/benches
 	rm -f $(@D)/failed
 	$(GRID_RUN) $< --points integrator --worst $(GRID)/ota_ac/results.csv --worst-count 5 \
 		--netlist $(netlist_$*) $(post_$*) --out $(@D) || touch $(@D)/failed
+	test -s $@
+
+# SG13G2 CROSSING GRID ON THE SCHEMATIC OUTSIDE CI
+# The same benches over SG13G2's 405 points with res and cap as separate axes,
+# on the schematic netlists until the layouts exist. make grid-sg13g2 writes
+# build/grid_sg13g2/tables.md.
+GRID_SG13G2 = build/grid_sg13g2
+LIMITS_SG13G2 = signoff/integrator_sg13g2.limits.toml
+GRID_RUN_SG13G2 = python3 benches/grid.py run --jobs $(JOBS) --limits $(LIMITS_SG13G2)
+GRID_TABLE_SG13G2 = python3 benches/grid.py table --limits $(LIMITS_SG13G2)
+
+netlist_sg13g2_ota_ac = $(OTA_SG13G2)/kirnoise_ota.spice
+netlist_sg13g2_ota_op = $(OTA_SG13G2)/kirnoise_ota.spice
+netlist_sg13g2_supply = $(INTEGRATOR_SG13G2)/kirnoise_integrator.spice
+netlist_sg13g2_thd = $(INTEGRATOR_SG13G2)/kirnoise_integrator.spice
+netlist_sg13g2_dr = $(INTEGRATOR_SG13G2)/kirnoise_integrator.spice
+
+post_sg13g2_ota_ac = $(post_ota_ac)
+post_sg13g2_thd = --post "python3 checks/thd.py --limits $(LIMITS_SG13G2)"
+post_sg13g2_dr = $(post_dr)
+
+figures_sg13g2_ota_op = $(figures_ota_op) --figure xm7_margin_mv:least \
+	--figure gain_low_db:least --figure gain_high_db:least
+
+grid_table_sg13g2 = printf '\n\#\# %s on %s\n\n' $(1) $(netlist_sg13g2_$(1)) && \
+	$(GRID_TABLE_SG13G2) $(GRID_SG13G2)/$(1)/results.csv $(or $(figures_sg13g2_$(1)),$(figures_$(1)))
+grid_failed_sg13g2 = @failed="$$(ls $(1:%=$(GRID_SG13G2)/%/failed) 2>/dev/null)"; \
+	for marker in $$failed; do echo "grid: points failed in $$(dirname $$marker)/results.csv"; done; \
+	test -z "$$failed"
+
+.NOTPARALLEL: $(GRID_SG13G2)/tables.md
+
+grid-sg13g2: $(GRID_SG13G2)/tables.md
+	cat $<
+	$(call grid_failed_sg13g2,$(OTA_GRID) $(INTEGRATOR_GRID))
+
+$(GRID_SG13G2)/tables.md: $(OTA_GRID:%=$(GRID_SG13G2)/%/results.csv) $(INTEGRATOR_GRID:%=$(GRID_SG13G2)/%/results.csv)
+	printf '# SG13G2 crossing grid on the schematic\n' >$@.part
+	($(call grid_table_sg13g2,ota_ac)) >>$@.part
+	($(call grid_table_sg13g2,ota_op)) >>$@.part
+	($(call grid_table_sg13g2,supply)) >>$@.part
+	($(call grid_table_sg13g2,thd)) >>$@.part
+	($(call grid_table_sg13g2,dr)) >>$@.part
+	mv $@.part $@
+
+$(OTA_GRID:%=$(GRID_SG13G2)/%/results.csv): $(GRID_SG13G2)/%/results.csv: build/benches/sg13g2/%.spice $(OTA_SG13G2)/kirnoise_ota.spice $(GRID_TOOLS)
+	rm -f $(@D)/failed
+	$(GRID_RUN_SG13G2) $< --points full --netlist $(netlist_sg13g2_$*) $(post_sg13g2_$*) --out $(@D) || touch $(@D)/failed
+	test -s $@
+
+$(INTEGRATOR_GRID:%=$(GRID_SG13G2)/%/results.csv): $(GRID_SG13G2)/%/results.csv: build/benches/sg13g2/%.spice $(INTEGRATOR_SG13G2)/kirnoise_integrator.spice $(GRID_SG13G2)/ota_ac/results.csv $(GRID_TOOLS)
+	rm -f $(@D)/failed
+	$(GRID_RUN_SG13G2) $< --points integrator --worst $(GRID_SG13G2)/ota_ac/results.csv --worst-count 5 \
+		--netlist $(netlist_sg13g2_$*) $(post_sg13g2_$*) --out $(@D) || touch $(@D)/failed
 	test -s $@
 
 # DR WITH WIRE RESISTANCE OUTSIDE CI

@@ -14,7 +14,8 @@ import re
 import sys
 
 SETTING = re.compile(r"^([A-Za-z][A-Za-z0-9_]*):(.+)$")
-PAIR = re.compile(r"^([A-Za-z][A-Za-z0-9_]*)=([0-9.eE+-]+)$")
+# SG13G2's netlists carry SPICE scale suffixes, as w=120u.
+PAIR = re.compile(r"^([A-Za-z][A-Za-z0-9_]*)=([0-9.eE+-]+)(f|p|n|u|m|k|meg|g|t)?$", re.I)
 
 
 class TrialError(Exception):
@@ -36,7 +37,7 @@ def parse(settings):
                 float(found.group(2))
             except ValueError:
                 raise TrialError("'%s' in setting '%s' is not a number" % (found.group(2), setting))
-            changes.setdefault(instance, {})[found.group(1)] = found.group(2)
+            changes.setdefault(instance, {})[found.group(1)] = found.group(2) + (found.group(3) or "")
     return changes
 
 

@@ -72,8 +72,13 @@ class TrialTest(unittest.TestCase):
         with self.assertRaisesRegex(trial.TrialError, "no subcircuit nokit"):
             trial.apply(NETLIST, trial.parse(["XM1:W=1"]), "nokit")
 
+    def test_scale_suffix_kept(self):
+        netlist = ".subckt kirnoise_ota vdd vss\nXM6 out o1 vdd vdd sg13_lv_pmos w=176u l=0.75u ng=22 m=1\n.ends\n"
+        text = trial.apply(netlist, trial.parse(["XM6:w=192u,l=0.5u,ng=24"]), "kirnoise_ota")
+        self.assertIn(" w=192u l=0.5u ng=24 m=1", line_of(text, "kirnoise_ota", "XM6"))
+
     def test_garbled_settings_fail(self):
-        for setting in ("XM1W=1", "XM1:W=", "XM1:W=abc", "XM1:W=1,", "XM1:W=1.2.3"):
+        for setting in ("XM1W=1", "XM1:W=", "XM1:W=abc", "XM1:W=1,", "XM1:W=1.2.3", "XM1:W=1x", "XM1:W=u"):
             with self.subTest(setting=setting):
                 with self.assertRaises(trial.TrialError):
                     trial.parse([setting])
