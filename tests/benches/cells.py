@@ -9,6 +9,14 @@ BENCHES = ROOT / "benches/sky130"
 SCRIPTS = ROOT / "benches"
 sys.path.insert(0, str(SCRIPTS))
 
+# Each kit's committed decks, locked limits and the common mode its decks set.
+KITS = {
+    "sky130": {"benches": BENCHES, "limits": ROOT / "signoff/integrator_sky130.limits.toml", "vcm": 0.9},
+    "ihp-sg13g2": {"benches": ROOT / "benches/sg13g2", "limits": ROOT / "signoff/integrator_sg13g2.limits.toml",
+                   "vcm": 0.55},
+}
+SG13G2 = "ihp-sg13g2"
+
 PORTS = ".subckt kirnoise_ota vdd vss ibias inp inn out"
 CC_SIDE = 10.0
 CB_SIDE = 7.0
@@ -80,9 +88,66 @@ def swing(top=0.6, bottom=0.6, gain=1e4, poles_hz=(1e3,), offset_v=0.0, xm6_gate
     return "\n".join(body + [".ends"]) + "\n"
 
 
-def swing_gain_db(gain, top, bottom, level):
-    scale = top if level > 0.9 else bottom
-    return 20 * math.log10(abs(gain) * (1 - ((level - 0.9) / scale) ** 2))
+def swing_gain_db(gain, top, bottom, level, centre=0.9):
+    scale = top if level > centre else bottom
+    return 20 * math.log10(abs(gain) * (1 - ((level - centre) / scale) ** 2))
+
+
+# SG13G2 STAND-INS
+# The same behavioural core with SG13G2's kit devices, whose names the SG13G2 decks read.
+SG13G2_NMOS = ("xm1", "xm2", "xm5", "xm7", "xm8", "xm9", "xm10", "xm13")
+SG13G2_PMOS = ("xm3", "xm4", "xm6", "xm11", "xm12")
+SG13G2_CC_SIDE = 20.0
+SG13G2_CB_SIDE = 14.0
+SG13G2_CENTRE = 0.55
+
+
+def with_sink(offset_v=0.0, gate_v=0.35):
+    """The behavioural core plus an SG13G2 XM7 held by its own sources, for the offset deck."""
+    body = behavioural(offset_v=offset_v).splitlines()[:-1]
+    body += ["vsg sg vss %.9g" % gate_v, "vsd sd vss 0.3", "XM7 sd sg vss vss sg13_lv_nmos w=8u l=1u ng=1 m=1"]
+    return "\n".join(body + [".ends"]) + "\n"
+
+
+def with_devices_sg13g2(offset_v=0.0, triode_device="xm5", pfet_gate_v=0.6, rz_length=2.0):
+    """The behavioural core plus XM1 to XM13 of SG13G2 held by their own sources, one in triode.
+
+    Rz (XR1 rsil and XR2 rppd in series), Cc, Rb (XR3 rhigh) and Cb sit on the inner nodes as
+    in the OTA. z and sink_gate have no DC path but their resistors, so a test current drawn
+    from either flows through Rz or Rb alone.
+    """
+    body = behavioural(offset_v=offset_v).splitlines()[:-1]
+    body += ["vng ng vss 0.45", "vnd nd vss 0.6", "vnt nt vss 0.03",
+             "vpg vdd pg %.9g" % pfet_gate_v, "vpd vdd pd 0.6", "vpt vdd pt 0.03"]
+    body += ["r%s %s vss 1meg" % (node, node) for node in ("d1", "tail", "sink", "cascode", "pbias")]
+    body += ["vo1 o1 vss 0",
+             "XR1 o1 rz_mid vss rsil w=0.5u l=2u m=1 b=0",
+             "XR2 rz_mid z vss rppd w=0.5u l=%.9gu m=1 b=0" % rz_length,
+             "XC1 z out cap_cmim w=%.9gu l=%.9gu m=1" % (SG13G2_CC_SIDE, SG13G2_CC_SIDE),
+             "XC2 sink_gate o1 cap_cmim w=%.9gu l=%.9gu m=1" % (SG13G2_CB_SIDE, SG13G2_CB_SIDE),
+             "XR3 ibias sink_gate vss rhigh w=0.5u l=24u m=1 b=0"]
+    for name in SG13G2_NMOS:
+        drain = "nt" if name == triode_device else "nd"
+        body.append("%s %s ng vss vss sg13_lv_nmos w=4u l=1u ng=1 m=1" % (name.upper(), drain))
+    for name in SG13G2_PMOS:
+        drain = "pt" if name == triode_device else "pd"
+        body.append("%s %s pg vdd vdd sg13_lv_pmos w=8u l=1u ng=2 m=1" % (name.upper(), drain))
+    return "\n".join(body + [".ends"]) + "\n"
+
+
+def swing_sg13g2(top=0.35, bottom=0.35, gain=1e4, poles_hz=(1e3,), offset_v=0.0, xm6_gate_v=0.6, xm9_gate_v=0.55):
+    """swing() about SG13G2's vcm of 0.55 V, with XM6, XM7 and the cascode XM9 on out."""
+    body = behavioural(gain=gain, poles_hz=poles_hz, offset_v=offset_v).splitlines()[:-2]
+    last = "n%d" % len(poles_hz)
+    sign = "+" if gain > 0 else "-"
+    centre = SG13G2_CENTRE
+    body.append("bout out vss v = %g %s (v(%s) > %g ? %.9g*tanh((v(%s) - %g)/%.9g) : %.9g*tanh((v(%s) - %g)/%.9g))"
+                % (centre, sign, last, centre, top, last, centre, top, bottom, last, centre, bottom))
+    body += ["vng ng vss 0.4", "vcg cg vss %.9g" % xm9_gate_v, "vpg vdd pg %.9g" % xm6_gate_v,
+             "XM7 out ng vss vss sg13_lv_nmos w=4u l=1u ng=1 m=1",
+             "XM9 out cg vss vss sg13_lv_nmos w=4u l=0.5u ng=1 m=1",
+             "XM6 out pg vdd vdd sg13_lv_pmos w=8u l=1u ng=2 m=1"]
+    return "\n".join(body + [".ends"]) + "\n"
 
 
 def response(gain, poles_hz, frequency):
@@ -117,16 +182,16 @@ def write_cell(cell_text, folder):
     return cell
 
 
-def run_log(deck, cell_text, folder, corner="tt"):
+def run_log(deck, cell_text, folder, corner="tt", kit="sky130"):
     import plain_run
 
     cell = write_cell(cell_text, folder)
-    entry = plain_run.corner(corner, ROOT / "signoff/integrator_sky130.limits.toml")
-    text = plain_run.compose((BENCHES / deck).read_text(), entry, cell)
-    return plain_run.run(text, pathlib.Path(folder) / "run")
+    entry = plain_run.corner(corner, KITS[kit]["limits"])
+    text = plain_run.compose((KITS[kit]["benches"] / deck).read_text(), entry, cell)
+    return plain_run.run(text, pathlib.Path(folder) / "run", kit)
 
 
-def run_bench(deck, cell_text, folder, corner="tt"):
+def run_bench(deck, cell_text, folder, corner="tt", kit="sky130"):
     import plain_run
 
-    return plain_run.figures(run_log(deck, cell_text, folder, corner))
+    return plain_run.figures(run_log(deck, cell_text, folder, corner, kit))

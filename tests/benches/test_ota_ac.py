@@ -6,9 +6,11 @@ import cells
 
 
 class OtaAcBench(unittest.TestCase):
+    KIT = "sky130"
+
     def figures(self, **cell):
         with tempfile.TemporaryDirectory() as folder:
-            return cells.run_bench("ota_ac.spice", cells.behavioural(**cell), folder)
+            return cells.run_bench("ota_ac.spice", cells.behavioural(**cell), folder, kit=self.KIT)
 
     def assert_figures(self, gain, poles_hz):
         values = self.figures(gain=gain, poles_hz=poles_hz)
@@ -81,6 +83,12 @@ class OtaAcBench(unittest.TestCase):
         values = self.figures(gain=1e4, poles_hz=(10e6,))
         self.assertIn("gain_db", values)
         self.assertNotIn("ugbw_mhz", values)
+
+
+# SG13G2's deck differs only in its common mode and in the form of its device table, so every
+# case above holds for it as well.
+class Sg13g2OtaAcBench(OtaAcBench):
+    KIT = cells.SG13G2
 
 
 if __name__ == "__main__":

@@ -176,5 +176,127 @@ class OtaOpBench(unittest.TestCase):
             self.assertEqual(self.figures(offset_v=offset), {})
 
 
+# SG13G2
+SG13G2_DEVICES = cells.SG13G2_NMOS + cells.SG13G2_PMOS
+SG13G2_NODES = NODES + ("rz_mid", "sink", "cascode", "pbias")
+SG13G2_LIMITS = cells.KITS[cells.SG13G2]["limits"]
+# Rz of the stand-in: 2 um of rppd leaves Rz under 1/gm_II, 6 um puts it between 1/gm_II and
+# the limit, and 10 um past the limit.
+RZ_INSIDE_UM = 6
+RZ_PAST_UM = 10
+
+
+# cmim_core: ca W L + cp 2 (W + L) with W and L in um, ca 1.5 fF/um2 at cap_typ and 1.1 times
+# that at cap_wcs, cp 40 aF/um, times 1 + tc1 dT + tc2 dT^2 with tc1 3.6e-6 and tc2 2e-9 from 27 C.
+def cmim_pf(side, corner):
+    area = {"tt": 1.5e-15, "ss_hot": 1.1 * 1.5e-15}[corner]
+    delta = {"tt": 0, "ss_hot": 125 - 27}[corner]
+    return 1e12 * (area * side * side + 40e-18 * 4 * side) * (1 + 3.6e-6 * delta + 2e-9 * delta ** 2)
+
+
+def lone_resistors_sg13g2(cell_text):
+    lines = ["** lone Rz and Rb with %g V across" % LONE_VOLTS, "vground vss 0 0",
+             "vrz o1 0 %g" % LONE_VOLTS, "vz z 0 0", "vrb ibias 0 %g" % LONE_VOLTS, "vsink sink_gate 0 0"]
+    lines += [instance(cell_text, name) for name in ("XR1", "XR2", "XR3")]
+    lines += [".control", "  op",
+              "  let rz_ohm = %g/abs(i(vrz))" % LONE_VOLTS,
+              "  let rb_kohm = 1e-3*%g/abs(i(vrb))" % LONE_VOLTS,
+              "  echo \"rz_ohm = $&rz_ohm\"",
+              "  echo \"rb_kohm = $&rb_kohm\"",
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def lone_sg13g2(deck_text, corner, folder):
+    entry = plain_run.corner(corner, SG13G2_LIMITS)
+    return plain_run.figures(plain_run.run(plain_run.compose(deck_text, entry), folder, cells.SG13G2))
+
+
+class Sg13g2OtaOpBench(OtaOpBench):
+    def figures(self, corner="tt", **cell):
+        with tempfile.TemporaryDirectory() as folder:
+            return cells.run_bench("ota_op.spice", cells.with_devices_sg13g2(**cell), folder, corner, cells.SG13G2)
+
+    def test_every_device_and_node(self):
+        values = self.figures()
+        for device in SG13G2_DEVICES:
+            for figure in FIGURES:
+                self.assertIn("%s_%s" % (device, figure), values)
+        for node in SG13G2_NODES:
+            self.assertIn(node + "_v", values)
+        for figure in ("cc_pf", "cb_pf", "rz_ohm", "rb_kohm"):
+            self.assertIn(figure, values)
+
+    def test_thresholds_are_magnitudes(self):
+        values = self.figures()
+        for device in SG13G2_DEVICES:
+            self.assertGreater(values[device + "_vth_v"], 0.15)
+
+    # PSP gives cgs and cgd positive, so the bench prints them as they come. cgd is tiny in
+    # saturation and is left out here, as on SKY130.
+    def test_capacitances_are_positive(self):
+        values = self.figures()
+        for device in SG13G2_DEVICES:
+            for figure in ("cgg_ff", "cgs_ff", "cgso_ff", "cgdo_ff", "cjd_ff", "cjs_ff"):
+                self.assertGreater(values["%s_%s" % (device, figure)], 0, device + "_" + figure)
+
+    # The SG13G2 pair draws gate current, but sink_gate holds only Cb and XM7's gate, and a
+    # lone gate at 0.29 V draws some pA, a drop of well under a microvolt across Rb.
+    def test_sink_gate_carries_no_current(self):
+        values = self.figures()
+        self.assertAlmostEqual(values["sink_gate_v"], values["ibias_v"], delta=1e-6)
+
+    def test_mim_against_the_model(self):
+        for corner in ("tt", "ss_hot"):
+            values = self.figures(corner)
+            self.assertAlmostEqual(values["cc_pf"], cmim_pf(cells.SG13G2_CC_SIDE, corner), delta=1e-6)
+            self.assertAlmostEqual(values["cb_pf"], cmim_pf(cells.SG13G2_CB_SIDE, corner), delta=1e-6)
+
+    def test_resistors_against_a_lone_run(self):
+        cell_text = cells.with_devices_sg13g2()
+        for corner in ("tt", "ss_hot", "ff_cold"):
+            with tempfile.TemporaryDirectory() as folder:
+                bench = cells.run_bench("ota_op.spice", cell_text, folder, corner, cells.SG13G2)
+                held = lone_sg13g2(lone_resistors_sg13g2(cell_text), corner, folder + "/lone")
+            for figure in ("rz_ohm", "rb_kohm"):
+                self.assertAlmostEqual(bench[figure] / held[figure], 1, delta=RESISTOR_TOLERANCE,
+                                       msg="%s at %s" % (figure, corner))
+
+    def test_gate_capacitance_against_a_lone_run(self):
+        cell_text = cells.with_devices_sg13g2()
+        with tempfile.TemporaryDirectory() as folder:
+            bench = cells.run_bench("ota_op.spice", cell_text, folder, kit=cells.SG13G2)
+            held = lone_sg13g2(lone_gates(cell_text), "tt", folder + "/lone")
+        for device in ("xm6", "xm7"):
+            total = sum(bench["%s_%s" % (device, figure)] for figure in ("cgg_ff", "cgso_ff", "cgdo_ff"))
+            self.assertAlmostEqual(held[device + "_gate_ff"] / total, 1, delta=GATE_TOLERANCE, msg=device)
+            # cgg alone misses the whole gate by more than the tolerance
+            self.assertGreater(held[device + "_gate_ff"] / bench[device + "_cgg_ff"] - 1, 2 * GATE_TOLERANCE)
+
+    def test_triode_margin_is_negative(self):
+        for device in ("xm5", "xm6", "xm9"):
+            values = self.figures(triode_device=device)
+            self.assertLess(values[device + "_margin_mv"], 0)
+            self.assertGreater(values["xm1_margin_mv"], 0)
+            self.assertGreater(values["xm3_margin_mv"], 0)
+
+    def test_left_half_plane_zero_within_the_limit(self):
+        values = self.figures(rz_length=RZ_INSIDE_UM)
+        self.assertIn("zero_mhz", values)
+        self.assertGreater(values["rz_margin_ohm"], 0)
+        self.check_compensation(values)
+
+    def test_rz_past_its_limit(self):
+        values = self.figures(rz_length=RZ_PAST_UM)
+        self.assertLess(values["rz_margin_ohm"], 0)
+        self.check_compensation(values)
+
+    # Rz is all resistor on SG13G2, and XM9 is the sink's cascode, so there is no xm9_ohm.
+    def test_series_device_in_triode(self):
+        values = self.figures()
+        self.assertNotIn("xm9_ohm", values)
+        self.assertIn("xm9_margin_mv", values)
+
+
 if __name__ == "__main__":
     unittest.main()
