@@ -9,10 +9,11 @@ voltage, and runs the ota_ac deck again.
 2. One deck per PMOS holds an NMOS of the PMOS's own parameters, its source and bulk at ground
    and its drain at the PMOS's |vds|, and servoes its gate until it carries the PMOS's current.
    Its gds is the NMOS value.
-3. The ota_ac deck runs with a resistor R = 1/(gds_n - gds_p) from each PMOS drain to a source
-   held at that drain's operating-point voltage. Its AC other end is ground, as the PMOS source
-   (vdd) is, and it carries no current at the operating point, so the bias stays where it was
-   and only the slope changes. A PMOS whose gds already reaches the NMOS value gets none.
+3. The ota_ac deck runs with a resistor R = 1/(gds_n - gds_p) from each PMOS's drain to its own
+   source, in series with a source that holds the PMOS's operating-point Vds. It carries no
+   current at the operating point, so the bias stays where it was and only the slope between
+   drain and source changes, also for the cascode XM14, whose source is not at AC ground. A
+   PMOS whose gds already reaches the NMOS value gets none.
 
 The ota_ac deck prints its figures for both runs, the second with the prefix pessimistic_.
 """
@@ -136,9 +137,10 @@ def resistor_lines(rows, op):
     for name, row in rows.items():
         if row["r_ohm"] is None:
             continue
-        drain = row["nodes"][0]
+        drain, source = row["nodes"][0], row["nodes"][2]
         lines += ["rpmos_%s %s pmos_hold_%s %.9g" % (name, bench_node(drain), name, row["r_ohm"]),
-                  "vpmos_%s pmos_hold_%s 0 %.9g" % (name, name, voltage(drain, op))]
+                  "vpmos_%s pmos_hold_%s %s %.9g" % (name, name, bench_node(source),
+                                                     voltage(drain, op) - voltage(source, op))]
     return lines
 
 

@@ -61,7 +61,7 @@ value=".param vcm=0.55
       let node_v = v(\{$node\})
       echo \\"\{$node\}_v = $&node_v\\"
     end
-    foreach node d1 o1 tail z rz_mid sink_gate sink cascode pbias
+    foreach node d1 o1 tail z rz_mid sink_gate sink cascode pbias stack
       let node_v = v(xdut.\{$node\})
       echo \\"\{$node\}_v = $&node_v\\"
     end
@@ -85,7 +85,7 @@ value=".param vcm=0.55
         set devices = ( xm1 xm2 xm5 xm7 xm8 xm9 xm10 xm13 )
         set model = nsg13_lv_nmos
       else
-        set devices = ( xm3 xm4 xm6 xm11 xm12 )
+        set devices = ( xm3 xm4 xm6 xm14 xm11 xm12 )
         set model = nsg13_lv_pmos
       end
       foreach dev $devices

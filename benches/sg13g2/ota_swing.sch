@@ -60,6 +60,7 @@ value=".param vcm=0.55
   let xm6_mv = 0
   let xm7_mv = 0
   let xm9_mv = 0
+  let xm14_mv = 0
   let shift = 0
   let gain_low_db = 0
   let gain_vcm_db = 0
@@ -72,7 +73,9 @@ value=".param vcm=0.55
   let least_xm7_level = 0
   let least_xm9_mv = 1e6
   let least_xm9_level = 0
-  echo \\"out (V), gain at 1 Hz (dB), Vds - Vdsat of XM6, XM7 and XM9 (mV)\\"
+  let least_xm14_mv = 1e6
+  let least_xm14_level = 0
+  echo \\"out (V), gain at 1 Hz (dB), Vds - Vdsat of XM6, XM7, XM9 and XM14 (mV)\\"
   while step <= 28
     let shift = 0.025*step - 0.35
     let level = vcm_level + shift
@@ -83,11 +86,12 @@ value=".param vcm=0.55
     let xm6_mv = 1000*(@n.xdut.xm6.nsg13_lv_pmos[vds] - @n.xdut.xm6.nsg13_lv_pmos[vdss])
     let xm7_mv = 1000*(@n.xdut.xm7.nsg13_lv_nmos[vds] - @n.xdut.xm7.nsg13_lv_nmos[vdss])
     let xm9_mv = 1000*(@n.xdut.xm9.nsg13_lv_nmos[vds] - @n.xdut.xm9.nsg13_lv_nmos[vdss])
+    let xm14_mv = 1000*(@n.xdut.xm14.nsg13_lv_pmos[vds] - @n.xdut.xm14.nsg13_lv_pmos[vdss])
     ac lin 1 1 1
     * A railed output has no gain, and db of 0 is an ngspice error that would hide the reason.
     let gain_db = 20*log10(abs(v(out)/(v(inp) - v(vcm))) + 1e-20)
     let phase_deg = 180/pi*ph(v(out)/(v(inp) - v(vcm)))
-    echo \\"$&level $&gain_db $&xm6_mv $&xm7_mv $&xm9_mv\\"
+    echo \\"$&level $&gain_db $&xm6_mv $&xm7_mv $&xm9_mv $&xm14_mv\\"
 
     * SANITY
     if abs(error_mv) > 50
@@ -118,6 +122,10 @@ value=".param vcm=0.55
           let least_xm9_mv = xm9_mv
           let least_xm9_level = level
         end
+        if xm14_mv < least_xm14_mv
+          let least_xm14_mv = xm14_mv
+          let least_xm14_level = level
+        end
       end
     end
     if step = 4
@@ -141,6 +149,7 @@ value=".param vcm=0.55
     echo \\"xm6_margin_least_mv = $&least_xm6_mv\\"
     echo \\"xm7_margin_least_mv = $&least_xm7_mv\\"
     echo \\"xm9_margin_least_mv = $&least_xm9_mv\\"
-    echo \\"least gain at $&least_gain_level V, least XM6 margin at $&least_xm6_level V, least XM7 margin at $&least_xm7_level V, least XM9 margin at $&least_xm9_level V\\"
+    echo \\"xm14_margin_least_mv = $&least_xm14_mv\\"
+    echo \\"least gain at $&least_gain_level V, least XM6 margin at $&least_xm6_level V, least XM7 margin at $&least_xm7_level V, least XM9 margin at $&least_xm9_level V, least XM14 margin at $&least_xm14_level V\\"
   end
 .endc"}

@@ -90,11 +90,17 @@ class Reduce(unittest.TestCase):
 
     def test_resistor_lines(self):
         rows = {"xm4": row(1e-5, 5e-5, "o1"), "xm6": row(1e-5, 3e-5, "out"), "xm3": row(6e-5, 5e-5, "d1")}
-        lines = pmos_gds.resistor_lines(rows, {"o1_v": 0.77, "out_v": 0.55, "d1_v": 0.7})
-        self.assertEqual(lines, ["rpmos_xm4 xdut.o1 pmos_hold_xm4 25000", "vpmos_xm4 pmos_hold_xm4 0 0.77",
-                                 "rpmos_xm6 out pmos_hold_xm6 50000", "vpmos_xm6 pmos_hold_xm6 0 0.55"])
+        lines = pmos_gds.resistor_lines(rows, {"o1_v": 0.77, "out_v": 0.55, "d1_v": 0.7, "vdd_v": 1.2})
+        self.assertEqual(lines, ["rpmos_xm4 xdut.o1 pmos_hold_xm4 25000", "vpmos_xm4 pmos_hold_xm4 vdd -0.43",
+                                 "rpmos_xm6 out pmos_hold_xm6 50000", "vpmos_xm6 pmos_hold_xm6 vdd -0.65"])
         with self.assertRaises(pmos_gds.GdsError):
-            pmos_gds.resistor_lines(rows, {"out_v": 0.55})
+            pmos_gds.resistor_lines(rows, {"out_v": 0.55, "vdd_v": 1.2})
+
+    # A cascode's resistor runs from its drain to its own source, not to AC ground
+    def test_cascode_resistor_across_the_device(self):
+        rows = {"xm14": dict(row(2e-5, 1e-4, "out"), nodes=["out", "pbias", "stack", "vdd"])}
+        lines = pmos_gds.resistor_lines(rows, {"out_v": 0.55, "stack_v": 0.95, "vdd_v": 1.2})
+        self.assertEqual(lines, ["rpmos_xm14 out pmos_hold_xm14 12500", "vpmos_xm14 pmos_hold_xm14 xdut.stack -0.4"])
 
     def test_lines_before_the_last_end(self):
         text = pmos_gds.with_lines("** deck\nr1 a 0 1\n.control\n.endc\n.end\n", ["r2 b 0 2"])
