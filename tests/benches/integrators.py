@@ -84,6 +84,50 @@ def stand_in(switch_ohm=(10, 10, 10, 10), r1_slope_ohm=0.0, offset_v=0.0, offset
     return "\n".join(lines) + "\n"
 
 
+# SG13G2
+# SG13G2's S1 sits in the bootstrapped switch xs1, a kirnoise_bootstrap whose inner nodes
+# the switch bench writes out. The stand-in keeps S1's switch and resistor beside xs1 and
+# holds the inner nodes by sources: gate at a + clk, top at a + vdd, the rest at ground.
+# XM1 sits with its channel shorted on top and XM9 on gate, so that the stress post finds
+# a gate and a drain on the node gate.
+SG13G2_VCM = 0.55
+SG13G2_SWING = 0.25
+SG13G2_LIMITS = cells.ROOT / "signoff/integrator_sg13g2.limits.toml"
+SG13G2_BENCHES = cells.ROOT / "benches/sg13g2"
+
+
+def bootstrapped(r1_slope_ohm=0.0, **options):
+    """stand_in with a stand-in kirnoise_bootstrap xs1 beside S1.
+
+    S1 gains r1_slope_ohm more at vin = vcm + 0.25 V and as much less at vcm - 0.25 V.
+    """
+    lines = stand_in(r1_slope_ohm=r1_slope_ohm * SWING_V / SG13G2_SWING, **options).splitlines()
+    lines.insert(1, "xs1 vdd vss p1d vin cs_bot kirnoise_bootstrap")
+    booster = [".subckt kirnoise_bootstrap vdd vss clk a b",
+               "bgate gate vss v = v(a) + v(clk)", "btop top vss v = v(a) + v(vdd)"]
+    booster += ["r%s %s vss 1meg" % (node, node) for node in ("bottom", "drive", "discharge", "clk_bar")]
+    booster += ["XM1 top gate top vss sg13_lv_nmos w=1u l=1u ng=1 m=1",
+                "XM9 gate vdd gate vss sg13_lv_nmos w=1u l=1u ng=1 m=1", ".ends"]
+    return "\n".join(lines + booster) + "\n"
+
+
+def run_sg13g2(deck, cell_text, folder, corner="tt", params=()):
+    """The figures and the log of an SG13G2 deck on a stand-in."""
+    cell = cells.write_cell(cell_text, folder)
+    entry = plain_run.corner(corner, SG13G2_LIMITS)
+    text = plain_run.compose((SG13G2_BENCHES / deck).read_text(), entry, cell, params)
+    log = plain_run.run(text, pathlib.Path(folder) / "run", plain_run.kit_of(entry))
+    return plain_run.figures(log), log
+
+
+def command_sg13g2(deck, netlist, folder, *options, corner="tt"):
+    """plain_run.py on an SG13G2 deck as a user runs it from the repository root."""
+    arguments = [sys.executable, str(cells.SCRIPTS / "plain_run.py"), str(SG13G2_BENCHES / deck),
+                 "--limits", str(SG13G2_LIMITS), "--corner", corner, "--netlist", str(netlist),
+                 "--out", str(pathlib.Path(folder) / "run")]
+    return subprocess.run(arguments + list(options), cwd=cells.ROOT, capture_output=True, text=True)
+
+
 # HAND VALUES
 def kt_over_c_uv(temp, capacitance=1e-12):
     return 1e6 * math.sqrt(BOLTZMANN * (temp + ZERO_CELSIUS) / capacitance)
