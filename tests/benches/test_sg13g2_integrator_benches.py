@@ -98,6 +98,16 @@ class Netlists(unittest.TestCase):
                 self.assert_fails(integrators.command_sg13g2("supply.spice", netlist, folder))
 
 
+    # A stray parenthesis in the line of xs1 was meant as a garbled netlist, but ngspice reads
+    # parentheses round a node list as legal syntax and runs the bench.
+    @unittest.expectedFailure
+    def test_stray_parenthesis(self):
+        cell = bootstrapped().replace("xs1 vdd vss p1d", "xs1 vdd vss p1d (", 1)
+        with tempfile.TemporaryDirectory() as folder:
+            netlist = cells.write_cell(cell, folder)
+            self.assert_fails(integrators.command_sg13g2("supply.spice", netlist, folder))
+
+
 class Decks(unittest.TestCase):
     def test_every_deck_takes_vcm_from_its_parameter(self):
         for name in INTEGRATOR_DECKS + ("threshold",):
