@@ -220,8 +220,7 @@ post_sg13g2_ota_ac = $(post_ota_ac)
 post_sg13g2_thd = --post "python3 checks/thd.py --limits $(LIMITS_SG13G2)"
 post_sg13g2_dr = $(post_dr)
 
-figures_sg13g2_ota_op = $(figures_ota_op) --figure xm7_margin_mv:least \
-	--figure gain_low_db:least --figure gain_high_db:least
+figures_sg13g2_ota_op = $(figures_ota_op) --figure xm7_margin_mv:least
 
 grid_table_sg13g2 = printf '\n\#\# %s on %s\n\n' $(1) $(netlist_sg13g2_$(1)) && \
 	$(GRID_TABLE_SG13G2) $(GRID_SG13G2)/$(1)/results.csv $(or $(figures_sg13g2_$(1)),$(figures_$(1)))

@@ -41,13 +41,13 @@ C {devices/lab_pin.sym} -300 230 0 0 {name=l14 sig_type=std_logic lab=0}
 C {devices/vsource.sym} -100 0 0 0 {name=Vsig value="dc 0 ac 1"}
 C {devices/lab_pin.sym} -100 -30 0 0 {name=l15 sig_type=std_logic lab=vin}
 C {devices/lab_pin.sym} -100 30 0 0 {name=l16 sig_type=std_logic lab=vcm}
-C {devices/res.sym} 500 -150 0 0 {name=Rdc value="10Meg noisy=0" m=1}
+C {devices/res.sym} 500 -150 0 0 {name=Rdc value="1Meg noisy=0" m=1}
 C {devices/lab_pin.sym} 500 -180 0 0 {name=l17 sig_type=std_logic lab=xdut.vg}
 C {devices/lab_pin.sym} 500 -120 0 0 {name=l18 sig_type=std_logic lab=vout}
 C {devices/code_shown.sym} -600 350 0 0 {name=CONTROL only_toplevel=true
-value="* Rdc gives the floating virtual ground a DC path. On SKY130 the open switches
-* leaked enough at ss_hot to rail vout with 1 Tohm, so Rdc is 10 Mohm here too. Its
-* pole near 8 kHz lies where the loop gain is still high.
+value="* Rdc gives the floating virtual ground a DC path. At 125 C the open switches leak
+* up to 6 nA into vg, which through 10 Mohm put vout 58 mV off vcm and voided the run,
+* so Rdc is 1 Mohm. Its pole near 80 kHz lies where the loop gain is still high.
 .param vcm=0.55 phase=1
 .csparam vcm_level=\{vcm\}
 .param phase1=\{phase == 1 ? vdd : 0\} phase2=\{phase == 2 ? vdd : 0\}
