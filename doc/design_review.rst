@@ -1,9 +1,9 @@
 Design review
 =============
 
-The findings R1 to R13 come from the design review of the plan, which its record places before any design work. R14 to R16 came afterwards from single-device and first-cut probes on the kits' models. A second reading of the plan and the specification added R17 and R18. R19 to R24 came from running the first landed OTA through benches outside the project and from reading its layout, and one more review of the class-AB change added R25 to R28. R29 and R30 came from the class-AB redesign itself, and R29 was rewritten once the plan's later review found its cause. R31, R32, R36 to R38 and R40 came from the plan's later review of the crossings that the locked corners leave out. R33 and R41 to R43 came from running the signed-off integrator's extracted block through its own benches at other tolerances, record starts, common modes and extractions. The integrator is laid out, and the rows from R17 on say what its benches showed on the schematic and after extraction. This table keeps each finding with its failing case, the fix we took and the test or run that covers it. A row whose part is not built yet says so, and its item stands in signoff/pending.
+The findings R1 to R13 come from the design review of the plan, which its record places before any design work. R14 to R16 came afterwards from single-device and first-cut probes on the kits' models. A second reading of the plan and the specification added R17 and R18. R19 to R24 came from running the first landed OTA through benches outside the project and from reading its layout, and one more review of the class-AB change added R25 to R28. R29 and R30 came from the class-AB redesign itself, and R29 was rewritten once the plan's later review found its cause. R31, R32, R36 to R38 and R40 came from the plan's later review of the crossings that the locked corners leave out. R33 and R41 to R43 came from running the signed-off integrator's extracted block through its own benches at other tolerances, record starts, common modes and extractions. R34, R35, R39 and R44 came from the plan's SG13G2 probe, and the SG13G2 parts of every row describe the schematic, since the SG13G2 layouts belong to later issues. The integrator is laid out, and the rows from R17 on say what its benches showed on the schematic and after extraction. This table keeps each finding with its failing case, the fix we took and the test or run that covers it. A row whose part is not built yet says so, and its item stands in signoff/pending.
 
-The runs named below are listed with their commands in doc/ota.md, doc/integrator.md and doc/benches.md.
+The runs named below are listed with their commands in doc/ota.md, doc/integrator.md, doc/ota_sg13g2.md, doc/integrator_sg13g2.md and doc/benches.md.
 
 .. list-table::
    :header-rows: 1
@@ -22,8 +22,8 @@ The runs named below are listed with their commands in doc/ota.md, doc/integrato
    * - R2
      - high
      - On SG13G2 at 1.08 V a pair at moderate inversion leaves the tail about 70 mV at ss_hot.
-     - Not built yet. The SG13G2 OTA belongs to a later issue.
-     - None yet. The SG13G2 rows stand in signoff/pending.
+     - The SG13G2 pair is 120/2 um at 70 uA a side, gm/ID 13.1 at ss_hot and 22.6 at ss, -40 C. With vcm at 0.55 V the input side splits 1.08 V at ss_hot into 0.28 V for the tail node, 0.31 V across the pair and 0.50 V across the loads of 40/0.5 um.
+     - ota_op on the schematic at ss_hot gives XM5 99 mV and the pair 132 mV above the saturation edge, and 92 and 223 mV at ss, -40 C, 1.08 V. The thd bench keeps the tail at 69 mV or more through its records at the four points of doc/integrator_sg13g2.md.
    * - R3
      - high
      - At ss_hot gm1 falls and the high MIM corner raises Cc, so an OTA designed for 30 MHz at tt misses the 20 MHz row.
@@ -37,8 +37,8 @@ The runs named below are listed with their commands in doc/ota.md, doc/integrato
    * - R5
      - high
      - Switches that sit at vcm on SG13G2 are both off at ss, -40 C with minimum-length gates. The plan gives SKY130 the same budget at 1.62 V.
-     - On SKY130 the regular nfet_01v8 and pfet_01v8 fail it too. At ss, -40 C, 1.62 V their thresholds with body effect add up to 2.02 V at the shortest length, and no length closes the gap. The switches use nfet_01v8_lvt at 0.5 um and pfet_01v8_lvt at 0.35 um, whose thresholds add up to 1.46 V. S1 and S2 are 24/60 um, S3 and S4 10/25 um. The SG13G2 switches belong to a later issue.
-     - The threshold bench at ss, -40 C, 1.62 V. The switch bench in place gives 1244 ohm for S1 with S3 and 1217 ohm for S2 with S4 there, against 1.6 kohm, and a charge step of -2.73 mV per period at ff, -40 C, 1.98 V (doc/integrator.md). thd at ss_hot is in the table of R19.
+     - On SKY130 the regular nfet_01v8 and pfet_01v8 fail it too, and the switches use the lvt devices at 0.5 and 0.35 um, whose thresholds add up to 1.46 V at ss, -40 C, 1.62 V. On SG13G2 the thresholds fall with length, and the sum with body effect at vcm is 1.141 V at 0.13 um, 0.913 V at 0.5 um and 0.850 V for the chosen NMOS of 1.5 um with PMOS of 1 um. S2 is 36/72 um, S3 and S4 14/28 um. S1 is bootstrapped (R35).
+     - The threshold bench at ss, -40 C, 1.62 V on SKY130 and at ss, -40 C, 1.08 V with R and C at wcs on SG13G2. The SKY130 switch bench gives 1244 and 1217 ohm for the two pairs at its slow cold point, and the SG13G2 one 1103 and 1535 ohm, against 1.6 kohm (doc/integrator.md, doc/integrator_sg13g2.md). Charge injection at ff with the high supply is the switch bench's step per period, -0.28 mV at ff_cold on SG13G2.
    * - R6
      - medium
      - At ff_cold gm1 rises and Cc falls while the PMOS gm6 hardly moves, so PM falls to 50 to 57 deg.
@@ -92,8 +92,8 @@ The runs named below are listed with their commands in doc/ota.md, doc/integrato
    * - R16
      - high
      - The SG13G2 nmos has a low intrinsic gain, so a plain two-stage OTA misses the 60 dB row at ss_hot.
-     - Not built yet. The SG13G2 OTA belongs to a later issue.
-     - None yet. The SG13G2 rows stand in signoff/pending.
+     - The class-AB sink XM7 is cascoded by XM9 (160/0.5 um), whose gate comes from the diode XM10 on its own mirror leg, and XM6 is cascoded by XM14 for R44. The pair is at L = 2 um and vcm at 0.55 V.
+     - ota_ac on the schematic gives 80.3, 75.1 and 84.5 dB at tt, ss_hot and ff_cold, and 75.1 dB at the least of the 405 grid points, with the first stage at 26.0 dB and the second at 47.7 dB at ss_hot by hand from ota_op (doc/ota_sg13g2.md).
    * - R17
      - medium
      - At 3 fs/64 and 0.8 Vpp out, S1 samples only the output's change per cycle, about 0.235 Vpp, so the thd bench never drives the pair past its linear range as a user at fs/6 would.
@@ -142,8 +142,8 @@ The runs named below are listed with their commands in doc/ota.md, doc/integrato
    * - R26
      - medium
      - SG13G2 at vcm 0.45 V: a tail grown for 30 V/us leaves its node near 0.10 V at ss_hot, and the cascoded sink needs 0.21 to 0.27 V at the 0.20 V output trough.
-     - SG13G2's slew target scales to its 0.26 V steps, vcm near 0.50 to 0.6 V, and the thd bench prints the tail and sink margins. This belongs to the SG13G2 port.
-     - None yet. integrator_sg13g2:* stands in signoff/pending.
+     - vcm is 0.55 V. The tail of 14 units gives Itail/Cc of 31.6 V/us at ss_hot, above the 19 V/us that SG13G2's 0.26 V steps ask. The thd bench prints the least Vds - Vdsat of XM5, XM7 and XM9 over its records.
+     - thd on the schematic at the four points of doc/integrator_sg13g2.md. The tail keeps 69 mV or more. The sink devices leave saturation by up to 66 mV at the output's extremes at ss_hot, and THD there is -66.0 dB.
    * - R27
      - low
      - The plan blamed the second stage from the spectrum, but the first stage alone puts 37 to 46% of its power between 10 and 100 MHz.
@@ -179,6 +179,16 @@ The runs named below are listed with their commands in doc/ota.md, doc/integrato
      - The committed decks hard-coded vcm = 0.9 V as the source and as the centre of the 50 mV check, so a vcm trial printed no figure at 0.85 V.
      - Every OTA and integrator deck takes vcm from `.param vcm=0.9`, for the Vcm source and for every centring condition. The OTA decks compare with the node v(vcm), the transient decks with the parameter through `.csparam vcm_level`. ota_swing steps its output about vcm and names its figures gain_low_db, gain_vcm_db and gain_high_db.
      - tests/benches/test_integrator_benches.py runs the supply and thd decks on the stand-in integrator at vcm = 0.9 V and 0.7 V, where a deck that kept 0.9 V anywhere would read 200 mV off centre and print no figure, and a centre 51 mV off at 0.7 V in both directions prints none. A second case reads every committed deck for the parameter and the source.
+   * - R34
+     - high
+     - SG13G2: a class-AB OTA without a cascode reached 47 to 53 dB at ss_hot, Cc = 3 pF gave 41.7 to 58.7 deg at ff_cold, and XM7 kept 25 mV of margin at ss_hot at rest.
+     - The sink is cascoded, vcm is 0.55 V and Cc 4 pF. The cascode's gate comes from the diode XM10, 0.5/0.5 um, fed by XM11 from the PMOS diode XM12, which the half unit XM13 mirrors from the reference, so the leg is a real mirror branch and its 9 uA counts in the supply. The narrow diode leaves XM7 53 mV at ss_hot at rest.
+     - ota_op at ss_hot and at ss, -40 C, 1.08 V (53.4 and 53.4 mV), the ota_ac grid (PM at least 64.5 deg), and the offset bench's 40 samples, where XM7 carries 92.4 uA with a sigma of 2.36 uA at tt and 96.7 uA with 1.83 uA at ss_hot (doc/ota_sg13g2.md).
+   * - R35
+     - high
+     - SG13G2: a transmission-gate S1 of lv devices ranges from 440 to 930 ohm at ss, -40 C, 1.08 V, and THD at 11 fs/64 was -45.4 dB there.
+     - S1 is a bootstrapped lv NMOS drawn from kit devices, with its charging switches and a cap_cmim boost capacitor in the cell kirnoise_bootstrap. A transmission gate about ten times as wide would load vdd with about 25 uA of gate charging. R35_FIX
+     - R35_RUN
    * - R36
      - high
      - The plan's Rz row ignored the class-AB path. With gm_II = gm6 + k gm7 (k = Cb/(Cb + Cgg7)), Rz of 1176 ohm put the zero below the crossover.
@@ -194,6 +204,11 @@ The runs named below are listed with their commands in doc/ota.md, doc/integrato
      - The input-switch budget of w Delta R Cs/2 was off by two and missed measured THD by up to 6 dB in both directions.
      - S1 is judged by thd at ss, -40 C, 1.62 V with R and C high. Delta R is a diagnostic, and w Delta R Cs/4 gives about -68 dBc for the new S1 there.
      - thd at that point in make grid, and the switch bench's r1_delta_ohm (doc/integrator.md).
+   * - R39
+     - low
+     - SG13G2 loads of L = 1 to 2 um need 0.505 to 0.59 V of Vsg at ss_hot, more than the 0.50 V that the input-side split leaves.
+     - The loads are 40/0.5 um, at Vsg 0.498 V at ss_hot. Their flicker noise is counted in the dr bench rather than in a hand budget.
+     - dr at ss_hot with per-device contributions: XM4 and XM3 give 10.9% and 9.3% of the power, about half of it flicker, and DR is 66.33 dB against the 64 dB row and the 65.5 dB target (doc/integrator_sg13g2.md).
    * - R40
      - low
      - vg passed under the OTA's metal-5 vdd rail, which with S4's well gave 2.3 fF from vg to vdd.
@@ -214,3 +229,8 @@ The runs named below are listed with their commands in doc/ota.md, doc/integrato
      - dr probed the labelled nets cs_top and cs_bot, which on a netlist extracted with wire resistance sit behind up to 1079 ohm of wiring, and read 68.83 dB instead of about 70.56 dB at tt.
      - noise_split.py, the post script of dr, checks with benches/capacitor_probe.py that every capacitor across Cs sits on the probed nets, or that they are probes at the mean of Cs's unit terminals, and otherwise prints no figure. capacitor_probe.py writes such a probed copy of a netlist extracted with wire resistance, and `make dr-rc` runs dr on it.
      - make dr-rc at tt against signoff's capacitance-only figure (doc/integrator.md). tests/benches/test_capacitor_probe.py and test_noise_split.py hold the check and the copy on written netlists of the three forms and, through ngspice, the probe's mean and its noise.
+   * - R44
+     - medium
+     - SG13G2's gain leaned on the lv PMOS model's self-gain, which the kit's users report as unphysical. With each PMOS's gds raised to an NMOS replica's, the first SG13G2 OTA of this issue kept 45.0 dB at ss_hot.
+     - XM6 is cascoded by XM14, whose gate is the pbias node of the cascode bias leg. The loads cannot be cascoded within 1.08 V (R2, R39).
+     - benches/pmos_gds.py puts a resistor across each PMOS from drain to source that raises its gds to that of an NMOS of the same size, current and drain voltage, without moving the bias, and runs ota_ac again. It gives 66.6, 61.1 and 71.6 dB at tt, ss_hot and ff_cold (doc/ota_sg13g2.md).

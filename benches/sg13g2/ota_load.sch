@@ -93,10 +93,11 @@ value="* Lfb closes the phase-2 loop at DC only. With Cf it resonates near 4 mHz
 * 130 to 540 ohm.
 * Vstep moves inp from vcm up by 10 mV at delay, back to vcm one window later
 * and down by 10 mV after a second window.
-* The transient's operating point of the three OTAs together fails to converge at tt
-* and ss_hot without a path to ground at every node. A 1e15 ohm shunt gives one and
-* moves no figure.
-.option rshunt=1e15
+* The transient's operating point of the three OTAs together failed to converge at tt
+* and ss_hot without a path to ground at every node. A 1e18 ohm shunt gives one and
+* moves no figure. 1e16 ohm failed again at tt, and 1e12 ohm broke the stand-in's
+* step, so the value is an empirical one.
+.option rshunt=1e18
 .param vcm=0.55 delay=10n edge=10p window=300n
 .csparam delay_s=\{delay\} window_s=\{window\}
 

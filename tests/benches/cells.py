@@ -96,7 +96,7 @@ def swing_gain_db(gain, top, bottom, level, centre=0.9):
 # SG13G2 STAND-INS
 # The same behavioural core with SG13G2's kit devices, whose names the SG13G2 decks read.
 SG13G2_NMOS = ("xm1", "xm2", "xm5", "xm7", "xm8", "xm9", "xm10", "xm13")
-SG13G2_PMOS = ("xm3", "xm4", "xm6", "xm11", "xm12")
+SG13G2_PMOS = ("xm3", "xm4", "xm6", "xm14", "xm11", "xm12")
 SG13G2_CC_SIDE = 20.0
 SG13G2_CB_SIDE = 14.0
 SG13G2_CENTRE = 0.55
@@ -110,7 +110,7 @@ def with_sink(offset_v=0.0, gate_v=0.35):
 
 
 def with_devices_sg13g2(offset_v=0.0, triode_device="xm5", pfet_gate_v=0.6, rz_length=2.0):
-    """The behavioural core plus XM1 to XM13 of SG13G2 held by their own sources, one in triode.
+    """The behavioural core plus XM1 to XM14 of SG13G2 held by their own sources, one in triode.
 
     Rz (XR1 rsil and XR2 rppd in series), Cc, Rb (XR3 rhigh) and Cb sit on the inner nodes as
     in the OTA. z and sink_gate have no DC path but their resistors, so a test current drawn
@@ -119,7 +119,7 @@ def with_devices_sg13g2(offset_v=0.0, triode_device="xm5", pfet_gate_v=0.6, rz_l
     body = behavioural(offset_v=offset_v).splitlines()[:-1]
     body += ["vng ng vss 0.45", "vnd nd vss 0.6", "vnt nt vss 0.03",
              "vpg vdd pg %.9g" % pfet_gate_v, "vpd vdd pd 0.6", "vpt vdd pt 0.03"]
-    body += ["r%s %s vss 1meg" % (node, node) for node in ("d1", "tail", "sink", "cascode", "pbias")]
+    body += ["r%s %s vss 1meg" % (node, node) for node in ("d1", "tail", "sink", "cascode", "pbias", "stack")]
     body += ["vo1 o1 vss 0",
              "XR1 o1 rz_mid vss rsil w=0.5u l=2u m=1 b=0",
              "XR2 rz_mid z vss rppd w=0.5u l=%.9gu m=1 b=0" % rz_length,
@@ -136,7 +136,7 @@ def with_devices_sg13g2(offset_v=0.0, triode_device="xm5", pfet_gate_v=0.6, rz_l
 
 
 def swing_sg13g2(top=0.35, bottom=0.35, gain=1e4, poles_hz=(1e3,), offset_v=0.0, xm6_gate_v=0.6, xm9_gate_v=0.55):
-    """swing() about SG13G2's vcm of 0.55 V, with XM6, XM7 and the cascode XM9 on out."""
+    """swing() about SG13G2's vcm of 0.55 V, with XM6, XM7 and the cascodes XM9 and XM14 on out."""
     body = behavioural(gain=gain, poles_hz=poles_hz, offset_v=offset_v).splitlines()[:-2]
     last = "n%d" % len(poles_hz)
     sign = "+" if gain > 0 else "-"
@@ -146,7 +146,8 @@ def swing_sg13g2(top=0.35, bottom=0.35, gain=1e4, poles_hz=(1e3,), offset_v=0.0,
     body += ["vng ng vss 0.4", "vcg cg vss %.9g" % xm9_gate_v, "vpg vdd pg %.9g" % xm6_gate_v,
              "XM7 out ng vss vss sg13_lv_nmos w=4u l=1u ng=1 m=1",
              "XM9 out cg vss vss sg13_lv_nmos w=4u l=0.5u ng=1 m=1",
-             "XM6 out pg vdd vdd sg13_lv_pmos w=8u l=1u ng=2 m=1"]
+             "XM6 out pg vdd vdd sg13_lv_pmos w=8u l=1u ng=2 m=1",
+             "XM14 out pg vdd vdd sg13_lv_pmos w=8u l=1u ng=2 m=1"]
     return "\n".join(body + [".ends"]) + "\n"
 
 

@@ -95,9 +95,9 @@ class OtaSwingBench(unittest.TestCase):
 # SG13G2
 # Out runs from 0.2 V to 0.9 V in 25 mV steps about vcm = 0.55 V, and the figures cover
 # vcm -/+ 0.25 V. Each row adds XM9's margin.
-SG13G2_ROW = re.compile(r"^([0-9.]+) (\S+) (\S+) (\S+) (\S+)$")
+SG13G2_ROW = re.compile(r"^([0-9.]+) (\S+) (\S+) (\S+) (\S+) (\S+)$")
 SG13G2_WHERE = re.compile(r"^least gain at (\S+) V, least XM6 margin at (\S+) V, "
-                          r"least XM7 margin at (\S+) V, least XM9 margin at (\S+) V$")
+                          r"least XM7 margin at (\S+) V, least XM9 margin at (\S+) V, least XM14 margin at (\S+) V$")
 LOW, VCM, HIGH = 0.3, 0.55, 0.8
 
 
@@ -154,7 +154,7 @@ class Sg13g2OtaSwingBench(unittest.TestCase):
 
     def test_least_margins_where_they_fall(self):
         values, rows, where = self.run_swing()
-        self.assertEqual(where[1:], (HIGH, LOW, LOW))
+        self.assertEqual(where[1:], (HIGH, LOW, LOW, HIGH))
         self.assertAlmostEqual(values["xm6_margin_least_mv"], rows[HIGH][1], delta=0.01)
         self.assertAlmostEqual(values["xm7_margin_least_mv"], rows[LOW][2], delta=0.01)
         self.assertAlmostEqual(values["xm9_margin_least_mv"], rows[LOW][3], delta=0.01)

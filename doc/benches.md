@@ -200,9 +200,10 @@ The differences from SKY130:
 - Every deck sets `.param vcm=0.55`.
 - SG13G2's transistors are PSP 103 devices loaded with OSDI inside the kit's subcircuit. ota_ac prints `show n : ids gm gds vds vdss`, which margins.py reads, and the named benches read `@n.xdut.xm1.nsg13_lv_nmos[gm]` and `@n.xdut.xm3.nsg13_lv_pmos[...]`. PSP gives ids, vds, vdss and vth positive on a PMOS too, so the margin is vds - vdss for both types.
 - offset also prints xm7_id_ua, XM7's current in each mismatch sample, so that the class-AB quiescent current is shown to hold under mismatch (R34). It names the device, so it needs the schematic netlist. Once the OTA's layout is listed in the configuration, signoff renumbers the devices and this line must change.
-- ota_op prints XM1 to XM13 and the inner nodes d1, o1, tail, z, rz_mid, sink_gate, sink, cascode and pbias, which device_noise.py needs for every transistor. PSP gives cgs and cgd positive, so they are printed as they come, and its overlap capacitances cgsol and cgdol are printed as cgso_ff and cgdo_ff. The whole gate is cgg + cgsol + cgdol: for XM6 and XM7 alone at their tt bias it matches the AC gate current within 0.03%, and cgg alone misses it by 15%. cc_pf and cb_pf are the cmim core's instance values, which carry the model's tc1 and tc2 (0.04% at 125 C). The kit's resistors are r3_cmc devices that report no resistance, so rz_ohm (XR1 rsil and XR2 rppd in series) and rb_kohm (XR3 rhigh) come from the same test currents as on SKY130. Rz has no MOS device and XM9 is the sink's cascode, so there is no xm9_ohm.
-- ota_swing moves out from vcm - 0.35 V to vcm + 0.35 V in 25 mV steps (29 rows) and takes its figures over the SG13G2 swing of vcm -/+ 0.25 V: gain_low_db at 0.30 V, gain_vcm_db at 0.55 V and gain_high_db at 0.80 V. Each row and the figures add Vds - Vdsat of the cascode XM9 (xm9_margin_least_mv), which is least at the bottom of the swing.
+- ota_op prints XM1 to XM14 and the inner nodes d1, o1, tail, z, rz_mid, sink_gate, sink, cascode, pbias and stack, which device_noise.py needs for every transistor. PSP gives cgs and cgd positive, so they are printed as they come, and its overlap capacitances cgsol and cgdol are printed as cgso_ff and cgdo_ff. The whole gate is cgg + cgsol + cgdol: for XM6 and XM7 alone at their tt bias it matches the AC gate current within 0.03%, and cgg alone misses it by 15%. cc_pf and cb_pf are the cmim core's instance values, which carry the model's tc1 and tc2 (0.04% at 125 C). The kit's resistors are r3_cmc devices that report no resistance, so rz_ohm (XR1 rsil and XR2 rppd in series) and rb_kohm (XR3 rhigh) come from the same test currents as on SKY130. Rz has no MOS device and XM9 is the sink's cascode, so there is no xm9_ohm.
+- ota_swing moves out from vcm - 0.35 V to vcm + 0.35 V in 25 mV steps (29 rows) and takes its figures over the SG13G2 swing of vcm -/+ 0.25 V: gain_low_db at 0.30 V, gain_vcm_db at 0.55 V and gain_high_db at 0.80 V. Each row and the figures add Vds - Vdsat of the cascodes XM9 (xm9_margin_least_mv), least at the bottom of the swing, and XM14 (xm14_margin_least_mv), least at the top.
 - ota_load's switch resistors are S4 and S2 of the SG13G2 integrator at tt with both ends at vcm, Rs4 = 660 ohm and Rs2 = 260 ohm. Over the locked corners they run from 335 to 1370 ohm and from 130 to 540 ohm. With the ss_hot values the phase-2 PM at ff_cold reads 91.1 deg and its gain margin 14.1 dB, against 86.0 deg and 15.5 dB.
+- ota_load gives every node a 1e18 ohm shunt (`.option rshunt`), without which the transient's operating point of its three OTAs failed at tt and ss_hot once XM14 was in. The value is empirical: 1e16 ohm failed at tt again and 1e12 ohm broke the stand-in's step.
 - ota_load takes the lag of both loops from 0 deg, not from the 1 Hz phase. The PSP input pair draws gate current (39 pA in XM1 at tt, and XM1 alone at its bias has 0.68 nS of gate conductance with its source held), and in the phase-2 loop, whose inn has no DC path but the 1e15 H inductor, that conductance against Cf, Cs and the input capacitance leads T by 80 deg at 1 Hz at tt (67 deg at ss_hot, 86 deg at ff_cold). A lag taken from there would read the PM 80 deg too low. Both loops are non-inverting, so 0 deg is their DC phase, and the sign of each loop is judged where |T| peaks (near 260 Hz for the phase-2 loop at tt, at 1 Hz for the follower), where the phase must lie within 45 deg of zero. cph unwraps from the 1 Hz value, which lies within 90 deg of zero when the sign is right. Each loop prints its 1 Hz value and its peak.
 
 ### pmos_gds
@@ -210,8 +211,8 @@ The differences from SKY130:
 The kit's users report the lv PMOS output conductance as unphysically low, and the OTA's gain leans on it (R44). benches/pmos_gds.py gives each PMOS the gds of an NMOS of the same W, L and fingers that carries the same current at the same drain voltage, and runs ota_ac again.
 
 1. The ota_op deck gives every device's current and gds and every node voltage.
-2. One deck per PMOS (XM3, XM4, XM6, XM11, XM12) holds the replica NMOS with its source and bulk at ground and its drain at the PMOS's |vds|. A DC sweep of its gate finds where it carries the PMOS's current, within 1%, and an op there gives its gds. A feedback servo on the gate was tried first and settled with the gate at -7 kV, the junctions carrying the current.
-3. The ota_ac deck runs again with a resistor R = 1/(gds_n - gds_p) from each PMOS drain to a source held at that drain's operating-point voltage. Its AC far end is ground, as the PMOS source (vdd) is, and it carries no current at the operating point, so the bias stays where it was (idd_ua is unchanged) and only the slope changes. A PMOS whose gds already reaches the NMOS value gets none, and a run in which no PMOS gets one fails.
+2. One deck per PMOS (XM3, XM4, XM6, XM14, XM11, XM12) holds the replica NMOS with its source and bulk at ground and its drain at the PMOS's |vds|. A DC sweep of its gate finds where it carries the PMOS's current, within 1%, and an op there gives its gds. A feedback servo on the gate was tried first and settled with the gate at -7 kV, the junctions carrying the current.
+3. The ota_ac deck runs again with a resistor R = 1/(gds_n - gds_p) across each PMOS from drain to source, in series with a source that holds the PMOS's operating-point Vds. It carries no current at the operating point, so the bias stays where it was (idd_ua is unchanged) and only the slope between drain and source changes. This holds for the cascode XM14 too, whose source is the stack node and not AC ground. A PMOS whose gds already reaches the NMOS value gets none, and a run in which no PMOS gets one fails.
 
 It prints a table of the PMOS devices, the ota_ac figures of both runs (the second with the prefix pessimistic_) and gain_loss_db.
 
@@ -225,45 +226,20 @@ device_noise.py runs on SG13G2 with `--op-deck benches/sg13g2/ota_op.spice` and 
 
 ### SG13G2 results on the schematic
 
-The schematic of commit 5d5012c, with plain_run.py and pmos_gds.py. ss_m40 is the grid point ss_m40_1v08_rtyp_ctyp. On one core each deck takes 0.3 to 1.5 s, ota_load 7.5 s, pmos_gds 1.9 s and 40 offset samples 9 s.
+doc/ota_sg13g2.md and doc/integrator_sg13g2.md give the figures of the current schematics with their commands. On the schematic of commit 5d5012c, whose XM6 had no cascode, pmos_gds read 49.6, 45.0 and 53.8 dB at tt, ss_hot and ff_cold, 20 to 21.5 dB under ota_ac, with the replica NMOS at 6.6 to 8.2 times XM6's gds. That run is why XM6 is cascoded now (R44).
 
-| Figure | tt | ss_hot | ff_cold | ss_m40 |
-|---|---|---|---|---|
-| ota_ac gain_db | 70.83 | 66.45 | 74.19 | 69.98 |
-| ota_ac ugbw_mhz | 46.80 | 32.07 | 65.83 | 52.98 |
-| ota_ac pm_deg | 75.99 | 83.32 | 66.71 | 74.07 |
-| ota_ac gm_db | 9.52 | 9.44 | 9.02 | 9.58 |
-| ota_ac idd_ua | 250.1 | 256.3 | 249.6 | 225.0 |
-| least_margin_mv (XM7) | 58.8 | 63.9 | 55.9 | 59.4 |
-| ota_op xm5_margin_mv | 130.6 | 99.8 | 162.9 | 92.7 |
-| ota_op xm9_margin_mv | 241.7 | 164.1 | 292.7 | 293.3 |
-| ota_op k_sink | 0.864 | 0.878 | 0.844 | 0.864 |
-| ota_op gm_ii_us | 2864 | 2322 | 3384 | 3213 |
-| ota_op rz_ohm | 586.1 | 801.9 | 442.3 | 500.0 |
-| ota_op rz_margin_ohm | 173.5 | 175.4 | 173.4 | 172.1 |
-| ota_op crossover_mhz | 48.3 | 33.0 | 68.8 | 55.0 |
-| ota_op zero_mhz | 167.5 | 97.2 | 300.2 | 210.3 |
-| ota_op rb_kohm | 78.2 | 77.5 | 68.4 | 90.9 |
-| ota_swing gain_low_db (0.30 V) | 71.39 | 62.40 | 75.19 | 72.05 |
-| ota_swing gain_high_db (0.80 V) | 67.70 | 61.02 | 71.81 | 64.91 |
-| ota_swing xm7_margin_least_mv | 47.1 | 44.9 | 46.6 | 49.7 |
-| ota_swing xm9_margin_least_mv | 1.3 | -70.8 | 50.2 | 51.0 |
-| ota_swing xm6_margin_least_mv | 259.6 | 101.1 | 405.8 | 166.0 |
-| ota_load load_pm_deg | 88.3 | 90.1 | 86.0 | 88.1 |
-| ota_load load_gm_db | 16.3 | 16.8 | 15.5 | 16.1 |
-| ota_load pm25_deg | 60.7 | 69.7 | 50.1 | 58.7 |
-| ota_load gm25_db | 12.0 | 13.1 | 10.2 | 11.7 |
-| ota_load step_overshoot_pct | 0 | 0 | 6.07 | 0.004 |
-| ota_load step_settle_ns | 12.5 | 22.1 | 8.8 | 10.2 |
-| pmos_gds pessimistic_gain_db | 49.60 | 44.98 | 53.84 | 50.37 |
-| pmos_gds gain_loss_db | 21.2 | 21.5 | 20.4 | 19.6 |
-| pmos_gds pessimistic_pm_deg | 77.7 | 84.7 | 68.7 | 75.7 |
+## SG13G2 integrator benches
 
-offset at tt over the 40 samples of the row: vos_mv mean 2.42 and sigma 0.587 against the 2 mV row, xm7_id_ua mean 92.9, sigma 2.61, from 88.3 (seed 4) to 100.2 (seed 33). `signoff sim signoff/integrator_sg13g2.toml ota_ac offset` gives the same figures.
+benches/sg13g2 also holds supply, thd, dr, settle, switch and threshold for the SG13G2 kirnoise_integrator, with the SKY130 circuits, sanity conditions and figure names at vcm = 0.55 V and a full scale of 0.5 Vpp. signoff/integrator_sg13g2.toml runs supply, thd, dr and settle.
 
-- With the PMOS gds raised, the gain falls by 20 to 21.5 dB at the locked corners, to 45.0 dB at ss_hot against the 60 dB row. At the locked corners the replica NMOS has 6.6 to 8.2 times the gds of XM6, which sets the second stage's output conductance beside the cascoded sink, and 4.0 to 5.5 times that of the loads XM3 and XM4, so most of the loss is in the second stage. R44 asks for the PMOS-loaded stage to be cascoded in that case, and signoff/pending holds it.
-- By PSP's vdss the cascode XM9 is in triode at ss_hot for out from 0.30 V to 0.375 V, by 71 mV at 0.30 V, where the gain still reads 62.4 dB. The plan's probe had 48 mV left there.
-- The phase-2 loop's 1 Hz value, printed by ota_load, is no longer a figure's reference, see above. In one ss_hot run of ota_swing the kit's resistors print OSDI warnings that a terminal voltage passed vmax during a Newton step near out = 0.5 V, and the converged point is normal.
+- thd swings the output by 0.25 V and prints xm5_margin_least_mv, xm7_margin_least_mv and xm9_margin_least_mv, the least Vds - Vdsat of the tail and both sink devices over both records (R26), only when both records pass the centring condition.
+- dr takes the DC path of the floating virtual ground through 1 Mohm (noisy=0). Through the 10 Mohm of the SKY130 deck the switches' leakage at 125 C put vout up to 58 mV off vcm in phase 2 and voided the run at four grid points. At tt the two give 67.4622 and 67.4654 dB.
+- settle steps the output by 0.25 V, the SKY130 step of 0.4 V scaled to 0.5 Vpp, holds p2 for 400 ns and takes `--param hold=6u` for a longer hold.
+- switch measures S2, S3 and S4 at vcm with static clocks as on SKY130. A bootstrapped S1 holds its gate drive only while it is clocked, so S1 is measured in transients at 21 levels of vin from vcm - 0.25 V to vcm + 0.25 V, with p1d running and a 10 uA test current into cs_bot, read late in p1d. p2 stays low in those transients so that the open-loop integrator cannot run to a rail, while p2d runs. They take reltol 1e-6, because at 1e-4 the readings moved by 0.3% from period to period.
+- benches/booster_stress.py, the switch deck's post script, reads the booster's devices from the netlist and the waveforms of two transients with vin at the ends of the range, and prints the largest voltage between any two terminals of each device. stress_largest_v is the largest of all, gate_to_bulk_v the largest gate-to-bulk voltage of the devices gated by the node gate, drain_to_bulk_v that of the devices whose drain or source is gate, and stress_other_v the largest of every other pair. A terminal whose node has no waveform fails the run.
+- threshold lists Vtn and abs(Vtp) at vcm with body effect and the conductance per um of width at L of 0.13, 0.5, 1, 1.5 and 2 um, and prints regular_vth_sum_v at 0.13 um and switch_vth_sum_v for the switches' NMOS of 1.5 um with PMOS of 1 um (R5).
+
+tests/benches/test_sg13g2_integrator_benches.py runs the decks on a stand-in integrator with a bootstrapped S1 (integrators.bootstrapped): supply's centring just inside and outside 50 mV in both directions, the switch delta with S1's slope in both orders, the stress post end to end and its largest in both orders on written netlists and waveforms, missing and garbled netlists, missing nodes and garbled waveforms, the vcm parameter of every deck and the threshold figures against their listing. A netlist with a stray parenthesis, meant as garbled, runs because ngspice reads it as legal syntax, and stays in as an expected failure.
 
 ## Tests
 
