@@ -243,7 +243,7 @@ tests/benches/test_sg13g2_integrator_benches.py runs the decks on a stand-in int
 
 ## Tests
 
-`python3 -m unittest discover -s tests/benches` runs 400 cases in about 70 s on an idle machine, `python3 -m unittest discover -s tests/checks` runs the 29 cases of thd.py, one of them an expected failure, and `python3 -m unittest discover -s tests/makefile` runs the 4 cases of the Makefile's kit check. The ota_ac, offset, ota_op, ota_swing and ota_load cases run the committed decks with plain_run.py on stand-in cells in tests/benches/cells.py. These are behavioural OTAs with a known gain and known poles, plus kit transistors held by their own sources for ota_op. The stand-in for ota_swing has an output that saturates within a set distance above and below 0.9 V, the default vcm, so that its gain at each level is known, and XM6 and XM7 hang on its output.
+`python3 -m unittest discover -s tests/benches` runs 425 cases, one of them an expected failure, in about 85 s, `python3 -m unittest discover -s tests/checks` runs the 29 cases of thd.py, one of them an expected failure, and `python3 -m unittest discover -s tests/makefile` runs the 4 cases of the Makefile's kit check. The ota_ac, offset, ota_op, ota_swing and ota_load cases run the committed decks with plain_run.py on stand-in cells in tests/benches/cells.py. These are behavioural OTAs with a known gain and known poles, plus kit transistors held by their own sources for ota_op. The stand-in for ota_swing has an output that saturates within a set distance above and below 0.9 V, the default vcm, so that its gain at each level is known, and XM6 and XM7 hang on its output.
 
 - ota_ac: gain, UGBW and PM against the analytic values of a two-pole OTA. PM just above and just below 0 deg and 180 deg (the last two from a right-half-plane pole). out 49 mV and 51 mV from vcm in both directions. A 1 Hz phase of 44 deg and 46 deg. An inverted drive. A gain under 0 dB. A crossing beyond 10 GHz.
 - offset: vos against the follower's hand value, and 99 mV and 101 mV in both directions.

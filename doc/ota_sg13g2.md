@@ -131,7 +131,18 @@ Every row holds. Two targets are missed:
 
 ota_ac and ota_op run on the schematic at all 405 points of the grid (`make grid-sg13g2`, build/grid_sg13g2/tables.md). Point names read PROCESS_TEMP_SUPPLY_rRES_cCAP in the kit's own corner words, as ff_m40_1v32_rwcs_cbcs for ff, -40 C, 1.32 V, R at wcs and C at bcs.
 
-GRID_TABLES_OTA
+| Figure | Worst over 405 points | Point | Limit | Design target | Points past the target |
+|---|---|---|---|---|---|
+| gain | 75.1 dB | ss, 125 C, 1.08 V, R and C typ | at least 60 dB | 64 dB at ss_hot | none |
+| UGBW | 31.8 MHz | ss, 125 C, 1.08 V, R bcs, C wcs | at least 20 MHz | | |
+| PM | 64.5 deg | ff, -40 C, 1.08 V, R and C bcs | at least 60 deg | 65 deg | 4, all at -40 C with R and C bcs, the least 0.5 deg short |
+| gain margin | 5.3 dB | ff, -40 C, 1.32 V, R wcs, C bcs | | 8 dB | 355 |
+| supply current of the OTA | 277.0 uA | ff, 125 C, 1.32 V, R bcs, C typ | | | |
+| least Vds - Vdsat of a conducting device | 20.5 mV | ff, 125 C, 1.08 V, R and C typ | | | |
+| Rz margin to its limit (R36) | 64.8 ohm | ff, -40 C, 1.32 V, R and C wcs | at least 0 | | |
+| XM7's margin at rest | 40.0 mV | ff, 27 C, 1.08 V, R bcs, C typ | | | |
+
+Every row holds at every point. The zero lies between 93.0 and 376.7 MHz and the crossover between 33.0 and 68.8 MHz over the grid, and gm_II between 2246 and 3310 uS. The phase margin is least where R and C are both at bcs at -40 C, where Cc is smallest and Rz lowest. The gain margin is least with R at wcs and C at bcs, the case of the shelf that design review R37 names. It runs below the target at 355 points, which is the miss stated above.
 
 ## Runs
 
