@@ -82,7 +82,7 @@ value="* Test currents drawn through each closed switch give its series resistan
   alter @vp2[pulse] = [ 0 0 51n 0.5n 0.5n 44n 100n ]
   alter @ibot[pulse] = [ 0 $&test_a 2n 0.5n 0.5n 43n 100n ]
   save vin vdd p1d xdut.cs_bot
-  save xdut.xs1.gate xdut.xs1.top xdut.xs1.bottom xdut.xs1.drive xdut.xs1.discharge xdut.xs1.clk_bar
+  save xdut.xs1.gate xdut.xs1.top xdut.xs1.bottom xdut.xs1.drive xdut.xs1.clk_bar xdut.xs1.late xdut.xs1.pull
   set wr_vecnames
   set wr_singlescale
   setplot const
@@ -101,10 +101,10 @@ value="* Test currents drawn through each closed switch give its series resistan
 
     * The booster's nodes at both ends of the range go to booster_stress.py.
     if const.step = 0
-      wrdata stress_low.txt v(vdd) v(vin) v(p1d) v(xdut.cs_bot) v(xdut.xs1.gate) v(xdut.xs1.top) v(xdut.xs1.bottom) v(xdut.xs1.drive) v(xdut.xs1.discharge) v(xdut.xs1.clk_bar)
+      wrdata stress_low.txt v(vdd) v(vin) v(p1d) v(xdut.cs_bot) v(xdut.xs1.gate) v(xdut.xs1.top) v(xdut.xs1.bottom) v(xdut.xs1.drive) v(xdut.xs1.clk_bar) v(xdut.xs1.late) v(xdut.xs1.pull)
     end
     if const.step = const.levels - 1
-      wrdata stress_high.txt v(vdd) v(vin) v(p1d) v(xdut.cs_bot) v(xdut.xs1.gate) v(xdut.xs1.top) v(xdut.xs1.bottom) v(xdut.xs1.drive) v(xdut.xs1.discharge) v(xdut.xs1.clk_bar)
+      wrdata stress_high.txt v(vdd) v(vin) v(p1d) v(xdut.cs_bot) v(xdut.xs1.gate) v(xdut.xs1.top) v(xdut.xs1.bottom) v(xdut.xs1.drive) v(xdut.xs1.clk_bar) v(xdut.xs1.late) v(xdut.xs1.pull)
     end
     setplot const
     let r1[step] = $resistance/test_a
@@ -127,11 +127,13 @@ value="* Test currents drawn through each closed switch give its series resistan
 
   * S2 TO S4 AT VCM
   * S2, S3 and S4 always sit at vcm and take plain clock levels. The phase-1 op
-  * holds p1 and p1d high and draws Itop through S3. The phase-2 op holds p2 and
-  * p2d high, with Ibot through S2 and Ivg from cs_top back to vg through S4.
+  * holds p1 high and draws Itop through S3. It holds p1d low, because a booster
+  * held on by a static clock has no DC state, and at ss, -40 C its operating point
+  * then fell to the transient fallback and read S3 at 85 kohm. The phase-2 op holds
+  * p2 and p2d high, with Ibot through S2 and Ivg from cs_top back to vg through S4.
   reset
   alter vp1 dc = $&vdd_level
-  alter vp1d dc = $&vdd_level
+  alter vp1d dc = 0
   alter vp2 dc = 0
   alter vp2d dc = 0
   alter itop dc = $&test_a

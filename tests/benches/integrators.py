@@ -105,7 +105,7 @@ def bootstrapped(r1_slope_ohm=0.0, **options):
     lines.insert(1, "xs1 vdd vss p1d vin cs_bot kirnoise_bootstrap")
     booster = [".subckt kirnoise_bootstrap vdd vss clk a b",
                "bgate gate vss v = v(a) + v(clk)", "btop top vss v = v(a) + v(vdd)"]
-    booster += ["r%s %s vss 1meg" % (node, node) for node in ("bottom", "drive", "discharge", "clk_bar")]
+    booster += ["r%s %s vss 1meg" % (node, node) for node in ("bottom", "drive", "clk_bar", "late", "pull")]
     booster += ["XM1 top gate top vss sg13_lv_nmos w=1u l=1u ng=1 m=1",
                 "XM9 gate vdd gate vss sg13_lv_nmos w=1u l=1u ng=1 m=1", ".ends"]
     return "\n".join(lines + booster) + "\n"
