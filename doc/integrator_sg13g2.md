@@ -30,7 +30,7 @@ The subcircuit line is `.subckt kirnoise_integrator vdd vss ibias vcm vin vout p
 |---|---|---|---|
 | XC1 | cap_cmim | 8 units of 12.91 by 12.91 um | Cs, 2.02 pF at nominal, top plate on cs_top |
 | XC2 | cap_cmim | 8 units of 12.91 by 12.91 um | Cf, top plate on vg, bottom plate on vout |
-| xs1 | kirnoise_bootstrap | BOOSTER_SIZES | S1 |
+| xs1 | kirnoise_bootstrap | sg13_lv_nmos 24/0.13 um, 4 fingers, as the switch, a 1.00 pF cap_cmim of 25.8 um square, 15 small devices | S1 |
 | xs2 | kirnoise_tgate_bottom | sg13_lv_nmos 36/1.5 um, 6 fingers, sg13_lv_pmos 72/1 um, 12 fingers | S2 |
 | xs3, xs4 | kirnoise_tgate_top | sg13_lv_nmos 14/1.5 um, 2 fingers, sg13_lv_pmos 28/1 um, 4 fingers | S3 and S4 |
 | xota | kirnoise_ota | doc/ota_sg13g2.md | OTA, inp on vcm |
@@ -59,29 +59,60 @@ The switch bench measures S2, S3 and S4 at vcm with static clocks, and S1 in a t
 
 | Point | S1 least | S1 worst | Delta R | S3 | S2 | S4 | phase 1 pair | phase 2 pair | step per period |
 |---|---|---|---|---|---|---|---|---|---|
-SWITCH_TABLE
+| ss, -40 C, 1.08 V, R and C wcs | 37.1 | 45.7 | 8.6 | 1058 | 428 | 1107 | 1103 | 1535 | 1.52 mV |
+| ss_hot | 45.7 | 53.2 | 7.5 | 1340 | 529 | 1355 | 1393 | 1883 | 3.41 mV |
+| tt | 30.3 | 34.7 | 4.4 | 655 | 258 | 661 | 689 | 919 | 1.83 mV |
+| ff_cold | 24.0 | 26.9 | 2.9 | 333 | 131 | 334 | 360 | 465 | -0.30 mV |
 
 The resistances are in ohm. The budget of the plan is 1.6 kohm for each pair at ss, -40 C, 1.08 V, which both pairs meet there. At ss_hot, which is hotter than the budget's corner, the phase-2 pair reads 1883 ohm. It still settles in p2, whose time constant (R2 + R4) times the series Cs and OTA input is below 4 ns against a 44 ns phase, and thd at ss_hot below holds.
 
 ### Input switch S1
 
-A transmission gate of lv devices ranged from 440 to 930 ohm at ss, -40 C, 1.08 V in the plan's probe, and its changing lag put THD at -45.4 dB there (design review R35). A gate ten times as wide would need a PMOS gate of about 2.3 pF driven from vdd at 10 MHz, some 25 uA by C V f, and the supply row and the hot corner could not afford it. S1 is therefore bootstrapped from kit devices. BOOSTER_TEXT
+A transmission gate of lv devices ranged from 440 to 930 ohm at ss, -40 C, 1.08 V in the plan's probe, and its changing lag put THD at -45.4 dB there (design review R35). A gate ten times as wide would need a PMOS gate of about 2.3 pF driven from vdd at 10 MHz, some 25 uA by C V f, and the supply row and the hot corner could not afford it. S1 is therefore bootstrapped from kit devices.
 
-S1's resistance moves by 8.1 ohm over the input range at ss, -40 C, 1.08 V, against about 500 ohm for the plan's transmission gate.
+XM1, an lv NMOS of 24/0.13 um, is the switch. While clk (p1d) is low, XM3 holds the capacitor's bottom plate at vss and XM4 charges its top plate to vdd, and XM9 holds the gate of XM1 at the bottom plate. When clk rises, XM7 pulls the node drive to the bottom plate, XM5 connects the top plate to the gate, and only then does clk_bar fall, so that XM2 and XM10 lift the bottom plate to a. The gate then sits at a + vdd less the charge it shares with its own capacitance. The turn-off goes in the opposite order. clk_bar pulls the bottom plate to vss while the gate follows the top plate down through XM5, and only when the delayed node late falls do XM6 and XM16 raise drive, turn XM5 off and let XM9 discharge the gate into the bottom plate. XM11 is weak and long so that clk_bar falls after the gate is charged, and the gate capacitance of XM15 delays late, so that drive rises only after the bottom plate has reached vss. The order keeps the bottom plate from undershooting vss and keeps the discharge path from seeing a + vdd.
+
+S1's resistance moves by 8.6 ohm over the input range at ss, -40 C, 1.08 V, against about 500 ohm for the plan's transmission gate.
 
 ### Voltage stress in the booster
 
-STRESS_TEXT
+The plan allows the switch's gate to bulk alone to exceed vdd. booster_stress.py, the switch bench's post script, reads every device of kirnoise_bootstrap over two transients with vin at the ends of its range.
+
+| Point | vdd | gate to bulk of the devices on the gate node | largest of every other terminal pair |
+|---|---|---|---|
+| tt | 1.20 V | 1.944 V | 1.211 V, XM2 and others at clock edges |
+| ss_hot | 1.08 V | 1.828 V | 1.094 V |
+| ff_cold | 1.32 V | 2.040 V | 1.330 V |
+| ss, -40 C, 1.08 V, R and C wcs | 1.08 V | 1.870 V | 1.098 V, XM4 drain to gate |
+
+- The gate of XM1 reaches a + vdd, 2.040 V at ff_cold with vin at the top of its range. XM1, XM8 and the drain of XM9 see it against their bulk at vss. Their channels sit at a, so the oxide itself sees about vdd. This is the exception the plan states.
+- Every other pair stays within vdd plus 10 to 18 mV. The excess is the overshoot of a node driven past a rail for a fraction of a nanosecond at a clock edge, with the bench's ideal clocks of 0.5 ns edges. The first booster of this issue (commit 2d2dc47, the same switch bench at that point), without the ordered turn-off, reached 1.49 V between XM9's drain and source at ss, -40 C, 1.08 V, and its bottom plate dipped to -0.3 V.
+- The supply figures below include the booster's current.
 
 ## Results on the schematic
 
 `signoff run signoff/integrator_sg13g2.toml` holds every row to the schematic netlists until the layouts exist, and ends open on the rows' pending entries. The table gives the kept plain_run figures at the locked corners and at ss, -40 C, 1.08 V with R and C at wcs, and the same figures come out of signoff run at the three locked corners.
 
-RESULTS_TABLE
+| Row | Limit | Design target | tt | ss_hot | ff_cold | ss, -40 C, 1.08 V, R and C wcs |
+|---|---|---|---|---|---|---|
+| supply current | at most 300 uA | 280 uA at ss_hot | 258.2 uA | 261.2 uA | 258.0 uA | 230.1 uA |
+| THD at 3 fs/64 |  |  | -86.2 dB | -74.1 dB | -88.8 dB | -82.5 dB |
+| THD at 11 fs/64 |  |  | -75.1 dB | -66.0 dB | -80.7 dB | -62.2 dB |
+| THD | at most -60 dB | -64 dB at ss_hot, -60 dB at ss, -40 C, 1.08 V | -75.1 dB | -66.0 dB | -80.7 dB | -62.2 dB |
+| DR | at least 64 dB | 65.5 dB at ss_hot | 67.46 dB | 66.33 dB | 68.24 dB | 69.35 dB |
+| phase 1 noise |  |  | 47.4 uV | 53.5 uV | 43.2 uV | 37.5 uV |
+| phase 2 noise |  |  | 58.0 uV | 66.4 uV | 53.1 uV | 47.1 uV |
+| settling (stretch) | at most 50 ns |  | 72.7 ns | 273.1 ns | 124.7 ns | 76.0 ns |
+| least XM5 margin in thd |  |  | 103 mV | 75 mV | 136 mV | 69 mV |
+| least XM7 margin in thd |  |  | -17 mV | 5 mV | -34 mV | 0 mV |
+| least XM9 margin in thd |  |  | -26 mV | -66 mV | 1 mV | 25 mV |
+| output centre in supply |  |  | 13.9 mV | 20.2 mV | -5.2 mV | 11.2 mV |
+| booster stress, gate to bulk |  |  | 1.944 V | 1.828 V | 2.040 V | 1.870 V |
+| booster stress, other pairs |  |  | 1.211 V | 1.094 V | 1.330 V | 1.098 V |
 
 ### THD
 
-11 fs/64 is the worse frequency at every point. The harmonics at 11 fs/64 at ss_hot lead with the second, from the first stage's slewing at 139 uA over 4.41 pF (31.6 V/us), and at ss, -40 C, 1.08 V with the sixth aliased onto bin 2. The thd bench prints the least Vds - Vdsat over the record of the tail and both sink devices (R26). The tail keeps at least 69 mV at every point. XM7 and XM9 leave saturation for parts of the record at the output's extremes, by up to 66 mV at ss_hot, and the THD row holds with them.
+11 fs/64 is the worse frequency at every point, and the second harmonic leads it: -66.2 dBc at ss_hot and -62.5 dBc at ss, -40 C, 1.08 V, with the third next at -84.7 and -74.2 dBc (checks/thd.py's listing). The largest bin outside the harmonics lies at -99.7 dBc or below, far from the simulator's floor (R41). The first stage slews at 139 uA over 4.41 pF, 31.6 V/us, at ss_hot. The sixth harmonic, which aliases onto bin 2, is at -88.4 dBc there. The thd bench prints the least Vds - Vdsat over the record of the tail and both sink devices (R26). The tail keeps at least 69 mV at every point. XM7 and XM9 leave saturation for parts of the record at the output's extremes, by up to 66 mV at ss_hot, and the THD row holds with them.
 
 ### Dynamic range
 
@@ -124,4 +155,5 @@ The other points take tt, ff_cold or ss_m40_1v08_rwcs_cwcs for ss_hot.
 
 - The layout, its extraction and the Cs/4 fault on SG13G2 (signoff/pending).
 - The settling stretch row, 72.7 ns at tt.
-OPEN_EXTRA
+- The booster's terminal pairs other than the boosted gate exceed vdd by up to 18 mV at clock edges, as stated above.
+- The phase-2 switch pair reads 1883 ohm at ss_hot, above the 1.6 kohm budget that the plan sets at ss, -40 C, 1.08 V, where it reads 1535 ohm.
