@@ -58,7 +58,7 @@ Only a `signoff run` whose last line reads SIGNOFF PASS is signed off. SIGNOFF O
 - Sizes live only in the schematic. The layout script reads them from the netlisted schematic by instance name, so a change of a width or a capacitor touches only the .sch file.
 - After a change of a bench schematic, `make decks` rewrites the committed decks in benches/sky130 and benches/sg13g2. signoff checks that they equal the ones just built.
 - `signoff sim signoff/integrator_sky130.toml ota_ac --schematic --corner ss_hot` runs one bench while designing.
-- `python3 benches/plain_run.py` runs a deck outside signoff, for the operating-point bench, the crossings and mismatch samples. `make grid` runs the crossing grid outside CI, ota_ac on the extracted OTA at 225 points and the integrator's supply, thd and dr at 33, and writes its tables to build/grid/tables.md (37 minutes on eight cores). `make grid-sg13g2` runs the SG13G2 grid on the schematic netlists, ota_ac and ota_op at 405 points and supply, thd and dr at 33, into build/grid_sg13g2/tables.md (about 15 minutes on eight cores). `make dr-rc` runs the dr bench on the integrator extracted with wire resistance. Every deck takes `--param vcm=VALUE` for a trial at another common mode. `python3 benches/trial.py` writes a copy of a netlist with changed sizes for a sizing trial. doc/benches.md gives the commands.
+- `python3 benches/plain_run.py` runs a deck outside signoff, for the operating-point bench, the crossings and mismatch samples. `make grid` runs the crossing grid outside CI, ota_ac on the extracted OTA at 225 points and the integrator's supply, thd and dr at 33, and writes its tables to build/grid/tables.md (37 minutes on eight cores). `make grid-sg13g2` runs the SG13G2 grid on the schematic netlists, ota_ac and ota_op at 405 points and supply, thd and dr at 33, into build/grid_sg13g2/tables.md (about 22 minutes on eight cores). `make dr-rc` runs the dr bench on the integrator extracted with wire resistance. Every deck takes `--param vcm=VALUE` for a trial at another common mode. `python3 benches/trial.py` writes a copy of a netlist with changed sizes for a sizing trial. doc/benches.md gives the commands.
 
 ## Packages
 
