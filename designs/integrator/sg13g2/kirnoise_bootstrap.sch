@@ -79,7 +79,7 @@ C {lab_pin.sym} 820 30 0 0 {name=l51 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 820 0 0 0 {name=l52 sig_type=std_logic lab=top}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 200 0 0 {name=M6
 l=0.13u
-w=0.6u
+w=1.2u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -151,7 +151,7 @@ C {lab_pin.sym} 20 430 0 0 {name=l75 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 400 0 0 {name=l76 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 400 0 0 {name=M12
 l=0.13u
-w=0.3u
+w=0.6u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -187,7 +187,7 @@ C {lab_pin.sym} 620 430 0 0 {name=l87 sig_type=std_logic lab=late}
 C {lab_pin.sym} 620 400 0 0 {name=l88 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 400 0 0 {name=M15
 l=1u
-w=8u
+w=4u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -199,7 +199,7 @@ C {lab_pin.sym} 820 430 0 0 {name=l91 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 820 400 0 0 {name=l92 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=M16
 l=0.13u
-w=0.6u
+w=1.2u
 ng=1
 m=1
 model=sg13_lv_pmos
