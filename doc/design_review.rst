@@ -143,7 +143,7 @@ The runs named below are listed with their commands in doc/ota.md, doc/integrato
      - medium
      - SG13G2 at vcm 0.45 V: a tail grown for 30 V/us leaves its node near 0.10 V at ss_hot, and the cascoded sink needs 0.21 to 0.27 V at the 0.20 V output trough.
      - vcm is 0.55 V. The tail of 14 units gives Itail/Cc of 31.6 V/us at ss_hot, above the 19 V/us that SG13G2's 0.26 V steps ask. The thd bench prints the least Vds - Vdsat of XM5, XM7 and XM9 over its records.
-     - thd on the schematic at the four points of doc/integrator_sg13g2.md. The tail keeps 69 mV or more. The sink devices leave saturation by up to 66 mV at the output's extremes at ss_hot, and THD there is -66.0 dB.
+     - thd on the schematic at the four points of doc/integrator_sg13g2.md. The tail keeps 69 mV or more. The sink devices leave saturation by up to 66 mV at the output's extremes at ss_hot, and THD there is -66.1 dB.
    * - R27
      - low
      - The plan blamed the second stage from the spectrum, but the first stage alone puts 37 to 46% of its power between 10 and 100 MHz.
@@ -187,8 +187,8 @@ The runs named below are listed with their commands in doc/ota.md, doc/integrato
    * - R35
      - high
      - SG13G2: a transmission-gate S1 of lv devices ranges from 440 to 930 ohm at ss, -40 C, 1.08 V, and THD at 11 fs/64 was -45.4 dB there.
-     - S1 is a bootstrapped lv NMOS drawn from kit devices, with its charging switches and a cap_cmim boost capacitor in the cell kirnoise_bootstrap. A transmission gate about ten times as wide would load vdd with about 25 uA of gate charging. The booster turns off in order, so that apart from the boosted gate no device sees more than vdd plus a clock edge's overshoot of at most 18 mV. The boosted gate reaches a + vdd, 2.04 V at ff_cold against the bulk of XM1, XM8 and the drain of XM9, which is stated in doc/integrator_sg13g2.md.
-     - thd at ss, -40 C, 1.08 V with R and C at wcs gives -62.2 dB on the schematic, and at ss_hot -66.0 dB. The switch bench gives S1 from 37.1 to 45.7 ohm there, Delta R 8.6 ohm, and the booster's stress by device. The supply bench counts the booster's current, 230.1 to 261.2 uA at the four points of doc/integrator_sg13g2.md.
+     - S1 is a bootstrapped lv NMOS drawn from kit devices, with its charging switches and a cap_cmim boost capacitor in the cell kirnoise_bootstrap. A transmission gate about ten times as wide would load vdd with about 25 uA of gate charging. The booster turns off in order, so that apart from the boosted gate no device sees more than vdd plus a clock edge's overshoot of at most 16 mV. The boosted gate reaches a + vdd, 2.04 V at ff_cold against the bulk of XM1, XM8 and the drain of XM9, which is stated in doc/integrator_sg13g2.md.
+     - thd at ss, -40 C, 1.08 V with R and C at wcs gives -62.2 dB on the schematic, and at ss_hot -66.1 dB. The switch bench gives S1 from 37.1 to 45.8 ohm there, Delta R 8.6 ohm, and the booster's stress by device. The supply bench counts the booster's current, 240.9 to 260.7 uA at the four points of doc/integrator_sg13g2.md.
    * - R36
      - high
      - The plan's Rz row ignored the class-AB path. With gm_II = gm6 + k gm7 (k = Cb/(Cb + Cgg7)), Rz of 1176 ohm put the zero below the crossover.

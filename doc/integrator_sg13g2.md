@@ -59,10 +59,10 @@ The switch bench measures S2, S3 and S4 at vcm with static clocks, and S1 in a t
 
 | Point | S1 least | S1 worst | Delta R | S3 | S2 | S4 | phase 1 pair | phase 2 pair | step per period |
 |---|---|---|---|---|---|---|---|---|---|
-| ss, -40 C, 1.08 V, R and C wcs | 37.1 | 45.7 | 8.6 | 1058 | 428 | 1107 | 1103 | 1535 | 1.52 mV |
-| ss_hot | 45.7 | 53.2 | 7.5 | 1340 | 529 | 1355 | 1393 | 1883 | 3.41 mV |
+| ss, -40 C, 1.08 V, R and C wcs | 37.1 | 45.8 | 8.6 | 1058 | 428 | 1107 | 1103 | 1535 | 1.52 mV |
+| ss_hot | 45.8 | 53.3 | 7.6 | 1340 | 529 | 1355 | 1394 | 1883 | 3.41 mV |
 | tt | 30.3 | 34.7 | 4.4 | 655 | 258 | 661 | 689 | 919 | 1.83 mV |
-| ff_cold | 24.0 | 26.9 | 2.9 | 333 | 131 | 334 | 360 | 465 | -0.30 mV |
+| ff_cold | 24.0 | 27.0 | 3.0 | 333 | 131 | 334 | 360 | 465 | -0.30 mV |
 
 The resistances are in ohm. The budget of the plan is 1.6 kohm for each pair at ss, -40 C, 1.08 V, which both pairs meet there. At ss_hot, which is hotter than the budget's corner, the phase-2 pair reads 1883 ohm. It still settles in p2, whose time constant (R2 + R4) times the series Cs and OTA input is below 4 ns against a 44 ns phase, and thd at ss_hot below holds.
 
@@ -80,13 +80,13 @@ The plan allows the switch's gate to bulk alone to exceed vdd. booster_stress.py
 
 | Point | vdd | gate to bulk of the devices on the gate node | largest of every other terminal pair |
 |---|---|---|---|
-| tt | 1.20 V | 1.944 V | 1.211 V, XM2 and others at clock edges |
-| ss_hot | 1.08 V | 1.828 V | 1.094 V |
-| ff_cold | 1.32 V | 2.040 V | 1.330 V |
-| ss, -40 C, 1.08 V, R and C wcs | 1.08 V | 1.870 V | 1.098 V, XM4 drain to gate |
+| tt | 1.20 V | 1.949 V | 1.212 V |
+| ss_hot | 1.08 V | 1.837 V | 1.094 V |
+| ff_cold | 1.32 V | 2.043 V | 1.331 V |
+| ss, -40 C, 1.08 V, R and C wcs | 1.08 V | 1.876 V | 1.096 V |
 
-- The gate of XM1 reaches a + vdd, 2.040 V at ff_cold with vin at the top of its range. XM1, XM8 and the drain of XM9 see it against their bulk at vss. Their channels sit at a, so the oxide itself sees about vdd. This is the exception the plan states.
-- Every other pair stays within vdd plus 10 to 18 mV. The excess is the overshoot of a node driven past a rail for a fraction of a nanosecond at a clock edge, with the bench's ideal clocks of 0.5 ns edges. The first booster of this issue (commit 2d2dc47, the same switch bench at that point), without the ordered turn-off, reached 1.49 V between XM9's drain and source at ss, -40 C, 1.08 V, and its bottom plate dipped to -0.3 V.
+- The gate of XM1 reaches a + vdd, 2.043 V at ff_cold with vin at the top of its range. XM1, XM8 and the drain of XM9 see it against their bulk at vss. Their channels sit at a, so the oxide itself sees about vdd. This is the exception the plan states.
+- Every other pair stays within vdd plus 11 to 16 mV. The excess is the overshoot of a node driven past a rail for a fraction of a nanosecond at a clock edge, with the bench's ideal clocks of 0.5 ns edges, such as clk_bar dipping below vss when clk falls. Several pairs, XM4's drain to gate among them, sit at exactly vdd while the switch is open, so any feed-through at an edge takes them just over. The first booster of this issue (commit 2d2dc47, the same switch bench at that point), without the ordered turn-off, reached 1.49 V between XM9's drain and source at ss, -40 C, 1.08 V, and its bottom plate dipped to -0.3 V.
 - The supply figures below include the booster's current.
 
 ## Results on the schematic
@@ -95,24 +95,24 @@ The plan allows the switch's gate to bulk alone to exceed vdd. booster_stress.py
 
 | Row | Limit | Design target | tt | ss_hot | ff_cold | ss, -40 C, 1.08 V, R and C wcs |
 |---|---|---|---|---|---|---|
-| supply current | at most 300 uA | 280 uA at ss_hot | 258.2 uA | 261.2 uA | 258.0 uA | 230.1 uA |
-| THD at 3 fs/64 |  |  | -86.2 dB | -74.1 dB | -88.8 dB | -82.5 dB |
-| THD at 11 fs/64 |  |  | -75.1 dB | -66.0 dB | -80.7 dB | -62.2 dB |
-| THD | at most -60 dB | -64 dB at ss_hot, -60 dB at ss, -40 C, 1.08 V | -75.1 dB | -66.0 dB | -80.7 dB | -62.2 dB |
+| supply current | at most 300 uA | 280 uA at ss_hot | 257.5 uA | 260.7 uA | 257.2 uA | 240.9 uA |
+| THD at 3 fs/64 |  |  | -86.1 dB | -74.3 dB | -85.8 dB | -82.5 dB |
+| THD at 11 fs/64 |  |  | -75.1 dB | -66.1 dB | -82.4 dB | -62.2 dB |
+| THD | at most -60 dB | -64 dB at ss_hot, -60 dB at ss, -40 C, 1.08 V | -75.1 dB | -66.1 dB | -82.4 dB | -62.2 dB |
 | DR | at least 64 dB | 65.5 dB at ss_hot | 67.46 dB | 66.33 dB | 68.24 dB | 69.35 dB |
 | phase 1 noise |  |  | 47.4 uV | 53.5 uV | 43.2 uV | 37.5 uV |
 | phase 2 noise |  |  | 58.0 uV | 66.4 uV | 53.1 uV | 47.1 uV |
-| settling (stretch) | at most 50 ns |  | 72.7 ns | 273.1 ns | 124.7 ns | 76.0 ns |
+| settling (stretch) | at most 50 ns |  | 72.7 ns | 273.0 ns | 124.8 ns | 78.5 ns |
 | least XM5 margin in thd |  |  | 103 mV | 75 mV | 136 mV | 69 mV |
-| least XM7 margin in thd |  |  | -17 mV | 5 mV | -34 mV | 0 mV |
+| least XM7 margin in thd |  |  | -17 mV | 6 mV | -34 mV | 0 mV |
 | least XM9 margin in thd |  |  | -26 mV | -66 mV | 1 mV | 25 mV |
-| output centre in supply |  |  | 13.9 mV | 20.2 mV | -5.2 mV | 11.2 mV |
-| booster stress, gate to bulk |  |  | 1.944 V | 1.828 V | 2.040 V | 1.870 V |
-| booster stress, other pairs |  |  | 1.211 V | 1.094 V | 1.330 V | 1.098 V |
+| output centre in supply |  |  | 14.1 mV | 20.3 mV | -5.7 mV | 10.7 mV |
+| booster stress, gate to bulk |  |  | 1.949 V | 1.837 V | 2.043 V | 1.876 V |
+| booster stress, other pairs |  |  | 1.212 V | 1.094 V | 1.331 V | 1.096 V |
 
 ### THD
 
-11 fs/64 is the worse frequency at every point, and the second harmonic leads it: -66.2 dBc at ss_hot and -62.5 dBc at ss, -40 C, 1.08 V, with the third next at -84.7 and -74.2 dBc (checks/thd.py's listing). The largest bin outside the harmonics lies at -99.7 dBc or below, far from the simulator's floor (R41). The first stage slews at 139 uA over 4.41 pF, 31.6 V/us, at ss_hot. The sixth harmonic, which aliases onto bin 2, is at -88.4 dBc there. The thd bench prints the least Vds - Vdsat over the record of the tail and both sink devices (R26). The tail keeps at least 69 mV at every point. XM7 and XM9 leave saturation for parts of the record at the output's extremes, by up to 66 mV at ss_hot, and the THD row holds with them.
+11 fs/64 is the worse frequency at every point, and the second harmonic leads it: -66.3 dBc at ss_hot and -62.5 dBc at ss, -40 C, 1.08 V, with the third next at -84.6 and -74.1 dBc (checks/thd.py's listing). The largest bin outside the harmonics lies at -102.2 dBc or below, far from the simulator's floor (R41). The first stage slews at 139 uA over 4.41 pF, 31.6 V/us, at ss_hot. At ss, -40 C, 1.08 V the sixth harmonic, which aliases onto bin 2, is at -89.5 dBc. The thd bench prints the least Vds - Vdsat over the record of the tail and both sink devices (R26). The tail keeps at least 69 mV at every point. XM7 and XM9 leave saturation for parts of the record at the output's extremes, by up to 66 mV at ss_hot, and the THD row holds with them.
 
 ### Dynamic range
 
@@ -177,5 +177,5 @@ The other points take tt, ff_cold or ss_m40_1v08_rwcs_cwcs for ss_hot.
 
 - The layout, its extraction and the Cs/4 fault on SG13G2 (signoff/pending).
 - The settling stretch row, 72.7 ns at tt.
-- The booster's terminal pairs other than the boosted gate exceed vdd by up to 18 mV at clock edges, as stated above.
+- The booster's terminal pairs other than the boosted gate exceed vdd by up to 16 mV at clock edges, as stated above.
 - The phase-2 switch pair reads 1883 ohm at ss_hot, above the 1.6 kohm budget that the plan sets at ss, -40 C, 1.08 V, where it reads 1535 ohm.
