@@ -23,7 +23,7 @@ make check    # the Tcl, bench and check tests, then signoff run on both kits
 - The virtual environment holds the Python packages that the project imports, today NumPy for checks/thd.py. `make clean` removes it with the rest of build/.
 - `bash .ci/run` does the same on a clean clone with an empty HOME, as CI runs it, and prints the time of every step and signoff/pending.
 
-`make check` took 404 s on a clean clone on an idle machine of eight cores. The tests take under a minute of that, and `signoff run` the rest. signoff prints nothing for several minutes while its benches run, so the Makefile says where its logs are before it starts. We have not timed it on two cores since the thd bench moved to reltol 1e-4, which doubled its run time.
+`make check` took 536 s on a clean clone on a machine of eight cores that another run shared. The tests take about two minutes of that, and the two `signoff run`s, side by side, the rest. signoff prints nothing for several minutes while its benches run, so the Makefile says where its logs are before it starts. We have not timed it on two cores since the thd bench moved to reltol 1e-4, which doubled its run time.
 
 Only a `signoff run` whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending, and the block is not signed off. `make check` runs signoff/integrator_sky130.toml and signoff/integrator_sg13g2.toml side by side and fails unless the SKY130 run ends SIGNOFF PASS and neither fails. The SG13G2 run ends SIGNOFF OPEN on its pending rows until its layouts exist.
 
@@ -58,7 +58,7 @@ Only a `signoff run` whose last line reads SIGNOFF PASS is signed off. SIGNOFF O
 - Sizes live only in the schematic. The layout script reads them from the netlisted schematic by instance name, so a change of a width or a capacitor touches only the .sch file.
 - After a change of a bench schematic, `make decks` rewrites the committed decks in benches/sky130 and benches/sg13g2. signoff checks that they equal the ones just built.
 - `signoff sim signoff/integrator_sky130.toml ota_ac --schematic --corner ss_hot` runs one bench while designing.
-- `python3 benches/plain_run.py` runs a deck outside signoff, for the operating-point bench, the crossings and mismatch samples. `make grid` runs the crossing grid outside CI, ota_ac on the extracted OTA at 225 points and the integrator's supply, thd and dr at 33, and writes its tables to build/grid/tables.md (37 minutes on eight cores). `make grid-sg13g2` runs the SG13G2 grid on the schematic netlists, ota_ac and ota_op at 405 points and supply, thd and dr at 33, into build/grid_sg13g2/tables.md (about 22 minutes on eight cores). `make dr-rc` runs the dr bench on the integrator extracted with wire resistance. Every deck takes `--param vcm=VALUE` for a trial at another common mode. `python3 benches/trial.py` writes a copy of a netlist with changed sizes for a sizing trial. doc/benches.md gives the commands.
+- `python3 benches/plain_run.py` runs a deck outside signoff, for the operating-point bench, the crossings and mismatch samples. `make grid` runs the crossing grid outside CI, ota_ac on the extracted OTA at 225 points and the integrator's supply, thd and dr at 33, and writes its tables to build/grid/tables.md (37 minutes on eight cores). `make grid-sg13g2` runs the SG13G2 grid on the schematic netlists, ota_ac and ota_op at 405 points and supply, thd and dr at 33, into build/grid_sg13g2/tables.md (about 16 minutes on eight cores). `make dr-rc` runs the dr bench on the integrator extracted with wire resistance. Every deck takes `--param vcm=VALUE` for a trial at another common mode. `python3 benches/trial.py` writes a copy of a netlist with changed sizes for a sizing trial. doc/benches.md gives the commands.
 
 ## Packages
 

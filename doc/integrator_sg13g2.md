@@ -132,8 +132,8 @@ The settle bench steps the output by 0.25 V, the SKY130 step of 0.4 V scaled to 
 
 | Row | Worst over 33 points | Point | Limit | Design target | Points past the target |
 |---|---|---|---|---|---|
-| supply current | 287.7 uA | ff, 125 C, 1.32 V | at most 300 uA | 280 uA at ss_hot | ff at 125 C at all three supplies, 283.8 to 287.7 uA |
-| THD at 3 fs/64 | -71.3 dB | ff, 125 C, 1.08 V | at most -60 dB | | |
+| supply current | 286.9 uA | ff, 125 C, 1.32 V | at most 300 uA | 280 uA at ss_hot | ff at 125 C at all three supplies, 283.2 to 286.9 uA |
+| THD at 3 fs/64 | -71.0 dB | ff, 125 C, 1.08 V | at most -60 dB | | |
 | THD at 11 fs/64 | -62.2 dB | ss, -40 C, 1.08 V, R and C wcs | at most -60 dB | -64 dB at ss_hot, -60 dB at ss, -40 C, 1.08 V | none, though tt at 125 C reads -63.9 and -64.0 dB at 1.08 and 1.2 V |
 | DR | 65.82 dB | ff, 125 C, 1.08 V | at least 64 dB | 65.5 dB at ss_hot | none |
 
@@ -141,18 +141,18 @@ Every binding row holds at every point, and the OTA's part of the grid holds as 
 
 | Point | supply current | THD at 11 fs/64 | DR |
 |---|---|---|---|
-| tt, 27 C, 1.2 V | 258.2 uA | -75.1 dB | 67.46 dB |
-| ss, -40 C, 1.08 V | 230.1 uA | -65.8 dB | 68.99 dB |
-| ss, -40 C, 1.08 V, R and C wcs | 230.1 uA | -62.2 dB | 69.35 dB |
-| ss, 125 C, 1.08 V | 261.9 uA | -65.2 dB | 65.98 dB |
-| ff, 125 C, 1.32 V | 287.7 uA | -65.0 dB | 65.94 dB |
-| ff, -40 C, 1.08 V, R and C bcs, least phase margin | 254.1 uA | -85.3 dB | 68.26 dB |
+| tt, 27 C, 1.2 V | 257.5 uA | -75.1 dB | 67.46 dB |
+| ss, -40 C, 1.08 V | 229.6 uA | -65.7 dB | 68.99 dB |
+| ss, -40 C, 1.08 V, R and C wcs | 240.9 uA | -62.2 dB | 69.35 dB |
+| ss, 125 C, 1.08 V | 261.4 uA | -65.3 dB | 65.98 dB |
+| ff, 125 C, 1.32 V | 286.9 uA | -65.0 dB | 65.94 dB |
+| ff, -40 C, 1.08 V, R and C bcs, least phase margin | 253.4 uA | -84.7 dB | 68.26 dB |
 
-- THD is worst at the slow cold point with C at wcs, where the larger Cs and Cc slow both S1's lag and the first stage, and it is -65.8 dB there with C at typ.
-- The supply current rises with temperature and supply, as on SKY130, and ff at 125 C passes the 280 uA target, which was set for ss_hot, by up to 7.7 uA.
+- THD is worst at the slow cold point with C at wcs, where the larger Cs and Cc slow both S1's lag and the first stage, and it is -65.7 dB there with R and C at typ.
+- The supply current rises with temperature and supply, as on SKY130, and ff at 125 C passes the 280 uA target, which was set for ss_hot, by up to 6.9 uA.
 - DR is least hot, at 65.8 to 66.0 dB.
 
-supply, thd and dr took 21 minutes on eight cores that other runs shared. The ota_ac and ota_op results came from an earlier run of the same OTA netlist and decks, which make found up to date, and took about one minute. Each bench's figures stay in build/grid_sg13g2/BENCH/results.csv and its logs in build/grid_sg13g2/BENCH/POINT.
+supply, thd and dr took 15 minutes on eight cores. The ota_ac and ota_op results came from an earlier run of the same OTA netlist and decks, which make found up to date, and took about one minute. Each bench's figures stay in build/grid_sg13g2/BENCH/results.csv and its logs in build/grid_sg13g2/BENCH/POINT.
 
 ## Runs
 
