@@ -18,7 +18,7 @@ The user supplies the four clock phases. p1 falls before p1d, so S3 opens first 
 | vdd, vss | supply | 1.8 V nominal, 1.62 to 1.98 V |
 | ibias | input | 10 uA reference current sourced into the pin |
 | vcm | input | analog ground, 0.9 V, also the OTA's non-inverting input |
-| vin | input | signal, 0.8 Vpp full scale about vcm |
+| vin | input | signal, 0.8 Vpp full scale about vcm. The THD row holds for inputs up to 11 fs/64 (1.72 MHz). |
 | vout | output | integrator output |
 | p1, p1d, p2, p2d | input | non-overlapping clock phases, full swing, 10 MHz |
 
@@ -172,6 +172,8 @@ The last column of the table above is step_mv. The switch bench runs the integra
 | offset_sigma (stretch) | at most 2 mV | | 0.74 over 40 samples | | |
 | settling (stretch) | at most 50 ns | | 49.2 | 69.8, missed | 36.9 |
 | area (stretch) | at most 20000 um2 | | 26458, missed | | |
+
+integrator_thd is measured with 0.4 V peak at vout at 3 fs/64 and 11 fs/64, from ideal vin and vcm sources with vout unloaded. A full-scale input above 11 fs/64 is outside the row, and nearer Nyquist it misses -60 dB at ss_hot and at ss, -40 C, 1.62 V.
 
 The design targets are those we set for the mending over the crossing grid, not the specification's limits. Every binding row meets its limit at the three corners.
 

@@ -18,7 +18,7 @@ The clocking is that of the SKY130 block. p1 falls before p1d, so S3 opens first
 | vdd, vss | supply | 1.2 V nominal, 1.08 to 1.32 V |
 | ibias | input | 10 uA reference current sourced into the pin |
 | vcm | input | analog ground, 0.55 V, also the OTA's non-inverting input |
-| vin | input | signal, 0.5 Vpp full scale about vcm |
+| vin | input | signal, 0.5 Vpp full scale about vcm. The THD row covers inputs up to 11 fs/64 (1.72 MHz). |
 | vout | output | integrator output |
 | p1, p1d, p2, p2d | input | non-overlapping clock phases, full swing, 10 MHz |
 
@@ -109,6 +109,8 @@ The plan allows the switch's gate to bulk alone to exceed vdd. booster_stress.py
 | output centre in supply |  |  | 14.1 mV | 20.3 mV | -5.7 mV | 10.7 mV |
 | booster stress, gate to bulk |  |  | 1.949 V | 1.837 V | 2.043 V | 1.876 V |
 | booster stress, other pairs |  |  | 1.212 V | 1.094 V | 1.331 V | 1.096 V |
+
+The THD row is measured with 0.25 V peak at vout at 3 fs/64 and 11 fs/64, from ideal vin and vcm sources with vout unloaded, as on SKY130. A full-scale input above 11 fs/64 is outside the row, and we have not run one on SG13G2.
 
 ### THD
 
